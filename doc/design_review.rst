@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of the front end and the pump was reviewed twice before design work, by reading and hand calculation. The first review had three passes, on ordinary operation, on limits and mode changes, and on budgets. The second review added four cases. The tables keep each finding, the fix that the plan or the project made, and the test or run that covers it. Where that test does not exist yet, the table names the row of signoff/pending that holds it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - With the input common mode set only through Rf, the inputs settle with a time constant of about 0.5 us and still move at the read instant. The reset edge pulls them below the range of an nmos pair. The nonlinearity comes to 1.0 to 1.2 %, full scale is 7 to 9 % low, and the block can power up with inputs and outputs at 0 V.
+     - high
+     - A pmos input pair, an input common-mode loop of at least 10 uS per input that trims a sink at each input, and a preset of both inputs to the reference during reset.
+     - sweep at every corner and in the crossings study, start-up with rst low and high. Pending: cocap:bench:sweep, cocap:bench:startup, cocap:study:crossings
+   * - 2
+     - The full-scale budget left out the capacitor corner. Cl is 89 % of the drive-node capacitance, so cap_cmim at wcs costs 8 %, and the fast, hot crossing with capacitors at wcs gives 98.7 mV against the 100 mV row.
+     - high
+     - Rf times Ib raised to 4.5 V, and the bias device placed near its zero-temperature-coefficient point. The tool holds at least 115 mV at that crossing.
+     - sweep (fs_mv) at the corners and at that crossing. Pending: cocap:size:frontend, cocap:bench:sweep, cocap:study:crossings
+   * - 3
+     - At slow and cold with passives at bcs and Cm of 0.8 pF, V1 ends the ramp at 2.1 to 2.3 V. The charging cascode is left with 0.64 to 0.88 V and an nmos bank switch would not close.
+     - medium
+     - V1 at the end of the ramp held 1.0 V below vdd there, a wide-swing cascode, and transmission-gate bank switches.
+     - the tool's headroom check and its test, sweep at ss, -40 C, bcs. Pending: cocap:size:frontend, cocap:study:crossings. The transmission gate is the leaf cocap_switch.
+   * - 4
+     - At power-up the pump's output and pmos wells start at 0 V while a top plate is driven to twice vin, so a pmos gate sees up to 3.96 V.
+     - medium
+     - A pre-charge device from vin to vout, and a binding stress row of 3.63 V on every pump device, power-up included.
+     - pump load testbench (stress_v) at every corner. Pending: pump:spec:stress, cocap:bench:pump_load
+   * - 5
+     - The gm/ID tables had Vsb = 0, one Vds and one temperature, and the range guard looked at gm/ID alone. The pump's refresh nmos at Vsb = vin has about 1.6 times the table's on-resistance at the slow corner.
+     - medium
+     - Tables over Vsb and at -40, 27 and 85 C, triode on-resistance tables for switches, and a guard on every axis.
+     - tool tests one step past each axis end, droop_prediction at every pump corner. Pending: cocap:tables, pump:spec:droop_prediction
+   * - 6
+     - The pump droop equation added the slow- and fast-switching limits and missed a correctly working pump by 16 to 29 %, past the 15 % row.
+     - high
+     - The two-phase coth form with the flying-capacitor term, corrected for a finite Cout, and droop measured from the settled mean of vout.
+     - droop_prediction at every pump corner and one hand calculation in the tool's tests. Pending: cocap:size:pump, pump:spec:droop_prediction
+   * - 7
+     - rst returns the output to zero every 2 us, so settling within 1 % of the final swing is reached only at the last reset edge, and the start-up row fails for any circuit.
+     - medium
+     - outp minus outm sampled at the end of each measurement phase at a dC of 0.75 pF, the figure being the first sample after which all stay within 1 %.
+     - start-up testbench with tests on a settling and a never-settling case. Pending: cocap:bench:startup
+   * - 8
+     - With V1 held by an ideal source in the noise testbench, no signal current flows and the slope dVout/dC is zero there.
+     - low
+     - The slope comes from a short transient in the same deck.
+     - noise testbench, compared once with the sweep's slope at mos_tt. Pending: cocap:bench:noise
+   * - 9
+     - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
+     - medium
+     - The trim walk starts at the tool's predicted code, about four transients per Cm, and one extracted transient is timed at the first block run.
+     - CI duration recorded here at each landing that changes the benches. Pending: cocap:trim, cocap:bench:trim
+
+The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs with a Cm of 0.8 pF), the trim range at both capacitor corners, the supply current (about 150 uA at the worst crossing), the area (25,000 to 33,000 um2), the noise (about 0.4 fF) and the damping of the differential loop.
+
+Second review
+-------------
+
+Nothing of these four cases is built yet, so none has been simulated. Each case holds for the plan as written. Its rule is written into the reason of the pending row of the part that must meet it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - Failing case
+     - Rule for the part
+     - Pending row
+   * - 1
+     - The refresh nmos pair has its bulk at vss while its drain rises to twice vin, which is 3.96 V at 1.98 V without load, and an output capacitor to vss sees the same. A bench that leaves out bulks and capacitors, or runs only with load, passes this.
+     - The stress figure covers every terminal pair of every pump device, bulks and capacitors included, with and without load. Devices and capacitors on vout are placed so that none sees more than 3.63 V, for example in isolated p-wells tied to vin, with Cout returned to vin.
+     - cocap:bench:pump_load
+   * - 2
+     - A front end that never starts gives the same wrong output in every sample, which settles at once against the last sample and passes the 20 us row. A run that ends at 20 us passes an output that still drifts.
+     - The start-up figure settles against the sweep's output at a dC of 0.75 pF for the same corner and trim code, the run lasts well past 20 us, and a last sample outside 1 % fails.
+     - cocap:bench:startup
+   * - 3
+     - Layout stray can make the MSB of the bank larger than 16 LSB, so the gap between codes 15 and 16 cannot be trimmed closed. A Cm in that gap misses the 2 % row, while the five tested values of Cm all fall elsewhere.
+     - In every corner and sample the trim bench also measures the output at codes 7, 8, 15, 16, 23 and 24 at a fixed Cm, and half of the largest adjacent step counts in trim.residual_pct.
+     - cocap:bench:trim
+   * - 4
+     - The crossings (highest V1 at ss, 85 C, passives bcs, lowest full scale at ff, 85 C, wcs, start-up at slow and cold) were to be run with the shortest bench, the supply bench, which cannot see a cascode leaving saturation or a low full scale.
+     - The crossings study runs the sweep, trim and start-up benches besides supply, judges every binding row, and is repeated on the final extracted layout before release.
+     - cocap:study:crossings

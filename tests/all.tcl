@@ -1,0 +1,21 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+
+# COUNT THE RESULTS
+# In one process the counts add up over the files, so the last cleanup holds
+# the totals. They are printed as the one line that CI reads, and a failure
+# exits 1, which runAllTests does not do.
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::total_passed $numTests(Passed)
+    set ::total_failed $numTests(Failed)
+}
+set total_passed 0
+set total_failed 0
+
+runAllTests
+
+puts "tests: $total_passed passed, $total_failed failed"
+exit [expr {$total_failed > 0 || $total_passed == 0}]

@@ -1,0 +1,28 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+
+proc scratch {name} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Run a command and return its exit code and its last output line
+proc run {args} {
+    set code [catch {exec {*}$args 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 0]
+        set code [expr {$status eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+    }
+    set lines [split [string trim $output] \n]
+    set lines [lsearch -all -inline -not -exact $lines "child process exited abnormally"]
+    return [list $code [lindex $lines end]]
+}
+
+proc read_binary {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}

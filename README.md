@@ -1,0 +1,29 @@
+# cocap
+
+cocap sizes, lays out and verifies a trimmed capacitive-sensor read-out and its 1.8 V to 3.3 V supply pump on IHP SG13G2. It is written for the MEMS pressure and humidity sensor team, who connect their sensor's drive and sense plates to the front end and read a differential voltage that is proportional to the change in capacitance.
+
+The design uses only the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), the rppd resistor and the cap_cmim capacitor. The front end is the current-mode single-ended-to-differential interface of *Capacitive Sensor Interface Circuits* (chapters 7.2 and 7.3), with a linearising capacitor on the drive node, a 5-bit trim bank on the reference capacitor and its own bias.
+
+## Status
+
+The five front-end leaf cells are drawn and signed off on their own. The sizing tool, the block, its testbenches and the pump follow. signoff/pending lists every row, cell and check that is still open, with its reason.
+
+| Folder | Contents |
+|---|---|
+| layout | leaf .mag cells, and under draw/ the Magic scripts that drew them |
+| cells | leaf schematics in SPICE, written apart from the layout |
+| scripts | build steps (GDS from Magic, the EXTBlock layer) |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| doc | design notes, the design review table and the leaf figures |
+| tests | tcltest tests, tests/cases for own inputs |
+
+## Use
+
+    make          # builds every GDS and runs sign-off on each configuration
+    make test     # runs the tests
+
+`make draw` draws the leaf .mag files again from their scripts. The .mag files are the committed sources, so the build does not need it.
+
+## Tools
+
+The project needs Magic 8.3, KLayout 0.30 with its Python module (found through PYTHON_EXE), Netgen, ngspice 45, tclsh 8.6 with tcllib, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command. signoff judges what the project builds, and the last line of its run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
