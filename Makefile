@@ -6,7 +6,7 @@ TOP := $(CURDIR)
 LAYOUT ?= layout
 GDSDIR ?= build/gds
 
-LEAVES := cocap_rppd_segment
+LEAVES := cocap_cmim_unit cocap_hv_pair cocap_mirror cocap_mirror_p cocap_rppd_segment cocap_switch
 GDS := $(LEAVES:%=$(GDSDIR)/%.gds)
 
 .PHONY: all gds signoff draw test clean
@@ -39,7 +39,9 @@ signoff: gds
 draw:
 	@mkdir -p build/draw
 	cd layout && for leaf in $(LEAVES); do \
-	  $(MAGIC) draw/$$leaf.tcl > ../build/draw/$$leaf.log 2>&1 || exit 1; done
+	  $(MAGIC) draw/$$leaf.tcl > ../build/draw/$$leaf.log 2>&1 || exit 1; \
+	  if grep -q "^Error parsing" ../build/draw/$$leaf.log; then \
+	    echo "draw/$$leaf.tcl failed, see build/draw/$$leaf.log"; exit 1; fi; done
 
 test:
 	tclsh tests/all.tcl

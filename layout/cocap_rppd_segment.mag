@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798054966
+timestamp 1798059182
 << pwell >>
 rect 0 0 608 4580
 << psubdiff >>

@@ -24,9 +24,11 @@ proc leaf_device {type instance x y args} {
 proc leaf_find {layer x0 y0 x1 y1} {
     box $x0 $y0 $x1 $y1
     select area $layer
+    # select bbox gives a tiny box, not an empty one, when nothing is selected
+    set layers [lindex [what -list] 0]
     set found [select bbox]
     select clear
-    if {$found eq "" || [lindex $found 0] == [lindex $found 2]} {
+    if {[llength $layers] == 0} {
         error "no $layer in $x0 $y0 $x1 $y1"
     }
     return $found

@@ -6,7 +6,7 @@ The design uses only the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), the r
 
 ## Status
 
-The five front-end leaf cells are drawn and signed off on their own. The sizing tool, the block, its testbenches and the pump follow. signoff/pending lists every row, cell and check that is still open, with its reason.
+The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rppd segment, the cap_cmim unit and the transmission gate) are drawn and pass drc, lvs and pex on their own, as doc/leaves.md lists. The sizing tool, the block, its testbenches and the pump follow. signoff/pending lists every row, cell and check that is still open, with its reason.
 
 | Folder | Contents |
 |---|---|
