@@ -6,7 +6,7 @@ TOP := $(CURDIR)
 LAYOUT ?= layout
 GDSDIR ?= build/gds
 
-LEAVES := cocap_cmim_unit cocap_hv_pair cocap_mirror cocap_mirror_p cocap_rppd_segment cocap_switch
+LEAVES := $(basename $(notdir $(wildcard layout/cocap_*.mag)))
 GDS := $(LEAVES:%=$(GDSDIR)/%.gds)
 
 .PHONY: all gds signoff draw test clean

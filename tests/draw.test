@@ -19,12 +19,14 @@ proc without_timestamps {path} {
 file copy [file join $root layout draw] $folder
 foreach script [glob [file join $root layout draw cocap_*.tcl]] {
     set leaf [file rootname [file tail $script]]
-    test draw-$leaf "layout/$leaf.mag is what its script draws" -body {
+    test draw-$leaf "layout/$leaf.mag is what its script draws" -setup {
         cd $folder
+    } -body {
         exec {*}$magic [file join $folder draw $leaf.tcl] > $folder/$leaf.log 2>@1
-        cd $root
         expr {[without_timestamps $folder/$leaf.mag] eq
               [without_timestamps [file join $root layout $leaf.mag]]}
+    } -cleanup {
+        cd $root
     } -result 1
 }
 
