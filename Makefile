@@ -9,10 +9,10 @@ GDSDIR ?= build/gds
 LEAVES := $(basename $(notdir $(wildcard layout/cocap_*.mag)))
 GDS := $(LEAVES:%=$(GDSDIR)/%.gds)
 
-.PHONY: all gds signoff draw test clean
+.PHONY: all gds signoff draw tables size test clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: size signoff
 
 gds: $(GDS)
 
@@ -43,7 +43,102 @@ draw:
 	  if grep -q "^Error parsing" ../build/draw/$$leaf.log; then \
 	    echo "draw/$$leaf.tcl failed, see build/draw/$$leaf.log"; exit 1; fi; done
 
-test:
+# GM/ID AND PASSIVE TABLES
+# Each device and corner is one ngspice process in its own run folder, and
+# tables runs them all side by side in a sub-make.
+TABLEDIR ?= build/gmid
+BENCHDIR ?= benches/gmid
+NGSPICE ?= ngspice
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+
+MOS_CORNERS := mos_tt mos_ss mos_ff mos_sf mos_fs
+MOS_RUNS := $(foreach device,nmos pmos,$(MOS_CORNERS:%=$(device)_%))
+TABLES := $(MOS_RUNS:%=$(TABLEDIR)/%.sat) $(MOS_RUNS:%=$(TABLEDIR)/%.tri) \
+  $(TABLEDIR)/passives.tbl
+
+# 3 temperatures, 5 lengths, 6 source-bulk voltages and 156 gate voltages
+GRID_ROWS := 14040
+SAT_COLUMNS := temp l vsb vgs id_w gm_id gds_id cgg_w
+TRI_COLUMNS := temp l vsb vgs ron_w
+
+# The checks reach awk through the environment, as make would split a
+# multi-line program into separate shell lines.
+define GRID_CHECK
+function fail(why) { print FILENAME ":" FNR ": " why; failed = 1; exit 1 }
+BEGIN { columns = split(header, name) }
+{ $$1 = $$1 }
+$$0 == header { next }
+NF != columns { fail("not a row of " columns " columns") }
+{ for (i = 1; i <= NF; i++) if ($$i !~ /^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$$/) fail("not a number: " $$i) }
+count > 0 {
+  for (i = 1; i <= 4 && $$i == last[i]; i++) ;
+  if (i > 4 || $$i < last[i]) fail("out of grid order")
+}
+{ count++; for (i = 1; i <= 4; i++) last[i] = $$i + 0 }
+END { if (!failed && count != rows) { print FILENAME ": " count + 0 " rows, the grid has " rows; exit 1 } }
+endef
+
+define PASSIVE_CHECK
+function fail(why) { print FILENAME ":" FNR ": " why; failed = 1; exit 1 }
+function number(field) { return field ~ /^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$$/ }
+$$2 !~ /^(typ|bcs|wcs)$$/ { fail("no corner typ, bcs or wcs") }
+$$1 == "rppd" && NF == 4 && number($$3) && number($$4) { rppd++; next }
+$$1 == "cmim" && NF == 5 && number($$3) && number($$4) && number($$5) { cmim++; next }
+{ fail("not an rppd or cmim row") }
+END { if (!failed && (rppd != 9 || cmim != 6)) { print FILENAME ": " rppd + 0 " rppd and " cmim + 0 " cmim rows, want 9 and 6"; exit 1 } }
+endef
+export GRID_CHECK PASSIVE_CHECK
+
+tables:
+	@$(MAKE) -s --no-print-directory -j$$(nproc) $(TABLES)
+
+# The run folder is named after the deck and the stem, so nmos_mos_tt runs
+# benches/gmid/nmos.sp at mos_tt.
+run = $(TABLEDIR)/run/$(basename $(notdir $<))$(if $*,_$*)
+
+define prepare_run
+@rm -rf $(run) $(run).log && mkdir -p $(run)
+@cp $(SPICEINIT) $(run)/.spiceinit
+@cp $< $(run)/
+endef
+
+define run_ngspice
+@echo "ngspice $(strip $(notdir $<) $*)"
+@cd $(run) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 $(NGSPICE) -b $(notdir $<) > $(abspath $(run).log) 2>&1 \
+  || { tail -n 3 $(abspath $(run).log); echo "ngspice failed, see $(run).log"; exit 1; }
+@if grep -qi error $(run).log; then grep -i -m 3 error $(run).log; \
+  echo "ngspice reported an error, see $(run).log"; exit 1; fi
+endef
+
+define run_mos
+$(prepare_run)
+@echo ".lib cornerMOShv.lib $*" > $(run)/corner.spice
+$(run_ngspice)
+@awk -v header="$(SAT_COLUMNS)" -v rows=$(GRID_ROWS) "$$GRID_CHECK" $(run)/sat.tbl
+@awk -v header="$(TRI_COLUMNS)" -v rows=$(GRID_ROWS) "$$GRID_CHECK" $(run)/tri.tbl
+@cp $(run)/sat.tbl $(basename $@).sat.tmp && cp $(run)/tri.tbl $(basename $@).tri.tmp
+@mv $(basename $@).sat.tmp $(basename $@).sat && mv $(basename $@).tri.tmp $(basename $@).tri
+endef
+
+$(TABLEDIR)/nmos_%.sat $(TABLEDIR)/nmos_%.tri: $(BENCHDIR)/nmos.sp $(SPICEINIT)
+	$(run_mos)
+
+$(TABLEDIR)/pmos_%.sat $(TABLEDIR)/pmos_%.tri: $(BENCHDIR)/pmos.sp $(SPICEINIT)
+	$(run_mos)
+
+$(TABLEDIR)/passives.tbl: $(BENCHDIR)/passives.sp $(SPICEINIT)
+	$(prepare_run)
+	$(run_ngspice)
+	@awk "$$PASSIVE_CHECK" $(run)/passives.tbl
+	@cp $(run)/passives.tbl $@.tmp && mv $@.tmp $@
+
+# FRONT-END SIZING
+FRONTEND := -cm 1p -span 0.75p -vdd 3.3 -ibudget 200u
+
+size: tables
+	tclsh scripts/size.tcl frontend $(FRONTEND)
+
+test: tables
 	tclsh tests/all.tcl
 
 clean:

@@ -19,17 +19,17 @@ First review
      - With the input common mode set only through Rf, the inputs settle with a time constant of about 0.5 us and still move at the read instant. The reset edge pulls them below the range of an nmos pair. The nonlinearity comes to 1.0 to 1.2 %, full scale is 7 to 9 % low, and the block can power up with inputs and outputs at 0 V.
      - high
      - A pmos input pair, an input common-mode loop of at least 10 uS per input that trims a sink at each input, and a preset of both inputs to the reference during reset.
-     - sweep at every corner and in the crossings study, start-up with rst low and high. Pending: cocap:bench:sweep, cocap:bench:startup, cocap:study:crossings
+     - The sizing tool refuses a loop under 10 uS per input in any case and gives 20.1 uS at mos_tt (test size-loop). Sweep at every corner and in the crossings study, start-up with rst low and high. Pending: cocap:bench:sweep, cocap:bench:startup, cocap:study:crossings
    * - 2
      - The full-scale budget left out the capacitor corner. Cl is 89 % of the drive-node capacitance, so cap_cmim at wcs costs 8 %, and the fast, hot crossing with capacitors at wcs gives 98.7 mV against the 100 mV row.
      - high
      - Rf times Ib raised to 4.5 V, and the bias device placed near its zero-temperature-coefficient point. The tool holds at least 115 mV at that crossing.
-     - sweep (fs_mv) at the corners and at that crossing. Pending: cocap:size:frontend, cocap:bench:sweep, cocap:study:crossings
+     - The sizing tool predicts 119.3 mV at that crossing (case fast_hot_low of the front-end sizing note, test size-fast-hot). Sweep (fs_mv) at the corners and at that crossing. Pending: cocap:bench:sweep, cocap:study:crossings
    * - 3
      - At slow and cold with passives at bcs and Cm of 0.8 pF, V1 ends the ramp at 2.1 to 2.3 V. The charging cascode is left with 0.64 to 0.88 V and an nmos bank switch would not close.
      - medium
      - V1 at the end of the ramp held 1.0 V below vdd there, a wide-swing cascode, and transmission-gate bank switches.
-     - the tool's headroom check and its test, sweep at ss, -40 C, bcs. Pending: cocap:size:frontend, cocap:study:crossings. The transmission gate is the leaf cocap_switch.
+     - The sizing tool refuses V1 above vdd - 1.0 V in any case (test limit-v1) and predicts 1.718 V against 1.97 V at ss, -40 C, bcs (case high_v1_cold). Sweep at that crossing. Pending: cocap:study:crossings. The transmission gate is the leaf cocap_switch.
    * - 4
      - At power-up the pump's output and pmos wells start at 0 V while a top plate is driven to twice vin, so a pmos gate sees up to 3.96 V.
      - medium
@@ -39,7 +39,7 @@ First review
      - The gm/ID tables had Vsb = 0, one Vds and one temperature, and the range guard looked at gm/ID alone. The pump's refresh nmos at Vsb = vin has about 1.6 times the table's on-resistance at the slow corner.
      - medium
      - Tables over Vsb and at -40, 27 and 85 C, triode on-resistance tables for switches, and a guard on every axis.
-     - tool tests one step past each axis end, droop_prediction at every pump corner. Pending: cocap:tables, pump:spec:droop_prediction
+     - make tables sweeps Vsb from 0 to 2.0 V at -40, 27 and 85 C and writes triode tables. The tool's tests step just past each end of each axis (tests table-*). droop_prediction at every pump corner. Pending: pump:spec:droop_prediction
    * - 6
      - The pump droop equation added the slow- and fast-switching limits and missed a correctly working pump by 16 to 29 %, past the 15 % row.
      - high

@@ -15,7 +15,22 @@ proc ::tcltest::cleanupTestsHook {} {
 set total_passed 0
 set total_failed 0
 
+# COUNT FILES THAT STOP
+# runAllTests prints an error in a test file's own code and goes on, so
+# such a file is counted here as one failure.
+set file_errors 0
+rename ::source ::tcltest_source
+proc ::source {args} {
+    if {[catch {uplevel 1 [list ::tcltest_source {*}$args]} message options]} {
+        if {[string match *.test [lindex $args end]]} {
+            incr ::file_errors
+        }
+        return -options $options $message
+    }
+}
+
 runAllTests
 
+incr total_failed $file_errors
 puts "tests: $total_passed passed, $total_failed failed"
 exit [expr {$total_failed > 0 || $total_passed == 0}]

@@ -26,3 +26,15 @@ proc read_binary {path} {
     close $channel
     return $data
 }
+
+# LISTED MISSES
+# A known miss runs like a test and prints its result, but counts neither
+# for nor against the run. The notes that explain each miss list it.
+proc miss {name description body expected} {
+    set code [catch {uplevel 1 $body} result]
+    if {!$code && $result eq $expected} {
+        puts "listed miss $name now passes: $description"
+    } else {
+        puts "listed miss $name: $description: got [list $result], want [list $expected]"
+    }
+}

@@ -6,23 +6,33 @@ The design uses only the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), the r
 
 ## Status
 
-The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rppd segment, the cap_cmim unit and the transmission gate) are drawn and pass drc, lvs and pex on their own, as doc/leaves.md lists. The sizing tool, the block, its testbenches and the pump follow. signoff/pending lists every row, cell and check that is still open, with its reason.
+The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rppd segment, the cap_cmim unit and the transmission gate) are drawn and pass drc, lvs and pex on their own, as doc/leaves.md lists. The gm/ID tables of the hv devices and the sizing command `cocap::size frontend` are written, and doc/sizing.md gives the sizes and predictions of the nominal run. The block netlist, its testbenches, the layout of the block and the pump follow. signoff/pending lists every row, cell and check that is still open, with its reason.
 
 | Folder | Contents |
 |---|---|
+| tool/cocap | the Tcl package `cocap`, the sizing tool |
+| benches | ngspice decks, under gmid/ the sweeps of the tables |
 | layout | leaf .mag cells, and under draw/ the Magic scripts that drew them |
 | cells | leaf schematics in SPICE, written apart from the layout |
-| scripts | build steps (GDS from Magic, the EXTBlock layer) |
+| scripts | build steps (GDS from Magic, the EXTBlock layer, the sizing run) |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | design notes, the design review table and the leaf figures |
 | tests | tcltest tests, tests/cases for own inputs |
 
 ## Use
 
-    make          # builds every GDS and runs sign-off on each configuration
-    make test     # runs the tests
+    make          # sizes the front end, builds every GDS and runs sign-off on each configuration
+    make tables   # the gm/ID and passive tables under build/gmid
+    make size     # cocap::size frontend with the nominal options, into build/frontend
+    make test     # builds the tables and runs the tests
 
 `make draw` draws the leaf .mag files again from their scripts. The .mag files are the committed sources, so the build does not need it.
+
+The tool runs in tclsh and inside Magic alike:
+
+    lappend auto_path tool
+    package require cocap
+    cocap::size frontend -cm 1p -span 0.75p -vdd 3.3 -ibudget 200u
 
 ## Tools
 
