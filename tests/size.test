@@ -153,6 +153,31 @@ miss study-rf-only "through Rf alone the model gives the plan's 1.30 % within 0.
     expr {abs($nonlinearity - 1.30) < 0.1}
 } 1
 
+# SIZES AGAINST HAND CALCULATIONS
+test hand-bias "Ibias times Rb is the Vgs of M1 at Ibias" -body {
+    set vgs [dict get [cocap::frontend::device nmos mos_tt 27 2e-6 0 $result::size(ibias) $result::size(m1_width)] vgs]
+    expr {abs($result::size(ibias) * $result::size(rb) / $vgs - 1) < 0.005}
+} -result 1
+
+test hand-cd "Rf Cd is the time constant of 0.8 MHz" -body {
+    set hand [expr {1 / (2 * acos(-1) * 0.8e6)}]
+    expr {abs($result::size(rf) * $result::size(cd) / $hand - 1) < 0.03}
+} -result 1
+
+test hand-gbw "gm1 over Cc gives 5 MHz" -body {
+    set gbw [expr {$result::size(gm1) / (2 * acos(-1) * $result::size(cc))}]
+    expr {abs($gbw / 5e6 - 1) < 0.03}
+} -result 1
+
+# The sensing device carries the sink current. Below strong inversion its
+# gm/ID is at most 1 / (n UT), and the nominal run's 20 uS at 1 uA is
+# 1 / (1.9 UT). The bounds n = 1 and n = 2.5 leave out twice or half that.
+test hand-loop "the loop transconductance is the sink current over n UT" -body {
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set current $result::size(sink)
+    list [expr {$result::size(loop) < $current / $thermal}] [expr {$result::size(loop) > $current / (2.5 * $thermal)}]
+} -result {1 1}
+
 # WORST CASE PICKS
 test worst-min-first "the least figure is picked when it comes first" -body {
     cocap::frontend::worst {a {fs 110} b {fs 120}} fs min
@@ -237,6 +262,14 @@ test table-grid-point "a grid point gives its row" -body {
     expr {abs([dict get $point id_w] / [lindex $row 4] - 1) < 1e-9}
 } -result 1
 
+test table-triode-grid-point "a triode grid point gives its row, and vsb past 2 V is refused" -body {
+    set ron [cocap::table::triode nmos mos_tt 27 0.45e-6 0.4 3.3]
+    set rows [split [read_file [file join $tables nmos_mos_tt.tri]] \n]
+    set row [lsearch -inline -regexp $rows {^\s*2\.70*e\+01\s+4\.50*e-07\s+4\.0+e-01\s+3\.30*e\+00\s}]
+    list [expr {abs($ron / [lindex $row 4] - 1) < 1e-9}] \
+        [catch {cocap::table::triode nmos mos_tt 27 0.45e-6 2.01 3.3}]
+} -result {1 1}
+
 test table-temperature-low "a temperature just below -40 C is refused" -body {
     sat_error nmos mos_tt -40.5 2e-6 0 vgs 1.0
 } -result {temperature {temperature -40.5 C is outside the table's -40 to 85 C}}
@@ -262,7 +295,6 @@ test table-vsb-high "a source-to-bulk voltage just above 2 V is refused" -body {
 } -result {vsb {vsb 2.01 V is outside the table's 0 to 2 V}}
 
 test table-gm-id-high "a gm/ID just above the weak-inversion peak is refused" -body {
-    set rows [cocap::table::sat nmos mos_tt 27 2e-6 0 vgs 0.2]
     lindex [sat_error nmos mos_tt 27 2e-6 0 gm_id 40] 0
 } -result gm_id
 
@@ -296,6 +328,19 @@ test table-rppd-temperature "the rppd segment refuses 86 C" -body {
     catch {cocap::table::rppd typ 86} message
     set message
 } -result {temperature 86 C is outside the table's -40 to 85 C}
+
+# SPICE NOTATION
+test value-notation "SPICE scales and units read as SPICE reads them" -body {
+    set values {}
+    foreach {text unit} {1p F 0.75pF F 200u A 200uA A 10meg Hz 280k Ohm 1M V 3.3 V 2e-12 F} {
+        lappend values [format %.4g [cocap::value $text $unit]]
+    }
+    set values
+} -result {1e-12 7.5e-13 0.0002 0.0002 1e+07 2.8e+05 0.001 3.3 2e-12}
+
+test value-garbled "a word, an empty value and a trailing letter fail" -body {
+    list [catch {cocap::value abc F}] [catch {cocap::value "" F}] [catch {cocap::value 1x F}]
+} -result {1 1 1}
 
 # BAD INPUT
 # Each fails with its message and leaves the output folder empty.

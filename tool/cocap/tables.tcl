@@ -4,7 +4,6 @@ namespace eval cocap::table {
     array set loaded {}
     variable store
     array set store {}
-    variable devices {nmos sg13_hv_nmos pmos sg13_hv_pmos}
     variable corners {mos_tt mos_ss mos_ff mos_sf mos_fs}
     variable columns
     array set columns {
@@ -20,11 +19,23 @@ proc cocap::table::fail {axis message} {
 proc cocap::table::use {path} {
     variable folder
     variable loaded
+    variable store
     if {$folder ne $path} {
         array unset loaded
         array unset store
         set folder $path
     }
+}
+
+proc cocap::table::lines {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {COCAP TABLE missing} \
+            "the table $path is missing, run 'make tables'"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
 }
 
 # READ ONE TABLE
@@ -46,13 +57,7 @@ proc cocap::table::load {device corner kind} {
         fail corner "no table for the corner '$corner', only [join $corners {, }]"
     }
     set path [file join $folder ${device}_$corner.$kind]
-    if {![file readable $path]} {
-        return -code error -errorcode {COCAP TABLE missing} \
-            "the table $path is missing, run 'make tables'"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines $path]
 
     set width [llength $columns($kind)]
     set number 0
@@ -111,11 +116,6 @@ proc cocap::table::load {device corner kind} {
     }
     set loaded($key) $axes
     return $key
-}
-
-proc cocap::table::axes {device corner {kind sat}} {
-    variable loaded
-    return $loaded([load $device $corner $kind])
 }
 
 # INTERPOLATION
@@ -283,13 +283,7 @@ proc cocap::table::passives {} {
         return
     }
     set path [file join $folder passives.tbl]
-    if {![file readable $path]} {
-        return -code error -errorcode {COCAP TABLE missing} \
-            "the table $path is missing, run 'make tables'"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines $path]
     variable rppd
     variable cmim
     array unset rppd

@@ -1,6 +1,5 @@
 namespace eval cocap {
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    variable units {F farad A ampere V volt Ohm ohm s second Hz hertz}
 }
 
 # SPICE NUMBERS

@@ -150,7 +150,9 @@ tests/tables.test compares table points with separate ngspice operating points a
 
 - a hand calculation at mos_tt for each predicted figure: full scale from Rf Ib (Cm + dC - Cr) / (a + dC), supply current from the sum of the branches, V1 from Ib t / a, the LSB from 1.5 fF/um2 over the unit's area, and the trim code from (1 pF - Cr0) / LSB;
 - the line fit of y = x squared at three points (1/6 of its span) and the Cl bend at a = 20 pF (the plan's 0.58 %);
-- a step just past each end of each table axis, and an unswept corner;
+- the sizes: Ibias Rb against the Vgs of M1 from the table, Rf Cd against 0.8 MHz, gm1 over Cc against 5 MHz, and the loop transconductance against the sink current over n UT with n from 1 to 2.5;
+- a step just past each end of each table axis, an unswept corner, and grid points of the saturation and triode tables against their rows;
+- SPICE notation, with m as milli and meg as mega, and garbled values;
 - a case just past each of the tool's limits, and just inside;
 - the worst-case pick with unequal figures in both orders;
 - every bad input of the issue, each leaving the output folder empty;
