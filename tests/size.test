@@ -21,13 +21,6 @@ proc size_result {out args} {
     return [list ok [lsort [glob -nocomplain -tails -directory $out *]]]
 }
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # NOMINAL RUN
 # One run with the issue's options, read back by the tests below
 set nominal [scratch size_nominal]
@@ -51,7 +44,7 @@ test size-leaf-counts "size.tcl names a count for every leaf" -body {
 
 test size-json "prediction.json holds every case" -body {
     package require json
-    lsort [dict keys [json::json2dict [read_file [file join $nominal prediction.json]]]]
+    lsort [dict keys [json::json2dict [read_binary [file join $nominal prediction.json]]]]
 } -result [lsort {mos_tt mos_ss mos_ff mos_sf mos_fs slow_cold fast_hot_low high_v1_hot high_v1_cold}]
 
 test size-fast-hot "full scale at the fast, hot crossing with caps at wcs is at least 115 mV" -body {
@@ -257,14 +250,14 @@ proc sat_error {args} {
 
 test table-grid-point "a grid point gives its row" -body {
     set point [cocap::table::sat nmos mos_tt 27 2e-6 0 vgs 1.0]
-    set rows [split [read_file [file join $tables nmos_mos_tt.sat]] \n]
+    set rows [split [read_binary [file join $tables nmos_mos_tt.sat]] \n]
     set row [lsearch -inline -regexp $rows {^\s*2\.70*e\+01\s+2\.0+e-06\s+0\.0+e\+00\s+1\.0+e\+00\s}]
     expr {abs([dict get $point id_w] / [lindex $row 4] - 1) < 1e-9}
 } -result 1
 
 test table-triode-grid-point "a triode grid point gives its row, and vsb past 2 V is refused" -body {
     set ron [cocap::table::triode nmos mos_tt 27 0.45e-6 0.4 3.3]
-    set rows [split [read_file [file join $tables nmos_mos_tt.tri]] \n]
+    set rows [split [read_binary [file join $tables nmos_mos_tt.tri]] \n]
     set row [lsearch -inline -regexp $rows {^\s*2\.70*e\+01\s+4\.50*e-07\s+4\.0+e-01\s+3\.30*e\+00\s}]
     list [expr {abs($ron / [lindex $row 4] - 1) < 1e-9}] \
         [catch {cocap::table::triode nmos mos_tt 27 0.45e-6 2.01 3.3}]

@@ -133,6 +133,26 @@ proc cocap::frontend::points {span count} {
     return $result
 }
 
+# CL BEND
+# The nonlinearity of (Cm + dC - Cr) / (Cm + dC + Cr + FIXED) alone, where
+# FIXED is Cl and the stray on the drive node
+proc cocap::frontend::bend {cm cr fixed xs} {
+    set ys {}
+    foreach x $xs {
+        lappend ys [expr {($cm + $x - $cr) / ($cm + $x + $cr + $fixed)}]
+    }
+    return [lindex [fit $xs $ys] 2]
+}
+
+# The command line that gives DESIGN
+proc cocap::frontend::command {design} {
+    set words {cocap::size frontend}
+    foreach option {cm span vdd ibudget} {
+        lappend words -$option [cocap::spice [dict get $design $option]]
+    }
+    return [join $words]
+}
+
 # WORST CASE
 # The case whose FIGURE is least (min) or greatest (max). Equal figures keep
 # the first case in the order given.
@@ -234,12 +254,7 @@ proc cocap::frontend::design {cm span vdd ibudget} {
     set count 0
     while 1 {
         incr count
-        set a [expr {$cm + $cr + $count * $large + $stray}]
-        set ys {}
-        foreach x $xs {
-            lappend ys [expr {($cm + $x - $cr) / ($a + $x)}]
-        }
-        if {[lindex [fit $xs $ys] 2] <= $nonlinearity} {
+        if {[bend $cm $cr [expr {$count * $large + $stray}] $xs] <= $nonlinearity} {
             break
         }
         if {$count >= 200} {
@@ -518,12 +533,7 @@ proc cocap::frontend::evaluate {design case {overrides {}}} {
         lappend ys [expr {$rf * ($cmx - $cr) * $ib / $a * (1 - $residue) * (1 - $settling) * $gain / (1 + $gain)}]
     }
     lassign [fit $xs $ys] - - nonlinearity
-    set bend_ys {}
-    foreach x $xs {
-        set cmx [expr {$cm + $x}]
-        lappend bend_ys [expr {($cmx - $cr) / ($cmx + $cr + $cl + $stray)}]
-    }
-    lassign [fit $xs $bend_ys] - - bend
+    set bend [bend $cm $cr [expr {$cl + $stray}] $xs]
     set full_scale [lindex $ys end]
     set offset [lindex $ys 0]
 
@@ -590,7 +600,7 @@ proc cocap::frontend::report {design predictions} {
     set values [dict get $design values]
     set sizes [dict get $design sizes]
     set lines {}
-    lappend lines "cocap::size frontend -cm [cocap::spice [dict get $design cm]] -span [cocap::spice [dict get $design span]] -vdd [cocap::spice [dict get $design vdd]] -ibudget [cocap::spice [dict get $design ibudget]]" ""
+    lappend lines [command $design] ""
 
     lappend lines "SIZES AT MOS_TT"
     set rows [list \
@@ -660,7 +670,7 @@ proc cocap::frontend::report {design predictions} {
 # previous results or none, never half.
 proc cocap::frontend::write {folder design predictions report} {
     file mkdir $folder
-    set command "cocap::size frontend -cm [cocap::spice [dict get $design cm]] -span [cocap::spice [dict get $design span]] -vdd [cocap::spice [dict get $design vdd]] -ibudget [cocap::spice [dict get $design ibudget]]"
+    set command [command $design]
 
     set size "# Written by $command, do not edit\n"
     foreach group {values sizes passives} {
