@@ -9,7 +9,7 @@ GDSDIR ?= build/gds
 LEAVES := $(basename $(notdir $(wildcard layout/cocap_*.mag)))
 GDS := $(LEAVES:%=$(GDSDIR)/%.gds)
 
-.PHONY: all gds signoff draw tables size test clean
+.PHONY: all gds signoff draw tables size netlist test clean
 .DELETE_ON_ERROR:
 
 all: size signoff
@@ -137,6 +137,12 @@ FRONTEND := -cm 1p -span 0.75p -vdd 3.3 -ibudget 200u
 
 size: tables
 	tclsh scripts/size.tcl frontend $(FRONTEND)
+
+# BLOCK NETLIST
+# The tool writes the netlist under build/frontend. The copy in cells/ is
+# the committed schematic view, which signoff holds equal to the one built.
+netlist: size
+	cp build/frontend/cocap_frontend.spice cells/cocap_frontend.spice
 
 test: tables
 	tclsh tests/all.tcl

@@ -19,12 +19,12 @@ First review
      - With the input common mode set only through Rf, the inputs settle with a time constant of about 0.5 us and still move at the read instant. The reset edge pulls them below the range of an nmos pair. The nonlinearity comes to 1.0 to 1.2 %, full scale is 7 to 9 % low, and the block can power up with inputs and outputs at 0 V.
      - high
      - A pmos input pair, an input common-mode loop of at least 10 uS per input that trims a sink at each input, and a preset of both inputs to the reference during reset.
-     - The sizing tool refuses a loop under 10 uS per input in any case and gives 20.1 uS at mos_tt (test size-loop). Sweep at every corner and in the crossings study, start-up with rst low and high. Pending: cocap:bench:sweep, cocap:bench:startup, cocap:study:crossings
+     - The sizing tool refuses a loop under 10 uS per input in any case and gives 20.1 uS at mos_tt (test size-loop). The sweep bench on the schematic gives 0.591, 0.531 and 0.634 % at mos_tt, mos_ss and mos_ff, within 0.011 % of the Cl bend, with the input common mode moving 11 mV or less over the sweep. The start-up bench settles at its first sample with rst held low and held high at all three corners. Both are runs of the front-end schematic note, Results. Pending: cocap:study:crossings, and the extracted rows of the front end
    * - 2
      - The full-scale budget left out the capacitor corner. Cl is 89 % of the drive-node capacitance, so cap_cmim at wcs costs 8 %, and the fast, hot crossing with capacitors at wcs gives 98.7 mV against the 100 mV row.
      - high
      - Rf times Ib raised to 4.5 V, and the bias device placed near its zero-temperature-coefficient point. The tool holds at least 115 mV at that crossing.
-     - The sizing tool predicts 119.3 mV at that crossing (case fast_hot_low of the front-end sizing note, test size-fast-hot). Sweep (fs_mv) at the corners and at that crossing. Pending: cocap:bench:sweep, cocap:study:crossings
+     - The sizing tool predicts 119.3 mV at that crossing (case fast_hot_low of the front-end sizing note, test size-fast-hot). The sweep bench on the schematic gives 160.8, 148.6 and 173.5 mV at mos_tt, mos_ss and mos_ff (front-end schematic note, Results). The crossing itself is not simulated yet. Pending: cocap:study:crossings
    * - 3
      - At slow and cold with passives at bcs and Cm of 0.8 pF, V1 ends the ramp at 2.1 to 2.3 V. The charging cascode is left with 0.64 to 0.88 V and an nmos bank switch would not close.
      - medium
@@ -49,12 +49,12 @@ First review
      - rst returns the output to zero every 2 us, so settling within 1 % of the final swing is reached only at the last reset edge, and the start-up row fails for any circuit.
      - medium
      - outp minus outm sampled at the end of each measurement phase at a dC of 0.75 pF, the figure being the first sample after which all stay within 1 %.
-     - start-up testbench with tests on a settling and a never-settling case. Pending: cocap:bench:startup
+     - The start-up bench samples the output at the end of each measurement phase for 40 us and gives 3.1 us at all three corners on the schematic (front-end schematic note, Results). tests/measure.test holds the measurement to a settling, a late-settling and a never-settling case.
    * - 8
      - With V1 held by an ideal source in the noise testbench, no signal current flows and the slope dVout/dC is zero there.
      - low
      - The slope comes from a short transient in the same deck.
-     - noise testbench, compared once with the sweep's slope at mos_tt. Pending: cocap:bench:noise
+     - The noise bench's slope at mos_tt is 0.2117 mV/fF against the sweep's fitted 0.2115 mV/fF, 0.1 % apart, and the noise is 0.70 fF rms there (front-end schematic note, Results).
    * - 9
      - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
      - medium
@@ -66,7 +66,7 @@ The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs wi
 Second review
 -------------
 
-Nothing of these four cases is built yet, so none has been simulated. Each case holds for the plan as written. Its rule is written into the reason of the pending row of the part that must meet it.
+Each case holds for the plan as written. Its rule is written into the part that must meet it, or into the reason of the pending row of a part not built yet. Case 2 is met by the start-up bench. The other three parts are not built yet, so none of them has been simulated.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ Nothing of these four cases is built yet, so none has been simulated. Each case 
    * - #
      - Failing case
      - Rule for the part
-     - Pending row
+     - Covering run or pending row
    * - 1
      - The refresh nmos pair has its bulk at vss while its drain rises to twice vin, which is 3.96 V at 1.98 V without load, and an output capacitor to vss sees the same. A bench that leaves out bulks and capacitors, or runs only with load, passes this.
      - The stress figure covers every terminal pair of every pump device, bulks and capacitors included, with and without load. Devices and capacitors on vout are placed so that none sees more than 3.63 V, for example in isolated p-wells tied to vin, with Cout returned to vin.
@@ -83,7 +83,7 @@ Nothing of these four cases is built yet, so none has been simulated. Each case 
    * - 2
      - A front end that never starts gives the same wrong output in every sample, which settles at once against the last sample and passes the 20 us row. A run that ends at 20 us passes an output that still drifts.
      - The start-up figure settles against the sweep's output at a dC of 0.75 pF for the same corner and trim code, the run lasts well past 20 us, and a last sample outside 1 % fails.
-     - cocap:bench:startup
+     - The start-up bench runs the sweep's trim search and takes the sweep's last step as its target. Its runs last 40 us, and a run whose last sample lies outside 1 % gives no figure (tests/measure.test).
    * - 3
      - Layout stray can make the MSB of the bank larger than 16 LSB, so the gap between codes 15 and 16 cannot be trimmed closed. A Cm in that gap misses the 2 % row, while the five tested values of Cm all fall elsewhere.
      - In every corner and sample the trim bench also measures the output at codes 7, 8, 15, 16, 23 and 24 at a fixed Cm, and half of the largest adjacent step counts in trim.residual_pct.

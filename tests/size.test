@@ -34,9 +34,9 @@ namespace eval result {
     }
 }
 
-test size-nominal "the nominal run writes its four files" -body {
+test size-nominal "the nominal run writes its five files" -body {
     list $nominal_status [lsort [glob -tails -directory $nominal *]]
-} -result {0 {prediction.json prediction.tcl report.txt size.tcl}}
+} -result {0 {cocap_frontend.spice prediction.json prediction.tcl report.txt size.tcl}}
 
 test size-leaf-counts "size.tcl names a count for every leaf" -body {
     lsort [array names result::count]
@@ -75,9 +75,9 @@ test hand-full-scale "full scale is Rf Ib (Cm + dC - Cr) / (a + dC)" -body {
 test hand-supply "supply current is the sum of the branches fed from vdd" -body {
     set tt $result::prediction(mos_tt)
     set ibias [dict get $tt ibias]
-    # bias core 2, nbias, cascode and reference feeds 3, charging source 4,
-    # OTA tail 1, second stage 2 x sides, CMFB 2, sensing amplifier 1
-    set branches [expr {2 + 3 + 4 + 1 + 2 * $result::size(second_sides) + 2 + 1}]
+    # bias core 2, nbias feed 1, reference feed, charging source 4, OTA
+    # tail 1, second stage 2 x sides, CMFB 2, sensing amplifier 1
+    set branches [expr {2 + 1 + $result::size(reference_sides) + 4 + 1 + 2 * $result::size(second_sides) + 2 + 1}]
     set hand [expr {1e6 * $branches * $ibias}]
     expr {abs([dict get $tt supply] / $hand - 1) < 0.01}
 } -result 1

@@ -10,6 +10,8 @@ namespace eval cocap {
 source [file join [file dirname [info script]] units.tcl]
 source [file join [file dirname [info script]] tables.tcl]
 source [file join [file dirname [info script]] frontend.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 
 # OPTIONS
 # Each option is given as a dict of name {unit default}. Units are those of

@@ -57,6 +57,9 @@ namespace eval cocap::frontend {
         high_v1_cold {corner mos_ss temp -40 supply 0.9 res bcs cap bcs baseline 0.8 locked 0}
     }
 
+    # Ports in the plan's order
+    variable ports {vdd vss drive sense outp outm rst trim4 trim3 trim2 trim1 trim0}
+
     # The reference thesis, Table 7.1 and section 7.4
     variable thesis {
         cm 1e-12 span 0.75e-12 ib 2.5e-6 rf 200e3
@@ -290,11 +293,15 @@ proc cocap::frontend::design {cm span vdd ibudget} {
     set ib [expr {$charging_sides * $ibias}]
 
     # Common-mode reference
-    # One nmos unit as a diode over rppd segments, both fed with Ibias. Two
-    # hv nmos diodes in series would give about 1.6 V, which leaves the
-    # pmos pair no headroom at 2.97 V.
+    # nmos units as a diode over rppd segments, one unit and one pmos side
+    # for each Ibias of feed. Two hv nmos diodes in series would give about
+    # 1.6 V, which leaves the pmos pair no headroom at 2.97 V. The feed must
+    # return the charge 2 Cm V1 that the inputs lose when V1 falls, within
+    # half the reset phase.
+    set reference_sides [expr {int(ceil(2 * $cm * $v1_swing / ($ibias * $reset / 2)))}]
     set diode [dict get [device nmos mos_tt 27 [dict get $mirror length] 0 $ibias [expr {2 * [dict get $mirror width]}]] vgs]
-    set reference_segments [expr {max(0, round(($reference - $diode) / ($ibias * $segment)))}]
+    set reference_segments [expr {max(0, round(($reference - $diode) / ($reference_sides * $ibias * $segment)))}]
+    set reference_resistor [expr {$reference_sides * $reference_segments * $segment}]
 
     # Rf from the full-scale target
     set rf_target [expr {$full_scale * ($a + $span) / ($ib * $span)}]
@@ -308,7 +315,7 @@ proc cocap::frontend::design {cm span vdd ibudget} {
     # The pmos pair is one leaf, each side at half of the tail's Ibias.
     # Cc is set for the gain-bandwidth target at mos_tt.
     set pair [dict get $leaves cocap_hv_pair]
-    set ota [ota mos_tt 27 $vdd $ibias 1 1 [expr {$reference_segments * $segment}]]
+    set ota [ota mos_tt 27 $vdd $ibias 1 1 $reference_resistor]
     set gm1 [dict get $ota gm1]
     set cc_units [expr {max(1, round($gm1 / (2 * acos(-1) * $gbw * $unit)))}]
 
@@ -320,7 +327,7 @@ proc cocap::frontend::design {cm span vdd ibudget} {
     set found 0
     foreach sides {1 2 3 4 5 6 7 8} {
         foreach units {1 2 3 4 5 6} {
-            set second [ota mos_tt 27 $vdd $ibias $sides $units [expr {$reference_segments * $segment}]]
+            set second [ota mos_tt 27 $vdd $ibias $sides $units $reference_resistor]
             if {[dict get $second gm2] >= $gm2_target} {
                 set found 1
                 break
@@ -338,7 +345,7 @@ proc cocap::frontend::design {cm span vdd ibudget} {
     dict set design passives [dict create unit $unit large $large segment $segment stray $stray]
     dict set design values [dict create \
         ib $ib ibias $ibias rb [expr {$rb_segments * $segment}] rf $rf \
-        reference [expr {$diode + $ibias * $reference_segments * $segment}] \
+        reference [expr {$diode + $ibias * $reference_resistor}] \
         cd [expr {$cd_units * $unit}] cl [expr {$large_count * $large}] \
         cr0 [expr {$fixed * $unit}] lsb $unit cc [expr {$cc_units * $unit}] \
         a $a vgs $vgs gm1 $gm1 gm2 [dict get $second gm2] \
@@ -351,10 +358,11 @@ proc cocap::frontend::design {cm span vdd ibudget} {
         sink_length [dict get $mirror length] loop [dict get $second loop] \
         m1_width $m1_width m1_length [dict get $mirror length]]
     dict set design sizes [dict create \
-        m1_sides $m1_sides reference_segments $reference_segments rb_segments $rb_segments rf_segments $rf_segments \
+        m1_sides $m1_sides reference_sides $reference_sides reference_units $reference_sides \
+        reference_segments $reference_segments rb_segments $rb_segments rf_segments $rf_segments \
         cd_units $cd_units cc_units $cc_units large_count $large_count \
         fixed_units $fixed bank_units $bank second_sides $sides second_units $units \
-        charging_sides $charging_sides]
+        charging_sides $charging_sides bits $bits]
     dict set design leaves [count [dict get $design sizes]]
 
     # Leaf area
@@ -419,41 +427,6 @@ proc cocap::frontend::ota {corner temp vdd ibias sides units resistor} {
         sink [expr {$ibias / 4}] loop [dict get $sense gm] cgg_sense [dict get $sense cgg]]
 }
 
-# LEAF COUNTS
-# Every pmos current source is a side of a mirror_p unit on the common bias
-# gate, each side carrying Ibias: the bias core's diode and output, the
-# feeds of the nmos bias, the cascode bias and the reference, the charging
-# source, the OTA tail and second stage, two CMFB tails and the sensing
-# amplifier's tail.
-proc cocap::frontend::count {sizes} {
-    set pbias_sides [pbias_sides $sizes]
-    dict with sizes {}
-
-    # The charging source's cascode and its bias diode are units of their own
-    set mirror_p [expr {($pbias_sides + 1) / 2 + ($charging_sides + 1) / 2 + 1}]
-
-    # nmos units: M1, M2, start-up, nbias diode of two units, the bleed,
-    # the OTA loads, the second stage, the CMFB diode, the reference diode,
-    # the loop's diode and its sinks
-    set mirror [expr {($m1_sides + 1) / 2 + 1 + 1 + 2 + 1 + 1 + 2 * $second_units + 1 + 1 + 1 + 1}]
-
-    # Inverters for rst and the five trim bits, one nmos and one pmos unit each
-    incr mirror 6
-    incr mirror_p 6
-
-    # Switches: V1 reset, the output short, two input presets, and a pair
-    # per bank bit
-    set switches [expr {1 + 1 + 2 + 2 * 5}]
-    return [dict create \
-        cocap_hv_pair 5 \
-        cocap_mirror $mirror \
-        cocap_mirror_p $mirror_p \
-        cocap_rppd_segment [expr {$rb_segments + 2 * $rf_segments + $reference_segments}] \
-        cocap_cmim_unit [expr {2 * $cd_units + 2 * $cc_units + $fixed_units + $bank_units}] \
-        cocap_cmim_large $large_count \
-        cocap_switch $switches]
-}
-
 # PREDICTION
 proc cocap::frontend::predict {design} {
     variable cases
@@ -496,7 +469,8 @@ proc cocap::frontend::evaluate {design case {overrides {}}} {
     set m1_width [expr {[dict get $sizes m1_sides] * [dict get $mirror width]}]
     set ibias [bias_current $corner $temp $rb $m1_width [dict get $mirror length]]
     set ib [expr {$charging_sides * $ibias}]
-    set ota [ota $corner $temp $vdd $ibias [dict get $sizes second_sides] [dict get $sizes second_units] [expr {[dict get $sizes reference_segments] * $segment}]]
+    set ota [ota $corner $temp $vdd $ibias [dict get $sizes second_sides] [dict get $sizes second_units] \
+        [expr {[dict get $sizes reference_sides] * [dict get $sizes reference_segments] * $segment}]]
     set ota [dict merge $ota $overrides]
 
     # Trim
@@ -557,10 +531,6 @@ proc cocap::frontend::evaluate {design case {overrides {}}} {
         residual [expr {100 * abs($offset) / abs($full_scale - $offset)}] \
         loop [dict get $ota loop] sink $sink reference [dict get $ota reference] \
         pair_headroom [dict get $ota pair_headroom] gbw $gbw gain $gain]
-}
-
-proc cocap::frontend::pbias_sides {sizes} {
-    return [expr {2 + 3 + [dict get $sizes charging_sides] + 1 + 2 * [dict get $sizes second_sides] + 2 + 1}]
 }
 
 # LIMITS
@@ -697,7 +667,8 @@ proc cocap::frontend::write {folder design predictions report} {
     }
     set json [json::write object {*}$objects]
 
-    set files [list size.tcl $size prediction.tcl $prediction prediction.json $json report.txt $report\n]
+    set files [list size.tcl $size prediction.tcl $prediction prediction.json $json report.txt $report\n \
+        cocap_frontend.spice [netlist $design]]
     foreach {name text} $files {
         set channel [open [file join $folder $name.partial] w]
         puts -nonewline $channel $text

@@ -1,0 +1,452 @@
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] common.tcl]
+
+lappend auto_path [file join $root tool]
+package require cocap
+
+# Test bodies run at global level. size.test reads its results into a
+# namespace, where a global of the same name would take the value instead,
+# so this file removes the globals that it made.
+set globals_before [info globals]
+
+# Write LINES as the file NAME in FOLDER
+proc put {folder name lines} {
+    set channel [open [file join $folder $name] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# The sweep table of the outputs VOUTS, one row per grid point from dC = 0,
+# with the common mode rising from 1.20 V to 1.25 V. DCS replaces the grid.
+proc put_sweep {folder vouts {dcs {}}} {
+    set count [llength $vouts]
+    if {![llength $dcs]} {
+        for {set index 0} {$index < $count} {incr index} {
+            lappend dcs [expr {$index * 50e-15}]
+        }
+    }
+    set lines {"dc vout vcm"}
+    set index 0
+    foreach dc $dcs vout $vouts {
+        set vcm [expr {1.20 + 0.05 * $index / max($count - 1, 1)}]
+        lappend lines [format "%.6e %.9e %.6e" $dc $vout $vcm]
+        incr index
+    }
+    put $folder sweep.dat $lines
+}
+
+# A straight output of 200 mV at row 16
+proc straight {count} {
+    set vouts {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend vouts [expr {0.2 * $index / 15}]
+    }
+    return $vouts
+}
+
+# The result of BODY, or its error message with the path of FOLDER left out
+proc outcome {folder body} {
+    if {[catch {uplevel 1 $body} message] && $folder ne ""} {
+        return [string map [list $folder/ ""] $message]
+    }
+    return $message
+}
+
+# Figures of a bench as NAME VALUE pairs rounded to DIGITS decimals
+proc rounded {figures {digits 4}} {
+    set result {}
+    foreach {name value} $figures {
+        lappend result $name [format %.${digits}f $value]
+    }
+    return $result
+}
+
+set predictions [file join [scratch measure_prediction] prediction.tcl]
+put [file dirname $predictions] prediction.tcl {
+    "# Written by the measure tests, do not edit"
+    "set prediction(mos_tt) {corner mos_tt temp 27 full_scale 160.0 nonlinearity 0.58}"
+    "set prediction(mos_ss) {corner mos_ss temp 85 full_scale 200.0 nonlinearity 0.53}"
+}
+
+# NUMBERS
+test number-notation "plain and exponent notation read as numbers, a leading zero as decimal" -body {
+    set values {}
+    foreach text {1.5e-13 0.16 -2.3e-05 .5 3. +1E3 010} {
+        lappend values [format %g [cocap::measure::number $text here]]
+    }
+    set values
+} -result {1.5e-13 0.16 -2.3e-05 0.5 3 1000 10}
+
+test number-garbled "words, hexadecimal, Inf, NaN, a comma and an overflow fail" -body {
+    set codes {}
+    foreach text {abc 1.5e 0x10 Inf NaN 1,5 1e400 {}} {
+        lappend codes [catch {cocap::measure::number $text here}]
+    }
+    set codes
+} -result {1 1 1 1 1 1 1 1}
+
+# TABLES AND PAIRS
+set folder [scratch measure_tables]
+
+test table-read "blank lines and extra spaces are skipped" -body {
+    put $folder table.dat {"" "  dc   vout vcm " "0 1.5e-3 1.2" "" "5e-14  -2.3e-05 1.21 " ""}
+    cocap::measure::table [file join $folder table.dat] {dc vout vcm}
+} -result {dc {0.0 5e-14} vout {0.0015 -2.3e-5} vcm {1.2 1.21}}
+
+test table-garbled "a missing column, a non-number, a short row, no rows and no file fail" -body {
+    set messages {}
+    foreach lines {
+        {"dc vout" "0 0.1"}
+        {"dc vout vcm" "0 0.1 1.2" "5e-14 0.1x 1.2"}
+        {"dc vout vcm" "0 0.1"}
+        {"dc vout vcm" ""}
+        {}
+    } {
+        put $folder table.dat $lines
+        lappend messages [outcome $folder {cocap::measure::table [file join $folder table.dat] {dc vout vcm}}]
+    }
+    lappend messages [outcome $folder {cocap::measure::table [file join $folder none.dat] {dc vout vcm}}]
+} -result {{table.dat line 1: the header is 'dc vout', not 'dc vout vcm'} {table.dat line 3: '0.1x' is not a number} {table.dat line 2 is not a row of 3 numbers} {table.dat has a header but no rows} {table.dat is empty} {none.dat is missing}}
+
+test pairs-garbled "an extra, missing or repeated key and a line of three words fail" -body {
+    set messages {}
+    foreach lines {
+        {"target 0.16" "t90 1e-6" "tau 1e-7"}
+        {"target 0.16"}
+        {"target 0.16" "t90 1e-6" "target 0.17"}
+        {"target 0.16 V" "t90 1e-6"}
+    } {
+        put $folder pairs.dat $lines
+        lappend messages [outcome $folder {cocap::measure::pairs [file join $folder pairs.dat] {target t90}}]
+    }
+    set messages
+} -result {{pairs.dat line 3: no key 'tau' is expected, only target, t90} {pairs.dat has no 't90'} {pairs.dat line 3: 'target' is given twice} {pairs.dat line 1 is not a name and a number}}
+
+# ngspice echo gives a value to six digits with a capital E, as in 5E-14
+test ngspice-echo "a table written by ngspice echo reads back" -body {
+    set folder [scratch measure_ngspice]
+    put $folder echo.sp {
+        "Echo of a sweep table"
+        "r1 a 0 1k"
+        ".control"
+        "set num_threads=1"
+        "op"
+        "echo \"dc vout vcm\" > sweep.dat"
+        "foreach step 0 1 7 15"
+        "  let capacitance = $step * 50e-15"
+        "  let out = 0.16 - 2.3e-5 * $step"
+        "  echo \"$&capacitance $&out 1.2\" >> sweep.dat"
+        "end"
+        ".endc"
+        ".end"
+    }
+    set here [pwd]
+    cd $folder
+    try {
+        set code [catch {exec ngspice -b echo.sp >& run.txt}]
+    } finally {
+        cd $here
+    }
+    list $code [cocap::measure::table [file join $folder sweep.dat] {dc vout vcm}]
+} -result {0 {dc {0.0 5e-14 3.5e-13 7.5e-13} vout {0.16 0.159977 0.159839 0.159655} vcm {1.2 1.2 1.2 1.2}}}
+
+# SWEEP
+set folder [scratch measure_sweep]
+
+test sweep-figures "a straight 200 mV sweep against a prediction of 160 mV" -body {
+    put_sweep $folder [straight 16]
+    rounded [cocap::measure::sweep $folder mos_tt $predictions]
+} -result {sweep.fs_mv 200.0000 sweep.inl_pct 0.0000 sweep.slope_mv_per_ff 0.2667 sweep.fs_error_pct 25.0000 sweep.cm_first_v 1.2000 sweep.cm_last_v 1.2500}
+
+test sweep-corner "the prediction is that of the corner, and a corner not in the file fails" -body {
+    put_sweep $folder [straight 16]
+    list [dict get [cocap::measure::sweep $folder mos_ss $predictions] sweep.fs_error_pct] \
+        [outcome [file dirname $predictions] {cocap::measure::sweep $folder mos_ff $predictions}]
+} -result {0.0 {prediction.tcl holds no prediction for mos_ff, only mos_tt, mos_ss}}
+
+# The deviation of the least-squares line from dC / (2C + dC) is worked out
+# here with the centred sums. It is 5.39 % of the line's span over the
+# 16 points, which is 5.3 % of the full scale at dC = 0.75 pF.
+test hand-inl "the nonlinearity of dC / (2C + dC) at C = 1 pF matches the closed form" -body {
+    set xs {}
+    set ys {}
+    for {set index 0} {$index < 16} {incr index} {
+        set x [expr {$index * 50e-15}]
+        lappend xs $x
+        lappend ys [expr {$x / (2e-12 + $x)}]
+    }
+    set mean_x [expr {([tcl::mathop::+ {*}$xs]) / 16}]
+    set mean_y [expr {([tcl::mathop::+ {*}$ys]) / 16}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    set intercept [expr {$mean_y - $slope * $mean_x}]
+    set deviation 0.0
+    foreach x $xs y $ys {
+        set deviation [expr {max($deviation, abs($y - $intercept - $slope * $x))}]
+    }
+    set hand [expr {100 * $deviation / ($slope * 0.75e-12)}]
+
+    put_sweep $folder $ys
+    set measured [dict get [cocap::measure::sweep $folder mos_tt $predictions] sweep.inl_pct]
+    list [format %.2f $hand] [format %.1f [expr {100 * $deviation / [lindex $ys end]}]] \
+        [expr {abs($measured / $hand - 1) < 1e-4}]
+} -result {5.39 5.3 1}
+
+# A bump d on a straight line leaves the residual d (1 - 1/16 - 6.5^2 / 340)
+# at rows 2 and 15 alike. It moves the slope by d 6.5 / 340 per row, down
+# for the early bump and up for the late one, so the early bump is the
+# larger share of the span.
+test inl-early-late "the largest deviation is found early and late in the sweep" -body {
+    set values {}
+    foreach index {1 14} {
+        set vouts [straight 16]
+        lset vouts $index [expr {[lindex $vouts $index] + 0.002}]
+        put_sweep $folder $vouts
+        lappend values [format %.4f [dict get [cocap::measure::sweep $folder mos_tt $predictions] sweep.inl_pct]]
+    }
+    set values
+} -result {0.8156 0.8109}
+
+test sweep-rows "15 and 17 rows fail" -body {
+    set messages {}
+    foreach rows {15 17} {
+        put_sweep $folder [straight $rows]
+        lappend messages [outcome $folder {cocap::measure::sweep $folder mos_tt $predictions}]
+    }
+    set messages
+} -result {{sweep.dat has 15 rows, the sweep has 16} {sweep.dat has 17 rows, the sweep has 16}}
+
+test sweep-grid "dC 2e-18 F off the grid fails, 0.5e-18 F passes, and swapped rows fail" -body {
+    set results {}
+    foreach offset {2e-18 0.5e-18} {
+        set dcs {}
+        for {set index 0} {$index < 16} {incr index} {
+            lappend dcs [expr {$index * 50e-15 + ($index == 7 ? $offset : 0)}]
+        }
+        put_sweep $folder [straight 16] $dcs
+        lappend results [outcome $folder {lindex [cocap::measure::sweep $folder mos_tt $predictions] 0}]
+    }
+    put_sweep $folder [straight 16] [lreplace [cocap::frontend::points 0.75e-12 16] 2 3 150e-15 100e-15]
+    lappend results [outcome $folder {cocap::measure::sweep $folder mos_tt $predictions}]
+} -result {{sweep.dat row 8: dc is 3.50002e-13 F where the sweep steps to 3.5e-13 F} sweep.fs_mv {sweep.dat row 3: dc is 1.5e-13 F where the sweep steps to 1e-13 F}}
+
+test sweep-full-scale "a full scale of zero or below fails, 1 uV passes" -body {
+    set results {}
+    foreach last {0 -0.01 1e-6} {
+        set vouts [straight 16]
+        lset vouts end $last
+        put_sweep $folder $vouts
+        lappend results [outcome $folder {format %.4f [lindex [cocap::measure::sweep $folder mos_tt $predictions] 1]}]
+    }
+    set results
+} -result {{sweep.dat: the full scale is 0.0 mV, and the output must be above zero for Cm above Cr} {sweep.dat: the full scale is -10.0 mV, and the output must be above zero for Cm above Cr} 0.0010}
+
+test prediction-garbled "a missing file, a stray word, no full_scale or a full scale of zero fail" -body {
+    set other [scratch measure_prediction_garbled]
+    set messages [list [outcome $other {cocap::measure::predicted_full_scale [file join $other none.tcl] mos_tt}]]
+    foreach line {
+        "set prediction(mos_tt) {full_scale 160} extra"
+        "set prediction(mos_tt) {corner mos_tt}"
+        "set prediction(mos_tt) {full_scale 160 corner}"
+        "set prediction(mos_tt) {full_scale 0}"
+    } {
+        put $other prediction.tcl [list "# Written by the measure tests, do not edit" $line]
+        lappend messages [outcome $other {cocap::measure::predicted_full_scale [file join $other prediction.tcl] mos_tt}]
+    }
+    set messages
+} -result {{none.tcl is missing} {prediction.tcl line 2 is not a line set prediction(CASE) {DICT}} {prediction.tcl: the prediction for mos_tt has no full_scale} {prediction.tcl: the prediction for mos_tt has no full_scale} {prediction.tcl: the predicted full scale of mos_tt is 0.0 mV, not above zero}}
+
+test prediction-not-run "a command in the prediction file fails and does not run" -body {
+    set other [scratch measure_prediction_command]
+    set marker [file join $other ran]
+    put $other prediction.tcl [list "# Written by the measure tests, do not edit" \
+        "set prediction(mos_tt) {full_scale 160}" [list exec touch $marker]]
+    list [outcome $other {cocap::measure::predicted_full_scale [file join $other prediction.tcl] mos_tt}] \
+        [file exists $marker]
+} -result {{prediction.tcl line 3 is not a line set prediction(CASE) {DICT}} 0}
+
+# SETTLING
+# Times are in seconds, and the target is 100 mV with a band of 1 mV.
+test settle-hand "settling on a made-up run after t90 = 1.5 us" -body {
+    # At 2 us the output overshoots to 200 mV. From 3 us on every sample
+    # is within 1 mV of 100 mV, so it settles 1.5 us after t90.
+    set times {0 1e-6 2e-6 3e-6 4e-6 5e-6}
+    set values {0 0.05 0.2 0.0995 0.1005 0.1}
+    format %.3f [expr {1e6 * [cocap::measure::settle $times $values 0.1 0.01 1.5e-6]}]
+} -result 1.500
+
+test settle-band "a sample just outside the band on either side is out, just inside is in" -body {
+    set results {}
+    foreach value {0.10101 0.10099 0.09899 0.09901} {
+        lappend results [cocap::measure::settle {1 2 3 4} [list 0 0.1 $value 0.1] 0.1 0.01 0]
+    }
+    set results
+} -result {4 2 4 2}
+
+test settle-outlier "an outlier early and an outlier late each hold the settling off" -body {
+    list [cocap::measure::settle {1 2 3 4 5} {0.1 0.12 0.1 0.1 0.1} 0.1 0.01 0] \
+        [cocap::measure::settle {1 2 3 4 5} {0.1 0.1 0.1 0.12 0.1} 0.1 0.01 0]
+} -result {3 5}
+
+test settle-never "a last sample outside the band fails and names it and the target" -body {
+    outcome "" {cocap::measure::settle {1 2 3 4 5} {0 0.1 0.1 0.1 0.0985} 0.1 0.01 0}
+} -result {the output never settles, the last sample is 0.0985 V at 5 s and the target 0.1 V}
+
+test settle-start "samples before t90 are left out, one at t90 counts, and none after fails" -body {
+    list [cocap::measure::settle {1 2 3 4} {0 0 0.1 0.1} 0.1 0.01 2.5] \
+        [cocap::measure::settle {1 2 3 4} {0 0 0.1 0.1} 0.1 0.01 3] \
+        [outcome "" {cocap::measure::settle {1 2 3 4} {0 0 0.1 0.1} 0.1 0.01 4.5}]
+} -result {0.5 0 {no sample at or after 4.5 s}}
+
+test settle-garbled "times that do not rise, unequal lists and a target of zero fail" -body {
+    list [outcome "" {cocap::measure::settle {1 2 2 3} {0.1 0.1 0.1 0.1} 0.1 0.01 0}] \
+        [outcome "" {cocap::measure::settle {1 2 3} {0.1 0.1} 0.1 0.01 0}] \
+        [outcome "" {cocap::measure::settle {1 2 3} {0 0 0} 0 0.01 0}]
+} -result {{the sample times do not rise at 2 s} {3 sample times for 2 values} {the target 0 V is not above zero}}
+
+# START-UP
+# Samples every 2 us from 0 to 30 us, with t90 at 1 us. The low run
+# reaches 160 mV at 6 us and the high run at 12 us.
+set folder [scratch measure_startup]
+
+proc put_startup {folder run first {last 0.16}} {
+    set lines {"time vout"}
+    for {set index 0} {$index < 16} {incr index} {
+        set vout [expr {$index < $first ? 0.05 : ($index == 15 ? $last : 0.16)}]
+        lappend lines [format "%.6e %.6e" [expr {$index * 2e-6}] $vout]
+    }
+    put $folder startup_$run.dat $lines
+}
+
+test startup-figures "the low run's figure comes first, then the high run's" -body {
+    put $folder startup_reference.dat {"target 0.16" "t90 1e-6"}
+    put_startup $folder low 3
+    put_startup $folder high 6
+    rounded [cocap::measure::startup $folder] 3
+} -result {startup.settle_us 5.000 startup.settle_us 11.000}
+
+test startup-never "a high run that ends outside the band fails, though the low run settles" -body {
+    put $folder startup_reference.dat {"target 0.16" "t90 1e-6"}
+    put_startup $folder low 3
+    put_startup $folder high 6 0.1617
+    outcome $folder {cocap::measure::startup $folder}
+} -result {startup_high.dat: the output never settles, the last sample is 0.1617 V at 3e-05 s and the target 0.16 V}
+
+test startup-reference "a target of zero, a missing t90 and a missing run file fail" -body {
+    set messages {}
+    put_startup $folder low 3
+    put_startup $folder high 6
+    foreach lines {{"target 0" "t90 1e-6"} {"target 0.16"}} {
+        put $folder startup_reference.dat $lines
+        lappend messages [outcome $folder {cocap::measure::startup $folder}]
+    }
+    put $folder startup_reference.dat {"target 0.16" "t90 1e-6"}
+    file delete [file join $folder startup_high.dat]
+    lappend messages [outcome $folder {cocap::measure::startup $folder}]
+} -result {{startup_reference.dat: the target 0.0 V is not above zero} {startup_reference.dat has no 't90'} {startup_high.dat is missing}}
+
+# NOISE
+set folder [scratch measure_noise]
+
+# 150 mV over 0.75 pF is 0.2 mV/fF, and 80 uV rms over that is 0.4 fF rms.
+test noise-hand "slope and capacitance noise against a hand calculation" -body {
+    put $folder noise.dat {"onoise 80e-6" "vout_zero 0.01" "vout_span 0.16" "span 0.75e-12"}
+    rounded [cocap::measure::noise $folder]
+} -result {noise.slope_mv_per_ff 0.2000 noise.cnoise_ff 0.4000}
+
+test noise-limits "a slope of zero or below, a negative noise and a zero span fail, and just inside passes" -body {
+    set results {}
+    foreach {onoise span vout_span} {
+        80e-6 0.75e-12 0.01
+        80e-6 0.75e-12 0.009
+        80e-6 0.75e-12 0.0101
+        -1e-12 0.75e-12 0.16
+        0 0.75e-12 0.16
+        80e-6 0 0.16
+    } {
+        put $folder noise.dat [list "onoise $onoise" "vout_zero 0.01" "vout_span $vout_span" "span $span"]
+        lappend results [outcome $folder {format %.4f [lindex [cocap::measure::noise $folder] end]}]
+    }
+    set results
+} -result {{noise.dat: the slope is 0 V/F, not above zero} {noise.dat: the slope is -1.333e+09 V/F, not above zero} 600.0000 {noise.dat: the output noise -1e-12 V is negative} 0.0000 {noise.dat: the span 0.0 F is not above zero}}
+
+# ENTRY POINT
+# The script runs as signoff runs it, with only the variables given
+set output [scratch measure_output]
+
+proc measure_run {variables args} {
+    set out [file join $::output stdout.txt]
+    set err [file join $::output stderr.txt]
+    set command [list env -u SIGNOFF_DIR -u SIGNOFF_CORNER {*}$variables \
+        [info nameofexecutable] [file join $::root scripts measure.tcl] {*}$args]
+    set code [catch {exec {*}$command >$out 2>$err} message options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "not run: $message"}]
+    }
+    list $code [string trim [read_binary $out]] [string trim [read_binary $err]]
+}
+
+test script-sweep "the sweep prints its six figures and nothing else" -body {
+    set folder [scratch measure_script_sweep]
+    set vouts {}
+    foreach dc [cocap::frontend::points 0.75e-12 16] {
+        lappend vouts [expr {$dc / (2e-12 + $dc)}]
+    }
+    put_sweep $folder $vouts
+    measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt] sweep -prediction $predictions
+} -result {0 {fs_mv = 272.727
+inl_pct = 5.38807
+slope_mv_per_ff = 0.360672
+fs_error_pct = 70.4545
+cm_first_v = 1.2
+cm_last_v = 1.25} {}}
+
+test script-startup "start-up prints the same name twice, low run first" -body {
+    set folder [scratch measure_script_startup]
+    put $folder startup_reference.dat {"target 0.16" "t90 1e-6"}
+    put_startup $folder low 6
+    put_startup $folder high 3
+    measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_ss] startup
+} -result {0 {settle_us = 11
+settle_us = 5} {}}
+
+test script-fail "a garbled file exits 1 with one line on stderr and no figure" -body {
+    set folder [scratch measure_script_fail]
+    put $folder noise.dat {"onoise 80e-6" "vout_zero 0.01" "vout_span 0.16" "span 0.75p"}
+    lassign [measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt] noise] code out err
+    list $code $out [string map [list $folder/ ""] $err]
+} -result {1 {} {measure noise: noise.dat line 4: '0.75p' is not a number}}
+
+test script-usage "a missing variable, an unknown bench, a stray option and a missing prediction fail" -body {
+    set folder [scratch measure_script_usage]
+    put_sweep $folder [straight 16]
+    set variables [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt]
+    list [measure_run [list SIGNOFF_DIR=$folder] sweep -prediction $predictions] \
+        [measure_run $variables supply] \
+        [measure_run $variables sweep -prediction] \
+        [string map [list $folder/ ""] [measure_run $variables sweep -prediction $folder/none.tcl]]
+} -result {{1 {} {measure sweep: SIGNOFF_CORNER is not set}} {1 {} {measure supply: no bench 'supply', only sweep, startup, noise}} {1 {} {measure sweep: the only option is -prediction PATH, not '-prediction'}} {1 {} {measure sweep: none.tcl is missing}}}
+
+# A flat output of 100 mV has a full scale but no line span
+test script-flat "a nonlinearity that is not finite fails" -body {
+    set folder [scratch measure_script_flat]
+    put_sweep $folder [lrepeat 16 0.1]
+    measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt] sweep -prediction $predictions
+} -result {1 {} {measure sweep: sweep.inl_pct is Inf, not a finite number}}
+
+apply {{before} {
+    foreach name [info globals] {
+        if {$name ni $before} {
+            uplevel #0 [list unset $name]
+        }
+    }
+}} $globals_before
+
+cleanupTests

@@ -1,0 +1,323 @@
+namespace eval cocap::measure {
+    variable benches {sweep startup noise}
+
+    # SWEEP GRID
+    # The sweep deck steps dC from 0 to 0.75 pF in 16 points. Its echo
+    # rounds dC, so a point may lie up to 1e-18 F off the grid.
+    variable points 16
+    variable step 50e-15
+    variable rounding 1e-18
+
+    # Start-up settles within 1 % of the sweep's full-scale output
+    variable band 0.01
+}
+
+proc cocap::measure::fail {message} {
+    error $message {} {COCAP MEASURE}
+}
+
+# NUMBERS
+# A number as ngspice echo prints it, in plain or exponent notation. Tcl
+# would read a leading zero as octal, so scan converts the text.
+proc cocap::measure::number {text where} {
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
+        fail "$where: '$text' is not a number"
+    }
+    set value [scan $text %g]
+    if {abs($value) == Inf} {
+        fail "$where: '$text' is out of range"
+    }
+    return $value
+}
+
+# The number and text of each line of PATH that is not blank
+proc cocap::measure::lines {path} {
+    if {![file isfile $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] ne ""} {
+            lappend result $number $line
+        }
+    }
+    return $result
+}
+
+# TABLES
+# A header of COLUMNS, then one or more rows of numbers. Returns a dict of
+# each column's values.
+proc cocap::measure::table {path columns} {
+    set rows [lines $path]
+    if {![llength $rows]} {
+        fail "$path is empty"
+    }
+    set rows [lassign $rows number header]
+    set header [regexp -all -inline {\S+} $header]
+    if {[join $header] ne [join $columns]} {
+        fail "$path line $number: the header is '[join $header]', not '[join $columns]'"
+    }
+    if {![llength $rows]} {
+        fail "$path has a header but no rows"
+    }
+    set result [dict create]
+    foreach column $columns {
+        dict set result $column {}
+    }
+    foreach {number line} $rows {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $columns]} {
+            fail "$path line $number is not a row of [llength $columns] numbers"
+        }
+        foreach column $columns word $words {
+            dict lappend result $column [number $word "$path line $number"]
+        }
+    }
+    return $result
+}
+
+# PAIRS
+# Lines of a name and a number, one for each of KEYS and no others
+proc cocap::measure::pairs {path keys} {
+    set result [dict create]
+    foreach {number line} [lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
+            fail "$path line $number is not a name and a number"
+        }
+        lassign $words key text
+        if {$key ni $keys} {
+            fail "$path line $number: no key '$key' is expected, only [join $keys {, }]"
+        }
+        if {[dict exists $result $key]} {
+            fail "$path line $number: '$key' is given twice"
+        }
+        dict set result $key [number $text "$path line $number"]
+    }
+    foreach key $keys {
+        if {![dict exists $result $key]} {
+            fail "$path has no '$key'"
+        }
+    }
+    return $result
+}
+
+# PREDICTION
+# The sizing tool writes a line set prediction(CASE) {DICT} for each case.
+# The lines are read as lists and nothing in the file is run, so a stray
+# command cannot act and a loop cannot hang the measurement.
+proc cocap::measure::predicted_full_scale {path corner} {
+    set cases [dict create]
+    foreach {number line} [lines $path] {
+        if {[string index [string trimleft $line] 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 3 || [lindex $line 0] ne "set"
+            || ![regexp {^prediction\(([^()]+)\)$} [lindex $line 1] -> name]} {
+            fail "$path line $number is not a line set prediction(CASE) {DICT}"
+        }
+        if {[dict exists $cases $name]} {
+            fail "$path line $number: the case $name is given twice"
+        }
+        dict set cases $name [lindex $line 2]
+    }
+    if {![dict exists $cases $corner]} {
+        fail "$path holds no prediction for $corner, only [join [dict keys $cases] {, }]"
+    }
+    set values [dict get $cases $corner]
+    if {[catch {dict exists $values full_scale} found] || !$found} {
+        fail "$path: the prediction for $corner has no full_scale"
+    }
+    set full_scale [number [dict get $values full_scale] "$path: full_scale of $corner"]
+    if {$full_scale <= 0} {
+        fail "$path: the predicted full scale of $corner is $full_scale mV, not above zero"
+    }
+    return $full_scale
+}
+
+# SWEEP
+proc cocap::measure::sweep {folder corner prediction} {
+    variable points
+    variable step
+    variable rounding
+    set path [file join $folder sweep.dat]
+    set table [table $path {dc vout vcm}]
+
+    # Grid
+    set dcs [dict get $table dc]
+    if {[llength $dcs] != $points} {
+        fail "$path has [llength $dcs] rows, the sweep has $points"
+    }
+    set row 0
+    foreach dc $dcs {
+        set grid [expr {$row * $step}]
+        incr row
+        if {abs($dc - $grid) > $rounding} {
+            fail "$path row $row: dc is $dc F where the sweep steps to $grid F"
+        }
+    }
+
+    # Full scale
+    set vouts [dict get $table vout]
+    set full_scale [expr {1e3 * [lindex $vouts end]}]
+    if {$full_scale <= 0} {
+        fail "$path: the full scale is $full_scale mV, and the output must be above zero for Cm above Cr"
+    }
+    set predicted [predicted_full_scale $prediction $corner]
+
+    # Line
+    lassign [cocap::frontend::fit $dcs $vouts] slope intercept percent
+
+    set vcms [dict get $table vcm]
+    return [list \
+        sweep.fs_mv $full_scale \
+        sweep.inl_pct $percent \
+        sweep.slope_mv_per_ff [expr {1e-12 * $slope}] \
+        sweep.fs_error_pct [expr {100.0 * ($full_scale - $predicted) / $predicted}] \
+        sweep.cm_first_v [lindex $vcms 0] \
+        sweep.cm_last_v [lindex $vcms end]]
+}
+
+# SETTLING
+# The time after START of the first sample from which every sample, itself
+# included, lies within TOLERANCE times TARGET of TARGET. Samples before
+# START are left out. An output that is outside at the last sample has not
+# settled, and that fails.
+proc cocap::measure::settle {times values target tolerance start} {
+    if {[llength $times] != [llength $values]} {
+        fail "[llength $times] sample times for [llength $values] values"
+    }
+    if {$target <= 0} {
+        fail "the target $target V is not above zero"
+    }
+    set previous -Inf
+    foreach time $times {
+        if {$time <= $previous} {
+            fail "the sample times do not rise at $time s"
+        }
+        set previous $time
+    }
+    if {![llength $times] || [lindex $times end] < $start} {
+        fail "no sample at or after $start s"
+    }
+
+    set band [expr {$tolerance * $target}]
+    set last [lindex $values end]
+    if {abs($last - $target) > $band} {
+        fail [format "the output never settles, the last sample is %.6g V at %.6g s and the target %.6g V" \
+            $last [lindex $times end] $target]
+    }
+    set index [expr {[llength $times] - 1}]
+    while {$index > 0 && [lindex $times $index-1] >= $start
+        && abs([lindex $values $index-1] - $target) <= $band} {
+        incr index -1
+    }
+    return [expr {[lindex $times $index] - $start}]
+}
+
+# START-UP
+# The low run holds rst low during the vdd ramp and the high run holds it
+# high. Each gives one figure under the same name, low first.
+proc cocap::measure::startup {folder} {
+    variable band
+    set path [file join $folder startup_reference.dat]
+    set reference [pairs $path {target t90}]
+    set target [dict get $reference target]
+    if {$target <= 0} {
+        fail "$path: the target $target V is not above zero"
+    }
+
+    set figures {}
+    foreach run {low high} {
+        set path [file join $folder startup_$run.dat]
+        set table [table $path {time vout}]
+        set code [catch {
+            settle [dict get $table time] [dict get $table vout] $target $band [dict get $reference t90]
+        } seconds options]
+        if {$code && [dict get $options -errorcode] eq {COCAP MEASURE}} {
+            fail "$path: $seconds"
+        } elseif {$code} {
+            return -options $options $seconds
+        }
+        lappend figures startup.settle_us [expr {1e6 * $seconds}]
+    }
+    return $figures
+}
+
+# NOISE
+# The slope comes from the deck's own short transient, as the noise
+# analysis holds V1 and carries no signal current.
+proc cocap::measure::noise {folder} {
+    set path [file join $folder noise.dat]
+    set values [pairs $path {onoise vout_zero vout_span span}]
+    set onoise [dict get $values onoise]
+    set span [dict get $values span]
+    if {$span <= 0} {
+        fail "$path: the span $span F is not above zero"
+    }
+    set slope [expr {([dict get $values vout_span] - [dict get $values vout_zero]) / $span}]
+    if {$slope <= 0} {
+        fail "$path: the slope is [format %.4g $slope] V/F, not above zero"
+    }
+    if {$onoise < 0} {
+        fail "$path: the output noise $onoise V is negative"
+    }
+    return [list \
+        noise.slope_mv_per_ff [expr {1e-12 * $slope}] \
+        noise.cnoise_ff [expr {1e15 * $onoise / $slope}]]
+}
+
+# ENTRY POINT
+# Gives the figure lines of a bench run in SIGNOFF_DIR at SIGNOFF_CORNER.
+# Every figure is worked out before any is given, so a failure gives none.
+proc cocap::measure::main {arguments} {
+    variable benches
+    global env
+    set bench [lindex $arguments 0]
+    if {$bench ni $benches} {
+        fail "no bench '$bench', only [join $benches {, }]"
+    }
+    set prediction [file join $cocap::root build frontend prediction.tcl]
+    set rest [lrange $arguments 1 end]
+    if {[llength $rest] == 2 && [lindex $rest 0] eq "-prediction"} {
+        set prediction [lindex $rest 1]
+    } elseif {[llength $rest]} {
+        fail "the only option is -prediction PATH, not '[join $rest]'"
+    }
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            fail "$name is not set"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+    if {![file isdirectory $folder]} {
+        fail "the run folder $folder (SIGNOFF_DIR) is missing"
+    }
+
+    switch -- $bench {
+        sweep {
+            set figures [sweep $folder $env(SIGNOFF_CORNER) $prediction]
+        }
+        startup {
+            set figures [startup $folder]
+        }
+        noise {
+            set figures [noise $folder]
+        }
+    }
+
+    # signoff reads a bench's figures without the bench's name
+    set lines {}
+    foreach {name value} $figures {
+        if {!(abs($value) < Inf)} {
+            fail "$name is $value, not a finite number"
+        }
+        lappend lines "[string range $name [string length $bench.] end] = [format %.6g $value]"
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,186 @@
+# INSTANCES
+# The block as a list of instances, each a name, a leaf and its pins in the
+# leaf's port order. A transistor is a number of leaf units, a resistor a
+# chain of segments and a capacitor a number of units side by side, so no
+# instance carries m=.
+proc cocap::frontend::instances {sizes} {
+    dict with sizes {}
+    set list {}
+
+    # Bias core
+    # M1 holds its Vgs across Rb and M2 follows it, so that Ibias = Vgs / Rb.
+    # The start-up stack of two diodes from pbias to M1's drain conducts
+    # only while pbias sits near vdd, that is while the core carries no
+    # current. One diode leaked 4 % of Ibias at mos_ff.
+    lappend list [list xcore_mirror cocap_mirror_p {pbias bias_y pbias vdd vdd}]
+    for {set index 1} {$index <= ($m1_sides + 1) / 2} {incr index} {
+        set second [expr {2 * $index <= $m1_sides ? "bias_y" : "vss"}]
+        lappend list [list xcore_m1_$index cocap_mirror [list bias_y $second bias_x vss vss]]
+    }
+    lappend list [list xcore_m2 cocap_mirror {pbias pbias bias_y bias_x vss}]
+    lappend list [list xcore_startup1 cocap_mirror {pbias pbias pbias startup vss}]
+    lappend list [list xcore_startup2 cocap_mirror {startup startup startup bias_y vss}]
+    lappend list {*}[chain xrb bias_x vss $rb_segments rb]
+
+    # pmos current sources
+    # Every source is one side of a mirror_p unit on pbias at Ibias. The
+    # sides are paired into units in the order listed.
+    set sides {nbias}
+    for {set index 0} {$index < $reference_sides} {incr index} {
+        lappend sides reference
+    }
+    for {set index 0} {$index < $charging_sides} {incr index} {
+        lappend sides charging
+    }
+    lappend sides tail cmfb_tail_p cmfb_tail_m loop_tail
+    for {set index 0} {$index < $second_sides} {incr index} {
+        lappend sides outp outm
+    }
+    if {[llength $sides] % 2} {
+        lappend sides vdd
+    }
+    set unit 0
+    foreach {first second} $sides {
+        lappend list [list xsource[incr unit] cocap_mirror_p [list $first $second pbias vdd vdd]]
+    }
+
+    # Charging source cascode
+    # The cascode gates sit on the common-mode reference, which keeps both
+    # devices in saturation up to a V1 of about the reference plus one Vth.
+    for {set index 1} {$index <= ($charging_sides + 1) / 2} {incr index} {
+        lappend list [list xcascode$index cocap_mirror_p {drive drive reference charging vdd}]
+    }
+
+    # nmos bias and common-mode reference
+    lappend list [list xnbias1 cocap_mirror {nbias nbias nbias vss vss}]
+    lappend list [list xnbias2 cocap_mirror {nbias nbias nbias vss vss}]
+    lappend list {*}[chain xrref reference reference_diode $reference_segments rref]
+    for {set index 1} {$index <= $reference_units} {incr index} {
+        lappend list [list xreference$index cocap_mirror {reference_diode reference_diode reference_diode vss vss}]
+    }
+
+    # OTA first stage
+    lappend list [list xpair cocap_hv_pair {sense reference_input first_p first_m tail vdd vss}]
+    lappend list [list xload cocap_mirror {first_p first_m cmfb vss vss}]
+    for {set index 1} {$index <= $cc_units} {incr index} {
+        lappend list [list xcc_p$index cocap_cmim_unit {first_p outp}]
+        lappend list [list xcc_m$index cocap_cmim_unit {first_m outm}]
+    }
+
+    # OTA second stage
+    for {set index 1} {$index <= $second_units} {incr index} {
+        lappend list [list xdriver_p$index cocap_mirror {outp outp first_p vss vss}]
+        lappend list [list xdriver_m$index cocap_mirror {outm outm first_m vss vss}]
+    }
+
+    # Output common-mode feedback
+    # Each pair compares one output with the reference. The output sides
+    # feed the diode that sets the first-stage loads, so a high output
+    # common mode lowers the loads' current and raises the drivers' gates.
+    lappend list [list xcmfb_p cocap_hv_pair {outp reference cmfb vss cmfb_tail_p vdd vss}]
+    lappend list [list xcmfb_m cocap_hv_pair {outm reference cmfb vss cmfb_tail_m vdd vss}]
+    lappend list [list xcmfb_diode cocap_mirror {cmfb cmfb cmfb vss vss}]
+
+    # Input common-mode loop
+    # The reference half of the sensing amplifier drains into the loop's
+    # diode, less a bleed of a quarter of Ibias. The sinks copy the diode
+    # one to one into the two inputs.
+    lappend list [list xloop_sense cocap_hv_pair {sense reference_input vss vss loop_tail vdd vss}]
+    lappend list [list xloop_reference cocap_hv_pair {reference reference loop_gate loop_gate loop_tail vdd vss}]
+    lappend list [list xloop_diode cocap_mirror {loop_gate vss loop_gate vss vss}]
+    lappend list [list xloop_bleed cocap_mirror {loop_gate vss nbias vss vss}]
+    lappend list [list xsink cocap_mirror {sense reference_input loop_gate vss vss}]
+
+    # Feedback
+    lappend list {*}[chain xrf_p outm sense $rf_segments rf_p]
+    lappend list {*}[chain xrf_m outp reference_input $rf_segments rf_m]
+    for {set index 1} {$index <= $cd_units} {incr index} {
+        lappend list [list xcd_p$index cocap_cmim_unit {sense outm}]
+        lappend list [list xcd_m$index cocap_cmim_unit {reference_input outp}]
+    }
+
+    # Drive node
+    # The bottom plates, which carry the substrate stray, face the drive
+    # node and vss so that the inputs see as little of it as possible.
+    for {set index 1} {$index <= $large_count} {incr index} {
+        lappend list [list xcl$index cocap_cmim_large {drive vss}]
+    }
+    for {set index 1} {$index <= $fixed_units} {incr index} {
+        lappend list [list xcr$index cocap_cmim_unit {reference_input drive}]
+    }
+
+    # Trim bank
+    # A set bit joins its plate to V1, a clear bit returns it to vss.
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        for {set index 1} {$index <= (1 << $bit)} {incr index} {
+            lappend list [list xbank${bit}_$index cocap_cmim_unit [list reference_input bank$bit]]
+        }
+        lappend list [list xbank${bit}_set cocap_switch [list drive bank$bit trim$bit trim${bit}_b vdd vss]]
+        lappend list [list xbank${bit}_clear cocap_switch [list bank$bit vss trim${bit}_b trim$bit vdd vss]]
+    }
+
+    # Reset
+    lappend list [list xreset_drive cocap_switch {drive vss rst rst_b vdd vss}]
+    lappend list [list xreset_output cocap_switch {outp outm rst rst_b vdd vss}]
+    lappend list [list xpreset_sense cocap_switch {sense reference rst rst_b vdd vss}]
+    lappend list [list xpreset_reference cocap_switch {reference_input reference rst rst_b vdd vss}]
+
+    # Inverters
+    set inputs {rst}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend inputs trim$bit
+    }
+    foreach input $inputs {
+        lappend list [list xinvert_${input}_n cocap_mirror [list ${input}_b ${input}_b $input vss vss]]
+        lappend list [list xinvert_${input}_p cocap_mirror_p [list ${input}_b ${input}_b $input vdd vdd]]
+    }
+    return $list
+}
+
+# A chain of COUNT rppd segments from FROM to TO
+proc cocap::frontend::chain {prefix from to count net} {
+    set list {}
+    set node $from
+    for {set index 1} {$index <= $count} {incr index} {
+        set next [expr {$index == $count ? $to : "${net}_$index"}]
+        lappend list [list $prefix$index cocap_rppd_segment [list $node $next vss]]
+        set node $next
+    }
+    return $list
+}
+
+# LEAF COUNTS
+proc cocap::frontend::count {sizes} {
+    set counts [dict create]
+    foreach instance [instances $sizes] {
+        dict incr counts [lindex $instance 1]
+    }
+    return $counts
+}
+
+# The pmos sides on pbias that carry Ibias from vdd, the bias core's two
+# included and spare sides on vdd left out
+proc cocap::frontend::pbias_sides {sizes} {
+    set count 0
+    foreach instance [instances $sizes] {
+        lassign $instance name leaf pins
+        lassign $pins first second gate source
+        if {$leaf eq "cocap_mirror_p" && $gate eq "pbias" && $source eq "vdd"} {
+            incr count [expr {($first ne "vdd") + ($second ne "vdd")}]
+        }
+    }
+    return $count
+}
+
+# NETLIST
+proc cocap::frontend::netlist {design} {
+    variable ports
+    set lines [list "* cocap_frontend, written by [command $design], do not edit" ""]
+    lappend lines ".subckt cocap_frontend $ports"
+    foreach instance [instances [dict get $design sizes]] {
+        lassign $instance name leaf pins
+        lappend lines "$name [join $pins] $leaf"
+    }
+    lappend lines ".ends"
+    return [join $lines \n]\n
+}

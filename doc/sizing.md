@@ -55,12 +55,12 @@ The front end follows the plan's circuit. The tool fixes its branches as whole l
 2. **Cl.** The fewest large units whose Cl bend at mos_tt, a least-squares fit of dC / (a + dC) over the 16 sweep points, is within the 0.6 % target.
 3. **Ib.** The charging current gives a V1 swing of 1.2 V at mos_tt. It is four pmos sides of Ibias.
 4. **Bias core.** M1 is the number of nmos mirror sides, one to eight, whose Vgs moves least from -40 to 85 C at mos_tt. Rb is the number of rppd segments that sets Ibias = Vgs / Rb. The zero-temperature-coefficient point lies at a current density above what one 4 um side gives at 4 uA, so the tool takes one side.
-5. **Reference.** One nmos unit as a diode over rppd segments, both at Ibias, for 1.2 V. Two hv nmos diodes in series give about 1.6 V, which leaves the pmos pair no headroom at 2.97 V. The plan's diode stack is replaced for that reason.
+5. **Reference.** nmos units as a diode under rppd segments for 1.2 V, one unit and one pmos side for each Ibias of feed. Two hv nmos diodes in series give about 1.6 V, which leaves the pmos pair no headroom at 2.97 V. The plan's diode stack is replaced for that reason. When V1 falls at the start of reset, Cm and Cr pull the inputs down, and the reference returns their charge 2 Cm V1 through the preset switches. The tool takes the fewest sides that return it within half the reset phase, three at 1 pF and 1.2 V.
 6. **Rf and Cd.** Rf is the number of segments for 160 mV at mos_tt. Cd sets the transimpedance bandwidth near 0.8 MHz.
 7. **OTA.** The pmos pair is one pair leaf at Ibias / 2 per side. Cc is set for 5 MHz of gain-bandwidth at mos_tt. The second stage takes the fewest pmos sides, then the fewest nmos units, whose gm puts the second pole at 2.5 times the gain-bandwidth over the 1 pF load and Cd.
 8. **Input common-mode loop.** A pmos sensing pair (inputs against the reference, two pair leaves) has its reference side drain into an nmos diode, with a bleed of Ibias / 4 from the nmos bias beside it. The diode's Ibias / 4 is copied one to one into the sink at each input. The loop transconductance per input is then the gm of one reference-side device, about 20 uS.
 
-The leaf counts add up these branches, six inverters for rst and the trim bits (one nmos and one pmos unit each, as there is no logic leaf), and fourteen switches (V1 reset, output short, two input presets and a pair per bank bit).
+The tool writes these branches as the block's netlist, with six inverters for rst and the trim bits (one nmos and one pmos unit each, as there is no logic leaf) and fourteen switches (V1 reset, output short, two input presets and a pair per bank bit). The leaf counts are counted from that netlist. The front-end schematic note describes it.
 
 ## Prediction
 
@@ -88,7 +88,7 @@ The tool refuses a design whose full scale falls below 115 mV, whose nonlinearit
 
 ## Results
 
-These come from `make size` with the nominal options, on the tables that `make tables` built at the commit that adds this note.
+These come from `make size` with the nominal options, on the tables that `make tables` built at the commit that adds the block netlist.
 
 | Quantity | Value | Realisation |
 |---|---|---|
@@ -100,7 +100,7 @@ These come from `make size` with the nominal options, on the tables that `make t
 | Cl | 17.61 pF | 13 large cap_cmim |
 | Cr0 | 697.5 fF | 31 unit caps |
 | LSB | 22.5 fF | one unit cap, 31 in the bank |
-| reference | 1.20 V | one nmos unit over 23 segments |
+| reference | 1.22 V | three nmos units under 8 segments, fed by three pmos sides |
 | OTA pair | 20 um / 1 um | gm 33.6 uS at gm/ID 16.8 |
 | OTA Cc | 1.08 pF | 48 unit caps per side |
 | OTA second stage | 32 um / 2 um | 3 pmos sides per output, gm 148 uS |
@@ -109,26 +109,26 @@ These come from `make size` with the nominal options, on the tables that `make t
 | Leaf | Count |
 |---|---|
 | cocap_hv_pair | 5 |
-| cocap_mirror | 25 |
-| cocap_mirror_p | 19 |
-| cocap_rppd_segment | 167 |
+| cocap_mirror | 28 |
+| cocap_mirror_p | 18 |
+| cocap_rppd_segment | 152 |
 | cocap_cmim_unit | 222 |
 | cocap_cmim_large | 13 |
 | cocap_switch | 14 |
 
-The leaves alone take 33,500 um2, against the plan's 27,000 and the limit of 50,000. The rppd segments take 9,250 um2, of which Rb and the reference take 3,380 because Ibias is only 4 uA.
+The leaves alone take 32,900 um2, against the plan's 27,000 and the limit of 50,000. The rppd segments take 8,420 um2, of which Rb and the reference take 2,550 because Ibias is only 4 uA.
 
 | Case | Ib (uA) | Full scale (mV) | Nonlinearity (%) | Supply (uA) | V1 (V) | vdd - 1.0 V | Code at 1 pF |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 15.96 | 161.0 | 0.580 | 75.8 | 1.200 | 2.300 | 13 |
-| mos_ss | 14.40 | 142.8 | 0.533 | 68.4 | 0.994 | 1.970 | 10 |
-| mos_ff | 17.74 | 174.1 | 0.635 | 84.3 | 1.462 | 2.630 | 18 |
-| mos_sf | 16.54 | 166.9 | 0.580 | 78.6 | 1.244 | 2.300 | 13 |
-| mos_fs | 15.36 | 154.9 | 0.580 | 73.0 | 1.155 | 2.300 | 13 |
-| slow_cold | 16.26 | 159.1 | 0.533 | 77.2 | 1.122 | 1.970 | 10 |
-| fast_hot_low | 12.25 | 119.3 | 0.523 | 58.2 | 0.830 | 1.970 | 10 |
-| high_v1_hot | 18.26 | 187.2 | 0.649 | 86.7 | 1.539 | 1.970 | 18 |
-| high_v1_cold | 20.39 | 205.3 | 0.649 | 96.9 | 1.718 | 1.970 | 18 |
+| mos_tt | 15.96 | 161.0 | 0.580 | 79.8 | 1.200 | 2.300 | 13 |
+| mos_ss | 14.40 | 142.8 | 0.533 | 72.0 | 0.994 | 1.970 | 10 |
+| mos_ff | 17.74 | 174.1 | 0.635 | 88.7 | 1.462 | 2.630 | 18 |
+| mos_sf | 16.54 | 166.9 | 0.580 | 82.7 | 1.244 | 2.300 | 13 |
+| mos_fs | 15.36 | 154.9 | 0.580 | 76.8 | 1.155 | 2.300 | 13 |
+| slow_cold | 16.26 | 159.1 | 0.533 | 81.3 | 1.122 | 1.970 | 10 |
+| fast_hot_low | 12.25 | 119.3 | 0.523 | 61.2 | 0.830 | 1.970 | 10 |
+| high_v1_hot | 18.26 | 187.2 | 0.649 | 91.3 | 1.539 | 1.970 | 18 |
+| high_v1_cold | 20.39 | 205.3 | 0.649 | 101.9 | 1.718 | 1.970 | 18 |
 
 The lowest full scale is 119.3 mV at fast_hot_low, above the tool's 115 mV. The highest V1 is 1.718 V at high_v1_cold, 0.25 V below its limit. With a loop of 20 uS the input common-mode residue is below 0.001 %, so the nonlinearity is the Cl bend.
 
@@ -140,7 +140,7 @@ The lowest full scale is 119.3 mV at fast_hot_low, above the tool's 115 mV. The 
 | feedback resistor | 276 kOhm | 200 kOhm |
 | full scale | 161.0 mV | 136.4 mV |
 | nonlinearity | 0.58 % | 0.17 % without stray, 0.67 % with 0.25 pF |
-| supply current | 76 uA | 145 uA, at 5 V |
+| supply current | 80 uA | 145 uA, at 5 V |
 
 The thesis figures are for comparison only. Its nonlinearity was estimated with an ideal capacitor bank and corrected by inverting its equation 7.7, where our figure is the analog output's own.
 

@@ -1,0 +1,89 @@
+# Front-end schematic
+
+`cocap::size frontend` writes the block's netlist beside its sizes, as build/frontend/cocap_frontend.spice. `make netlist` copies it to cells/cocap_frontend.spice, which is the committed schematic view. The sign-off configuration's rebuilt check holds the two equal, so a change to the tool that moves the netlist fails CI until the new netlist is committed. The netlist uses the leaf cells only. Every device is a repeated leaf instance, and no instance carries m=.
+
+## Circuit
+
+| Part | Realisation | Instances |
+|---|---|---|
+| bias core | M1, one nmos side with its Vgs across Rb of 38 segments; M2 follows M1 into the pmos diode | xcore_mirror, xcore_m1_1, xcore_m2, xrb1 to xrb38 |
+| start-up | two nmos diode units in series from pbias to M1's drain | xcore_startup1, xcore_startup2 |
+| pmos sources | one side of a mirror_p unit on pbias for each Ibias | xsource1 to xsource10 |
+| charging source | 4 sides, cascoded by 2 mirror_p units whose gates sit on the reference | xsource, xcascode1, xcascode2 |
+| nmos bias | a diode of two nmos units fed by one pmos side | xnbias1, xnbias2 |
+| common-mode reference | 3 nmos diode units under 8 segments, fed by 3 pmos sides, about 1.22 V | xreference1 to 3, xrref1 to xrref8 |
+| OTA first stage | the pmos pair leaf on a tail of Ibias, nmos loads set by the CMFB | xpair, xload |
+| OTA second stage | 4 nmos units and 3 pmos sides per output, Cc of 48 unit caps per side | xdriver_p1 to 4, xdriver_m1 to 4, xcc_p, xcc_m |
+| output CMFB | two pair leaves, each comparing one output with the reference, into an nmos diode | xcmfb_p, xcmfb_m, xcmfb_diode |
+| input common-mode loop | a sensing pair leaf on both inputs against a pair leaf on the reference, a diode less a bleed of Ibias/4, one sink unit into the two inputs | xloop_sense, xloop_reference, xloop_diode, xloop_bleed, xsink |
+| feedback | Rf of 53 segments and Cd of 32 unit caps per side | xrf_p, xrf_m, xcd_p, xcd_m |
+| drive node | Cl of 13 large cap_cmim, Cr0 of 31 unit caps | xcl, xcr |
+| trim bank | 2^b unit caps for bit b on plate bank b, a transmission gate to V1 and one to vss | xbank |
+| reset | transmission gates from V1 to vss, between the outputs and from each input to the reference | xreset_drive, xreset_output, xpreset_sense, xpreset_reference |
+| inverters | one nmos and one pmos unit for rst and each trim bit | xinvert |
+
+Counts follow from the tool's sizes at mos_tt and change with them. The tool counts the leaves from the same list of instances that it writes, so size.tcl and the netlist cannot disagree. tests/netlist.test checks the ports against the plan's order, the pin count of every instance against its leaf, every inner net for a second connection, each resistor chain for its length, the bank's binary weights, and the sense of the feedback.
+
+The plan's table differs from this netlist in three places.
+
+- The common-mode reference is fed by three pmos sides, not one. When V1 falls at the start of reset, Cm and Cr pull both inputs down, and the reference must return about 2 Cm V1, or 2.4 pC, through the preset switches. The tool takes the fewest sides that return it within half the reset phase.
+- The cascode gates of the charging source sit on the common-mode reference, so the cascode needs no bias branch of its own. The cascode stays in saturation up to a V1 of about the reference plus one pmos Vth, some 2 V, above the 1.72 V of the highest crossing.
+- The bias core's start-up is a stack of two nmos diode units from pbias to the drain of M1. With no current in the core, pbias sits near vdd and the stack lifts M2's gate. In operation pbias sits about 1 V below vdd, which leaves each diode well below its threshold. A single diode leaked 150 nA, about 4 % of Ibias, into M1 at mos_ff, where vdd is 3.63 V and the pmos Vgs is least. The stack leaks under 1 pA at the three locked corners in a DC operating point of the block.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 3.3 V, 2.97 to 3.63 V |
+| vss | ground | |
+| drive | output | V1, the sensor's drive plate |
+| sense | input | the sensor's sense plate, the OTA input on the Cm side |
+| outp, outm | output | differential output, positive for Cm above Cr |
+| rst | input | high resets |
+| trim4 to trim0 | input | the bank code, static |
+
+## Testbenches
+
+Each bench is a plain ngspice deck under benches/ that the sign-off configuration names. It feeds the block from {vdd}, loads each output with 1 pF to vss and the drive node with 0.25 pF, and holds the sensor as an ideal capacitor of 1 pF plus dC from drive to sense. A period is a reset phase of 0.5 us from the DC operating point, which is the reset state, and a measurement phase of 1.5 us. The output is read 2 ns before the next reset edge. scripts/measure.tcl turns the files that a deck writes into the figures, and tests/measure.test holds it to its rules.
+
+| Bench | Runs | Figures |
+|---|---|---|
+| supply | one period at code 16 and dC = 0 | idd_ua, the average vdd current over the period |
+| sweep | the trim search at dC = 0, then one period at each dC from 0 to 0.75 pF in 50 fF steps | fs_mv, inl_pct, fs_error_pct, and slope_mv_per_ff, cm_first_v and cm_last_v for reading |
+| startup | the trim search, the sweep's last step as the target, then two runs of 40 us from a vdd ramp of 1 us with rst held low and held high until 2 us | settle_us for each ramp run |
+| noise | one period at dC = 0 and one at 0.75 pF for the slope, then .noise from 1 kHz to 1 MHz with rst low and the drive node held at the middle of the ramp | cnoise_ff, and slope_mv_per_ff for reading |
+
+The trim search in benches/trim_search.ngspice is a successive approximation from the MSB on the sign of the output at dC = 0. It then runs the code found and the next one up and keeps the one nearer to zero. The sweep and the start-up bench both source it, so the start-up target is the sweep's output at 0.75 pF for the same corner and code. tests/trim_search.test runs the search on a stand-in deck whose output crosses zero at a chosen code.
+
+The start-up figure is the time from vdd at 90 % to the first sample after which every sample stays within 1 % of the target. A run whose last sample lies outside 1 % gives no figure, which fails the row. The noise bench holds the drive node through an ideal switch to a testbench source, as .noise needs a DC operating point, and its title line says so. With V1 held no signal current flows, so the slope comes from the two transients in the same deck.
+
+## Results
+
+These figures come from `signoff run signoff/frontend.toml` on the schematic, at the commit that adds this note. They are in build/signoff/frontend/spec/values.csv of that run. The prediction is the tool's for the same corner, from `make size`. The reference thesis gives figures for its own prototype at one condition (*Capacitive Sensor Interface Circuits*, section 7.4 and Table 7.1).
+
+| Figure | Limit | mos_tt | predicted | mos_ss | predicted | mos_ff | predicted | Thesis |
+|---|---|---|---|---|---|---|---|---|
+| supply current (uA) | at most 200 | 79.6 | 79.8 | 71.8 | 72.0 | 88.4 | 88.7 | 145, at 5 V |
+| full scale (mV) | at least 100 | 160.8 | 161.0 | 148.6 | 142.8 | 173.5 | 174.1 | 136.4 |
+| nonlinearity (% FS) | at most 1 | 0.591 | 0.580 | 0.531 | 0.533 | 0.634 | 0.635 | 0.17 without stray, 0.67 with 0.25 pF |
+| prediction error (%) | -15 to 15 | -0.09 | | 4.08 | | -0.32 | | |
+| start-up (us) | at most 20 | 3.10 | not predicted | 3.10 | not predicted | 3.10 | not predicted | not given |
+| noise (fF rms), stretch | at most 3 | 0.70 | not predicted | 0.91 | not predicted | 0.52 | not predicted | not given in fF |
+| trim code at 1 pF | | 13 | 13 | 9 | 10 | 18 | 18 | |
+
+- Every schematic item passes at the three locked corners. The rows themselves stay open until the block is tiled and extracted.
+- The full scale at mos_ss is 4.1 % above the prediction because the search finds code 9 where the tool predicts 10. One code moves the output at dC = 0 by about 3 % of full scale, and full scale is read at 0.75 pF without removing that offset, as the specification defines it.
+- Both start-up runs at every corner settle at the first sample after the ramp, 3.1 us after vdd reaches 90 %. The clock starts at 2 us, so no earlier sample exists.
+- The input common mode at the read instant rises by 10 to 11 mV from dC = 0 to 0.75 pF at each corner (1.209 to 1.220 V at mos_tt). The loop holds it within that, and the nonlinearity stays within 0.011 % of the Cl bend that the tool predicts.
+- The noise bench's slope at mos_tt is 0.2117 mV/fF, from two points at code 16. The sweep's fitted slope is 0.2115 mV/fF at code 13. They differ by 0.1 %.
+
+## What was not run
+
+- Mismatch. No row of this issue has samples, and the trim rows that do wait for the trim bench.
+- The crossings outside the locked corners. The study is the pending row cocap:study:crossings.
+- Anything after extraction. The block has no layout yet.
+
+## Known weaknesses
+
+- During reset the input sinks draw about 2 uA from the reference through the preset switches, which pulls the reference about 0.1 V below its 1.22 V. The inputs therefore start each measurement about 0.1 V below the level that the loop then holds. The loop closes that step in well under the 1.5 us phase, and the sweep's nonlinearity shows no residue from it, but the CMFB and the cascode gates share the same node and see the same dip.
+- The supply, noise and start-up benches run at the fixed code 16 or at the searched code, not at the code that a production trim of the same sample would give for every Cm. The trim bench will cover that.
