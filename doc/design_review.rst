@@ -59,7 +59,7 @@ First review
      - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
      - medium
      - The trim walk starts at the tool's predicted code, about four transients per Cm, and one extracted transient is timed at the first block run.
-     - CI duration recorded here at each landing that changes the benches. Pending: cocap:trim, cocap:bench:trim
+     - CI duration recorded here at each landing that changes the benches. With the supply, sweep, start-up and noise benches at three corners on the schematic, .ci/run on a clean clone held to two cores took 260 s. Pending: cocap:trim, cocap:bench:trim
 
 The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs with a Cm of 0.8 pF), the trim range at both capacitor corners, the supply current (about 150 uA at the worst crossing), the area (25,000 to 33,000 um2), the noise (about 0.4 fF) and the damping of the differential loop.
 

@@ -293,7 +293,7 @@ proc cocap::frontend::design {cm span vdd ibudget} {
     set ib [expr {$charging_sides * $ibias}]
 
     # Common-mode reference
-    # nmos units as a diode over rppd segments, one unit and one pmos side
+    # rppd segments over nmos units as a diode, one unit and one pmos side
     # for each Ibias of feed. Two hv nmos diodes in series would give about
     # 1.6 V, which leaves the pmos pair no headroom at 2.97 V. The feed must
     # return the charge 2 Cm V1 that the inputs lose when V1 falls, within
@@ -358,7 +358,7 @@ proc cocap::frontend::design {cm span vdd ibudget} {
         sink_length [dict get $mirror length] loop [dict get $second loop] \
         m1_width $m1_width m1_length [dict get $mirror length]]
     dict set design sizes [dict create \
-        m1_sides $m1_sides reference_sides $reference_sides reference_units $reference_sides \
+        m1_sides $m1_sides reference_sides $reference_sides \
         reference_segments $reference_segments rb_segments $rb_segments rf_segments $rf_segments \
         cd_units $cd_units cc_units $cc_units large_count $large_count \
         fixed_units $fixed bank_units $bank second_sides $sides second_units $units \

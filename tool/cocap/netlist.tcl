@@ -55,7 +55,7 @@ proc cocap::frontend::instances {sizes} {
     lappend list [list xnbias1 cocap_mirror {nbias nbias nbias vss vss}]
     lappend list [list xnbias2 cocap_mirror {nbias nbias nbias vss vss}]
     lappend list {*}[chain xrref reference reference_diode $reference_segments rref]
-    for {set index 1} {$index <= $reference_units} {incr index} {
+    for {set index 1} {$index <= $reference_sides} {incr index} {
         lappend list [list xreference$index cocap_mirror {reference_diode reference_diode reference_diode vss vss}]
     }
 
