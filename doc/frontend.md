@@ -87,3 +87,4 @@ These figures come from `signoff run signoff/frontend.toml` on the schematic, at
 
 - During reset the input sinks draw about 2 uA from the reference through the preset switches, which pulls the reference about 0.1 V below its 1.22 V. The inputs therefore start each measurement about 0.1 V below the level that the loop then holds. The loop closes that step in well under the 1.5 us phase, and the sweep's nonlinearity shows no residue from it, but the CMFB and the cascode gates share the same node and see the same dip.
 - The supply, noise and start-up benches run at the fixed code 16 or at the searched code, not at the code that a production trim of the same sample would give for every Cm. The trim bench will cover that.
+- The start-up row does not see the loss of the start-up stack. In a probe that removed the stack from a copy of the netlist, not committed, the start-up bench gave 7.1 us at mos_tt and at mos_ff with rst held low and high. The core came up between 4 and 8 us without the stack, so a block without it still passes the 20 us row at those corners. With the stack the figure is 3.1 us.
