@@ -173,7 +173,7 @@ test netlist-feedback-sense "Rf and Cd return each output to the input of the ot
 } -result {xcd_m1 {reference_input outp} xcd_p1 {sense outm} xrf_m1 {outp rf_m_1} xrf_p1 {outm rf_p_1}}
 
 # HAND COUNTS
-test netlist-pbias-sides "the pmos sides fed from vdd on pbias, counted by hand" -body {
+test netlist-pbias-sides "the pmos sides fed from vdd on pbias are the sum of the branches" -body {
     # core 2, nbias 1, reference, charging 4, tail 1, CMFB 2, loop 1,
     # second stage 2 x sides
     expr {[cocap::frontend::pbias_sides [dict get $design sizes]]

@@ -27,7 +27,7 @@ Counts follow from the tool's sizes at mos_tt and change with them. The tool cou
 The plan's table differs from this netlist in three places.
 
 - The common-mode reference is fed by three pmos sides, not one. When V1 falls at the start of reset, Cm and Cr pull both inputs down, and the reference must return about 2 Cm V1, or 2.4 pC, through the preset switches. The tool takes the fewest sides that return it within half the reset phase.
-- The cascode gates of the charging source sit on the common-mode reference, so the cascode needs no bias branch of its own. By hand, the cascode stays in saturation up to a V1 of about the reference plus one pmos Vth, some 2 V, which is above the 1.72 V that the tool predicts at the highest crossing. That crossing is not simulated yet.
+- The cascode gates of the charging source sit on the common-mode reference, so the cascode needs no bias branch of its own. Estimated from the reference and one pmos Vth, the cascode stays in saturation up to a V1 of about 2 V, which is above the 1.72 V that the tool predicts at the highest crossing. That crossing is not simulated yet.
 - The bias core's start-up is a stack of two nmos diode units from pbias to the drain of M1. With no current in the core, pbias sits near vdd and the stack lifts M2's gate. In operation pbias sits about 1 V below vdd, which leaves each diode well below its threshold. A single diode leaked 150 nA, about 4 % of Ibias, into M1 at mos_ff, where vdd is 3.63 V and the pmos Vgs is least. The stack leaks under 1 pA at the three locked corners in a DC operating point of the block.
 
 ## Ports
