@@ -20,6 +20,15 @@ proc run {args} {
     return [list $code [lindex $lines end]]
 }
 
+proc write_lines {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    foreach line $lines {
+        puts $channel $line
+    }
+    close $channel
+}
+
 proc read_binary {path} {
     set channel [open $path rb]
     set data [read $channel]

@@ -5,18 +5,6 @@ source [file join [file dirname [info script]] common.tcl]
 lappend auto_path [file join $root tool]
 package require cocap
 
-# Test bodies run at global level. size.test reads its results into a
-# namespace, where a global of the same name would take the value instead,
-# so this file removes the globals that it made.
-set globals_before [info globals]
-
-# Write LINES as the file NAME in FOLDER
-proc put {folder name lines} {
-    set channel [open [file join $folder $name] w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
 # The sweep table of the outputs VOUTS, one row per grid point from dC = 0,
 # with the common mode rising from 1.20 V to 1.25 V. DCS replaces the grid.
 proc put_sweep {folder vouts {dcs {}}} {
@@ -33,7 +21,7 @@ proc put_sweep {folder vouts {dcs {}}} {
         lappend lines [format "%.6e %.9e %.6e" $dc $vout $vcm]
         incr index
     }
-    put $folder sweep.dat $lines
+    write_lines [file join $folder sweep.dat] $lines
 }
 
 # A straight output of 200 mV at row 16
@@ -63,7 +51,7 @@ proc rounded {figures {digits 4}} {
 }
 
 set predictions [file join [scratch measure_prediction] prediction.tcl]
-put [file dirname $predictions] prediction.tcl {
+write_lines [file join [file dirname $predictions] prediction.tcl] {
     "# Written by the measure tests, do not edit"
     "set prediction(mos_tt) {corner mos_tt temp 27 full_scale 160.0 nonlinearity 0.58}"
     "set prediction(mos_ss) {corner mos_ss temp 85 full_scale 200.0 nonlinearity 0.53}"
@@ -90,7 +78,7 @@ test number-garbled "words, hexadecimal, Inf, NaN, a comma and an overflow fail"
 set folder [scratch measure_tables]
 
 test table-read "blank lines and extra spaces are skipped" -body {
-    put $folder table.dat {"" "  dc   vout vcm " "0 1.5e-3 1.2" "" "5e-14  -2.3e-05 1.21 " ""}
+    write_lines [file join $folder table.dat] {"" "  dc   vout vcm " "0 1.5e-3 1.2" "" "5e-14  -2.3e-05 1.21 " ""}
     cocap::measure::table [file join $folder table.dat] {dc vout vcm}
 } -result {dc {0.0 5e-14} vout {0.0015 -2.3e-5} vcm {1.2 1.21}}
 
@@ -103,7 +91,7 @@ test table-garbled "a missing column, a non-number, a short row, no rows and no 
         {"dc vout vcm" ""}
         {}
     } {
-        put $folder table.dat $lines
+        write_lines [file join $folder table.dat] $lines
         lappend messages [outcome $folder {cocap::measure::table [file join $folder table.dat] {dc vout vcm}}]
     }
     lappend messages [outcome $folder {cocap::measure::table [file join $folder none.dat] {dc vout vcm}}]
@@ -117,7 +105,7 @@ test pairs-garbled "an extra, missing or repeated key and a line of three words 
         {"target 0.16" "t90 1e-6" "target 0.17"}
         {"target 0.16 V" "t90 1e-6"}
     } {
-        put $folder pairs.dat $lines
+        write_lines [file join $folder pairs.dat] $lines
         lappend messages [outcome $folder {cocap::measure::pairs [file join $folder pairs.dat] {target t90}}]
     }
     set messages
@@ -126,7 +114,7 @@ test pairs-garbled "an extra, missing or repeated key and a line of three words 
 # ngspice echo gives a value to six digits with a capital E, as in 5E-14
 test ngspice-echo "a table written by ngspice echo reads back" -body {
     set folder [scratch measure_ngspice]
-    put $folder echo.sp {
+    write_lines [file join $folder echo.sp] {
         "Echo of a sweep table"
         "r1 a 0 1k"
         ".control"
@@ -256,7 +244,7 @@ test prediction-garbled "a missing file, a stray word, no full_scale or a full s
         "set prediction(mos_tt) {full_scale 160 corner}"
         "set prediction(mos_tt) {full_scale 0}"
     } {
-        put $other prediction.tcl [list "# Written by the measure tests, do not edit" $line]
+        write_lines [file join $other prediction.tcl] [list "# Written by the measure tests, do not edit" $line]
         lappend messages [outcome $other {cocap::measure::predicted_full_scale [file join $other prediction.tcl] mos_tt}]
     }
     set messages
@@ -265,7 +253,7 @@ test prediction-garbled "a missing file, a stray word, no full_scale or a full s
 test prediction-not-run "a command in the prediction file fails and does not run" -body {
     set other [scratch measure_prediction_command]
     set marker [file join $other ran]
-    put $other prediction.tcl [list "# Written by the measure tests, do not edit" \
+    write_lines [file join $other prediction.tcl] [list "# Written by the measure tests, do not edit" \
         "set prediction(mos_tt) {full_scale 160}" [list exec touch $marker]]
     list [outcome $other {cocap::measure::predicted_full_scale [file join $other prediction.tcl] mos_tt}] \
         [file exists $marker]
@@ -321,18 +309,18 @@ proc put_startup {folder run first {last 0.16}} {
         set vout [expr {$index < $first ? 0.05 : ($index == 15 ? $last : 0.16)}]
         lappend lines [format "%.6e %.6e" [expr {$index * 2e-6}] $vout]
     }
-    put $folder startup_$run.dat $lines
+    write_lines [file join $folder startup_$run.dat] $lines
 }
 
 test startup-figures "the low run's figure comes first, then the high run's" -body {
-    put $folder startup_reference.dat {"target 0.16" "t90 1e-6"}
+    write_lines [file join $folder startup_reference.dat] {"target 0.16" "t90 1e-6"}
     put_startup $folder low 3
     put_startup $folder high 6
     rounded [cocap::measure::startup $folder] 3
 } -result {startup.settle_us 5.000 startup.settle_us 11.000}
 
 test startup-never "a high run that ends outside the band fails, though the low run settles" -body {
-    put $folder startup_reference.dat {"target 0.16" "t90 1e-6"}
+    write_lines [file join $folder startup_reference.dat] {"target 0.16" "t90 1e-6"}
     put_startup $folder low 3
     put_startup $folder high 6 0.1617
     outcome $folder {cocap::measure::startup $folder}
@@ -343,10 +331,10 @@ test startup-reference "a target of zero, a missing t90 and a missing run file f
     put_startup $folder low 3
     put_startup $folder high 6
     foreach lines {{"target 0" "t90 1e-6"} {"target 0.16"}} {
-        put $folder startup_reference.dat $lines
+        write_lines [file join $folder startup_reference.dat] $lines
         lappend messages [outcome $folder {cocap::measure::startup $folder}]
     }
-    put $folder startup_reference.dat {"target 0.16" "t90 1e-6"}
+    write_lines [file join $folder startup_reference.dat] {"target 0.16" "t90 1e-6"}
     file delete [file join $folder startup_high.dat]
     lappend messages [outcome $folder {cocap::measure::startup $folder}]
 } -result {{startup_reference.dat: the target 0.0 V is not above zero} {startup_reference.dat has no 't90'} {startup_high.dat is missing}}
@@ -356,7 +344,7 @@ set folder [scratch measure_noise]
 
 # 150 mV over 0.75 pF is 0.2 mV/fF, and 80 uV rms over that is 0.4 fF rms.
 test noise-hand "slope and capacitance noise against a hand calculation" -body {
-    put $folder noise.dat {"onoise 80e-6" "vout_zero 0.01" "vout_span 0.16" "span 0.75e-12"}
+    write_lines [file join $folder noise.dat] {"onoise 80e-6" "vout_zero 0.01" "vout_span 0.16" "span 0.75e-12"}
     rounded [cocap::measure::noise $folder]
 } -result {noise.slope_mv_per_ff 0.2000 noise.cnoise_ff 0.4000}
 
@@ -370,7 +358,7 @@ test noise-limits "a slope of zero or below, a negative noise and a zero span fa
         0 0.75e-12 0.16
         80e-6 0 0.16
     } {
-        put $folder noise.dat [list "onoise $onoise" "vout_zero 0.01" "vout_span $vout_span" "span $span"]
+        write_lines [file join $folder noise.dat] [list "onoise $onoise" "vout_zero 0.01" "vout_span $vout_span" "span $span"]
         lappend results [outcome $folder {format %.4f [lindex [cocap::measure::noise $folder] end]}]
     }
     set results
@@ -410,7 +398,7 @@ cm_last_v = 1.25} {}}
 
 test script-startup "start-up prints the same name twice, low run first" -body {
     set folder [scratch measure_script_startup]
-    put $folder startup_reference.dat {"target 0.16" "t90 1e-6"}
+    write_lines [file join $folder startup_reference.dat] {"target 0.16" "t90 1e-6"}
     put_startup $folder low 6
     put_startup $folder high 3
     measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_ss] startup
@@ -419,7 +407,7 @@ settle_us = 5} {}}
 
 test script-fail "a garbled file exits 1 with one line on stderr and no figure" -body {
     set folder [scratch measure_script_fail]
-    put $folder noise.dat {"onoise 80e-6" "vout_zero 0.01" "vout_span 0.16" "span 0.75p"}
+    write_lines [file join $folder noise.dat] {"onoise 80e-6" "vout_zero 0.01" "vout_span 0.16" "span 0.75p"}
     lassign [measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt] noise] code out err
     list $code $out [string map [list $folder/ ""] $err]
 } -result {1 {} {measure noise: noise.dat line 4: '0.75p' is not a number}}
@@ -440,13 +428,5 @@ test script-flat "a nonlinearity that is not finite fails" -body {
     put_sweep $folder [lrepeat 16 0.1]
     measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt] sweep -prediction $predictions
 } -result {1 {} {measure sweep: sweep.inl_pct is Inf, not a finite number}}
-
-apply {{before} {
-    foreach name [info globals] {
-        if {$name ni $before} {
-            uplevel #0 [list unset $name]
-        }
-    }
-}} $globals_before
 
 cleanupTests

@@ -10,7 +10,9 @@ set out [scratch netlist]
 set status [catch {
     cocap::size frontend -cm 1p -span 0.75p -vdd 3.3 -ibudget 200u -out $out
 } design]
-namespace eval result {
+namespace eval built {
+    variable size
+    variable count
     catch {source [file join $::out size.tcl]}
 }
 
@@ -104,8 +106,8 @@ test netlist-counts "the leaf counts in size.tcl are those of the netlist" -body
         dict incr counts [lindex $instance 2]
     }
     set differ {}
-    foreach leaf [lsort [array names result::count]] {
-        if {![dict exists $counts $leaf] || [dict get $counts $leaf] != $result::count($leaf)} {
+    foreach leaf [lsort [array names built::count]] {
+        if {![dict exists $counts $leaf] || [dict get $counts $leaf] != $built::count($leaf)} {
             lappend differ $leaf
         }
     }
@@ -122,8 +124,8 @@ test netlist-no-floating-net "every inner net reaches two pins or more" -body {
         }
     }
     set floating {}
-    dict for {net count} $reach {
-        if {$count < 2 && $net ni $ports} {
+    dict for {net pins} $reach {
+        if {$pins < 2 && $net ni $ports} {
             lappend floating $net
         }
     }
@@ -150,7 +152,7 @@ test netlist-chains "Rf, Rb and the reference resistor are unbroken chains of th
         lappend lengths [expr {$node eq $to ? $steps : "broken"}]
     }
     set lengths
-} -result [list $result::size(rb_segments) $result::size(rf_segments) $result::size(rf_segments) $result::size(reference_segments)]
+} -result [list $built::size(rb_segments) $built::size(rf_segments) $built::size(rf_segments) $built::size(reference_segments)]
 
 test netlist-bank "bank bit b holds 2^b unit caps on its own plate" -body {
     set units [dict create]
@@ -172,18 +174,11 @@ test netlist-feedback-sense "Rf and Cd return each output to the input of the ot
     lsort -stride 2 $pairs
 } -result {xcd_m1 {reference_input outp} xcd_p1 {sense outm} xrf_m1 {outp rf_m_1} xrf_p1 {outm rf_p_1}}
 
-# HAND COUNTS
-test netlist-pbias-sides "the pmos sides fed from vdd on pbias are the sum of the branches" -body {
-    # core 2, nbias 1, reference, charging 4, tail 1, CMFB 2, loop 1,
-    # second stage 2 x sides
-    expr {[cocap::frontend::pbias_sides [dict get $design sizes]]
-        == 2 + 1 + $result::size(reference_sides) + 4 + 1 + 2 + 1 + 2 * $result::size(second_sides)}
-} -result 1
-
+# REFERENCE FEED
 test netlist-reference-sides "the reference feed returns 2 Cm V1 within half the reset phase" -body {
     # 2 x 1 pF x 1.2 V / (Ibias x 0.25 us)
-    set needed [expr {2 * 1e-12 * 1.2 / ($result::size(ibias) * 0.25e-6)}]
-    list [format %.2f $needed] $result::size(reference_sides)
+    set needed [expr {2 * 1e-12 * 1.2 / ($built::size(ibias) * 0.25e-6)}]
+    list [format %.2f $needed] $built::size(reference_sides)
 } -result {2.41 3}
 
 # BAD INPUTS

@@ -27,7 +27,12 @@ set nominal [scratch size_nominal]
 set nominal_status [catch {
     cocap::size frontend -cm 1p -span 0.75p -vdd 3.3 -ibudget 200u -out $nominal
 } design]
+# The arrays are declared here, as a global of the same name that an
+# earlier test file left would otherwise take the values.
 namespace eval result {
+    variable size
+    variable count
+    variable prediction
     catch {
         source [file join $::nominal size.tcl]
         source [file join $::nominal prediction.tcl]

@@ -209,15 +209,6 @@ exit ${CODE:-0}}
 close $channel
 file attributes $stand_in -permissions 0755
 
-proc write_lines {path lines} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    foreach line $lines {
-        puts $channel $line
-    }
-    close $channel
-}
-
 # A made-up table on the full grid, with the header before each block as
 # wrdata writes it
 proc grid_lines {columns} {

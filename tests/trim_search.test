@@ -9,9 +9,7 @@ proc search {null {deck trim_stand_in.sp}} {
     set folder [scratch trim_search]
     set text [read_binary [file join $::root tests cases $deck]]
     set text [string map [list NULL $null SCRIPT [file join $::root benches trim_search.ngspice]] $text]
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $text
-    close $channel
+    write_lines [file join $folder deck.sp] [list $text]
     catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output
     if {[regexp -line {^Error.*$} $output error]} {
         return $error
