@@ -12,6 +12,7 @@ source [file join [file dirname [info script]] tables.tcl]
 source [file join [file dirname [info script]] frontend.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] trim.tcl]
 
 # OPTIONS
 # Each option is given as a dict of name {unit default}. Units are those of
@@ -38,7 +39,8 @@ proc cocap::options {command arguments spec} {
     foreach {name entry} $spec {
         lassign $entry unit default
         set text [expr {[dict exists $values $name] ? [dict get $values $name] : $default}]
-        if {$unit eq ""} {
+        # An option without a default stays empty until it is given
+        if {$unit eq "" || ($text eq "" && ![dict exists $values $name])} {
             dict set result $name $text
         } else {
             dict set result $name [value $text $unit "$command -$name"]

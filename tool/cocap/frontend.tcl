@@ -643,6 +643,9 @@ proc cocap::frontend::write {folder design predictions report} {
     set command [command $design]
 
     set size "# Written by $command, do not edit\n"
+    foreach name {cm span vdd ibudget} {
+        append size "set size($name) [dict get $design $name]\n"
+    }
     foreach group {values sizes passives} {
         dict for {name value} [dict get $design $group] {
             append size "set size($name) $value\n"

@@ -321,3 +321,111 @@ proc cocap::measure::main {arguments} {
     }
     return [join $lines \n]
 }
+
+# TRIM
+# The trim bench's run log holds a point line for each transient, a walk
+# line for each sensor, the full scale and the six carry codes. An error
+# line of the walk or of ngspice fails the run.
+namespace eval cocap::measure {
+    variable carries {7 8 15 16 23 24}
+}
+
+proc cocap::measure::trim_log {path} {
+    variable carries
+    set walks {}
+    set full_scale ""
+    set carry [dict create]
+    foreach {number line} [lines $path] {
+        set where "$path:$number"
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- $line {
+            {^trim error: } {
+                fail "$where: [string range $line 12 end]"
+            }
+            {^(Error|ERROR)\M} {
+                fail "$where: ngspice: $line"
+            }
+            {^walk } {
+                if {[llength $words] != 5} {
+                    fail "$where: a walk line has a sensor, a first code, a code and an output, not '$line'"
+                }
+                lassign $words - sensor first code value
+                lappend walks [list [number $sensor $where] [code $first $where] [code $code $where] [number $value $where]]
+            }
+            {^full_scale } {
+                if {[llength $words] != 2 || $full_scale ne ""} {
+                    fail "$where: one full_scale line with one output, not '$line'"
+                }
+                set full_scale [number [lindex $words 1] $where]
+            }
+            {^carry } {
+                if {[llength $words] != 3} {
+                    fail "$where: a carry line has a code and an output, not '$line'"
+                }
+                set code [code [lindex $words 1] $where]
+                if {$code ni $carries || [dict exists $carry $code]} {
+                    fail "$where: code $code is not one of the carries [join $carries {, }] or comes twice"
+                }
+                dict set carry $code [number [lindex $words 2] $where]
+            }
+        }
+    }
+    if {![llength $walks]} {
+        fail "$path: no walk line"
+    }
+    if {$full_scale eq ""} {
+        fail "$path: no full_scale line"
+    }
+    foreach code $carries {
+        if {![dict exists $carry $code]} {
+            fail "$path: no carry line for code $code"
+        }
+    }
+    return [dict create walks $walks full_scale $full_scale carries $carry]
+}
+
+proc cocap::measure::code {text where} {
+    if {![regexp {^[0-9]+$} $text] || [scan $text %d] > 31} {
+        fail "$where: '$text' is not a trim code from 0 to 31"
+    }
+    return [scan $text %d]
+}
+
+# The residual is the larger of the worst walked output and half the
+# largest step at a carry, both in % of the full scale. STARTS are the
+# tool's codes, one for each walk in order.
+proc cocap::measure::trim_figures {log starts} {
+    variable carries
+    set walks [dict get $log walks]
+    set full_scale [dict get $log full_scale]
+    set outputs [dict get $log carries]
+    if {[llength $walks] != [llength $starts]} {
+        fail "the run walked [llength $walks] sensors, and the tool predicted [llength $starts]"
+    }
+    if {$full_scale <= 0} {
+        fail "the full scale is [expr {1e3 * $full_scale}] mV, and the output must be above zero for Cm above Cr"
+    }
+    set walked 0.0
+    set error 0
+    set codes {}
+    foreach walk $walks start $starts {
+        lassign $walk sensor first code value
+        if {$first != $start} {
+            fail "the walk at Cm = [cocap::spice $sensor]F started at code $first, and the tool predicted $start"
+        }
+        set walked [expr {max($walked, abs($value))}]
+        set error [expr {max($error, abs($code - $start))}]
+        set name [string map {. p} [format %.1f [expr {1e12 * $sensor}]]]
+        lappend codes code_$name $code predicted_$name $start
+    }
+    set step 0.0
+    foreach {low high} $carries {
+        set step [expr {max($step, abs([dict get $outputs $low] - [dict get $outputs $high]))}]
+    }
+    set walk_residual [expr {100 * $walked / $full_scale}]
+    set carry_residual [expr {100 * $step / 2 / $full_scale}]
+    return [dict create \
+        residual_pct [expr {max($walk_residual, $carry_residual)}] \
+        walk_residual_pct $walk_residual carry_residual_pct $carry_residual \
+        fs_mv [expr {1e3 * $full_scale}] code_error_lsb $error {*}$codes]
+}

@@ -1,0 +1,326 @@
+namespace eval cocap::trim {
+    # Fields of size.tcl that the trim model reads
+    variable fields {cm span fixed_units bank_units bits large_count stray}
+}
+
+# SIZE FILE
+# size.tcl is read in a safe interpreter, where it can set its array and
+# do nothing else.
+proc cocap::trim::read_size {path} {
+    variable fields
+    if {![file isfile $path]} {
+        error "cocap::trim: no size file $path, run cocap::size frontend first" {} {COCAP INPUT}
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp eval $text} message]} {
+            error "cocap::trim: $path cannot be read: $message" {} {COCAP INPUT}
+        }
+        if {[catch {$interp eval {array get size}} pairs]} {
+            error "cocap::trim: $path sets no size array" {} {COCAP INPUT}
+        }
+    } finally {
+        interp delete $interp
+    }
+    set size [dict create {*}$pairs]
+    foreach name $fields {
+        if {![dict exists $size $name]} {
+            error "cocap::trim: $path has no size($name)" {} {COCAP INPUT}
+        }
+        if {![string is double -strict [dict get $size $name]]} {
+            error "cocap::trim: size($name) in $path is '[dict get $size $name]', not a number" {} {COCAP INPUT}
+        }
+    }
+    set top [expr {(1 << int([dict get $size bits])) - 1}]
+    if {[dict get $size bits] < 1 || [dict get $size bank_units] != $top} {
+        error "cocap::trim: $path gives a bank of [dict get $size bank_units] units for [dict get $size bits] bits" {} {COCAP INPUT}
+    }
+    return $size
+}
+
+# MODEL
+# The zero-signal output is Rf Ib (Cm - Cr) / a, with a the whole
+# capacitance on the drive node. The model gives it in units of Rf Ib,
+# which cancel in the residual.
+proc cocap::trim::model {size cap} {
+    set leaves $cocap::frontend::leaves
+    set unit [cocap::table::cmim $cap [dict get $leaves cocap_cmim_unit plate]]
+    set large [cocap::table::cmim $cap [dict get $leaves cocap_cmim_large plate]]
+    return [dict create unit $unit fixed [dict get $size fixed_units] top [dict get $size bank_units] \
+        other [expr {[dict get $size large_count] * $large + [dict get $size stray]}] \
+        nominal [dict get $size cm] span [dict get $size span]]
+}
+
+proc cocap::trim::output {model cm code} {
+    set cr [expr {([dict get $model fixed] + $code) * [dict get $model unit]}]
+    return [expr {($cm - $cr) / ($cm + $cr + [dict get $model other])}]
+}
+
+# Code of the smallest model output, by the same end rule as the walk
+proc cocap::trim::nearest {model cm} {
+    set outputs [dict create]
+    set best 0
+    for {set code 0} {$code <= [dict get $model top]} {incr code} {
+        dict set outputs $code [output $model $cm $code]
+        if {abs([dict get $outputs $code]) < abs([dict get $outputs $best])} {
+            set best $code
+        }
+    }
+    inside $outputs $best [dict get $model top] $cm
+    return $best
+}
+
+# The model's full scale, at the nominal baseline and its code
+proc cocap::trim::full_scale {model} {
+    set cm [dict get $model nominal]
+    set code [nearest $model $cm]
+    return [output $model [expr {$cm + [dict get $model span]}] $code]
+}
+
+# WALK
+# From START, move to the neighbour with the smaller output while there is
+# one, and stop where both neighbours are worse. A tie stays put. MEASURE
+# is called with a code and returns the output there.
+proc cocap::trim::walk {measure start top cm} {
+    set outputs [dict create]
+    set code $start
+    probe $measure $code outputs
+    for {set step 0} {$step <= $top + 1} {incr step} {
+        set best $code
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {$neighbour < 0 || $neighbour > $top} {
+                continue
+            }
+            probe $measure $neighbour outputs
+            if {abs([dict get $outputs $neighbour]) < abs([dict get $outputs $best])} {
+                set best $neighbour
+            }
+        }
+        if {$best == $code} {
+            inside $outputs $code $top $cm
+            return [list $code $outputs]
+        }
+        set code $best
+    }
+    error "cocap::trim: the walk from code $start did not stop within [expr {$top + 2}] steps" {} {COCAP TRIM}
+}
+
+proc cocap::trim::probe {measure code variable} {
+    upvar 1 $variable outputs
+    if {[dict exists $outputs $code]} {
+        return
+    }
+    set value [{*}$measure $code]
+    if {![string is double -strict $value] || $value != $value} {
+        error "cocap::trim: the simulator gave '$value' at code $code, not a number" {} {COCAP TRIM}
+    }
+    dict set outputs $code $value
+}
+
+# BANK ENDS
+# A walk that ends at code 0 or the top code has found the null inside the
+# bank only if the output changes sign between that code and its one
+# neighbour.
+proc cocap::trim::inside {outputs code top cm} {
+    if {$code != 0 && $code != $top} {
+        return
+    }
+    set neighbour [expr {$code == 0 ? 1 : $top - 1}]
+    if {[dict get $outputs $code] * [dict get $outputs $neighbour] > 0} {
+        set where [expr {$code == 0 ? "below code 0" : "above code $top"}]
+        error "cocap::trim: the null of Cm = [cocap::spice $cm]F lies $where, outside the bank" {} {COCAP TRIM}
+    }
+}
+
+# COMMAND
+proc cocap::trim::trim {args} {
+    set options [cocap::options cocap::trim $args {
+        cm         {F ""}
+        corner     {"" mos_tt}
+        size       {"" ""}
+        tables     {"" ""}
+        out        {"" ""}
+        simulate   {"" ""}
+        full_scale {V ""}
+    }]
+    dict with options {}
+    if {$cm eq ""} {
+        error "cocap::trim: -cm is required" {} {COCAP OPTION}
+    }
+    if {$cm <= 0} {
+        error "cocap::trim: -cm must be above zero" {} {COCAP OPTION}
+    }
+    if {![dict exists $cocap::frontend::cases $corner]} {
+        error "cocap::trim: no case '$corner', only [join [dict keys $cocap::frontend::cases] {, }]" {} {COCAP OPTION}
+    }
+    if {$simulate ne "" && ($full_scale eq "" || $full_scale <= 0)} {
+        error "cocap::trim: -simulate needs the measured -full_scale above zero" {} {COCAP OPTION}
+    }
+    foreach {name default} [list size [file join $cocap::root build frontend size.tcl] \
+        tables [file join $cocap::root build gmid] out [file join $cocap::root build trim]] {
+        if {[set $name] eq ""} {
+            set $name $default
+        }
+    }
+    cocap::table::use [file normalize $tables]
+
+    set result [predict $size $corner $cm]
+    if {$simulate ne ""} {
+        set top [expr {(1 << int([dict get [read_size $size] bits])) - 1}]
+        lassign [walk $simulate [dict get $result predicted] $top $cm] code outputs
+        dict set result code $code
+        dict set result source simulation
+        dict set result outputs $outputs
+        dict set result residual_pct [expr {100 * abs([dict get $outputs $code]) / $full_scale}]
+    }
+    write $out $result
+    puts [report $result]
+    return $result
+}
+
+# The model's code and residual for CM at CORNER, from the size file SIZE
+proc cocap::trim::predict {size corner cm} {
+    set model [model [read_size $size] [dict get $cocap::frontend::cases $corner cap]]
+    set code [nearest $model $cm]
+    set residual [expr {100 * abs([output $model $cm $code]) / [full_scale $model]}]
+    return [dict create cm $cm corner $corner predicted $code code $code source model residual_pct $residual]
+}
+
+proc cocap::trim::report {result} {
+    dict with result {}
+    set line "Cm [cocap::spice $cm]F at $corner: code $code, residual [format %.3f $residual_pct] % FS"
+    if {$source eq "model"} {
+        return "$line (model)"
+    }
+    set steps {}
+    foreach step [lsort -integer [dict keys $outputs]] {
+        lappend steps "$step [cocap::spice [dict get $outputs $step]]V"
+    }
+    return "$line (walk from predicted code $predicted over [join $steps {, }])"
+}
+
+# The result goes to OUT as a Tcl array, written to a temporary name first
+proc cocap::trim::write {folder result} {
+    file mkdir $folder
+    set name [file join $folder [dict get $result corner]_[cocap::spice [dict get $result cm]].tcl]
+    set text "# Written by cocap::trim, do not edit\n"
+    dict for {key value} $result {
+        append text [list set trim($key) $value] \n
+    }
+    set channel [open $name.partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $name.partial $name
+    return $name
+}
+
+proc cocap::trim {args} {
+    return [trim::trim {*}$args]
+}
+
+# TRIM TESTBENCH
+# signoff runs the trim bench as a command once for each corner and
+# sample. This writes the tool's predicted codes into the run folder, puts
+# the bench deck behind signoff's header and netlist, runs ngspice once
+# and gives the figure lines. ENVIRONMENT holds the SIGNOFF_ variables.
+namespace eval cocap::trim {
+    # The plan's sensor baselines, of which the third is the nominal
+    variable sensors {0.8p 0.9p 1p 1.1p 1.2p}
+    variable nominal 3
+
+    # The tool's code must be within one LSB of the bench's at mos_tt
+    variable code_tolerance 1
+}
+
+proc cocap::trim::bench {environment args} {
+    variable sensors
+    variable nominal
+    variable code_tolerance
+    set options [cocap::options "cocap::trim::bench" $args {
+        deck   {"" ""}
+        size   {"" ""}
+        tables {"" ""}
+    }]
+    dict with options {}
+    foreach {name default} [list deck [file join $cocap::root benches trim.sp] \
+        size [file join $cocap::root build frontend size.tcl] tables [file join $cocap::root build gmid]] {
+        if {[set $name] eq ""} {
+            set $name $default
+        }
+    }
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
+            error "trim bench: $name is not set" {} {COCAP BENCH}
+        }
+    }
+    set folder [dict get $environment SIGNOFF_DIR]
+    set corner [dict get $environment SIGNOFF_CORNER]
+    set seed [expr {[dict exists $environment SIGNOFF_SEED] ? [dict get $environment SIGNOFF_SEED] : ""}]
+    if {![file isdirectory $folder]} {
+        error "trim bench: the run folder $folder is missing" {} {COCAP BENCH}
+    }
+    if {![dict exists $cocap::frontend::cases $corner]} {
+        error "trim bench: the tool has no case '$corner'" {} {COCAP BENCH}
+    }
+    foreach path [list $deck [dict get $environment SIGNOFF_HEADER] [dict get $environment SIGNOFF_NETLIST]] {
+        if {![file isfile $path]} {
+            error "trim bench: $path is missing" {} {COCAP BENCH}
+        }
+    }
+
+    # Predicted codes
+    cocap::table::use [file normalize $tables]
+    set starts {}
+    foreach sensor $sensors {
+        lappend starts [dict get [predict $size $corner [cocap::value $sensor F]] code]
+    }
+    set text "*ng_script\n* Written by cocap::trim::bench, the tool's codes at $corner\n.control\n"
+    append text "set sensors = ( $sensors )\n"
+    append text "set starts = ( $starts )\n"
+    append text "set nominal = $nominal\n.endc\n"
+    write_text [file join $folder trim_start.ngspice] $text
+
+    # Deck behind the header and netlist
+    set channel [open $deck]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text [lindex $lines 0]\n
+    append text ".include [dict get $environment SIGNOFF_HEADER]\n"
+    append text ".include [dict get $environment SIGNOFF_NETLIST]\n"
+    append text [string map [list {$ROOT} $cocap::root] [join [lrange $lines 1 end] \n]]
+    write_text [file join $folder run.sp] $text
+
+    # One ngspice run
+    # It runs in the run folder, where the deck finds trim_start.ngspice.
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b run.sp > $log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        error "trim bench: ngspice failed: [lindex [split [string trim $message] \n] end], see $log" {} {COCAP BENCH}
+    }
+    set figures [cocap::measure::trim_figures [cocap::measure::trim_log $log] $starts]
+
+    # The tool's code at the nominal corner
+    if {$corner eq "mos_tt" && $seed eq "" && [dict get $figures code_error_lsb] > $code_tolerance} {
+        error "trim bench: the tool's predicted code is [dict get $figures code_error_lsb] LSB from the bench's at mos_tt, more than $code_tolerance" {} {COCAP BENCH}
+    }
+    set lines {}
+    dict for {name value} $figures {
+        lappend lines "$name = [format %.6g $value]"
+    }
+    return [join $lines \n]
+}
+
+proc cocap::trim::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
