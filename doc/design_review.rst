@@ -39,7 +39,7 @@ First review
      - The gm/ID tables had Vsb = 0, one Vds and one temperature, and the range guard looked at gm/ID alone. The pump's refresh nmos at Vsb = vin has about 1.6 times the table's on-resistance at the slow corner.
      - medium
      - Tables over Vsb and at -40, 27 and 85 C, triode on-resistance tables for switches, and a guard on every axis.
-     - make tables sweeps Vsb from 0 to 2.0 V at -40, 27 and 85 C and writes triode tables. The tool's tests step just past each end of each axis (tests table-*). droop_prediction at every pump corner. Pending: pump:spec:droop_prediction
+     - make tables sweeps Vsb from 0 to 2.0 V at -40, 27 and 85 C and writes triode tables. The tool's tests step just past each end of each axis (tests ``table-*``). droop_prediction at every pump corner. Pending: pump:spec:droop_prediction
    * - 6
      - The pump droop equation added the slow- and fast-switching limits and missed a correctly working pump by 16 to 29 %, past the 15 % row.
      - high
@@ -59,14 +59,14 @@ First review
      - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
      - medium
      - The trim walk starts at the tool's predicted code, about four transients per Cm, and one extracted transient is timed at the first block run.
-     - CI duration recorded here at each landing that changes the benches. With the supply, sweep, start-up and noise benches at three corners on the schematic, .ci/run on a clean clone held to two cores took 260 s. Pending: cocap:trim, cocap:bench:trim
+     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench starts each walk at the tool's code and took 22 to 44 transients a run on the schematic, 378 for the three corners and ten samples (trim note, Results). The extracted transient waits for the tiled block. Pending: frontend:spec:trim_residual, frontend:spec:trim_residual_mismatch
 
 The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs with a Cm of 0.8 pF), the trim range at both capacitor corners, the supply current (about 150 uA at the worst crossing), the area (25,000 to 33,000 um2), the noise (about 0.4 fF) and the damping of the differential loop.
 
 Second review
 -------------
 
-Each case holds for the plan as written. Its rule is written into the part that must meet it, or into the reason of the pending row of a part not built yet. Case 2 is met by the start-up bench. The other three parts are not built yet, so none of them has been simulated.
+Each case holds for the plan as written. Its rule is written into the part that must meet it, or into the reason of the pending row of a part not built yet. Case 2 is met by the start-up bench and case 3 by the trim bench, both on the schematic. The parts of cases 1 and 4 are not built yet, so neither has been simulated.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +87,35 @@ Each case holds for the plan as written. Its rule is written into the part that 
    * - 3
      - Layout stray can make the MSB of the bank larger than 16 LSB, so the gap between codes 15 and 16 cannot be trimmed closed. A Cm in that gap misses the 2 % row, while the five tested values of Cm all fall elsewhere.
      - In every corner and sample the trim bench also measures the output at codes 7, 8, 15, 16, 23 and 24 at a fixed Cm, and half of the largest adjacent step counts in trim.residual_pct.
-     - cocap:bench:trim
+     - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV against 4.97 mV for one LSB by hand (trim note, Results). The layout stray waits for the tiled block. Pending: frontend:spec:trim_residual, frontend:spec:trim_residual_mismatch
    * - 4
      - The crossings (highest V1 at ss, 85 C, passives bcs, lowest full scale at ff, 85 C, wcs, start-up at slow and cold) were to be run with the shortest bench, the supply bench, which cannot see a cascode leaving saturation or a low full scale.
      - The crossings study runs the sweep, trim and start-up benches besides supply, judges every binding row, and is repeated on the final extracted layout before release.
      - cocap:study:crossings
+
+CI time
+-------
+
+CI must end within 60 minutes on a two-core machine (finding 9). The estimate is the plan's. The measured column comes from one run of .ci/run at commit 18c59c4 on a clean clone, with an empty HOME and held to two cores of this machine with taskset. The whole run took 874 s and passed, with both configurations SIGNOFF OPEN. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - Step
+     - Estimate
+     - Measured
+   * - tables, sizing, netlists, tiling, GDS
+     - 5 min
+     - 34 s: tables and the tests 30 s, sizing 1 s, the six leaf GDS 3 s. The block is not tiled yet.
+   * - DRC, LVS, RC extraction of leaves and block
+     - 15 min
+     - 23 s, for the six leaves only.
+   * - benches at 3 corners and 10 samples
+     - 30 min
+     - 838 s on the schematic. The trim bench is about two thirds of it. Its 13 runs took 18.7 min of processor time in a `signoff sim` of the bench alone, 2.6 s for each transient at mos_tt.
+   * - faults
+     - 10 min
+     - none planted yet.
+
+The benches would stay within their 30 minutes after extraction only if an extracted transient took at most about twice as long as a schematic one. The tiling issue times one extracted transient. If it is slower than that, we make each transient cheaper, for example with a print step of 20 ns, which took 27 % less analysis time and moved the output by 0.6 uV in a probe at mos_tt. We never make the sample count smaller.

@@ -44,7 +44,7 @@ The plan's table differs from this netlist in three places.
 
 ## Testbenches
 
-Each bench is a plain ngspice deck under benches/ that the sign-off configuration names. It feeds the block from {vdd}, loads each output with 1 pF to vss and the drive node with 0.25 pF, and holds the sensor as an ideal capacitor of 1 pF plus dC from drive to sense. A period is a reset phase of 0.5 us from the DC operating point, which is the reset state, and a measurement phase of 1.5 us. The output is read 2 ns before the next reset edge. scripts/measure.tcl turns the files that a deck writes into the figures, and tests/measure.test holds it to its rules.
+Each bench is a plain ngspice deck under benches/. The sign-off configuration names four of them directly. The trim deck runs through a command that first writes the tool's codes for the run's corner beside it, as the trim note describes. It feeds the block from {vdd}, loads each output with 1 pF to vss and the drive node with 0.25 pF, and holds the sensor as an ideal capacitor of 1 pF plus dC from drive to sense. A period is a reset phase of 0.5 us from the DC operating point, which is the reset state, and a measurement phase of 1.5 us. The output is read 2 ns before the next reset edge. scripts/measure.tcl turns the files that a deck writes into the figures, and tests/measure.test holds it to its rules.
 
 | Bench | Runs | Figures |
 |---|---|---|
@@ -52,6 +52,7 @@ Each bench is a plain ngspice deck under benches/ that the sign-off configuratio
 | sweep | the trim search at dC = 0, then one period at each dC from 0 to 0.75 pF in 50 fF steps | fs_mv, inl_pct, fs_error_pct, and slope_mv_per_ff, cm_first_v and cm_last_v for reading |
 | startup | the trim search, the sweep's last step as the target, then two runs of 40 us from a vdd ramp of 1 us with rst held low and held high until 2 us | settle_us for each ramp run |
 | noise | one period at dC = 0 and one at 0.75 pF for the slope, then .noise from 1 kHz to 1 MHz with rst low and the drive node held at the middle of the ramp | cnoise_ff, and slope_mv_per_ff for reading |
+| trim | a walk from the tool's code at each Cm from 0.8 to 1.2 pF, the full scale at 1 pF, and the six codes of the bank's carries at 1 pF | residual_pct, and the walked and predicted codes for reading |
 
 The trim search in benches/trim_search.ngspice is a successive approximation from the MSB on the sign of the output at dC = 0. It then runs the code found and the next one up and keeps the one nearer to zero. The sweep and the start-up bench both source it, so the start-up target is the sweep's output at 0.75 pF for the same corner and code. tests/trim_search.test runs the search on a stand-in deck whose output crosses zero at a chosen code.
 
@@ -59,7 +60,7 @@ The start-up figure is the time from vdd at 90 % to the first sample after which
 
 ## Results
 
-These figures come from `signoff run signoff/frontend.toml` on the schematic, at the commit that adds this note. They are in build/signoff/frontend/spec/values.csv of that run. The prediction is the tool's for the same corner, from `make size`. The reference thesis gives figures for its own prototype at one condition (*Capacitive Sensor Interface Circuits*, section 7.4 and Table 7.1).
+These figures come from `signoff run signoff/frontend.toml` on the schematic, at the commit that adds this note, and the trim residual from the run at commit 18c59c4, which gave the other figures again to the last digit. They are in build/signoff/frontend/spec/values.csv of those runs. The prediction is the tool's for the same corner, from `make size`. The reference thesis gives figures for its own prototype at one condition (*Capacitive Sensor Interface Circuits*, section 7.4 and Table 7.1).
 
 | Figure | Limit | mos_tt | predicted | mos_ss | predicted | mos_ff | predicted | Thesis |
 |---|---|---|---|---|---|---|---|---|
@@ -70,8 +71,9 @@ These figures come from `signoff run signoff/frontend.toml` on the schematic, at
 | start-up (us) | at most 20 | 3.10 | not predicted | 3.10 | not predicted | 3.10 | not predicted | not given |
 | noise (fF rms), stretch | at most 3 | 0.70 | not predicted | 0.91 | not predicted | 0.52 | not predicted | not given in fF |
 | trim code at 1 pF | | 13 | 13 | 9 | 10 | 18 | 18 | |
+| trim residual (% FS) | at most 2 | 1.548 | | 1.679 | | 1.408 | | |
 
-- Every schematic item passes at the three locked corners. The rows themselves stay open until the block is tiled and extracted.
+- Every schematic item passes at the three locked corners, and the trim residual passes in all ten mismatch samples at mos_tt, from 1.534 to 1.648 %. The trim note gives the trim bench's figures and its run. The rows themselves stay open until the block is tiled and extracted.
 - The full scale at mos_ss is 4.1 % above the prediction because the search finds code 9 where the tool predicts 10. One code moves the output at dC = 0 by about 3 % of full scale, and full scale is read at 0.75 pF without removing that offset, as the specification defines it.
 - Both start-up runs at every corner settle at the first sample after the ramp, 3.1 us after vdd reaches 90 %. The clock starts at 2 us, so no earlier sample exists.
 - The input common mode at the read instant rises by 10 to 11 mV from dC = 0 to 0.75 pF at each corner (1.209 to 1.220 V at mos_tt). The loop holds it within that, and the nonlinearity stays within 0.011 % of the Cl bend that the tool predicts.
@@ -79,12 +81,12 @@ These figures come from `signoff run signoff/frontend.toml` on the schematic, at
 
 ## What was not run
 
-- Mismatch. No row of this issue has samples, and the trim rows that do wait for the trim bench.
+- Mismatch, apart from the trim bench's ten samples at mos_tt. No other row has samples.
 - The crossings outside the locked corners. The study is the pending row cocap:study:crossings.
 - Anything after extraction. The block has no layout yet.
 
 ## Known weaknesses
 
 - During reset the input sinks draw about 2 uA from the reference through the preset switches, which pulls the reference about 0.1 V below its 1.22 V. The inputs therefore start each measurement about 0.1 V below the level that the loop then holds. The loop closes that step in well under the 1.5 us phase, and the sweep's nonlinearity shows no residue from it, but the CMFB and the cascode gates share the same node and see the same dip.
-- The supply, noise and start-up benches run at the fixed code 16 or at the searched code, not at the code that a production trim of the same sample would give for every Cm. The trim bench will cover that.
+- The supply, noise and start-up benches run at the fixed code 16 or at the searched code for 1 pF. Only the trim bench walks each Cm to its own code.
 - The start-up row does not see the loss of the start-up stack. In a probe that removed the stack from a copy of the netlist, not committed, the start-up bench gave 7.1 us at mos_tt and at mos_ff with rst held low and high. The core came up between 4 and 8 us without the stack, so a block without it still passes the 20 us row at those corners. With the stack the figure is 3.1 us.

@@ -24,7 +24,7 @@ Values take SPICE notation with an optional unit, as in 0.75pF or 200uA. As in S
 
 | File | Contents |
 |---|---|
-| size.tcl | `size(NAME)` for every value and size, `count(LEAF)` for every leaf |
+| size.tcl | `size(NAME)` for the four options and for every value and size, `count(LEAF)` for every leaf |
 | prediction.tcl | `prediction(CASE)`, a dict of figures for each case |
 | prediction.json | the same, for tools outside Tcl |
 | report.txt | the printed table |
