@@ -54,7 +54,8 @@ alterparam delta = 0
 
 * CARRIES
 * Each code of the three carries is its own transient from the operating
-* point, as in the walk, so both codes of a pair see the same history.
+* point through the same point script as the walk, so the trim sources
+* stay static.
 foreach trial 7 8 15 16 23 24
   source $benches/trim_point.ngspice
   echo "carry $trial $value"

@@ -87,7 +87,7 @@ Each case holds for the plan as written. Its rule is written into the part that 
    * - 3
      - Layout stray can make the MSB of the bank larger than 16 LSB, so the gap between codes 15 and 16 cannot be trimmed closed. A Cm in that gap misses the 2 % row, while the five tested values of Cm all fall elsewhere.
      - In every corner and sample the trim bench also measures the output at codes 7, 8, 15, 16, 23 and 24 at a fixed Cm, and half of the largest adjacent step counts in trim.residual_pct.
-     - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV against 4.97 mV for one LSB by hand (trim note, Results). The layout stray waits for the tiled block. Pending: frontend:spec:trim_residual, frontend:spec:trim_residual_mismatch
+     - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV, and one LSB from Rf Ib / a is 4.97 mV (trim note, Results). The layout stray waits for the tiled block. Pending: frontend:spec:trim_residual, frontend:spec:trim_residual_mismatch
    * - 4
      - The crossings (highest V1 at ss, 85 C, passives bcs, lowest full scale at ff, 85 C, wcs, start-up at slow and cold) were to be run with the shortest bench, the supply bench, which cannot see a cascode leaving saturation or a low full scale.
      - The crossings study runs the sweep, trim and start-up benches besides supply, judges every binding row, and is repeated on the final extracted layout before release.

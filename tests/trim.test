@@ -145,7 +145,7 @@ test trim-corner-unknown "a case that the tool does not know fails" -body {
 } -result {COCAP OPTION}
 
 test trim-full-scale-missing "a walk without the measured full scale fails" -body {
-    set result [trim_result -cm 1p -simulate {linear 13}]
+    trim_result -cm 1p -simulate {linear 13}
 } -result {{COCAP OPTION} {cocap::trim: -simulate needs the measured -full_scale above zero}}
 
 test trim-size-missing "a missing size file fails" -body {
@@ -329,9 +329,9 @@ proc bench_run {shift args} {
     return $figures
 }
 
-# By hand, a carry step is 5 mV and the full scale at 1 pF is 30 codes,
-# 150 mV, so half a step is 1.667 % FS. The stand-in's nulls lie on codes,
-# and the walk leaves no residual.
+# The stand-in's carry step is 5 mV and its full scale at 1 pF is 30
+# codes, 150 mV, so half a step is 1.667 % FS. Its nulls lie on codes, so
+# the walk leaves no residual.
 test trim-bench-figures "the bench's figures on the stand-in against a hand calculation" -body {
     set figures [bench_run 0]
     dict with figures {}

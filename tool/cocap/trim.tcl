@@ -167,10 +167,10 @@ proc cocap::trim::trim {args} {
     }
     cocap::table::use [file normalize $tables]
 
-    set result [predict $size $corner $cm]
+    set sizes [read_size $size]
+    set result [predict $sizes $corner $cm]
     if {$simulate ne ""} {
-        set top [expr {(1 << int([dict get [read_size $size] bits])) - 1}]
-        lassign [walk $simulate [dict get $result predicted] $top $cm] code outputs
+        lassign [walk $simulate [dict get $result predicted] [dict get $sizes bank_units] $cm] code outputs
         dict set result code $code
         dict set result source simulation
         dict set result outputs $outputs
@@ -181,9 +181,10 @@ proc cocap::trim::trim {args} {
     return $result
 }
 
-# The model's code and residual for CM at CORNER, from the size file SIZE
-proc cocap::trim::predict {size corner cm} {
-    set model [model [read_size $size] [dict get $cocap::frontend::cases $corner cap]]
+# The model's code and residual for CM at CORNER, from the sizes that
+# read_size gives
+proc cocap::trim::predict {sizes corner cm} {
+    set model [model $sizes [dict get $cocap::frontend::cases $corner cap]]
     set code [nearest $model $cm]
     set residual [expr {100 * abs([output $model $cm $code]) / [full_scale $model]}]
     return [dict create cm $cm corner $corner predicted $code code $code source model residual_pct $residual]
@@ -210,9 +211,7 @@ proc cocap::trim::write {folder result} {
     dict for {key value} $result {
         append text [list set trim($key) $value] \n
     }
-    set channel [open $name.partial w]
-    puts -nonewline $channel $text
-    close $channel
+    write_text $name.partial $text
     file rename -force $name.partial $name
     return $name
 }
@@ -273,9 +272,10 @@ proc cocap::trim::bench {environment args} {
 
     # Predicted codes
     cocap::table::use [file normalize $tables]
+    set sizes [read_size $size]
     set starts {}
     foreach sensor $sensors {
-        lappend starts [dict get [predict $size $corner [cocap::value $sensor F]] code]
+        lappend starts [dict get [predict $sizes $corner [cocap::value $sensor F]] code]
     }
     set text "*ng_script\n* Written by cocap::trim::bench, the tool's codes at $corner\n.control\n"
     append text "set sensors = ( $sensors )\n"
@@ -312,11 +312,11 @@ proc cocap::trim::bench {environment args} {
     if {$corner eq "mos_tt" && $seed eq "" && [dict get $figures code_error_lsb] > $code_tolerance} {
         error "trim bench: the tool's predicted code is [dict get $figures code_error_lsb] LSB from the bench's at mos_tt, more than $code_tolerance" {} {COCAP BENCH}
     }
-    set lines {}
+    set printed {}
     dict for {name value} $figures {
-        lappend lines "$name = [format %.6g $value]"
+        lappend printed "$name = [format %.6g $value]"
     }
-    return [join $lines \n]
+    return [join $printed \n]
 }
 
 proc cocap::trim::write_text {path text} {

@@ -88,7 +88,7 @@ These come from `signoff run signoff/frontend.toml` on the schematic at commit 1
 
 We compared each kind of figure once with a hand calculation or a second simulation.
 
-- One LSB by hand is 22.5 fF times Rf Ib / a, which is 276 kOhm times 15.96 uA over 19.95 pF, or 4.97 mV at mos_tt. The bench's steps at the carries are 4.88 to 4.98 mV.
+- One LSB is 22.5 fF times Rf Ib / a. With the sizes at mos_tt, 276 kOhm times 15.96 uA over 19.95 pF, that is 4.97 mV. The bench's steps at the carries are 4.88 to 4.98 mV.
 - The walk's output at 1 pF and code 13 at mos_tt is 2.206 mV. The sweep's first point of the same run, at the same code and corner in its own deck, is 2.206 mV too. The sweep's full scale there is 160.8 mV, and the trim bench's is 160.815 mV.
 - The model predicts 1.391 % at 0.8 pF and mos_tt, and the bench measures 1.392 % there.
 - The stand-in test trim-bench-figures checks the figures of a whole bench run against a hand calculation of 1.667 %.
