@@ -27,7 +27,8 @@ coutm outm 0 1p
 set num_threads=1
 
 * TRIM SEARCH
-source $ROOT/benches/trim_search.ngspice
+set benches = $ROOT/benches
+source $benches/trim_search.ngspice
 
 * TARGET
 * The sweep's last step: the same code, dC = 0.75 pF, one period from the

@@ -24,7 +24,8 @@ set num_threads=1
 
 * TRIM SEARCH
 * The search leaves the code in final and its bits in code4 to code0.
-source $ROOT/benches/trim_search.ngspice
+set benches = $ROOT/benches
+source $benches/trim_search.ngspice
 
 * SWEEP
 echo "dc vout vcm" > sweep.dat

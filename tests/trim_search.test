@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] common.tcl]
 proc search {null {deck trim_stand_in.sp}} {
     set folder [scratch trim_search]
     set text [read_binary [file join $::root tests cases $deck]]
-    set text [string map [list NULL $null SCRIPT [file join $::root benches trim_search.ngspice]] $text]
+    set text [string map [list NULL $null BENCHES [file join $::root benches]] $text]
     write_lines [file join $folder deck.sp] [list $text]
     catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output
     if {[regexp -line {^Error.*$} $output error]} {

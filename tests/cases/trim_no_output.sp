@@ -5,6 +5,7 @@ voutp outp 0 {(NULL - (16 * code4 + 8 * code3 + 4 * code2 + 2 * code1 + code0)) 
 rp outp 0 1k
 
 .control
-source SCRIPT
+set benches = BENCHES
+source $benches/trim_search.ngspice
 .endc
 .end

@@ -7,6 +7,7 @@ rp outp 0 1k
 rm outm 0 1k
 
 .control
-source SCRIPT
+set benches = BENCHES
+source $benches/trim_search.ngspice
 .endc
 .end

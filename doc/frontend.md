@@ -44,7 +44,7 @@ The plan's table differs from this netlist in three places.
 
 ## Testbenches
 
-Each bench is a plain ngspice deck under benches/. The sign-off configuration names four of them directly. The trim deck runs through a command that first writes the tool's codes for the run's corner beside it, as the trim note describes. It feeds the block from {vdd}, loads each output with 1 pF to vss and the drive node with 0.25 pF, and holds the sensor as an ideal capacitor of 1 pF plus dC from drive to sense. A period is a reset phase of 0.5 us from the DC operating point, which is the reset state, and a measurement phase of 1.5 us. The output is read 2 ns before the next reset edge. scripts/measure.tcl turns the files that a deck writes into the figures, and tests/measure.test holds it to its rules.
+Each bench is a plain ngspice deck under benches/. The sign-off configuration names four of them directly. The trim deck runs through a command that first writes the tool's codes for the run's corner beside it, as the trim note describes. Each deck feeds the block from {vdd}, loads each output with 1 pF to vss and the drive node with 0.25 pF, and holds the sensor as an ideal capacitor of 1 pF plus dC from drive to sense. A period is a reset phase of 0.5 us from the DC operating point, which is the reset state, and a measurement phase of 1.5 us. The output is read 2 ns before the next reset edge. scripts/measure.tcl turns the files that a deck writes into the figures, and tests/measure.test holds it to its rules.
 
 | Bench | Runs | Figures |
 |---|---|---|
@@ -54,7 +54,7 @@ Each bench is a plain ngspice deck under benches/. The sign-off configuration na
 | noise | one period at dC = 0 and one at 0.75 pF for the slope, then .noise from 1 kHz to 1 MHz with rst low and the drive node held at the middle of the ramp | cnoise_ff, and slope_mv_per_ff for reading |
 | trim | a walk from the tool's code at each Cm from 0.8 to 1.2 pF, the full scale at 1 pF, and the six codes of the bank's carries at 1 pF | residual_pct, and the walked and predicted codes for reading |
 
-The trim search in benches/trim_search.ngspice is a successive approximation from the MSB on the sign of the output at dC = 0. It then runs the code found and the next one up and keeps the one nearer to zero. The sweep and the start-up bench both source it, so the start-up target is the sweep's output at 0.75 pF for the same corner and code. tests/trim_search.test runs the search on a stand-in deck whose output crosses zero at a chosen code.
+The trim search in benches/trim_search.ngspice is a successive approximation from the MSB on the sign of the output at dC = 0. It then runs the code found and the next one up and keeps the one nearer to zero. The sweep and the start-up bench both source it, so the start-up target is the sweep's output at 0.75 pF for the same corner and code. It measures each code through benches/trim_point.ngspice, the same script as the trim bench's walk. tests/trim_search.test runs the search on a stand-in deck whose output crosses zero at a chosen code.
 
 The start-up figure is the time from vdd at 90 % to the first sample after which every sample stays within 1 % of the target. A run whose last sample lies outside 1 % gives no figure, which fails the row. The noise bench holds the drive node through an ideal switch to a testbench source, as .noise needs a DC operating point, and its title line says so. With V1 held no signal current flows, so the slope comes from the two transients in the same deck.
 

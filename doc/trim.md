@@ -40,7 +40,8 @@ The trim bench runs the same walk in an ngspice control loop on the block, for C
 |---|---|
 | benches/trim.sp | supplies, block and loads as in the sweep, and the control section |
 | benches/trim_walk.ngspice | the walk for one Cm |
-| benches/trim_point.ngspice | one code: one reset and measurement period, output read at 1.998 us |
+| benches/trim_point.ngspice | one code: one reset and measurement period, output read at 1.998 us, also used by the sweep's trim search |
+| benches/trim_code.ngspice | the bits of a code, for the point script and the trim search |
 | scripts/trim.tcl | the command that signoff runs, through `cocap::trim::bench` |
 
 Every code is its own 2 us transient from the operating point. After the five walks the bench runs the full scale at 1 pF and dC = 0.75 pF with the code that the 1 pF walk found. It then runs codes 7, 8, 15, 16, 23 and 24 at 1 pF, the carries of the bank. A carry whose upper code steps further than one LSB leaves a gap that no Cm in it can be trimmed across, and half of that step is the residual that such a Cm would keep.
