@@ -174,6 +174,50 @@ test netlist-feedback-sense "Rf and Cd return each output to the input of the ot
     lsort -stride 2 $pairs
 } -result {xcd_m1 {reference_input outp} xcd_p1 {sense outm} xrf_m1 {outp rf_m_1} xrf_p1 {outm rf_p_1}}
 
+# OFFSET-CRITICAL PAIRS
+# Each sink and the loop's diode is a stack of mirror units from its top
+# net to vss, every unit on loop_gate with both sides on one drain.
+test netlist-sink-stacks "the sinks and the loop's diode are stacks of the sized height" -body {
+    set heights {}
+    foreach {prefix top} {xsink_sense sense xsink_reference reference_input xloop_diode loop_gate} {
+        set links [dict create]
+        foreach instance $instances {
+            lassign $instance name pins leaf
+            if {[regexp "^${prefix}_\\d+\$" $name] && $leaf eq "cocap_mirror"} {
+                lassign $pins da db gate source
+                if {$da eq $db && $gate eq "loop_gate"} {
+                    dict lappend links $da $source
+                }
+            }
+        }
+        set node $top
+        set steps 0
+        while {$node ne "vss" && [dict exists $links $node] && $steps < 100} {
+            set node [lindex [dict get $links $node] 0]
+            incr steps
+        }
+        lappend heights [expr {$node eq "vss" ? $steps : "broken"}]
+    }
+    set heights
+} -result [lrepeat 3 $built::size(sink_stack)]
+
+test netlist-parallel "the pair leaves, load units and CMFB diode units come in the sized numbers" -body {
+    set found [dict create xpair 0 xload 0 xcmfb_diode 0]
+    foreach instance $instances {
+        if {[regexp {^(xpair|xload|xcmfb_diode)\d+$} [lindex $instance 0] - prefix]} {
+            dict incr found $prefix
+        }
+    }
+    dict values $found
+} -result [list $built::size(pair_units) $built::size(load_units) $built::size(load_units)]
+
+test netlist-half-unit "a half unit of Cr0 is two units in series between the input and the drive node" -body {
+    set sizes [dict replace [dict get $design sizes] fixed_units 30.5]
+    set half [lsearch -all -inline -glob [cocap::frontend::instances $sizes] {xcr_half*}]
+    set whole [llength [lsearch -all -inline -regexp [cocap::frontend::instances $sizes] {^xcr\d+ }]]
+    list $whole [lmap instance $half {lindex $instance 2}]
+} -result {30 {{reference_input cr_half} {cr_half drive}}}
+
 # REFERENCE FEED
 test netlist-reference-sides "the reference feed returns 2 Cm V1 within half the reset phase" -body {
     # 2 x 1 pF x 1.2 V / (Ibias x 0.25 us)

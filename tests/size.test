@@ -39,9 +39,9 @@ namespace eval result {
     }
 }
 
-test size-nominal "the nominal run writes its five files" -body {
+test size-nominal "the nominal run writes its six files" -body {
     list $nominal_status [lsort [glob -tails -directory $nominal *]]
-} -result {0 {cocap_frontend.spice prediction.json prediction.tcl report.txt size.tcl}}
+} -result {0 {cocap_frontend.spice offset.tcl prediction.json prediction.tcl report.txt size.tcl}}
 
 test size-leaf-counts "size.tcl names a count for every leaf" -body {
     lsort [array names result::count]

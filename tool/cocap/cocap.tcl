@@ -13,6 +13,7 @@ source [file join [file dirname [info script]] frontend.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [info script]] offset.tcl]
 
 # OPTIONS
 # Each option is given as a dict of name {unit default}. Units are those of

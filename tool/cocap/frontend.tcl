@@ -36,7 +36,6 @@ namespace eval cocap::frontend {
         block_stray 0.1e-12
         input_stray 0.05e-12
         trim_range 0.2
-        trim_offset 30e-15
         bits 5
         points 16
         charging_sides 4
@@ -188,6 +187,7 @@ proc cocap::frontend::trim_code {cm unit fixed bits} {
 
 # SIZING
 proc cocap::frontend::size {args} {
+    variable target
     set options [cocap::options "cocap::size frontend" $args {
         cm      {F 1p}
         span    {F 0.75p}
@@ -212,16 +212,24 @@ proc cocap::frontend::size {args} {
     }
     cocap::table::use [file normalize $tables]
 
+    # Two passes
+    # The first design gives the currents and capacitances at each case,
+    # from which the offset-critical pairs and Cr0 are chosen. The second
+    # is sized with them.
     set design [design $cm $span $vdd $ibudget]
+    set ends [list [expr {$cm * (1 - [dict get $target trim_range])}] [expr {$cm * (1 + [dict get $target trim_range])}]]
+    set choice [cocap::offset::choose [predict $design] [dict get $design sizes bank_units] {*}$ends]
+    set design [design $cm $span $vdd $ibudget $choice]
     set predictions [predict $design]
     check $design $predictions
-    set report [report $design $predictions]
-    write $out $design $predictions $report
+    set offset [cocap::offset::budget $design $predictions [baselines $cm]]
+    set report [report $design $predictions $offset]
+    write $out $design $predictions $report $offset
     puts $report
     return $design
 }
 
-proc cocap::frontend::design {cm span vdd ibudget} {
+proc cocap::frontend::design {cm span vdd ibudget {choice {}}} {
     variable target
     variable leaves
     dict with target {}
@@ -233,17 +241,25 @@ proc cocap::frontend::design {cm span vdd ibudget} {
     set segment [cocap::table::rppd typ 27]
 
     # Trim bank
-    # Cr0 is whole unit caps, so that the bank and Cr0 match. Cr0 is as
-    # large as the lowest sensor baseline allows at wcs, and the bank must
-    # then reach the highest baseline at bcs.
+    # Cr0 is unit caps, so that the bank and Cr0 match, and may end in one
+    # half unit of two units in series. The first pass takes Cr0 as large
+    # as the lowest sensor baseline allows at wcs. The offset budget then
+    # centres it between both ends.
     set wcs [expr {[cocap::table::cmim wcs [dict get $leaves cocap_cmim_unit plate]] / $unit}]
     set bcs [expr {[cocap::table::cmim bcs [dict get $leaves cocap_cmim_unit plate]] / $unit}]
-    set lowest [expr {$cm * (1 - $trim_range) - $trim_offset}]
-    set highest [expr {$cm * (1 + $trim_range) + $trim_offset}]
+    set lowest [expr {$cm * (1 - $trim_range)}]
+    set highest [expr {$cm * (1 + $trim_range)}]
     set fixed [expr {int(floor($lowest / ($wcs * $unit)))}]
     set bank [expr {(1 << $bits) - 1}]
     if {$fixed < 1 || ($fixed + $bank) * $bcs * $unit < $highest} {
         error "trim range: a $bits-bit bank of [cocap::spice $unit]F units cannot span [cocap::spice $lowest]F to [cocap::spice $highest]F at both capacitor corners" {} {COCAP SPEC}
+    }
+    set counts [dict create sink_stack 1 load_units 1 pair_units 1]
+    if {[llength $choice]} {
+        set fixed [dict get $choice fixed_units]
+        foreach name [dict keys $counts] {
+            dict set counts $name [dict get $choice $name]
+        }
     }
     set code [trim_code $cm $unit $fixed $bits]
     set cr [expr {($fixed + $code) * $unit}]
@@ -315,7 +331,7 @@ proc cocap::frontend::design {cm span vdd ibudget} {
     # The pmos pair is one leaf, each side at half of the tail's Ibias.
     # Cc is set for the gain-bandwidth target at mos_tt.
     set pair [dict get $leaves cocap_hv_pair]
-    set ota [ota mos_tt 27 $vdd $ibias 1 1 $reference_resistor]
+    set ota [ota mos_tt 27 $vdd $ibias 1 1 $reference_resistor $counts]
     set gm1 [dict get $ota gm1]
     set cc_units [expr {max(1, round($gm1 / (2 * acos(-1) * $gbw * $unit)))}]
 
@@ -327,7 +343,7 @@ proc cocap::frontend::design {cm span vdd ibudget} {
     set found 0
     foreach sides {1 2 3 4 5 6 7 8} {
         foreach units {1 2 3 4 5 6} {
-            set second [ota mos_tt 27 $vdd $ibias $sides $units $reference_resistor]
+            set second [ota mos_tt 27 $vdd $ibias $sides $units $reference_resistor $counts]
             if {[dict get $second gm2] >= $gm2_target} {
                 set found 1
                 break
@@ -362,7 +378,7 @@ proc cocap::frontend::design {cm span vdd ibudget} {
         reference_segments $reference_segments rb_segments $rb_segments rf_segments $rf_segments \
         cd_units $cd_units cc_units $cc_units large_count $large_count \
         fixed_units $fixed bank_units $bank second_sides $sides second_units $units \
-        charging_sides $charging_sides bits $bits]
+        charging_sides $charging_sides bits $bits {*}$counts]
     dict set design leaves [count [dict get $design sizes]]
 
     # Leaf area
@@ -378,13 +394,15 @@ proc cocap::frontend::design {cm span vdd ibudget} {
 # OTA AND LOOPS AT ONE CASE
 # The pair's source sits one Vsg above the common-mode reference, and its
 # bulk is on vdd, so Vsb follows the reference. A few passes settle it.
-proc cocap::frontend::ota {corner temp vdd ibias sides units resistor} {
+proc cocap::frontend::ota {corner temp vdd ibias sides units resistor counts} {
     variable leaves
     set pair [dict get $leaves cocap_hv_pair]
     set mirror [dict get $leaves cocap_mirror]
     set mirror_p [dict get $leaves cocap_mirror_p]
     set plength [dict get $pair length]
     set pwidth [dict get $pair width]
+    set pairs [dict get $counts pair_units]
+    set loads [dict get $counts load_units]
     set mlength [dict get $mirror length]
     set mwidth [dict get $mirror width]
 
@@ -397,11 +415,11 @@ proc cocap::frontend::ota {corner temp vdd ibias sides units resistor} {
     set source [expr {$reference + 1.0}]
     for {set pass 0} {$pass < 4} {incr pass} {
         set vsb [expr {max(0.0, $vdd - $source)}]
-        set input [device pmos $corner $temp $plength $vsb $half $pwidth]
+        set input [device pmos $corner $temp $plength $vsb $half [expr {$pairs * $pwidth}]]
         set source [expr {$reference + [dict get $input vgs]}]
     }
     set tail [device pmos $corner $temp [dict get $mirror_p length] 0 $ibias [dict get $mirror_p width]]
-    set load [device nmos $corner $temp $mlength 0 $half $mwidth]
+    set load [device nmos $corner $temp $mlength 0 $half [expr {$loads * $mwidth}]]
     set gain1 [expr {[dict get $input gm] / ([dict get $input gds] + [dict get $load gds])}]
 
     # Second stage
@@ -470,7 +488,7 @@ proc cocap::frontend::evaluate {design case {overrides {}}} {
     set ibias [bias_current $corner $temp $rb $m1_width [dict get $mirror length]]
     set ib [expr {$charging_sides * $ibias}]
     set ota [ota $corner $temp $vdd $ibias [dict get $sizes second_sides] [dict get $sizes second_units] \
-        [expr {[dict get $sizes reference_sides] * [dict get $sizes reference_segments] * $segment}]]
+        [expr {[dict get $sizes reference_sides] * [dict get $sizes reference_segments] * $segment}] $sizes]
     set ota [dict merge $ota $overrides]
 
     # Trim
@@ -496,11 +514,13 @@ proc cocap::frontend::evaluate {design case {overrides {}}} {
     set sink [dict get $ota sink]
     set xs [points $span $points]
     set ys {}
+    set capacitances {}
     foreach x $xs {
         set cmx [expr {$cm + $x}]
         set a [expr {$cmx + $cr + $cl + $stray}]
         set average [expr {($cmx + $cr) / 2}]
         set capacitance [expr {$average + $cd + [dict get $ota cgg1] + [dict get $ota cgg_sense] + $input_stray - 2 * $average * $average / $a}]
+        lappend capacitances $capacitance
         set excess [expr {$average * $ib / $a - $sink}]
         set slope [expr {$excess / $capacitance * exp(-$measure * $conductance / $capacitance)}]
         set residue [expr {($cl + $stray) * $slope / $ib}]
@@ -520,7 +540,8 @@ proc cocap::frontend::evaluate {design case {overrides {}}} {
     return [dict create \
         corner $corner temp $temp vdd $vdd res [dict get $case res] cap [dict get $case cap] \
         cm $cm locked [dict get $case locked] \
-        ib $ib ibias $ibias rf $rf a $a0 \
+        ib $ib ibias $ibias rf $rf a $a0 unit $unit cd $cd \
+        input_capacitance [lindex $capacitances 0] \
         full_scale [expr {1e3 * $full_scale}] \
         nonlinearity $nonlinearity bend $bend \
         residue [expr {$nonlinearity - $bend}] \
@@ -565,7 +586,7 @@ proc cocap::frontend::check {design predictions} {
 }
 
 # REPORT
-proc cocap::frontend::report {design predictions} {
+proc cocap::frontend::report {design predictions offset} {
     variable thesis
     set values [dict get $design values]
     set sizes [dict get $design sizes]
@@ -580,13 +601,14 @@ proc cocap::frontend::report {design predictions} {
         Rf "[cocap::spice [dict get $values rf]]Ohm" "[dict get $sizes rf_segments] rppd segments per side" \
         Cd "[cocap::spice [dict get $values cd]]F" "[dict get $sizes cd_units] unit caps per side" \
         Cl "[cocap::spice [dict get $values cl]]F" "[dict get $sizes large_count] large cap_cmim" \
-        Cr0 "[cocap::spice [dict get $values cr0]]F" "[dict get $sizes fixed_units] unit caps" \
+        Cr0 "[cocap::spice [dict get $values cr0]]F" "[dict get $sizes fixed_units] unit caps, a half unit as two in series" \
         LSB "[cocap::spice [dict get $values lsb]]F" "one unit cap, [dict get $sizes bank_units] in the bank" \
         a "[cocap::spice [dict get $values a]]F" "drive node at Cm = [cocap::spice [dict get $design cm]]F" \
-        "OTA pair" "20u / 1u" "one pmos pair leaf, gm1 [cocap::spice [dict get $values gm1]]S" \
+        "OTA pair" "[expr {20 * [dict get $sizes pair_units]}]u / 1u" "[dict get $sizes pair_units] pmos pair leaves, gm1 [cocap::spice [dict get $values gm1]]S" \
         "OTA Cc" "[cocap::spice [dict get $values cc]]F" "[dict get $sizes cc_units] unit caps per side" \
         "OTA second stage" "[expr {8 * [dict get $sizes second_units]}]u / 2u" "[dict get $sizes second_units] nmos units and [dict get $sizes second_sides] pmos sides per side, gm2 [cocap::spice [dict get $values gm2]]S" \
-        "input sinks" "[cocap::spice [dict get $predictions mos_tt sink]]A" "4u / 2u per input, loop [cocap::spice [dict get $predictions mos_tt loop]]S per input" \
+        "OTA loads" "[expr {4 * [dict get $sizes load_units]}]u / 2u" "[dict get $sizes load_units] nmos units, as many in the CMFB diode" \
+        "input sinks" "[cocap::spice [dict get $predictions mos_tt sink]]A" "8u / [expr {2 * [dict get $sizes sink_stack]}]u per input, a stack of [dict get $sizes sink_stack] nmos units, loop [cocap::spice [dict get $predictions mos_tt loop]]S per input" \
         "leaf area" "[format %.0f [expr {1e12 * [dict get $values leaf_area]}]] um2" "the leaves alone, without the channels between them"]
     lappend lines [format "%-18s %-12s %s" Quantity Value Realisation]
     foreach {name value note} $rows {
@@ -619,6 +641,8 @@ proc cocap::frontend::report {design predictions} {
     }
     lappend lines ""
 
+    lappend lines {*}[offset_report $offset] ""
+
     set tt [dict get $predictions mos_tt]
     lappend lines "THESIS, Capacitive Sensor Interface Circuits, Table 7.1 (for comparison only)"
     lappend lines [format "%-22s %-14s %s" Quantity "mos_tt" Thesis]
@@ -635,10 +659,83 @@ proc cocap::frontend::report {design predictions} {
     return [join $lines \n]
 }
 
+# OFFSET TABLE
+# The contributors at both ends of the sensor range at the locked cases,
+# the share of each at the case and end of least room, then the room at
+# every case.
+proc cocap::frontend::offset_report {offset} {
+    set contributors [dict get $offset contributors]
+    lassign [dict get $offset least] where end margin
+    set baselines [dict keys [dict get $contributors mos_tt]]
+    set low [lindex $baselines 0]
+    set high [lindex $baselines end]
+    set least [expr {$end eq "bottom" ? $low : $high}]
+    set total [dict get $offset sigma $where $least]
+    set lines [list "OFFSET (sigma in fF of Cm)"]
+    set header [format %-19s Contributor]
+    foreach name {mos_tt mos_ss mos_ff} {
+        foreach cm [list $low $high] {
+            append header [format " %9s" "[string range $name 4 end] [cocap::spice $cm]"]
+        }
+    }
+    lappend lines "$header [format %6s share]"
+    foreach {contributor -} [dict get $contributors mos_tt $low] {
+        set line [format %-19s $contributor]
+        foreach name {mos_tt mos_ss mos_ff} {
+            foreach cm [list $low $high] {
+                append line [format " %9.2f" [expr {1e15 * [dict get $contributors $name $cm $contributor]}]]
+            }
+        }
+        set share [dict get $contributors $where $least $contributor]
+        lappend lines "$line [format %5.1f [expr {100 * $share * $share / ($total * $total)}]]%"
+    }
+    set line [format %-19s total]
+    foreach name {mos_tt mos_ss mos_ff} {
+        foreach cm [list $low $high] {
+            append line [format " %9.2f" [expr {1e15 * [dict get $offset sigma $name $cm]}]]
+        }
+    }
+    lappend lines $line
+    lappend lines "share is of the variance at $where, Cm [cocap::spice $least]F, where the room is least."
+    lappend lines ""
+    lappend lines "ROOM (three sigma of offset inside codes 0 to 31)"
+    lappend lines [format "%-13s %8s %8s %9s %7s %9s %7s %8s %8s" Case \
+        sigma_lo sigma_hi bottom_fF codes top_fF codes pole_MHz loop_MHz]
+    dict for {name ends} [dict get $offset room] {
+        lassign [dict get $offset poles $name] pole unity
+        set unit [dict get $ends unit]
+        lappend lines [format "%-13s %8.2f %8.2f %9.2f %7.2f %9.2f %7.2f %8.2f %8.2f" $name \
+            [expr {1e15 * [dict get $offset sigma $name $low]}] \
+            [expr {1e15 * [dict get $offset sigma $name $high]}] \
+            [expr {1e15 * [dict get $ends bottom]}] [expr {[dict get $ends bottom] / $unit}] \
+            [expr {1e15 * [dict get $ends top]}] [expr {[dict get $ends top] / $unit}] \
+            [expr {1e-6 * $pole}] [expr {1e-6 * $unity}]]
+    }
+    lappend lines "sigma_lo and sigma_hi are at Cm [cocap::spice $low]F and [cocap::spice $high]F. pole is the sink mirror's, loop the input common-mode loop's unity gain."
+    if {[dict get $offset shortfall] > 0} {
+        lappend lines "shortfall: [format %.2f [expr {1e15 * [dict get $offset shortfall]}]] fF, [format %.2f [dict get $offset shortfall_codes]] codes at $where ($end of the bank)"
+    } else {
+        lappend lines "least room: [format %.2f [expr {1e15 * $margin}]] fF at $where ($end of the bank)"
+    }
+    return $lines
+}
+
+# The sensor baselines of the trim bench, from the nominal Cm and the trim
+# range
+proc cocap::frontend::baselines {cm} {
+    variable target
+    set range [dict get $target trim_range]
+    set result {}
+    foreach step {-1 -0.5 0 0.5 1} {
+        lappend result [expr {$cm * (1 + $step * $range)}]
+    }
+    return $result
+}
+
 # OUTPUT
 # Every file is written to a temporary name first, so a failure leaves the
 # previous results or none, never half.
-proc cocap::frontend::write {folder design predictions report} {
+proc cocap::frontend::write {folder design predictions report offset} {
     file mkdir $folder
     set command [command $design]
 
@@ -670,7 +767,17 @@ proc cocap::frontend::write {folder design predictions report} {
     }
     set json [json::write object {*}$objects]
 
+    # The trim bench's null check reads sigma(CASE,BASELINE), the baseline
+    # spelt as the bench's sensors are.
+    set sigma "# Written by $command, do not edit\n"
+    dict for {name values} [dict get $offset sigma] {
+        dict for {cm value} $values {
+            append sigma "set sigma($name,[format %gp [expr {$cm * 1e12}]]) $value\n"
+        }
+    }
+
     set files [list size.tcl $size prediction.tcl $prediction prediction.json $json report.txt $report\n \
+        offset.tcl $sigma \
         cocap_frontend.spice [netlist $design]]
     foreach {name text} $files {
         set channel [open [file join $folder $name.partial] w]

@@ -60,8 +60,15 @@ proc cocap::frontend::instances {sizes} {
     }
 
     # OTA first stage
-    lappend list [list xpair cocap_hv_pair {sense reference_input first_p first_m tail vdd vss}]
-    lappend list [list xload cocap_mirror {first_p first_m cmfb vss vss}]
+    # Pair leaves and load units in parallel cut the input offset. The CMFB
+    # diode grows with the loads, so that each load side still carries half
+    # the tail.
+    for {set index 1} {$index <= $pair_units} {incr index} {
+        lappend list [list xpair$index cocap_hv_pair {sense reference_input first_p first_m tail vdd vss}]
+    }
+    for {set index 1} {$index <= $load_units} {incr index} {
+        lappend list [list xload$index cocap_mirror {first_p first_m cmfb vss vss}]
+    }
     for {set index 1} {$index <= $cc_units} {incr index} {
         lappend list [list xcc_p$index cocap_cmim_unit {first_p outp}]
         lappend list [list xcc_m$index cocap_cmim_unit {first_m outm}]
@@ -79,17 +86,23 @@ proc cocap::frontend::instances {sizes} {
     # common mode lowers the loads' current and raises the drivers' gates.
     lappend list [list xcmfb_p cocap_hv_pair {outp reference cmfb vss cmfb_tail_p vdd vss}]
     lappend list [list xcmfb_m cocap_hv_pair {outm reference cmfb vss cmfb_tail_m vdd vss}]
-    lappend list [list xcmfb_diode cocap_mirror {cmfb cmfb cmfb vss vss}]
+    for {set index 1} {$index <= $load_units} {incr index} {
+        lappend list [list xcmfb_diode$index cocap_mirror {cmfb cmfb cmfb vss vss}]
+    }
 
     # Input common-mode loop
     # The reference half of the sensing amplifier drains into the loop's
     # diode, less a bleed of a quarter of Ibias. The sinks copy the diode
-    # one to one into the two inputs.
+    # one to one into the two inputs. The diode and each sink are stacks of
+    # mirror units in series, both sides of a unit in parallel, because the
+    # sinks' mismatch reaches the output through Rf and falls with the
+    # stack's length.
     lappend list [list xloop_sense cocap_hv_pair {sense reference_input vss vss loop_tail vdd vss}]
     lappend list [list xloop_reference cocap_hv_pair {reference reference loop_gate loop_gate loop_tail vdd vss}]
-    lappend list [list xloop_diode cocap_mirror {loop_gate vss loop_gate vss vss}]
+    lappend list {*}[stack xloop_diode loop_gate $sink_stack]
     lappend list [list xloop_bleed cocap_mirror {loop_gate vss nbias vss vss}]
-    lappend list [list xsink cocap_mirror {sense reference_input loop_gate vss vss}]
+    lappend list {*}[stack xsink_sense sense $sink_stack]
+    lappend list {*}[stack xsink_reference reference_input $sink_stack]
 
     # Feedback
     lappend list {*}[chain xrf_p outm sense $rf_segments rf_p]
@@ -107,6 +120,10 @@ proc cocap::frontend::instances {sizes} {
     }
     for {set index 1} {$index <= $fixed_units} {incr index} {
         lappend list [list xcr$index cocap_cmim_unit {reference_input drive}]
+    }
+    if {$fixed_units != floor($fixed_units)} {
+        lappend list [list xcr_half1 cocap_cmim_unit {reference_input cr_half}]
+        lappend list [list xcr_half2 cocap_cmim_unit {cr_half drive}]
     }
 
     # Trim bank
@@ -144,6 +161,18 @@ proc cocap::frontend::chain {prefix from to count net} {
     for {set index 1} {$index <= $count} {incr index} {
         set next [expr {$index == $count ? $to : "${net}_$index"}]
         lappend list [list $prefix$index cocap_rppd_segment [list $node $next vss]]
+        set node $next
+    }
+    return $list
+}
+
+# A stack of COUNT nmos mirror units from TOP to vss on the loop's gate
+proc cocap::frontend::stack {prefix top count} {
+    set list {}
+    set node $top
+    for {set index 1} {$index <= $count} {incr index} {
+        set next [expr {$index == $count ? "vss" : "[string range $prefix 1 end]_$index"}]
+        lappend list [list ${prefix}_$index cocap_mirror [list $node $node loop_gate $next vss]]
         set node $next
     }
     return $list
