@@ -21,23 +21,30 @@ coutm outm 0 1p
 
 .control
 set num_threads=1
-set top = 31
 set benches = $ROOT/benches
 
 * PREDICTED CODES
 * scripts/trim.tcl writes the sensor values, the tool's predicted code for
-* each at this corner, and the index of the nominal 1 pF, into the run
-* folder.
+* each at this corner, the top code and the index of the nominal 1 pF into
+* the run folder.
 source trim_start.ngspice
 
 * WALKS
+* The first sensor's walk starts at its predicted code. Each later one
+* starts at the code found there plus the tool's step from the first
+* sensor to it, within the bank, so that a sample's offset is walked once.
 set codes = ( )
 set index = 1
 foreach sensor $sensors
   alterparam sensor = $sensor
-  set first = $starts[$index]
+  if $index = 1
+    set first = $predicted[1]
+  else
+    let start = max(0, min($top, $codes[1] + $predicted[$index] - $predicted[1]))
+    set first = "$&start"
+  end
   source $benches/trim_walk.ngspice
-  set codes = ( $codes $code )
+  set codes = ( $codes $found )
   let next = $index + 1
   set index = "$&next"
 end

@@ -19,9 +19,10 @@ proc trim_result {args} {
 }
 
 # STAND-IN SIMULATORS
-# linear falls by 5 mV per code and is zero at NULL. peak falls by 10 mV
-# per code on both sides of code 13, so both neighbours of 13 are better,
-# and TILT makes one of them the better.
+# linear falls by 5 mV per code and is zero at NULL, as the block's output
+# falls with the code. peak rises by 10 mV per code up to code 13 and falls
+# by 10 mV per code after it, with TILT per code added, so it crosses zero
+# on both sides of 13. It does not describe the block.
 proc linear {null code} {
     expr {0.005 * ($null - $code)}
 }
@@ -34,12 +35,22 @@ proc garbled {code} {
     return "no output"
 }
 
-proc walked {args} {
-    set result [trim_result -cm 1p -full_scale 0.15 {*}$args]
+# The code and the measured codes of a walk with a full scale of 150 mV,
+# from the model's code for CM, or the error
+proc walked {simulate {cm 1p}} {
+    set result [trim_result -cm $cm -full_scale 0.15 -simulate $simulate]
     if {![dict exists $result code]} {
         return $result
     }
     list [dict get $result code] [lsort -integer [dict keys [dict get $result outputs]]]
+}
+
+proc codes {low high} {
+    set codes {}
+    for {set code $low} {$code <= $high} {incr code} {
+        lappend codes $code
+    }
+    return $codes
 }
 
 # MODEL
@@ -62,17 +73,46 @@ test trim-model-hand "the predicted residual at 1 pF and mos_tt against a hand c
     expr {abs($residual - 1.3664) < 0.005}
 } -result 1
 
-test trim-model-ends "a null just inside each end of the bank takes the end code" -body {
-    list [dict get [trim_result -cm 0.70p] code] [dict get [trim_result -cm 1.39p] code]
-} -result {0 31}
+test trim-model-ends "a null just inside each end of the bank takes the end code without a warning" -body {
+    set results {}
+    foreach cm {0.70p 1.39p} {
+        set result [trim_result -cm $cm]
+        lappend results [dict get $result code] [dict exists $result warning]
+    }
+    set results
+} -result {0 0 31 0}
 
-test trim-model-below "a null just below code 0 fails" -body {
-    trim_result -cm 0.69p
-} -result {{COCAP TRIM} {cocap::trim: the null of Cm = 690fF lies below code 0, outside the bank}}
+# BANK ENDS IN THE MODEL
+# With the unit of 22.4998 fF, Cr at code 0 is 31 units = 697.494 fF and at
+# code 31 it is 62 units = 1394.988 fF. Cl with the stray is 17962.4 fF,
+# and the full scale is 0.76001 / 20.7024 = 0.036711.
+# 0.685 pF at code 0: -12.494 / 19344.9 = -6.4585e-4, 1.759 % FS.
+# 0.682 pF at code 0: -15.494 / 19341.9 = -8.0106e-4, 2.182 % FS.
+# 1.41 pF at code 31: 15.012 / 20767.4 = 7.2287e-4, 1.969 % FS.
+# 1.411 pF at code 31: 16.012 / 20768.4 = 7.7099e-4, 2.100 % FS.
+test trim-model-below "a null just below code 0 within 2 % FS returns code 0 with a warning" -body {
+    set result [trim_result -cm 0.685p]
+    list [dict get $result code] [format %.3f [dict get $result residual_pct]] [dict get $result warning]
+} -result {0 1.759 {the null of Cm = 685fF at mos_tt lies below code 0, outside the bank, and code 0 leaves 1.759 % FS, within 2 %}}
 
-test trim-model-above "a null just above code 31 fails" -body {
-    trim_result -cm 1.40p
-} -result {{COCAP TRIM} {cocap::trim: the null of Cm = 1.4pF lies above code 31, outside the bank}}
+test trim-model-below-far "a null below code 0 beyond 2 % FS fails" -body {
+    trim_result -cm 0.682p
+} -result {{COCAP TRIM} {cocap::trim: the null of Cm = 682fF at mos_tt lies below code 0, outside the bank, and code 0 leaves 2.182 % FS, more than 2 %}}
+
+test trim-model-above "a null just past code 31 within 2 % FS returns code 31 with a warning" -body {
+    set result [trim_result -cm 1.41p]
+    list [dict get $result code] [format %.3f [dict get $result residual_pct]] [dict get $result warning]
+} -result {31 1.969 {the null of Cm = 1.41pF at mos_tt lies above code 31, outside the bank, and code 31 leaves 1.969 % FS, within 2 %}}
+
+test trim-model-above-far "a null past code 31 beyond 2 % FS fails" -body {
+    trim_result -cm 1.411p
+} -result {{COCAP TRIM} {cocap::trim: the null of Cm = 1.411pF at mos_tt lies above code 31, outside the bank, and code 31 leaves 2.100 % FS, more than 2 %}}
+
+test trim-model-warning-printed "the warning is printed after the result line" -body {
+    trim_result -cm 0.685p
+    list
+} -match glob -output {*code 0, residual 1.759 % FS (model)
+warning: the null of Cm = 685fF at mos_tt lies below code 0*}
 
 test trim-model-written "the result is written under the output folder" -body {
     trim_result -cm 1.15p
@@ -81,54 +121,91 @@ test trim-model-written "the result is written under the output folder" -body {
     list $written::trim(code) $written::trim(source)
 } -result {20 model}
 
+# A fixed part of 30.5 units puts 1 pF at 1000 / 22.4998 - 30.5 = 13.94
+# codes, where 31 units put it at 13.44, so the code becomes 14.
+test trim-model-half-unit "a fractional fixed part is read and used" -body {
+    set folder [scratch trim_half]
+    set text [string map {"fixed_units) 31" "fixed_units) 30.5"} [read_binary $::size]]
+    write_lines [file join $folder size.tcl] [list [string trimright $text]]
+    set ::size [file join $folder size.tcl]
+    dict get [trim_result -cm 1p] code
+} -cleanup {
+    set ::size [file join $cases trim_size.tcl]
+} -result 14
+
 # WALK
+# From the model's code 13 for 1 pF, the walk goes up while the output is
+# at least zero and down while it is below.
 test trim-walk-up "a null above the predicted code is walked to" -body {
-    walked -simulate {linear 15.6}
-} -result {16 {12 13 14 15 16 17}}
+    walked {linear 15.6}
+} -result {16 {13 14 15 16}}
 
 test trim-walk-down "a null below the predicted code is walked to" -body {
-    walked -simulate {linear 10.2}
-} -result {10 {9 10 11 12 13 14}}
+    walked {linear 10.2}
+} -result {10 {10 11 12 13}}
 
-test trim-walk-stay "a predicted code that is the null costs three codes" -body {
-    walked -simulate {linear 13.3}
-} -result {13 {12 13 14}}
+test trim-walk-stay "a predicted code that is the null costs two codes, in either direction" -body {
+    list [walked {linear 13.3}] [walked {linear 12.7}]
+} -result {{13 {13 14}} {13 {12 13}}}
+
+test trim-walk-tie "of two equal outputs across the sign change the lower code is taken" -body {
+    walked {linear 13.5}
+} -result {13 {13 14}}
 
 test trim-walk-residual "the walk's residual is the output there over the full scale" -body {
     set result [trim_result -cm 1p -full_scale 0.15 -simulate {linear 15.6}]
     format %.4f [dict get $result residual_pct]
 } -result 1.3333
 
-test trim-walk-left-better "of two better neighbours the smaller output on the left is taken" -body {
-    walked -simulate {peak 0.002}
-} -result {8 {7 8 9 10 11 12 13 14}}
-
-test trim-walk-right-better "of two better neighbours the smaller output on the right is taken" -body {
-    walked -simulate {peak -0.002}
-} -result {18 {12 13 14 15 16 17 18 19}}
-
-test trim-walk-tie "of two equal better neighbours the lower code is taken" -body {
-    walked -simulate {peak 0}
-} -result {7 {6 7 8 9 10 11 12 13 14}}
-
 test trim-walk-bottom "a null just above code 0 ends there" -body {
-    walked -simulate {linear 0.3}
-} -result {0 {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}}
+    walked {linear 0.3}
+} -result [list 0 [codes 0 13]]
 
 test trim-walk-top "a null just below code 31 ends there" -body {
-    walked -simulate {linear 30.8}
-} -result {31 {12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31}}
+    walked {linear 30.8}
+} -result [list 31 [codes 13 31]]
 
-test trim-walk-below "a null below the bank stops at code 0 with an error" -body {
-    walked -simulate {linear -0.4}
-} -result {{COCAP TRIM} {cocap::trim: the null of Cm = 1pF lies below code 0, outside the bank}}
+# BANK ENDS IN THE WALK
+# linear falls by 5 mV per code and the full scale is 150 mV, so 2 % FS is
+# 3 mV, 0.6 of a code. A null at -0.4 leaves -2 mV at code 0, 1.333 % FS,
+# and one at -0.7 leaves -3.5 mV, 2.333 % FS. Past code 31 the nulls at
+# 31.4 and 31.7 leave 2 and 3.5 mV.
+test trim-walk-below "a null just below code 0 within 2 % FS ends at code 0 with a warning" -body {
+    set result [trim_result -cm 1p -full_scale 0.15 -simulate {linear -0.4}]
+    list [dict get $result code] [format %.3f [dict get $result residual_pct]] [dict get $result warning]
+} -result {0 1.333 {the null of Cm = 1pF at mos_tt lies below code 0, outside the bank, and code 0 leaves 1.333 % FS, within 2 %}}
 
-test trim-walk-above "a null above the bank stops at code 31 with an error" -body {
-    walked -simulate {linear 31.4}
-} -result {{COCAP TRIM} {cocap::trim: the null of Cm = 1pF lies above code 31, outside the bank}}
+test trim-walk-below-far "a null below code 0 beyond 2 % FS fails" -body {
+    walked {linear -0.7}
+} -result {{COCAP TRIM} {cocap::trim: the null of Cm = 1pF at mos_tt lies below code 0, outside the bank, and code 0 leaves 2.333 % FS, more than 2 %}}
+
+test trim-walk-above "a null just past code 31 within 2 % FS ends at code 31 with a warning" -body {
+    set result [trim_result -cm 1p -full_scale 0.15 -simulate {linear 31.4}]
+    list [dict get $result code] [format %.3f [dict get $result residual_pct]] [dict get $result warning]
+} -result {31 1.333 {the null of Cm = 1pF at mos_tt lies above code 31, outside the bank, and code 31 leaves 1.333 % FS, within 2 %}}
+
+test trim-walk-above-far "a null past code 31 beyond 2 % FS fails" -body {
+    walked {linear 31.7}
+} -result {{COCAP TRIM} {cocap::trim: the null of Cm = 1pF at mos_tt lies above code 31, outside the bank, and code 31 leaves 2.333 % FS, more than 2 %}}
+
+# The model's code for 0.685 pF is 0, where linear -0.4 points out of the
+# bank at once. The walk measures code 1 as well, as the bench needs both
+# to place the null.
+test trim-walk-start-end "a walk that starts on code 0 and points out measures its neighbour and stays" -body {
+    walked {linear -0.4} 0.685p
+} -result {0 {0 1}}
+
+# NON-MONOTONIC
+# The walk trusts the sign alone. peak -0.001 is 60 mV at code 13 and
+# crosses zero between 18 (5 mV) and 19 (-6 mV), and again between 7
+# (6 mV) and 6 (-3 mV). The output is positive at 13, so the walk goes up
+# and ends at 18, and never sees code 6, where the output is smaller.
+test trim-walk-non-monotonic "on an output that crosses zero twice the walk follows the sign from its start" -body {
+    walked {peak -0.001}
+} -result [list 18 [codes 13 19]]
 
 test trim-walk-garbled "a simulator that gives no number fails" -body {
-    walked -simulate garbled
+    walked garbled
 } -result {{COCAP TRIM} {cocap::trim: the simulator gave 'no output' at code 13, not a number}}
 
 # OPTIONS AND INPUTS
@@ -173,12 +250,16 @@ test trim-size-garbled "a size file that does not read, or lacks a field, fails"
 } -result {{cocap::trim: FOLDER/broken.tcl cannot be read: can't read "size(span": no such variable} {cocap::trim: FOLDER/short.tcl has no size(fixed_units)} {cocap::trim: size(cm) in FOLDER/word.tcl is 'one', not a number}}
 
 # BENCH LOG
-# A log as the bench writes it, with walks at 0.8 and 1.2 pF, the full
-# scale, and the six carry codes whose outputs are given in order.
+# A log as the bench writes it, with walks of SENSOR FIRST CODE OUTPUT PAIR
+# PAIR_OUTPUT, the full scale of 160 mV, and the six carry codes whose
+# outputs are given in order. The stand-in model has a unit of 25 fF and 31
+# fixed units, so code c puts Cr at (31 + c) 25 fF.
+set stand_in_model {unit 25e-15 fixed 31 top 31}
+
 proc bench_log {walks carries {more {}}} {
     set lines {}
-    foreach {sensor first code value} $walks {
-        lappend lines "point $code $value" "walk $sensor $first $code $value"
+    foreach {sensor first code value pair other} $walks {
+        lappend lines "point $code $value" "point $pair $other" "walk $sensor $first $code $value $pair $other"
     }
     lappend lines "full_scale 0.16"
     foreach code {7 8 15 16 23 24} value $carries {
@@ -191,8 +272,11 @@ proc bench_log {walks carries {more {}}} {
     return $path
 }
 
-proc log_figures {path starts} {
-    if {[catch {cocap::measure::trim_figures [cocap::measure::trim_log $path] $starts} result]} {
+# The figures of a log whose walks are for SENSORS with the tool's codes
+# PREDICTED, or the error
+proc log_figures {path predicted {sensors {0.8e-12 1.2e-12}}} {
+    if {[catch {cocap::measure::trim_figures [cocap::measure::trim_log $path] \
+        [lrange $sensors 0 [llength $predicted]-1] $predicted $::stand_in_model} result]} {
         return [string map [list [file dirname $path] FOLDER] $result]
     }
     return $result
@@ -200,56 +284,134 @@ proc log_figures {path starts} {
 
 set even_carries {0.032 0.027 -0.008 -0.013 -0.048 -0.053}
 
+# 0.8 pF walks from 5 down to 4 and ends at 5 with -3 mV against 7 mV.
+# 1.2 pF starts at 5 + 22 - 5 = 22 and ends there with 1 mV against -4 mV
+# at 23. The worst walked output is 3 mV, 1.875 % of 160 mV, over half the
+# carry step of 5 mV, 1.5625 %.
+set good_walks {8E-13 5 5 -0.0030 4 0.0070 1.2E-12 22 22 0.0010 23 -0.0040}
+
 test trim-log-walk-worst "a walked output above half a carry step sets the residual" -body {
-    set figures [log_figures [bench_log {8E-13 5 5 -0.0030 1.2E-12 22 22 0.0010} $even_carries] {5 22}]
+    set figures [log_figures [bench_log $good_walks $even_carries] {5 22}]
     list [format %.4f [dict get $figures residual_pct]] [format %.4f [dict get $figures carry_residual_pct]]
 } -result {1.8750 1.5625}
 
 test trim-log-walk-worst-reversed "the worst walked output counts in either order" -body {
-    set figures [log_figures [bench_log {8E-13 5 5 0.0010 1.2E-12 22 22 -0.0030} $even_carries] {5 22}]
+    set figures [log_figures [bench_log {8E-13 5 5 0.0010 6 -0.0040 1.2E-12 22 22 -0.0030 21 0.0070} \
+        $even_carries] {5 22}]
     format %.4f [dict get $figures residual_pct]
 } -result 1.8750
 
 test trim-log-carry-first "the largest step at the first carry sets the residual" -body {
-    set figures [log_figures [bench_log {8E-13 5 5 0.0001 1.2E-12 22 22 0.0001} \
+    set figures [log_figures [bench_log {8E-13 5 5 0.0001 6 -0.0049 1.2E-12 22 22 0.0001 23 -0.0049} \
         {0.032 0.025 -0.008 -0.013 -0.048 -0.053}] {5 22}]
     format %.4f [dict get $figures residual_pct]
 } -result 2.1875
 
 test trim-log-carry-last "the largest step at the last carry sets the residual" -body {
-    set figures [log_figures [bench_log {8E-13 5 5 0.0001 1.2E-12 22 22 0.0001} \
+    set figures [log_figures [bench_log {8E-13 5 5 0.0001 6 -0.0049 1.2E-12 22 22 0.0001 23 -0.0049} \
         {0.032 0.027 -0.008 -0.013 -0.046 -0.053}] {5 22}]
     format %.4f [dict get $figures residual_pct]
 } -result 2.1875
 
 test trim-log-codes "each walk prints its code beside the tool's" -body {
-    set figures [log_figures [bench_log {8E-13 5 4 0.0010 1.2E-12 22 22 0.0010} $even_carries] {5 22}]
+    set figures [log_figures [bench_log {8E-13 5 4 0.0010 5 -0.0040 1.2E-12 21 21 0.0010 22 -0.0040} \
+        $even_carries] {5 22}]
     list [dict get $figures code_0p8] [dict get $figures predicted_0p8] [dict get $figures code_1p2] \
         [dict get $figures code_error_lsb]
-} -result {4 5 22 1}
+} -result {4 5 21 1}
 
-test trim-log-start "a walk that did not start at the tool's code fails" -body {
-    log_figures [bench_log {8E-13 6 5 0.0010 1.2E-12 22 22 0.0010} $even_carries] {5 22}
-} -result {the walk at Cm = 800fF started at code 6, and the tool predicted 5}
+# NULLS
+# 0.8 pF: 5 + (4 - 5) (-0.003) / (-0.003 - 0.007) = 4.7 codes, so Cr at the
+# null is 35.7 x 25 = 892.5 fF, 92.5 fF above Cm. 1.2 pF: 22 + 0.001 /
+# 0.005 = 22.2 codes, 53.2 x 25 = 1330 fF, 130 fF above Cm.
+test trim-log-nulls "each null is interpolated at the sign change, as the offset of Cr there from Cm" -body {
+    set figures [log_figures [bench_log $good_walks $even_carries] {5 22}]
+    list [format %.3f [dict get $figures null_0p8_ff]] [format %.3f [dict get $figures null_1p2_ff]]
+} -result {92.500 130.000}
+
+# 0.8 pF ends at code 0 with -4 mV, and code 1 gives -9 mV, so the null
+# lies at 0 + (1 - 0) (-0.004) / (-0.004 + 0.009) = -0.8 codes: 30.2 x 25 =
+# 755 fF, 45 fF below Cm. Its walk residual is 4 mV, 2.5 % of 160 mV, which
+# the row judges. 1.2 pF starts at 0 + 22 - 5 = 17.
+test trim-log-below "a null below the bank is a measured figure, extrapolated from code 0 and code 1" -body {
+    set figures [log_figures [bench_log {8E-13 5 0 -0.0040 1 -0.0090 1.2E-12 17 17 0.0010 18 -0.0040} \
+        $even_carries] {5 22}]
+    list [format %.3f [dict get $figures null_0p8_ff]] [format %.4f [dict get $figures residual_pct]] \
+        [dict get $figures code_0p8]
+} -result {-45.000 2.5000 0}
+
+# 0.8 pF ends at 14, so 1.2 pF starts at 14 + 17 = 31, where it ends with
+# 2 mV against 7 mV at 30. The null lies at 31 + (30 - 31) 0.002 / (0.002 -
+# 0.007) = 31.4 codes: 62.4 x 25 = 1560 fF, 360 fF above Cm.
+test trim-log-above "a null above the bank is extrapolated from code 31 and code 30" -body {
+    set figures [log_figures [bench_log {8E-13 5 14 0.0010 15 -0.0040 1.2E-12 31 31 0.0020 30 0.0070} \
+        $even_carries] {5 22}]
+    list [format %.3f [dict get $figures null_1p2_ff]] [format %.4f [dict get $figures walk_residual_pct]]
+} -result {360.000 1.2500}
+
+test trim-log-start "a walk that did not start by the start rule fails" -body {
+    list [log_figures [bench_log {8E-13 6 5 0.0010 6 -0.0040 1.2E-12 22 22 0.0010 23 -0.0040} $even_carries] {5 22}] \
+        [log_figures [bench_log {8E-13 5 5 0.0010 6 -0.0040 1.2E-12 21 21 0.0010 22 -0.0040} $even_carries] {5 22}]
+} -result {{the walk at Cm = 800fF started at code 6, where the start rule gives 5} {the walk at Cm = 1.2pF started at code 21, where the start rule gives 22}}
+
+# 0.8 pF ends at 20, and 20 + 17 = 37 is clamped to 31
+test trim-log-start-clamped "a later start beyond the bank is clamped to its end" -body {
+    set figures [log_figures [bench_log {8E-13 5 20 0.0010 21 -0.0040 1.2E-12 31 30 -0.0010 29 0.0040} \
+        $even_carries] {5 22}]
+    dict get $figures code_1p2
+} -result 30
+
+test trim-log-not-smaller "a walk that ends on the larger output of a sign change fails" -body {
+    log_figures [bench_log {8E-13 5 5 0.0040 6 -0.0010 1.2E-12 22 22 0.0010 23 -0.0040} $even_carries] {5 22}
+} -result {the walk at Cm = 800fF ended at code 5, where code 6 has the smaller output}
+
+test trim-log-tie "a tie across the sign change must end on the lower code" -body {
+    list [dict get [log_figures [bench_log {8E-13 5 5 0.0025 6 -0.0025} $even_carries] {5}] code_0p8] \
+        [log_figures [bench_log {8E-13 5 6 -0.0025 5 0.0025} $even_carries] {5}]
+} -result {5 {the walk at Cm = 800fF ended at code 6, where code 5 has the smaller output}}
+
+test trim-log-no-sign-change "a walk that ends inside the bank without a sign change fails" -body {
+    list [log_figures [bench_log {8E-13 5 10 0.0020 11 0.0010} $even_carries] {5}] \
+        [log_figures [bench_log {8E-13 5 0 0.0020 1 0.0010} $even_carries] {5}]
+} -result {{the walk at Cm = 800fF ended at code 10 with no sign change towards code 11, and not at the end of the bank that its output points to} {the walk at Cm = 800fF ended at code 0 with no sign change towards code 1, and not at the end of the bank that its output points to}}
+
+test trim-log-not-adjacent "a walk that ends on two codes that are not neighbours fails" -body {
+    log_figures [bench_log {8E-13 5 5 0.0010 7 -0.0040} $even_carries] {5}
+} -result {the walk at Cm = 800fF ended on codes 5 and 7, which are not adjacent codes of the bank from 0 to 31}
+
+test trim-log-flat "two adjacent codes with the same output give the null no place" -body {
+    log_figures [bench_log {8E-13 5 0 -0.0020 1 -0.0020} $even_carries] {5}
+} -result {the walk at Cm = 800fF: codes 0 and 1 give the same output, so the null has no place}
+
+test trim-log-sensor "a walk for another Cm than the bench's fails" -body {
+    log_figures [bench_log {9E-13 5 5 0.0010 6 -0.0040} $even_carries] {5}
+} -result {the walk at Cm = 900fF is for the bench's Cm = 800fF}
 
 test trim-log-count "a log with fewer walks than predictions fails" -body {
-    log_figures [bench_log {8E-13 5 5 0.0010} $even_carries] {5 22}
-} -result {the run walked 1 sensors, and the tool predicted 2}
+    log_figures [bench_log {8E-13 5 5 0.0010 6 -0.0040} $even_carries] {5 22}
+} -result {the run walked 1 sensors, and the bench has 2 with 2 predicted codes}
 
 test trim-log-carry-missing "a log without the carry at code 24 fails" -body {
-    log_figures [bench_log {8E-13 5 5 0.0010} {0.032 0.027 -0.008 -0.013 -0.048}] {5}
+    log_figures [bench_log {8E-13 5 5 0.0010 6 -0.0040} {0.032 0.027 -0.008 -0.013 -0.048}] {5}
 } -result {FOLDER/run.log: no carry line for code 24}
 
-test trim-log-garbled "a walk output that is not a number fails" -body {
-    log_figures [bench_log {8E-13 5 5 0.001x} $even_carries] {5}
-} -result {FOLDER/run.log:2: '0.001x' is not a number}
+test trim-log-garbled "a walk output that is not a number, or a walk line without its pair, fails" -body {
+    set results [list [log_figures [bench_log {8E-13 5 5 0.001x 6 -0.0040} $even_carries] {5}]]
+    set path [bench_log {8E-13 5 5 0.0010 6 -0.0040} $even_carries {{walk 8E-13 5 5 0.0010}}]
+    lappend results [log_figures $path {5}]
+} -result {{FOLDER/run.log:3: '0.001x' is not a number} {FOLDER/run.log:11: a walk line has a sensor, a first code, a code and its output, and a second code and its output, not 'walk 8E-13 5 5 0.0010'}}
 
 test trim-log-error "an error line of ngspice fails" -body {
-    log_figures [bench_log {8E-13 5 5 0.0010} $even_carries {{Error: no such vector out}}] {5}
-} -result {FOLDER/run.log:10: ngspice: Error: no such vector out}
+    log_figures [bench_log {8E-13 5 5 0.0010 6 -0.0040} $even_carries {{Error: no such vector out}}] {5}
+} -result {FOLDER/run.log:11: ngspice: Error: no such vector out}
+
+test trim-log-no-stop "a walk that did not stop fails" -body {
+    log_figures [bench_log {8E-13 5 5 0.0010 6 -0.0040} $even_carries \
+        {{trim error: the walk from code 5 at Cm = 8E-13 did not stop}}] {5}
+} -result {FOLDER/run.log:11: the walk from code 5 at Cm = 8E-13 did not stop}
 
 test trim-log-full-scale "a full scale that is not above zero fails" -body {
-    set path [bench_log {8E-13 5 5 0.0010} $even_carries]
+    set path [bench_log {8E-13 5 5 0.0010 6 -0.0040} $even_carries]
     set text [string map {"full_scale 0.16" "full_scale -0.16"} [read_binary $path]]
     write_lines $path [list [string trimright $text]]
     log_figures $path {5}
@@ -262,8 +424,8 @@ test trim-log-missing "a missing log fails" -body {
 # NGSPICE WALK
 # The walk of the trim bench runs on a stand-in deck whose output at each
 # code is OUTPUT, an expression of code. Gives the code and the measured
-# codes, or the walk's error line.
-proc walk_ngspice {output first} {
+# codes, or the walk's error line, and with LINE the walk line itself.
+proc walk_ngspice {output first {line 0}} {
     set folder [scratch trim_walk]
     set text [read_binary [file join $::cases trim_walk_stand_in.sp]]
     set text [string map [list OUTPUT $output FIRST $first BENCHES [file join $::root benches]] $text]
@@ -272,8 +434,11 @@ proc walk_ngspice {output first} {
     if {[regexp -line {^(trim error|Error).*$} $log error]} {
         return $error
     }
-    if {![regexp -line {^walk \S+ \S+ (\d+) \S+$} $log - code]} {
+    if {![regexp -line {^walk \S+ \S+ (\d+) .*$} $log walk code]} {
         return "no walk line"
+    }
+    if {$line} {
+        return $walk
     }
     set codes {}
     foreach {- measured_code} [regexp -all -line -inline {^point (\d+) } $log] {
@@ -282,21 +447,26 @@ proc walk_ngspice {output first} {
     return [list $code [lsort -integer -unique $codes]]
 }
 
-# The same stand-ins as above, as ngspice expressions of code
+# The stand-ins above as ngspice expressions of code, each with the Cm
+# whose model code the command starts from: 13 for 1 pF, 0 for 0.685 pF.
+# The bench's walk must measure the same codes and end on the same one.
 test trim-ngspice-same-walks "the bench's walk takes the same codes as cocap::trim" -body {
     set mismatches {}
-    foreach {simulate expression} {
-        {linear 15.6} {0.005 * (15.6 - code)}
-        {linear 10.2} {0.005 * (10.2 - code)}
-        {linear 13.3} {0.005 * (13.3 - code)}
-        {peak 0.002} {0.01 * (6 - abs(code - 13)) + 0.002 * (code - 13)}
-        {peak -0.002} {0.01 * (6 - abs(code - 13)) - 0.002 * (code - 13)}
-        {peak 0} {0.01 * (6 - abs(code - 13))}
-        {linear 0.3} {0.005 * (0.3 - code)}
-        {linear 30.8} {0.005 * (30.8 - code)}
+    foreach {simulate cm first expression} {
+        {linear 15.6} 1p 13 {0.005 * (15.6 - code)}
+        {linear 10.2} 1p 13 {0.005 * (10.2 - code)}
+        {linear 13.3} 1p 13 {0.005 * (13.3 - code)}
+        {linear 12.7} 1p 13 {0.005 * (12.7 - code)}
+        {linear 13.5} 1p 13 {0.005 * (13.5 - code)}
+        {linear 0.3} 1p 13 {0.005 * (0.3 - code)}
+        {linear 30.8} 1p 13 {0.005 * (30.8 - code)}
+        {linear -0.4} 1p 13 {0.005 * (-0.4 - code)}
+        {linear 31.4} 1p 13 {0.005 * (31.4 - code)}
+        {linear -0.4} 0.685p 0 {0.005 * (-0.4 - code)}
+        {peak -0.001} 1p 13 {0.01 * (6 - abs(code - 13)) - 0.001 * (code - 13)}
     } {
-        set tool [walked -simulate $simulate]
-        set bench [walk_ngspice "{$expression}" 13]
+        set tool [walked $simulate $cm]
+        set bench [walk_ngspice "{$expression}" $first]
         if {$tool ne $bench} {
             lappend mismatches $simulate $tool $bench
         }
@@ -304,13 +474,15 @@ test trim-ngspice-same-walks "the bench's walk takes the same codes as cocap::tr
     set mismatches
 } -result {}
 
-test trim-ngspice-outside "the bench's walk reports a null outside the bank" -body {
-    list [walk_ngspice {{0.005 * (-0.4 - code)}} 2] [walk_ngspice {{0.005 * (31.4 - code)}} 29]
-} -result {{trim error: the null of Cm = 1E-12 lies outside the bank, the walk ends at code 0} {trim error: the null of Cm = 1E-12 lies outside the bank, the walk ends at code 31}}
+test trim-ngspice-outside "the bench's walk reports the end code and its neighbour for a null outside the bank" -body {
+    list [walk_ngspice {{0.005 * (-0.4 - code)}} 2 1] [walk_ngspice {{0.005 * (31.4 - code)}} 31 1]
+} -result {{walk 1E-12 2 0 -0.002 1 -0.007} {walk 1E-12 31 31 0.002 30 0.007}}
 
 # TRIM BENCH
-# The bench runs on a stand-in front end whose nulls lie SHIFT codes above
-# 5, 9, 13, 17 and 21, where the tool predicts 5, 9, 13, 18 and 22.
+# The bench runs on a stand-in front end whose output falls by 5 mV per
+# code, with nulls SHIFT codes above 5, 9, 13, 17 and 21, where the tool
+# predicts 5, 9, 13, 18 and 22. Gives the figures, or the error code and
+# message.
 proc bench_run {shift args} {
     set folder [scratch trim_bench]
     set text [read_binary [file join $::cases trim_block_stand_in.spice]]
@@ -329,37 +501,84 @@ proc bench_run {shift args} {
     return $figures
 }
 
+# The walk lines and the number of transients of the last bench run
+proc bench_walks {} {
+    set log [read_binary [file join $::root build tests trim_bench run.log]]
+    list [regexp -all -line -inline {^walk .*$} $log] [regexp -all -line {^point } $log]
+}
+
 # The stand-in's carry step is 5 mV and its full scale at 1 pF is 30
 # codes, 150 mV, so half a step is 1.667 % FS. Its nulls lie on codes, so
-# the walk leaves no residual.
+# the walk leaves no residual. With the unit of 22.4998 fF at cap_typ and
+# 31 fixed units, the null of 0.8 pF at code 5 is 36 x 22.4998 - 800 =
+# 9.993 fF, and that of 1.2 pF at code 21 is 52 x 22.4998 - 1200 = -30.010
+# fF.
 test trim-bench-figures "the bench's figures on the stand-in against a hand calculation, with a code one LSB from the tool's at mos_tt passing" -body {
     set figures [bench_run 0]
     dict with figures {}
     list $residual_pct $carry_residual_pct [expr {$walk_residual_pct < 1e-9}] $fs_mv $code_error_lsb \
-        $code_1p1 $predicted_1p1
-} -result {1.66667 1.66667 1 150 1 17 18}
+        $code_1p1 $predicted_1p1 [format %.3f $null_0p8_ff] [format %.3f $null_1p2_ff]
+} -result {1.66667 1.66667 1 150 1 17 18 9.993 -30.010}
+
+# With SHIFT 0.4 each null lies 0.4 codes above the code found, where the
+# output is 2 mV, and the full scale at 1 pF is 0.005 (43.4 - 13) = 152 mV.
+# The walk residual is 2 / 152 = 1.316 %, the carries' 2.5 / 152 = 1.645 %.
+# The nulls are (31 + 5.4) 22.4998 - 800 = 18.99 fF up to (31 + 21.4)
+# 22.4998 - 1200 = -21.01 fF. Each walk costs two transients, and the
+# full scale and the carries seven more.
+test trim-bench-nulls "the nulls between codes, the nulls file and the transients of a run against a hand calculation" -body {
+    set figures [bench_run 0.4]
+    dict with figures {}
+    list [format %.3f $walk_residual_pct] [format %.3f $residual_pct] [format %.2f $null_0p8_ff] \
+        [format %.2f $null_1p2_ff] [read_binary [file join $root build tests trim_bench nulls.txt]] \
+        [lindex [bench_walks] 1]
+} -result {1.316 1.645 18.99 -21.01 {null 0.8p 18.9927
+null 0.9p 8.99192
+null 1p -1.00888
+null 1.1p -11.0097
+null 1.2p -21.0105
+} 17}
+
+# With SHIFT 2.4 the first walk goes from 5 up to the sign change between
+# 7 and 8, four transients, and finds 7. The later walks start at 7 plus
+# the tool's steps of 4, 8, 13 and 17 codes, at 11, 15, 20 and 24, and take
+# two transients each: 12 in all and 7 for the full scale and the carries.
+# Each sensor's code there is SENSOR FIRST CODE and the other code of the
+# pair.
+test trim-bench-offset-once "a sample's offset is walked at the first sensor only" -body {
+    set figures [bench_run 2.4 SIGNOFF_SEED 3]
+    lassign [bench_walks] walks count
+    set codes {}
+    foreach walk $walks {
+        lappend codes [lrange $walk 1 3] [lindex $walk 5]
+    }
+    list [dict get $figures code_error_lsb] $codes $count
+} -result {2 {{8E-13 5 7} 8 {9E-13 11 11} 12 {1E-12 15 15} 16 {1.1E-12 20 19} 20 {1.2E-12 24 23} 24} 19}
 
 test trim-bench-two-codes "a code two LSB from the tool's at mos_tt fails" -body {
     bench_run 2
 } -result {{COCAP BENCH} {trim bench: the tool's predicted code is 2 LSB from the bench's at mos_tt, more than 1}}
 
-test trim-bench-two-codes-sample "a mismatch sample may lie two LSB from the tool's code" -body {
-    dict get [bench_run 2 SIGNOFF_SEED 3] code_error_lsb
-} -result 2
-
-test trim-bench-outside "a sample whose null leaves the bank fails" -body {
-    string match {FOLDER/run.log:*: the null of Cm = 8E-13 lies outside the bank, the walk ends at code 0} \
-        [lindex [bench_run -8] 1]
-} -result 1
+# With SHIFT -8 the null of 0.8 pF lies at code -3. The walk ends at code 0
+# with 0.005 (-3 - 0) = -15 mV, 10 % of the full scale of 0.005 (70 - 27 -
+# 8 - 5) = 150 mV, and the null is extrapolated from codes 0 and 1 to -3:
+# 28 x 22.4998 - 800 = -170.006 fF.
+test trim-bench-outside "a sample whose null leaves the bank is measured, and the row judges it" -body {
+    set figures [bench_run -8 SIGNOFF_SEED 1]
+    dict with figures {}
+    list $code_0p8 $walk_residual_pct $residual_pct $null_0p8_ff \
+        [lindex [split [read_binary [file join $root build tests trim_bench nulls.txt]] \n] 0]
+} -result {0 10 10 -170.006 {null 0.8p -170.006}}
 
 test trim-bench-no-header "a run without signoff's header fails" -body {
     bench_run 0 SIGNOFF_HEADER ""
 } -result {{COCAP BENCH} {trim bench: SIGNOFF_HEADER is not set}}
 
-test trim-bench-no-block "a netlist without the block gives an ngspice error, which fails" -body {
+test trim-bench-no-block "a netlist without the block gives an ngspice error, which fails and leaves no nulls" -body {
     set folder [scratch trim_bench_netlist]
     write_lines [file join $folder empty.spice] {{* no block}}
-    lindex [bench_run 0 SIGNOFF_NETLIST [file join $folder empty.spice]] 0
-} -result {COCAP BENCH}
+    list [lindex [bench_run 0 SIGNOFF_NETLIST [file join $folder empty.spice]] 0] \
+        [file exists [file join $root build tests trim_bench nulls.txt]]
+} -result {{COCAP BENCH} 0}
 
 cleanupTests

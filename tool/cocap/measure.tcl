@@ -324,8 +324,10 @@ proc cocap::measure::main {arguments} {
 
 # TRIM
 # The trim bench's run log holds a point line for each transient, a walk
-# line for each sensor, the full scale and the six carry codes. An error
-# line of the walk or of ngspice fails the run.
+# line for each sensor, the full scale and the six carry codes. A walk line
+# gives the sensor, the code where the walk started, the code it found and
+# its output, and the other code of the pair that the walk ended on with
+# its output. An error line of the walk or of ngspice fails the run.
 namespace eval cocap::measure {
     variable carries {7 8 15 16 23 24}
 }
@@ -346,11 +348,12 @@ proc cocap::measure::trim_log {path} {
                 fail "$where: ngspice: $line"
             }
             {^walk } {
-                if {[llength $words] != 5} {
-                    fail "$where: a walk line has a sensor, a first code, a code and an output, not '$line'"
+                if {[llength $words] != 7} {
+                    fail "$where: a walk line has a sensor, a first code, a code and its output, and a second code and its output, not '$line'"
                 }
-                lassign $words - sensor first code value
-                lappend walks [list [number $sensor $where] [code $first $where] [code $code $where] [number $value $where]]
+                lassign $words - sensor first code value pair other
+                lappend walks [list [number $sensor $where] [code $first $where] [code $code $where] \
+                    [number $value $where] [code $pair $where] [number $other $where]]
             }
             {^full_scale } {
                 if {[llength $words] != 2 || $full_scale ne ""} {
@@ -391,32 +394,84 @@ proc cocap::measure::code {text where} {
     return [scan $text %d]
 }
 
+# The figure name of a sensor baseline in farads, 0p8 for 0.8 pF
+proc cocap::measure::sensor_name {sensor} {
+    string map {. p} [format %.1f [expr {1e12 * $sensor}]]
+}
+
+# WALK ENDS
+# A walk ends on two adjacent codes. Across a sign change it finds the one
+# with the smaller output, the lower code on a tie. Without one it must
+# stand at code 0 with the output below zero or at the top code with the
+# output at least zero, as the walk steps down only while the output is
+# below zero. Gives the null in codes, on the line through the two
+# outputs, which extrapolates beyond the end of the bank.
+proc cocap::measure::trim_null {walk top where} {
+    lassign $walk sensor first code value pair other
+    if {abs($pair - $code) != 1 || $code > $top || $pair > $top} {
+        fail "$where ended on codes $code and $pair, which are not adjacent codes of the bank from 0 to $top"
+    }
+    if {$value * $other > 0} {
+        if {!($code == 0 && $value < 0) && !($code == $top && $value >= 0)} {
+            fail "$where ended at code $code with no sign change towards code $pair, and not at the end of the bank that its output points to"
+        }
+    } elseif {abs($other) < abs($value) || (abs($other) == abs($value) && $pair < $code)} {
+        fail "$where ended at code $code, where code $pair has the smaller output"
+    }
+    if {$value == $other} {
+        if {$value != 0} {
+            fail "$where: codes $code and $pair give the same output, so the null has no place"
+        }
+        return [expr {min($code, $pair)}]
+    }
+    return [expr {$code + ($pair - $code) * $value / ($value - $other)}]
+}
+
 # The residual is the larger of the worst walked output and half the
-# largest step at a carry, both in % of the full scale. STARTS are the
-# tool's codes, one for each walk in order.
-proc cocap::measure::trim_figures {log starts} {
+# largest step at a carry, both in % of the full scale. SENSORS are the
+# baselines in farads and PREDICTED the tool's codes, one for each walk in
+# order. MODEL is the dict of cocap::trim::model, whose unit, fixed part
+# and top code place each null as the offset of Cr at the null from Cm.
+proc cocap::measure::trim_figures {log sensors predicted model} {
     variable carries
     set walks [dict get $log walks]
     set full_scale [dict get $log full_scale]
     set outputs [dict get $log carries]
-    if {[llength $walks] != [llength $starts]} {
-        fail "the run walked [llength $walks] sensors, and the tool predicted [llength $starts]"
+    set top [dict get $model top]
+    if {[llength $walks] != [llength $sensors] || [llength $predicted] != [llength $sensors]} {
+        fail "the run walked [llength $walks] sensors, and the bench has [llength $sensors] with [llength $predicted] predicted codes"
     }
     if {$full_scale <= 0} {
         fail "the full scale is [expr {1e3 * $full_scale}] mV, and the output must be above zero for Cm above Cr"
     }
     set walked 0.0
     set error 0
-    set codes {}
-    foreach walk $walks start $starts {
-        lassign $walk sensor first code value
-        if {$first != $start} {
-            fail "the walk at Cm = [cocap::spice $sensor]F started at code $first, and the tool predicted $start"
+    set figures {}
+    set index 0
+    foreach walk $walks sensor $sensors tool $predicted {
+        lassign $walk measured first code value
+        set where "the walk at Cm = [cocap::spice $measured]F"
+        if {abs($measured - $sensor) > 1e-6 * $sensor} {
+            fail "$where is for the bench's Cm = [cocap::spice $sensor]F"
         }
+
+        # Start: the first sensor's predicted code, then the code found
+        # there plus the tool's step
+        if {[incr index] == 1} {
+            set start $tool
+        } else {
+            set start [expr {min(max([lindex $walks 0 2] + $tool - [lindex $predicted 0], 0), $top)}]
+        }
+        if {$first != $start} {
+            fail "$where started at code $first, where the start rule gives $start"
+        }
+
+        set null [trim_null $walk $top $where]
+        set offset [expr {1e15 * (([dict get $model fixed] + $null) * [dict get $model unit] - $sensor)}]
         set walked [expr {max($walked, abs($value))}]
-        set error [expr {max($error, abs($code - $start))}]
-        set name [string map {. p} [format %.1f [expr {1e12 * $sensor}]]]
-        lappend codes code_$name $code predicted_$name $start
+        set error [expr {max($error, abs($code - $tool))}]
+        set name [sensor_name $sensor]
+        lappend figures code_$name $code predicted_$name $tool null_${name}_ff $offset
     }
     set step 0.0
     foreach {low high} $carries {
@@ -427,5 +482,5 @@ proc cocap::measure::trim_figures {log starts} {
     return [dict create \
         residual_pct [expr {max($walk_residual, $carry_residual)}] \
         walk_residual_pct $walk_residual carry_residual_pct $carry_residual \
-        fs_mv [expr {1e3 * $full_scale}] code_error_lsb $error {*}$codes]
+        fs_mv [expr {1e3 * $full_scale}] code_error_lsb $error {*}$figures]
 }

@@ -5,27 +5,14 @@ namespace eval cocap::trim {
 
 # SIZE FILE
 # size.tcl is read in a safe interpreter, where it can set its array and
-# do nothing else.
+# do nothing else. fixed_units may be fractional, as a half-size unit of
+# two units in series counts as half a unit.
 proc cocap::trim::read_size {path} {
     variable fields
     if {![file isfile $path]} {
         error "cocap::trim: no size file $path, run cocap::size frontend first" {} {COCAP INPUT}
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set interp [interp create -safe]
-    try {
-        if {[catch {$interp eval $text} message]} {
-            error "cocap::trim: $path cannot be read: $message" {} {COCAP INPUT}
-        }
-        if {[catch {$interp eval {array get size}} pairs]} {
-            error "cocap::trim: $path sets no size array" {} {COCAP INPUT}
-        }
-    } finally {
-        interp delete $interp
-    }
-    set size [dict create {*}$pairs]
+    set size [read_array $path size]
     foreach name $fields {
         if {![dict exists $size $name]} {
             error "cocap::trim: $path has no size($name)" {} {COCAP INPUT}
@@ -34,11 +21,34 @@ proc cocap::trim::read_size {path} {
             error "cocap::trim: size($name) in $path is '[dict get $size $name]', not a number" {} {COCAP INPUT}
         }
     }
-    set top [expr {(1 << int([dict get $size bits])) - 1}]
-    if {[dict get $size bits] < 1 || [dict get $size bank_units] != $top} {
-        error "cocap::trim: $path gives a bank of [dict get $size bank_units] units for [dict get $size bits] bits" {} {COCAP INPUT}
+    set bits [dict get $size bits]
+    if {$bits < 1 || $bits != int($bits) || [dict get $size bank_units] != (1 << int($bits)) - 1} {
+        error "cocap::trim: $path gives a bank of [dict get $size bank_units] units for $bits bits" {} {COCAP INPUT}
+    }
+    if {[dict get $size fixed_units] <= 0} {
+        error "cocap::trim: $path gives a fixed part of [dict get $size fixed_units] units, not above zero" {} {COCAP INPUT}
     }
     return $size
+}
+
+# The array NAME that the Tcl file PATH sets, as a dict, read in a safe
+# interpreter
+proc cocap::trim::read_array {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp eval $text} message]} {
+            error "cocap::trim: $path cannot be read: $message" {} {COCAP INPUT}
+        }
+        if {[catch {$interp eval [list array get $name]} pairs] || ![llength $pairs]} {
+            error "cocap::trim: $path sets no $name array" {} {COCAP INPUT}
+        }
+    } finally {
+        interp delete $interp
+    }
+    return [dict create {*}$pairs]
 }
 
 # MODEL
@@ -59,17 +69,17 @@ proc cocap::trim::output {model cm code} {
     return [expr {($cm - $cr) / ($cm + $cr + [dict get $model other])}]
 }
 
-# Code of the smallest model output, by the same end rule as the walk
+# Code of the smallest model output, the lower code on a tie
 proc cocap::trim::nearest {model cm} {
-    set outputs [dict create]
     set best 0
-    for {set code 0} {$code <= [dict get $model top]} {incr code} {
-        dict set outputs $code [output $model $cm $code]
-        if {abs([dict get $outputs $code]) < abs([dict get $outputs $best])} {
+    set smallest [expr {abs([output $model $cm 0])}]
+    for {set code 1} {$code <= [dict get $model top]} {incr code} {
+        set magnitude [expr {abs([output $model $cm $code])}]
+        if {$magnitude < $smallest} {
             set best $code
+            set smallest $magnitude
         }
     }
-    inside $outputs $best [dict get $model top] $cm
     return $best
 }
 
@@ -81,31 +91,38 @@ proc cocap::trim::full_scale {model} {
 }
 
 # WALK
-# From START, move to the neighbour with the smaller output while there is
-# one, and stop where both neighbours are worse. A tie stays put. MEASURE
-# is called with a code and returns the output there.
-proc cocap::trim::walk {measure start top cm} {
+# The output falls as the code rises and is positive for Cm above Cr. From
+# START the walk measures the neighbour towards the null, up while the
+# output is at least zero and down while it is below, and steps on while
+# the sign holds. It ends on a pair of adjacent codes: the first sign
+# change, or code 0 or the top code with the sign still pointing out of
+# the bank and that end's one neighbour, which is measured if the walk
+# started on the end. MEASURE is called with a code and returns the output
+# there. Each code is measured once. benches/trim_walk.ngspice is the same
+# walk.
+proc cocap::trim::walk {measure start top} {
     set outputs [dict create]
     set code $start
     probe $measure $code outputs
+    set pair ""
     for {set step 0} {$step <= $top + 1} {incr step} {
-        set best $code
-        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
-            if {$neighbour < 0 || $neighbour > $top} {
-                continue
-            }
-            probe $measure $neighbour outputs
-            if {abs([dict get $outputs $neighbour]) < abs([dict get $outputs $best])} {
-                set best $neighbour
-            }
+        set next [expr {[dict get $outputs $code] < 0 ? $code - 1 : $code + 1}]
+        if {$next < 0 || $next > $top} {
+            set pair [expr {$code == 0 ? 1 : $top - 1}]
+            probe $measure $pair outputs
+            break
         }
-        if {$best == $code} {
-            inside $outputs $code $top $cm
-            return [list $code $outputs]
+        probe $measure $next outputs
+        if {[dict get $outputs $code] * [dict get $outputs $next] <= 0} {
+            set pair $next
+            break
         }
-        set code $best
+        set code $next
     }
-    error "cocap::trim: the walk from code $start did not stop within [expr {$top + 2}] steps" {} {COCAP TRIM}
+    if {$pair eq ""} {
+        error "cocap::trim: the walk from code $start did not stop within [expr {$top + 2}] steps" {} {COCAP TRIM}
+    }
+    return [list [pick $code $pair $outputs] $outputs]
 }
 
 proc cocap::trim::probe {measure code variable} {
@@ -120,19 +137,54 @@ proc cocap::trim::probe {measure code variable} {
     dict set outputs $code $value
 }
 
+# The code that a walk ending on CODE and PAIR finds. Across a sign change
+# it is the one with the smaller output, the lower code on a tie, and
+# without one it is CODE, the end of the bank.
+proc cocap::trim::pick {code pair outputs} {
+    set here [dict get $outputs $code]
+    set there [dict get $outputs $pair]
+    if {$here * $there > 0} {
+        return $code
+    }
+    if {abs($there) < abs($here) || (abs($there) == abs($here) && $pair < $code)} {
+        return $pair
+    }
+    return $code
+}
+
 # BANK ENDS
-# A walk that ends at code 0 or the top code has found the null inside the
-# bank only if the output changes sign between that code and its one
-# neighbour.
-proc cocap::trim::inside {outputs code top cm} {
+# A code at either end of the bank whose output has the same sign as its
+# one neighbour's leaves the null outside the bank. Gives where the null
+# lies then, and nothing otherwise. OUTPUTS must hold the neighbour.
+proc cocap::trim::outside {outputs code top} {
     if {$code != 0 && $code != $top} {
-        return
+        return ""
     }
     set neighbour [expr {$code == 0 ? 1 : $top - 1}]
-    if {[dict get $outputs $code] * [dict get $outputs $neighbour] > 0} {
-        set where [expr {$code == 0 ? "below code 0" : "above code $top"}]
-        error "cocap::trim: the null of Cm = [cocap::spice $cm]F lies $where, outside the bank" {} {COCAP TRIM}
+    if {[dict get $outputs $code] * [dict get $outputs $neighbour] <= 0} {
+        return ""
     }
+    return [expr {$code == 0 ? "below code 0" : "above code $top"}]
+}
+
+# A null outside the bank leaves the end code's output. Within the limit
+# that is a warning, beyond it an error.
+namespace eval cocap::trim {
+    variable residual_limit 2
+}
+
+proc cocap::trim::end_rule {result where} {
+    variable residual_limit
+    if {$where eq ""} {
+        return $result
+    }
+    dict with result {}
+    set text "the null of Cm = [cocap::spice $cm]F at $corner lies $where, outside the bank, and code $code leaves [format %.3f $residual_pct] % FS"
+    if {$residual_pct > $residual_limit} {
+        error "cocap::trim: $text, more than $residual_limit %" {} {COCAP TRIM}
+    }
+    dict set result warning "$text, within $residual_limit %"
+    return $result
 }
 
 # COMMAND
@@ -168,16 +220,28 @@ proc cocap::trim::trim {args} {
     cocap::table::use [file normalize $tables]
 
     set sizes [read_size $size]
+    set top [dict get $sizes bank_units]
     set result [predict $sizes $corner $cm]
-    if {$simulate ne ""} {
-        lassign [walk $simulate [dict get $result predicted] [dict get $sizes bank_units] $cm] code outputs
+    if {$simulate eq ""} {
+        set code [dict get $result code]
+        set model [model $sizes [dict get $cocap::frontend::cases $corner cap]]
+        set outputs [dict create]
+        foreach step [list $code [expr {$code == 0 ? 1 : $code - 1}]] {
+            dict set outputs $step [output $model $cm $step]
+        }
+    } else {
+        lassign [walk $simulate [dict get $result predicted] $top] code outputs
         dict set result code $code
         dict set result source simulation
         dict set result outputs $outputs
         dict set result residual_pct [expr {100 * abs([dict get $outputs $code]) / $full_scale}]
     }
+    set result [end_rule $result [outside $outputs $code $top]]
     write $out $result
     puts [report $result]
+    if {[dict exists $result warning]} {
+        puts "warning: [dict get $result warning]"
+    }
     return $result
 }
 
@@ -271,15 +335,20 @@ proc cocap::trim::bench {environment args} {
     }
 
     # Predicted codes
+    # The bench starts the first sensor's walk at its predicted code and
+    # each later one at the code found there plus the tool's step.
     cocap::table::use [file normalize $tables]
     set sizes [read_size $size]
-    set starts {}
+    set model [model $sizes [dict get $cocap::frontend::cases $corner cap]]
+    set predicted {}
     foreach sensor $sensors {
-        lappend starts [dict get [predict $sizes $corner [cocap::value $sensor F]] code]
+        lappend predicted [nearest $model [cocap::value $sensor F]]
     }
+    file delete [file join $folder nulls.txt]
     set text "*ng_script\n* Written by cocap::trim::bench, the tool's codes at $corner\n.control\n"
     append text "set sensors = ( $sensors )\n"
-    append text "set starts = ( $starts )\n"
+    append text "set predicted = ( $predicted )\n"
+    append text "set top = [dict get $model top]\n"
     append text "set nominal = $nominal\n.endc\n"
     write_text [file join $folder trim_start.ngspice] $text
 
@@ -306,12 +375,25 @@ proc cocap::trim::bench {environment args} {
     if {$status} {
         error "trim bench: ngspice failed: [lindex [split [string trim $message] \n] end], see $log" {} {COCAP BENCH}
     }
-    set figures [cocap::measure::trim_figures [cocap::measure::trim_log $log] $starts]
+    set values {}
+    foreach sensor $sensors {
+        lappend values [cocap::value $sensor F]
+    }
+    set figures [cocap::measure::trim_figures [cocap::measure::trim_log $log] $values $predicted $model]
 
     # The tool's code at the nominal corner
     if {$corner eq "mos_tt" && $seed eq "" && [dict get $figures code_error_lsb] > $code_tolerance} {
         error "trim bench: the tool's predicted code is [dict get $figures code_error_lsb] LSB from the bench's at mos_tt, more than $code_tolerance" {} {COCAP BENCH}
     }
+
+    # Nulls, for the spread check
+    set text ""
+    foreach sensor $sensors value $values {
+        set null [dict get $figures null_[cocap::measure::sensor_name $value]_ff]
+        append text "null $sensor [format %.6g $null]\n"
+    }
+    write_text [file join $folder nulls.txt] $text
+
     set printed {}
     dict for {name value} $figures {
         lappend printed "$name = [format %.6g $value]"
