@@ -581,4 +581,176 @@ test trim-bench-no-block "a netlist without the block gives an ngspice error, wh
         [file exists [file join $root build tests trim_bench nulls.txt]]
 } -result {{COCAP BENCH} 0}
 
+# NULL SPREAD
+# tests/cases/null_spread holds stand-in runs at mos_tt and mos_ss, each
+# with two samples, and tests/cases/null_offset.tcl their sigmas: 10, 11,
+# 12, 13 and 14 fF for 0.8 to 1.2 pF at mos_tt and twice that at mos_ss.
+# Sample 1 at mos_tt lies 0.2 sigma above the run without mismatch at
+# every sensor (-3 = -5 + 2, ..., 5.8 = 3 + 2.8) and sample 2 0.2 sigma
+# below it. At mos_ss the samples lie 1.4 sigma above and below (48 = 20 +
+# 28, ..., -11.2 = 28 - 39.2). The sum of z squared is 10 x 0.04 + 10 x
+# 1.96 = 20 over 20 values, so the spread is 1.
+proc spread_copy {} {
+    set folder [scratch null_spread]
+    file copy [file join $::cases null_spread] [file join $folder trim]
+    file copy [file join $::cases null_offset.tcl] [file join $folder offset.tcl]
+    return $folder
+}
+
+# The exit code and last line of scripts/null_spread.tcl on the copy in
+# FOLDER
+proc spread_script {folder} {
+    lassign [run [info nameofexecutable] [file join $::root scripts null_spread.tcl] \
+        -spec [file join $folder trim] -offset [file join $folder offset.tcl]] code line
+    list $code [string map [list $folder FOLDER] $line]
+}
+
+# The stand-in's sigmas over FACTOR, which multiplies the spread by FACTOR
+proc spread_scaled {folder factor} {
+    set sigma [cocap::trim::read_array [file join $::cases null_offset.tcl] sigma]
+    set lines {}
+    dict for {key value} $sigma {
+        lappend lines "set sigma($key) [expr {$value / $factor}]"
+    }
+    write_lines [file join $folder offset.tcl] $lines
+}
+
+proc spread_nulls {folder run values} {
+    set lines {}
+    foreach sensor {0.8p 0.9p 1p 1.1p 1.2p} value $values {
+        lappend lines "null $sensor $value"
+    }
+    write_lines [file join $folder trim $run nulls.txt] $lines
+}
+
+test null-spread-stand-in "the stand-in runs give a spread of 1, with each corner's rms of z" -body {
+    set folder [spread_copy]
+    set result [cocap::trim::spread [file join $folder trim] [file join $folder offset.tcl]]
+    set rows {}
+    foreach row [dict get $result rows] {
+        lassign $row corner sensor rms count
+        lappend rows "$corner $sensor [format %.3f $rms] $count"
+    }
+    list [format %.6f [dict get $result spread]] [dict get $result samples] $rows [spread_script $folder]
+} -result {1.000000 4 {{mos_tt 0.8p 0.200 2} {mos_tt 0.9p 0.200 2} {mos_tt 1p 0.200 2} {mos_tt 1.1p 0.200 2} {mos_tt 1.2p 0.200 2} {mos_ss 0.8p 1.400 2} {mos_ss 0.9p 1.400 2} {mos_ss 1p 1.400 2} {mos_ss 1.1p 1.400 2} {mos_ss 1.2p 1.400 2}} {0 {null spread = 1.000 of the prediction (4 samples)}}}
+
+test null-spread-table "the script prints the table and the spread line" -body {
+    set folder [spread_copy]
+    exec [info nameofexecutable] [file join $root scripts null_spread.tcl] \
+        -spec [file join $folder trim] -offset [file join $folder offset.tcl]
+} -result {corner       sensor     rms z  count
+mos_tt       0.8p       0.200      2
+mos_tt       0.9p       0.200      2
+mos_tt       1p         0.200      2
+mos_tt       1.1p       0.200      2
+mos_tt       1.2p       0.200      2
+mos_ss       0.8p       1.400      2
+mos_ss       0.9p       1.400      2
+mos_ss       1p         1.400      2
+mos_ss       1.1p       1.400      2
+mos_ss       1.2p       1.400      2
+null spread = 1.000 of the prediction (4 samples)}
+
+# The sigmas over 0.59, 0.61, 1.49 and 1.51 make the spread that factor.
+test null-spread-bounds "a spread just outside 0.6 or 1.5 fails and one just inside passes" -body {
+    set results {}
+    foreach factor {0.59 0.61 1.49 1.51} {
+        set folder [spread_copy]
+        spread_scaled $folder $factor
+        lappend results [spread_script $folder]
+    }
+    set results
+} -result {{1 {null spread: 0.590 lies outside 0.6 to 1.5}} {0 {null spread = 0.610 of the prediction (4 samples)}} {0 {null spread = 1.490 of the prediction (4 samples)}} {1 {null spread: 1.510 lies outside 0.6 to 1.5}}}
+
+# The samples exchange their z: 1.4 sigma at mos_tt, 14 to 19.6 fF about
+# -5 to 3 fF, and 0.2 sigma at mos_ss, 4 to 5.6 fF about 20 to 28 fF. The
+# spread stays 1 and the corners' rows change places.
+test null-spread-swapped "corners with unequal spreads, the other way round" -body {
+    set folder [spread_copy]
+    spread_nulls $folder mos_tt_sample_1 {9 12.4 15.8 19.2 22.6}
+    spread_nulls $folder mos_tt_sample_2 {-19 -18.4 -17.8 -17.2 -16.6}
+    spread_nulls $folder mos_ss_sample_1 {24 26.4 28.8 31.2 33.6}
+    spread_nulls $folder mos_ss_sample_2 {16 17.6 19.2 20.8 22.4}
+    set result [cocap::trim::spread [file join $folder trim] [file join $folder offset.tcl]]
+    list [format %.3f [lindex [dict get $result rows] 0 2]] [format %.3f [lindex [dict get $result rows] 5 2]] \
+        [spread_script $folder]
+} -result {1.400 0.200 {0 {null spread = 1.000 of the prediction (4 samples)}}}
+
+# Without mos_ss sample 2: 10 x 0.04 + 5 x 1.96 = 10.2 over 15, spread
+# 0.825. Without mos_tt sample 2: 5 x 0.04 + 10 x 1.96 = 19.8 over 15,
+# spread 1.149. A mean of the corners' rms would give 0.8 both times.
+test null-spread-unequal "corners with unequal sample counts pool every z, either way round" -body {
+    set results {}
+    foreach run {mos_ss_sample_2 mos_tt_sample_2} {
+        set folder [spread_copy]
+        file delete -force [file join $folder trim $run]
+        lappend results [spread_script $folder]
+    }
+    set results
+} -result {{0 {null spread = 0.825 of the prediction (3 samples)}} {0 {null spread = 1.149 of the prediction (3 samples)}}}
+
+test null-spread-missing-nulls "a run without nulls.txt fails" -body {
+    set folder [spread_copy]
+    file delete [file join $folder trim mos_tt_sample_1 nulls.txt]
+    spread_script $folder
+} -result {1 {null spread: FOLDER/trim/mos_tt_sample_1/nulls.txt is missing}}
+
+test null-spread-garbled "a garbled line, a sensor not in the list, a sensor given twice or missing fails" -body {
+    set results {}
+    foreach lines {
+        {{null 0.8p 1.2.3}}
+        {{null 0.7p 3}}
+        {{null 0.8p 3} {null 0.8p 4}}
+        {{null 0.8p 3} {null 0.9p 3} {null 1p 3} {null 1.1p 3}}
+        {{nul 0.8p 3}}
+    } {
+        set folder [spread_copy]
+        write_lines [file join $folder trim mos_ss nulls.txt] $lines
+        lappend results [lindex [spread_script $folder] 1]
+    }
+    set results
+} -result {{null spread: FOLDER/trim/mos_ss/nulls.txt line 1 is not 'null SENSOR OFFSET_FF' with a sensor of 0.8p, 0.9p, 1p, 1.1p, 1.2p: 'null 0.8p 1.2.3'} {null spread: FOLDER/trim/mos_ss/nulls.txt line 1 is not 'null SENSOR OFFSET_FF' with a sensor of 0.8p, 0.9p, 1p, 1.1p, 1.2p: 'null 0.7p 3'} {null spread: FOLDER/trim/mos_ss/nulls.txt line 2 gives the sensor 0.8p twice} {null spread: FOLDER/trim/mos_ss/nulls.txt has no null for the sensor 1.2p} {null spread: FOLDER/trim/mos_ss/nulls.txt line 1 is not 'null SENSOR OFFSET_FF' with a sensor of 0.8p, 0.9p, 1p, 1.1p, 1.2p: 'nul 0.8p 3'}}
+
+test null-spread-missing-sigma "an offset file without a sigma for a sampled corner and sensor, or with one that is not above zero, fails" -body {
+    set results {}
+    foreach {key value} {mos_ss,1.1p "" mos_tt,1p 0 mos_tt,0.9p wide} {
+        set folder [spread_copy]
+        set lines {}
+        dict for {name sigma} [cocap::trim::read_array [file join $cases null_offset.tcl] sigma] {
+            if {$name ne $key} {
+                lappend lines "set sigma($name) $sigma"
+            } elseif {$value ne ""} {
+                lappend lines "set sigma($name) $value"
+            }
+        }
+        write_lines [file join $folder offset.tcl] $lines
+        lappend results [lindex [spread_script $folder] 1]
+    }
+    set results
+} -result {{null spread: FOLDER/offset.tcl has no sigma(mos_ss,1.1p)} {null spread: sigma(mos_tt,1p) in FOLDER/offset.tcl is '0', not a number above zero} {null spread: sigma(mos_tt,0.9p) in FOLDER/offset.tcl is 'wide', not a number above zero}}
+
+test null-spread-missing-offset "a missing or unreadable offset file fails" -body {
+    set folder [spread_copy]
+    file delete [file join $folder offset.tcl]
+    set results [list [spread_script $folder]]
+    write_lines [file join $folder offset.tcl] {{set sigma(mos_tt,0.8p}}
+    lappend results [spread_script $folder]
+} -result {{1 {null spread: no offset file FOLDER/offset.tcl, run cocap::size frontend first}} {1 {cocap::trim: FOLDER/offset.tcl cannot be read: can't read "sigma(mos_tt,0.8p": no such variable}}}
+
+test null-spread-no-corner-run "samples without their corner's run fail" -body {
+    set folder [spread_copy]
+    file delete -force [file join $folder trim mos_ss]
+    spread_script $folder
+} -result {1 {null spread: FOLDER/trim has samples of mos_ss and no run mos_ss without mismatch}}
+
+test null-spread-no-sample "runs without any sample, or no runs, fail" -body {
+    set folder [spread_copy]
+    foreach run [glob -directory [file join $folder trim] *_sample_*] {
+        file delete -force $run
+    }
+    set results [list [spread_script $folder]]
+    file delete -force [file join $folder trim]
+    lappend results [spread_script $folder]
+} -result {{1 {null spread: FOLDER/trim holds no mismatch sample}} {1 {null spread: no run folder FOLDER/trim}}}
+
 cleanupTests

@@ -406,3 +406,152 @@ proc cocap::trim::write_text {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# NULL SPREAD
+# Each trim run writes the null of each sensor, as the offset of Cr at the
+# null from Cm in fF, to nulls.txt in its run folder. A mismatch sample's
+# null less the null of its corner's run without mismatch, over the tool's
+# predicted offset sigma for that corner and sensor, is one z. The spread
+# is the root mean square of every z of every sample, and it must lie
+# within the bounds: a factor of about 2 either way from the prediction.
+namespace eval cocap::trim {
+    variable spread_bounds {0.6 1.5}
+}
+
+# The nulls of one run folder, as a dict of sensor and offset in fF
+proc cocap::trim::read_nulls {folder} {
+    variable sensors
+    set path [file join $folder nulls.txt]
+    set nulls [dict create]
+    if {[catch {cocap::measure::lines $path} lines]} {
+        error "null spread: $path is missing" {} {COCAP INPUT}
+    }
+    foreach {number line} $lines {
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words kind sensor text
+        if {[llength $words] != 3 || $kind ne "null" || $sensor ni $sensors
+            || [catch {cocap::measure::number $text "$path line $number"} value]} {
+            error "null spread: $path line $number is not 'null SENSOR OFFSET_FF' with a sensor of [join $sensors {, }]: '$line'" {} {COCAP INPUT}
+        }
+        if {[dict exists $nulls $sensor]} {
+            error "null spread: $path line $number gives the sensor $sensor twice" {} {COCAP INPUT}
+        }
+        dict set nulls $sensor $value
+    }
+    foreach sensor $sensors {
+        if {![dict exists $nulls $sensor]} {
+            error "null spread: $path has no null for the sensor $sensor" {} {COCAP INPUT}
+        }
+    }
+    return $nulls
+}
+
+# The spread of the nulls under SPEC, the trim bench's folder of run
+# folders CORNER and CORNER_sample_N, against the sigmas that OFFSET sets
+# as sigma(CASE,SENSOR) in farads. Gives a dict of rows (corner, sensor,
+# rms of z, count), spread, samples and within.
+proc cocap::trim::spread {spec offset} {
+    variable sensors
+    variable spread_bounds
+    if {![file isdirectory $spec]} {
+        error "null spread: no run folder $spec" {} {COCAP INPUT}
+    }
+    if {![file isfile $offset]} {
+        error "null spread: no offset file $offset, run cocap::size frontend first" {} {COCAP INPUT}
+    }
+    set sigma [read_array $offset sigma]
+
+    # Runs
+    set corners [dict create]
+    set samples [dict create]
+    foreach folder [lsort -dictionary [glob -nocomplain -type d -directory $spec *]] {
+        set name [file tail $folder]
+        if {[regexp {^(.+)_sample_([0-9]+)$} $name -> corner number]} {
+            dict lappend samples $corner $folder
+        } else {
+            dict set corners $name [read_nulls $folder]
+        }
+    }
+    if {![dict size $samples]} {
+        error "null spread: $spec holds no mismatch sample" {} {COCAP INPUT}
+    }
+
+    # z of every sample, in the tool's order of the corners
+    set order [dict keys $cocap::frontend::cases]
+    foreach corner [lsort [dict keys $samples]] {
+        if {$corner ni $order} {
+            lappend order $corner
+        }
+    }
+    set rows {}
+    set sum 0.0
+    set count 0
+    set runs 0
+    foreach corner $order {
+        if {![dict exists $samples $corner]} {
+            continue
+        }
+        if {![dict exists $corners $corner]} {
+            error "null spread: $spec has samples of $corner and no run $corner without mismatch" {} {COCAP INPUT}
+        }
+        set squares [dict create]
+        foreach folder [dict get $samples $corner] {
+            incr runs
+            set nulls [read_nulls $folder]
+            foreach sensor $sensors {
+                if {![dict exists $sigma $corner,$sensor]} {
+                    error "null spread: $offset has no sigma($corner,$sensor)" {} {COCAP INPUT}
+                }
+                set deviation [dict get $sigma $corner,$sensor]
+                if {![string is double -strict $deviation] || $deviation <= 0} {
+                    error "null spread: sigma($corner,$sensor) in $offset is '$deviation', not a number above zero" {} {COCAP INPUT}
+                }
+                set z [expr {1e-15 * ([dict get $nulls $sensor] - [dict get $corners $corner $sensor]) / $deviation}]
+                dict lappend squares $sensor [expr {$z * $z}]
+            }
+        }
+        foreach sensor $sensors {
+            set values [dict get $squares $sensor]
+            set total [tcl::mathop::+ {*}$values]
+            lappend rows [list $corner $sensor [expr {sqrt($total / [llength $values])}] [llength $values]]
+            set sum [expr {$sum + $total}]
+            incr count [llength $values]
+        }
+    }
+    set spread [expr {sqrt($sum / $count)}]
+    lassign $spread_bounds low high
+    return [dict create rows $rows spread $spread samples $runs \
+        within [expr {$spread >= $low && $spread <= $high}]]
+}
+
+# The table and the spread line of a result of spread
+proc cocap::trim::spread_text {result} {
+    variable spread_bounds
+    set lines [list [format "%-12s %-7s %8s %6s" corner sensor "rms z" count]]
+    foreach row [dict get $result rows] {
+        lassign $row corner sensor rms count
+        lappend lines [format "%-12s %-7s %8.3f %6d" $corner $sensor $rms $count]
+    }
+    set spread [dict get $result spread]
+    lappend lines [format "null spread = %.3f of the prediction (%d samples)" $spread [dict get $result samples]]
+    if {![dict get $result within]} {
+        lappend lines [format "null spread: %.3f lies outside %s to %s" $spread {*}$spread_bounds]
+    }
+    return [join $lines \n]
+}
+
+# The command of scripts/null_spread.tcl
+proc cocap::trim::null_spread {args} {
+    set options [cocap::options "null_spread" $args {
+        spec   {"" ""}
+        offset {"" ""}
+    }]
+    dict with options {}
+    if {$spec eq ""} {
+        set spec [file join $cocap::root build signoff frontend spec trim]
+    }
+    if {$offset eq ""} {
+        set offset [file join $cocap::root build frontend offset.tcl]
+    }
+    return [spread $spec $offset]
+}
