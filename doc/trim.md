@@ -8,6 +8,8 @@ The output at dC = 0 is Rf Ib (Cm - Cr) / a, where a is the whole capacitance on
 
 The quantisation alone leaves up to LSB/2, which the model puts at 1.54 % of full scale at cap_typ, 1.73 % at cap_wcs and 1.40 % at cap_bcs. The tool's sizing already refuses a design whose nominal code lies at either end of the bank.
 
+The tool reads the fixed part's count from size.tcl as a number, not an integer, so a Cr0 with one half-size unit, two units in series, counts as for example 30.5 units.
+
 ## Command
 
 `cocap::trim` gives the code and the residual for one Cm. It reads build/frontend/size.tcl, so `make size` comes first.
@@ -26,41 +28,55 @@ The quantisation alone leaves up to LSB/2, which the model puts at 1.54 % of ful
 | -simulate | none | a command prefix that is called with a code and returns the output in volts |
 | -full_scale | none | the measured full scale in volts, needed with -simulate |
 
-Without -simulate the command evaluates the model at all 32 codes and returns the one with the smallest output. With -simulate it walks instead. It starts at the model's code and measures both neighbours. While one neighbour has a smaller output it moves there and measures the next code in the same direction. It stops where both neighbours are worse. A tie does not move, and of two better neighbours the one with the smaller output is taken, the lower code on a tie.
+Without -simulate the command evaluates the model at all 32 codes and returns the one with the smallest output, the lower code on a tie. With -simulate it walks instead, as the plan's Trim section describes. The output falls as the code rises, because Cr grows, and it is positive for Cm above Cr. The walk measures the model's code, then the neighbour towards the null: the next code up while the output is at least zero, the next code down while it is below. It steps on while the sign holds. The first sign change between two adjacent codes proves the best code, which is the one of the two with the smaller output, the lower code on a tie. A walk that starts on the null costs two transients. At code 0 or 31 with the sign still pointing out of the bank the walk stops there. It measures that end's one neighbour as well if it started on the end, as the bench needs both codes to place the null.
 
-A walk or a model that ends at code 0 or 31 has found the null inside the bank only if the output changes sign between that code and its one neighbour. Otherwise the command stops with an error that names the end, because no code of the bank reaches the null.
+The walk trusts the sign alone. On an output that is not monotonic in the code it follows the sign from its start and can miss a smaller output elsewhere: test trim-walk-non-monotonic runs it on an output that crosses zero on both sides of code 13, and the walk ends on the side its start points to. The block's output is monotonic, so this does not arise on it.
 
-The result is a dict of cm, corner, code, predicted (the model's code), residual_pct, source (model or simulation) and, after a walk, the output at every code measured. The command prints one line and writes the same dict as `trim(NAME)` to build/trim/CASE_CM.tcl, for example build/trim/mos_tt_1.15p.tcl.
+A null outside the bank is a result, not a failure. When the model's code or the walk ends at code 0 or 31 and the output there has the same sign as at its one neighbour, the null lies below code 0 or above code 31, and the end code leaves its output as the residual. While that residual is within 2 % of full scale the command returns the end code with a warning, which it prints after the result line and puts in the result's `warning` key. Beyond 2 % it stops with an error, errorcode COCAP TRIM. The full scale is the model's without -simulate and -full_scale with it. With the stand-in sizes of the tests, a null about half an LSB outside the bank still trims within 2 %: 0.685 pF leaves 1.759 % at code 0 and 1.41 pF leaves 1.969 % at code 31.
+
+The result is a dict of cm, corner, code, predicted (the model's code), residual_pct, source (model or simulation), after a walk the output at every code measured, and warning for a null outside the bank. The command prints one line and writes the same dict as `trim(NAME)` to build/trim/CASE_CM.tcl, for example build/trim/mos_tt_1.15p.tcl.
 
 ## Testbench
 
-The trim bench runs the same walk in an ngspice control loop on the block, for Cm = 0.8, 0.9, 1.0, 1.1 and 1.2 pF. Each walk starts at the tool's predicted code for that Cm and for the run's corner. A deck cannot see the corner's name, so the bench is a command, scripts/trim.tcl. For each corner and sample it writes the five predicted codes into the run folder as trim_start.ngspice, puts benches/trim.sp behind signoff's header and netlist, and runs ngspice once. A mismatch sample therefore keeps its draw for every transient of the run.
+The trim bench runs the same walk in an ngspice control loop on the block, for Cm = 0.8, 0.9, 1.0, 1.1 and 1.2 pF. The walk at 0.8 pF, the first of the list, starts at the tool's predicted code for that Cm and the run's corner. Each later walk starts at the code found at 0.8 pF plus the tool's step, its predicted code for that Cm less its predicted code for 0.8 pF, clamped to 0 to 31. A sample's offset is then walked once, at 0.8 pF, and the later walks cost about two transients each. A deck cannot see the corner's name, so the bench is a command, scripts/trim.tcl. For each corner and sample it writes the five predicted codes and the top code into the run folder as trim_start.ngspice, puts benches/trim.sp behind signoff's header and netlist, and runs ngspice once. A mismatch sample therefore keeps its draw for every transient of the run.
 
 | File | Part |
 |---|---|
 | benches/trim.sp | supplies, block and loads as in the sweep, and the control section |
-| benches/trim_walk.ngspice | the walk for one Cm |
+| benches/trim_walk.ngspice | the walk for one Cm, the same as cocap::trim's |
 | benches/trim_point.ngspice | one code: one reset and measurement period, output read at 1.998 us, also used by the sweep's trim search |
 | benches/trim_code.ngspice | the bits of a code, for the point script and the trim search |
 | scripts/trim.tcl | the command that signoff runs, through `cocap::trim::bench` |
 
-Every code is its own 2 us transient from the operating point. After the five walks the bench runs the full scale at 1 pF and dC = 0.75 pF with the code that the 1 pF walk found. It then runs codes 7, 8, 15, 16, 23 and 24 at 1 pF, the carries of the bank. A carry whose upper code steps further than one LSB leaves a gap that no Cm in it can be trimmed across, and half of that step is the residual that such a Cm would keep.
+Every code is its own 2 us transient from the operating point. Each walk prints a line `walk SENSOR FIRST CODE OUTPUT PAIR PAIR_OUTPUT`: the code it started at, the code it found with its output, and the other code of the two it ended on with its output. That other code is the far side of the sign change, or for a null outside the bank the end code's one neighbour. After the five walks the bench runs the full scale at 1 pF and dC = 0.75 pF with the code that the 1 pF walk found. It then runs codes 7, 8, 15, 16, 23 and 24 at 1 pF, the carries of the bank. A carry whose upper code steps further than one LSB leaves a gap that no Cm in it can be trimmed across, and half of that step is the residual that such a Cm would keep.
+
+The bench places each Cm's null on the line through the two outputs of its walk line: interpolated at the sign change, or extrapolated beyond the end code for a null outside the bank. It gives the null as an offset in fF, Cr at the null less Cm, with Cr = (fixed units + code) times the unit cap at the run's capacitor corner, both from cocap::trim::model. It writes the five nulls to nulls.txt in the run folder, one line `null SENSOR OFFSET_FF` for each Cm with SENSOR as in the list (0.8p, 0.9p, 1p, 1.1p, 1.2p), and prints them as the figures null_0p8_ff to null_1p2_ff, which no row uses and signoff only lists.
 
 | Figure | Meaning |
 |---|---|
 | residual_pct | the row's figure, the larger of walk_residual_pct and carry_residual_pct |
-| walk_residual_pct | the largest output after the five walks, in % of fs_mv |
+| walk_residual_pct | the largest output after the five walks, in % of fs_mv, the end code's output for a null outside the bank included |
 | carry_residual_pct | half of the largest step between 7 and 8, 15 and 16, or 23 and 24, in % of fs_mv |
 | fs_mv | the full scale at 1 pF |
 | code_0p8 to code_1p2 | the code that each walk found |
 | predicted_0p8 to predicted_1p2 | the tool's code that each walk started from |
 | code_error_lsb | the largest difference between the two |
+| null_0p8_ff to null_1p2_ff | each walk's null, as the offset of Cr at the null from Cm, in fF |
 
-At mos_tt, outside the mismatch samples, a code_error_lsb above one fails the run, as the plan requires the tool's code to be within one LSB of the bench's there. A line of the walk that reports a null outside the bank, an ngspice error, a missing line or a full scale that is not above zero also fails the run. The bench has no may_fail list. Each measure finds the output at a fixed instant, so none is expected to fail.
+At mos_tt, outside the mismatch samples, a code_error_lsb above one fails the run, as the plan requires the tool's code to be within one LSB of the bench's there. A null outside the bank does not fail the run: its end code's output enters walk_residual_pct, and the row judges it. A walk that does not stop, an ngspice error, a missing or garbled line, a walk that did not start by the start rule, a walk line whose two codes are not adjacent or whose code is not the one the walk's rules give, two adjacent codes with the same output, or a full scale that is not above zero fails the run. The bench has no may_fail list. Each measure finds the output at a fixed instant, so none is expected to fail.
 
 The plan runs the six carry codes as one transient of 12 us that changes the code at each reset. We run them as six short transients through the same point script as the walk, which keeps the deck's trim sources static. A probe at mos_tt on the schematic ran both ways. The six outputs agreed within 1.5 uV, and the one long transient took 13.7 s against about 15.6 s for the six short ones.
 
-tests/trim.test holds the command, the bench's walk and the bench's figures to their rules. The walk of the bench runs on a stand-in deck against the same cases as the command's walk and must measure the same codes and end on the same one. The whole bench runs on a stand-in block whose nulls lie on chosen codes.
+tests/trim.test holds the command, the bench's walk and the bench's figures to their rules. The walk of the bench runs on a stand-in deck against the same cases as the command's walk, the non-monotonic one and a start on code 0 included, and must measure the same codes and end on the same one. The whole bench runs on a stand-in block whose nulls lie on chosen codes or 0.4 codes above them, and its figures, nulls and transient count are checked against hand calculations.
+
+## Null spread
+
+The plan holds the spread of the sample nulls to the tool's predicted offset sigma. scripts/null_spread.tcl reads the nulls.txt of every run folder under a spec folder, by default build/signoff/frontend/spec/trim, and the sigmas from build/frontend/offset.tcl, which `cocap::size frontend` writes as `set sigma(CASE,SENSOR) VALUE` in farads. The logic is cocap::trim::spread, and the script only calls it.
+
+    tclsh scripts/null_spread.tcl
+    tclsh scripts/null_spread.tcl -spec build/signoff/frontend.sim.trim/spec/trim -offset build/frontend/offset.tcl
+
+A folder CORNER_sample_N is a mismatch sample at CORNER, and the folder CORNER the run there without mismatch. For each sample and each Cm, z is the sample's null less the null of its corner's run, over sigma(CORNER,SENSOR). The spread is the root mean square of every z of every sample at every corner, 30 samples of 5 Cm each in CI. The script prints a table of corner, sensor, rms of z and count, then `null spread = X of the prediction (N samples)` with N the number of sample runs. It exits 1 when X lies outside 0.6 to 1.5, which catches a prediction wrong by a factor of 2 either way, and when the spec folder, a nulls.txt, the offset file or a sigma that a sample needs is missing or garbled, a sample's corner has no run without mismatch, or there is no sample at all. tests/trim.test runs it on the stand-in runs under tests/cases/null_spread, whose spread is 1 by hand, and on copies changed for each case.
 
 ## Results
 
@@ -94,6 +110,19 @@ We compared each kind of figure once with a hand calculation or a second simulat
 - The model predicts 1.391 % at 0.8 pF and mos_tt, and the bench measures 1.392 % there.
 - The stand-in test trim-bench-figures checks the figures of a whole bench run against a hand calculation of 1.667 %.
 
+### The sign-change walk
+
+The table above is the walk before this change. The sign-change walk of commit 6f20808 was timed against it on the same sizes and schematic, those of commit 0292705 before the offset budget of bce2957, with `signoff sim -j 2 signoff/frontend.toml trim --corner mos_tt --schematic`. That runs mos_tt and its ten mismatch samples, two at a time. Another user's ngspice ran on the machine through both runs.
+
+| Walk | Transients a run | Transients in all, 11 runs | Wall time | Processor time |
+|---|---|---|---|---|
+| before, 0292705 | 22 to 44 | 333 | 8 min 8 s | 15 min 9 s |
+| sign change, 6f20808 | 17 to 21 | 204 | 5 min 24 s | 10 min 0 s |
+
+Both walks found the same code for every Cm in all eleven runs, and residual_pct, walk_residual_pct, carry_residual_pct and fs_mv are the same. A run that starts on its nulls costs 17 transients: two for each Cm, the full scale and the six carries. Samples 1 and 3 cost 21: their walk at 0.8 pF goes from code 5 down to the sign change between 1 and 0, six transients, and the later walks take two each, as the offset is walked at 0.8 pF only. Without mismatch the five nulls lie 0.01 to 0.09 fF above Cm. In the ten samples they lie 52 fF rms from those at 0.8 pF and 65 fF rms at 1.2 pF, from -112.4 to 9.5 fF.
+
+At mos_ss, `signoff sim -j 2 signoff/frontend.toml trim --corner mos_ss --samples 2 --schematic` ran the corner and samples 1 and 2 in 1 min 26 s, with 17, 28 and 17 transients (signoff sim takes no single sample, only 0 or at least 2). The walk before this change took 2 min 18 s with 23, 40 and 22 transients for the same command, and its sample 1 failed with "the null of Cm = 8E-13 lies outside the bank, the walk ends at code 0", so the row had no value. With the sign-change walk, sample 1's null at 0.8 pF lies 2.28 codes below code 0, at -90.8 fF, code 0 leaves 8.21 % FS, and trim_residual_mismatch is missed on that value. Sample 1 costs 28 transients because its first walk ends at code 0, short of its null, so each later walk starts two or more codes from its own null and walks that offset again. Without mismatch at mos_ss the nulls lie 0.72 to 0.89 fF below Cm.
+
 ## Cost
 
 One transient of the trim bench at mos_tt on the schematic took 2.24 s of analysis, and 3.7 s with loading the netlist, in a probe run on this machine. Within the bench, a run of 22 transients took 57 s, 2.6 s each with the reset that reloads the circuit. With a print step of 20 ns in place of 10 ns the analysis took 1.63 s and the output moved by 0.6 uV. We keep 10 ns, as the sweep uses, until the extracted transient has been timed. The design review's CI time table gives the whole run.
@@ -101,10 +130,12 @@ One transient of the trim bench at mos_tt on the schematic took 2.24 s of analys
 ## What was not run
 
 - Anything after extraction, as the block has no layout yet.
-- Mismatch at mos_ss and mos_ff. The specification's samples run at mos_tt only.
+- Mismatch at mos_ff, and at mos_ss beyond samples 1 and 2, with the sign-change walk. The locked specification now runs ten samples at each locked corner, and that sign-off run is the lead's.
+- The null spread against the tool's sigma on a real run. build/frontend/offset.tcl is written by the offset budget of bce2957, whose design the runs above do not have, and the committed block netlist does not yet carry that design.
 - The crossings outside the locked corners, which wait for the study cocap:study:crossings.
 
 ## Known weaknesses
 
-- Mismatch moves the null by up to five codes, about 112 fF, in these ten samples, where the plan budgeted about 30 fF of offset. The samples still trim within 1.65 %, but at 0.8 pF samples 1, 3 and 6 end at code 1. At mos_ss the 0.8 pF baseline already trims to code 1 without mismatch, so a sample with the offset of sample 1 would need a code below 0 there, and the bench would fail it. No row runs mismatch away from mos_tt, so no row sees this. We have not isolated the cause. A difference of about 70 nA between the two input sinks, flowing through Rf, would give the 20 mV of output that five codes are, and the plan's offset budget did not count the sinks.
+- Mismatch moves the null by up to five codes, about 112 fF, in these ten samples, where the plan budgeted about 30 fF of offset. The samples still trim within 1.65 %, but at 0.8 pF samples 1, 3 and 6 end at code 1. At mos_ss the 0.8 pF baseline already trims to code 1 without mismatch, and sample 1 there puts its null below code 0 and leaves 8.21 % FS, as the sign-change walk's run above measured. We have not isolated the cause. A difference of about 70 nA between the two input sinks, flowing through Rf, would give the 20 mV of output that five codes are, and the plan's offset budget did not count the sinks.
 - The full scale that the residual is divided by is the one at 1 pF. At 0.8 and 1.2 pF the block's own full scale differs from it by about 2 %, which moves the walk's figure there by the same fraction.
+- The start rule takes the code found at 0.8 pF. When that walk ends at code 0 or 31 short of its null, the later walks of the sample start that far from their own nulls and walk the offset again, as sample 1 at mos_ss did in 28 transients. Starting them from the 0.8 pF null in codes, rounded, would avoid it, which the plan's rule does not say.
