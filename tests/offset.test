@@ -206,4 +206,12 @@ test table-zero-sigma "a mismatch row with a sigma of zero fails" -body {
     list [lindex $result 0] [regexp {line 2 is not a row of} [lindex $result 1]]
 } -result {{COCAP TABLE} 1}
 
+test table-reload "after a garbled table the good one is read again" -body {
+    catch {size_error [mismatch_folder offset_reload {
+        "temp leaf stack current sigma_i gm_id sigma_v"
+        "27 sink 1 1e-06 0.04 x 0.003"
+    }]}
+    expr {[dict get [cocap::offset::mismatch mos_tt 27 sink 1 1e-6] sigma_i] > 0}
+} -result 1
+
 cleanupTests

@@ -45,6 +45,7 @@ proc cocap::offset::load {corner} {
     }
     set path [file join $folder mismatch_$corner.tbl]
     set number 0
+    unset -nocomplain loaded($corner)
     array unset rows [list $corner *]
     set count 0
     foreach line [cocap::table::lines $path] {
