@@ -133,6 +133,28 @@ test netlist-no-floating-net "every inner net reaches two pins or more" -body {
     list $floating $unused
 } -result {{} {}}
 
+# A net that reaches only capacitor plates has no DC operating point
+test netlist-dc-path "every inner net reaches a pin of a leaf other than a capacitor" -body {
+    set conducting [dict create]
+    foreach instance $instances {
+        lassign $instance name pins leaf
+        if {![string match cocap_cmim_* $leaf]} {
+            foreach pin $pins {
+                dict set conducting $pin 1
+            }
+        }
+    }
+    set floating {}
+    foreach instance $instances {
+        foreach pin [lindex $instance 1] {
+            if {![dict exists $conducting $pin] && $pin ni $ports && $pin ni $floating} {
+                lappend floating $pin
+            }
+        }
+    }
+    set floating
+} -result {}
+
 test netlist-chains "Rf, Rb and the reference resistor are unbroken chains of the sized length" -body {
     set lengths {}
     foreach {prefix from to} {xrb bias_x vss xrf_p outm sense xrf_m outp reference_input xrref reference reference_diode} {
@@ -216,7 +238,7 @@ test netlist-half-unit "a half unit of Cr0 is two units in series between the in
     set half [lsearch -all -inline -glob [cocap::frontend::instances $sizes] {xcr_half*}]
     set whole [llength [lsearch -all -inline -regexp [cocap::frontend::instances $sizes] {^xcr\d+ }]]
     list $whole [lmap instance $half {lindex $instance 2}]
-} -result {30 {{reference_input cr_half} {cr_half drive}}}
+} -result {30 {{reference_input cr_half} {cr_half drive} {cr_half vss rst rst_b vdd vss}}}
 
 # REFERENCE FEED
 test netlist-reference-sides "the reference feed returns 2 Cm V1 within half the reset phase" -body {

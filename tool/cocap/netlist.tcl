@@ -121,9 +121,14 @@ proc cocap::frontend::instances {sizes} {
     for {set index 1} {$index <= $fixed_units} {incr index} {
         lappend list [list xcr$index cocap_cmim_unit {reference_input drive}]
     }
+    # Half unit
+    # The node between the two units has no DC path, which leaves the
+    # operating point singular. A switch returns it to vss in reset, as
+    # the drive node is, so that it starts each ramp where V1 does.
     if {$fixed_units != floor($fixed_units)} {
         lappend list [list xcr_half1 cocap_cmim_unit {reference_input cr_half}]
         lappend list [list xcr_half2 cocap_cmim_unit {cr_half drive}]
+        lappend list [list xcr_half_reset cocap_switch {cr_half vss rst rst_b vdd vss}]
     }
 
     # Trim bank
