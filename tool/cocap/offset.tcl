@@ -314,7 +314,7 @@ proc cocap::offset::choose {predictions top low high} {
         }
     }
     if {$best eq ""} {
-        error "offset: no sink stack keeps its mirror pole $pole_ratio times above the input common-mode loop at every case" {} {COCAP SPEC}
+        error "offset: no combination of sink stack, load units and pair leaves lies inside the mismatch table with its sink mirror pole at least $pole_ratio times the input common-mode loop's unity gain at every case" {} {COCAP SPEC}
     }
     return [expr {$fits ne "" ? $fits : $best}]
 }
