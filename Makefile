@@ -53,8 +53,11 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
 MOS_CORNERS := mos_tt mos_ss mos_ff mos_sf mos_fs
 MOS_RUNS := $(foreach device,nmos pmos,$(MOS_CORNERS:%=$(device)_%))
-TABLES := $(MOS_RUNS:%=$(TABLEDIR)/%.sat) $(MOS_RUNS:%=$(TABLEDIR)/%.tri) \
-  $(TABLEDIR)/passives.tbl
+
+# The mismatch runs take about a minute each and start first, so that the
+# short runs fill the cores around them.
+TABLES := $(MOS_CORNERS:%=$(TABLEDIR)/mismatch_%.tbl) \
+  $(MOS_RUNS:%=$(TABLEDIR)/%.sat) $(MOS_RUNS:%=$(TABLEDIR)/%.tri) $(TABLEDIR)/passives.tbl
 
 # 3 temperatures, 5 lengths, 6 source-bulk voltages and 156 gate voltages
 GRID_ROWS := 14040
@@ -87,7 +90,30 @@ $$1 == "cmim" && NF == 5 && number($$3) && number($$4) && number($$5) { cmim++; 
 { fail("not an rppd or cmim row") }
 END { if (!failed && (rppd != 9 || cmim != 6)) { print FILENAME ": " rppd + 0 " rppd and " cmim + 0 " cmim rows, want 9 and 6"; exit 1 } }
 endef
-export GRID_CHECK PASSIVE_CHECK
+
+# 3 temperatures of mirror, mirror_p, pair and switch at 5 currents, rppd at
+# one and the sink stacks 1, 2, 4, 8, 12 and 16 at 4
+MISMATCH_ROWS := 135
+MISMATCH_COLUMNS := temp leaf stack current sigma_i gm_id sigma_v
+define MISMATCH_CHECK
+function fail(why) { print FILENAME ":" FNR ": " why; failed = 1; exit 1 }
+function number(field) { return field ~ /^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$$/ }
+BEGIN { split("mirror mirror_p pair switch rppd", names); for (i in names) single[names[i]] = 1 }
+{ $$1 = $$1 }
+FNR == 1 { if ($$0 != header) fail("not the header " header); next }
+NF != 7 { fail("not a row of 7 columns") }
+{ for (i = 1; i <= NF; i++) if (i != 2 && !number($$i)) fail("not a number: " $$i) }
+$$1 != -40 && $$1 != 27 && $$1 != 85 { fail("no temperature " $$1) }
+!($$2 in single) && $$2 != "sink" { fail("no leaf " $$2) }
+$$2 in single && $$3 != 1 { fail("a " $$2 " of stack " $$3) }
+$$2 == "sink" && $$3 !~ /^(1|2|4|8|12|16)$$/ { fail("a sink of stack " $$3) }
+$$2 == "rppd" && ($$4 != 0 || $$5 <= 0 || $$6 != 0 || $$7 != 0) { fail("an rppd row is a spread of current alone") }
+$$2 != "rppd" && ($$4 <= 0 || $$5 <= 0 || $$6 <= 0 || $$7 <= 0) { fail("a value that is not above zero") }
+($$1 SUBSEP $$2 SUBSEP $$3 SUBSEP $$4) in seen { fail("a row given twice") }
+{ seen[$$1 SUBSEP $$2 SUBSEP $$3 SUBSEP $$4] = 1; count++ }
+END { if (!failed && count != rows) { print FILENAME ": " count + 0 " rows, want " rows; exit 1 } }
+endef
+export GRID_CHECK PASSIVE_CHECK MISMATCH_CHECK
 
 tables:
 	@$(MAKE) -s --no-print-directory -j$$(nproc) $(TABLES)
@@ -131,6 +157,24 @@ $(TABLEDIR)/passives.tbl: $(BENCHDIR)/passives.sp $(SPICEINIT)
 	$(run_ngspice)
 	@awk "$$PASSIVE_CHECK" $(run)/passives.tbl
 	@cp $(run)/passives.tbl $@.tmp && mv $@.tmp $@
+
+# The mismatch decks take the kit's mismatch sections, with the resistor
+# corner that signoff pairs with each MOS corner. The leaves are copied
+# without their dummies, whose four pins sit on one net. Those carry no
+# current and their draws reach no other device, but they are a third of
+# the devices that ngspice would set up.
+MISMATCH_LEAVES := cocap_mirror cocap_mirror_p cocap_hv_pair cocap_switch cocap_rppd_segment
+resistor_corner = $(if $(filter mos_ss,$(1)),wcs,$(if $(filter mos_ff,$(1)),bcs,typ))
+
+$(TABLEDIR)/mismatch_%.tbl: $(BENCHDIR)/mismatch.sp $(MISMATCH_LEAVES:%=cells/%.spice) $(SPICEINIT)
+	$(prepare_run)
+	@echo ".lib cornerMOShv.lib $*_mismatch" > $(run)/corner.spice
+	@echo ".lib cornerRES.lib res_$(call resistor_corner,$*)_mismatch" >> $(run)/corner.spice
+	@for leaf in $(MISMATCH_LEAVES); do \
+	  awk '!/^x/ || $$2 != $$3 || $$3 != $$4 || $$4 != $$5' cells/$$leaf.spice > $(run)/$$leaf.spice; done
+	$(run_ngspice)
+	@awk -v header="$(MISMATCH_COLUMNS)" -v rows=$(MISMATCH_ROWS) "$$MISMATCH_CHECK" $(run)/mismatch.tbl
+	@cp $(run)/mismatch.tbl $@.tmp && mv $@.tmp $@
 
 # FRONT-END SIZING
 FRONTEND := -cm 1p -span 0.75p -vdd 3.3 -ibudget 200u

@@ -43,6 +43,22 @@ proc passive_value {args} {
     error "passives.tbl has no line $args"
 }
 
+# One column of a mismatch table's row
+proc mismatch_value {corner celsius leaf stack current column} {
+    set channel [open [file join $::tables mismatch_$corner.tbl]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set columns [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        lassign $line temp name height amperes
+        if {$temp == $celsius && $name eq $leaf && $height == $stack
+            && abs($amperes - $current) <= 1e-9 * $current} {
+            return [lindex $line [lsearch -exact $columns $column]]
+        }
+    }
+    error "mismatch_$corner.tbl has no $leaf of stack $stack at $current A and $celsius C"
+}
+
 # Run a netlist and return what its print lines gave, as a dict
 proc simulate {name netlist} {
     set folder [scratch $name]
@@ -195,6 +211,27 @@ test tables-cmim-hand "cap_cmim is its area and edge capacitance" -body {
     set wrong
 } -result {}
 
+# The kit draws each device's threshold with a sigma of 7 mV for the hv
+# nmos and 4.5 mV for the hv pmos over sqrt(W L) in um2. A side of the
+# mirror unit is two nmos of 2 um by 2 um, 3.5 mV / sqrt(2) each side, and
+# the difference of two sides sqrt(2) times that, 3.5 mV. The pmos unit
+# gives 2.25 mV the same way. A side of the pair is two pmos of 10 um by
+# 1 um, 4.5 mV / sqrt(10) / sqrt(2), and the difference 1.42 mV. The
+# mobility and size draws add under 5 % to these at 27 C and 2 uA. The
+# tables come from 100 samples, whose sigma lies within 7 % for one
+# standard deviation, so a bound of 25 % holds them and a factor of 2
+# or sqrt(2) in the draws or in the transconductance fails.
+test tables-mismatch-hand "the mismatch table's offsets at mos_tt are the kit's threshold draws" -body {
+    set wrong {}
+    foreach {leaf hand} {mirror 3.5e-3 mirror_p 2.25e-3 pair 1.42e-3} {
+        set table [mismatch_value mos_tt 27 $leaf 1 2e-6 sigma_v]
+        if {abs($table / $hand - 1) > 0.25} {
+            lappend wrong "$leaf: $table against $hand"
+        }
+    }
+    set wrong
+} -result {}
+
 # THE TABLE RULE
 # A stand-in for ngspice copies prepared outputs into the run folder, prints
 # a log line and exits with a chosen code, so that the rule's checks can be
@@ -336,5 +373,91 @@ test tables-rule-no-corner "ngspice at a corner the kit does not have fails" -bo
     list [lindex $result 0] [file exists $out/gmid/nmos_mos_xx.sat] \
         [file exists $out/gmid/nmos_mos_xx.tri]
 } -result {2 0 0}
+
+# A made-up mismatch table on the full grid
+set mismatch_lines {{temp leaf stack current sigma_i gm_id sigma_v}}
+foreach celsius {-40 27 85} {
+    foreach leaf {mirror mirror_p pair} {
+        foreach current {0.25e-6 0.5e-6 1e-6 2e-6 4e-6} {
+            lappend mismatch_lines "$celsius $leaf 1 $current 0.04 12.5 0.0035"
+        }
+    }
+    foreach current {0.25e-6 1e-6 4e-6 16e-6 64e-6} {
+        lappend mismatch_lines "$celsius switch 1 $current 0.1 5.0 0.011"
+    }
+    lappend mismatch_lines "$celsius rppd 1 0 0.0036 0 0"
+    foreach stack {1 2 4 8 12 16} {
+        foreach current {0.25e-6 0.5e-6 1e-6 2e-6} {
+            lappend mismatch_lines "$celsius sink $stack $current 0.01 8.0 0.0012"
+        }
+    }
+}
+
+proc make_mismatch {case lines} {
+    set inputs [file join $::folder $case]
+    write_lines $inputs/mismatch.tbl $lines
+    make_table $case mismatch_mos_tt.tbl $inputs/mismatch.tbl
+}
+
+# The row of LEAF and STACK at 27 C and 1 uA, or at 0 A for rppd, with
+# column INDEX set to VALUE
+proc mismatch_changed {leaf stack index value} {
+    set index_of [lsearch -regexp $::mismatch_lines "^27 $leaf $stack (1e-6|0) "]
+    set line [lreplace [lindex $::mismatch_lines $index_of] $index $index $value]
+    lreplace $::mismatch_lines $index_of $index_of [join $line]
+}
+
+test tables-rule-mismatch "a full mismatch table is kept" -body {
+    make_mismatch mismatch $mismatch_lines
+} -result {0 1}
+
+test tables-rule-mismatch-short "a mismatch table one row short fails" -body {
+    make_mismatch mismatch-short [lrange $mismatch_lines 0 end-1]
+} -result {2 0}
+
+test tables-rule-mismatch-twice "a mismatch row given twice fails" -body {
+    make_mismatch mismatch-twice [linsert [lrange $mismatch_lines 0 end-1] 1 [lindex $mismatch_lines 1]]
+} -result {2 0}
+
+test tables-rule-mismatch-garbled "a mismatch value that is not a number fails" -body {
+    make_mismatch mismatch-garbled [mismatch_changed pair 1 6 -nan]
+} -result {2 0}
+
+test tables-rule-mismatch-leaf "a leaf that the table does not know fails" -body {
+    make_mismatch mismatch-leaf [mismatch_changed pair 1 1 pairs]
+} -result {2 0}
+
+test tables-rule-mismatch-stack "a sink stack off the list fails" -body {
+    make_mismatch mismatch-stack [mismatch_changed sink 16 2 3]
+} -result {2 0}
+
+test tables-rule-mismatch-zero "a zero sigma of a transistor leaf fails" -body {
+    make_mismatch mismatch-zero [mismatch_changed sink 4 4 0]
+} -result {2 0}
+
+test tables-rule-mismatch-negative "a negative offset fails" -body {
+    make_mismatch mismatch-negative [mismatch_changed mirror 1 6 -0.0035]
+} -result {2 0}
+
+test tables-rule-mismatch-rppd "an rppd row with an offset fails" -body {
+    make_mismatch mismatch-rppd [mismatch_changed rppd 1 6 0.001]
+} -result {2 0}
+
+test tables-rule-mismatch-header "a mismatch header with two columns swapped fails" -body {
+    make_mismatch mismatch-header [lreplace $mismatch_lines 0 0 {temp leaf stack current gm_id sigma_i sigma_v}]
+} -result {2 0}
+
+test tables-rule-mismatch-error "an error that the mismatch deck prints fails" -body {
+    set inputs [file join $folder mismatch-error]
+    write_lines $inputs/mismatch.tbl $mismatch_lines
+    make_table mismatch-error mismatch_mos_tt.tbl $inputs/mismatch.tbl \
+        "Error: sink stack 1 at 27 C carries 3.1E-07 A, not 2.5E-07 A"
+} -result {2 0}
+
+test tables-rule-mismatch-no-corner "ngspice at a mismatch corner the kit does not have fails" -body {
+    set out [scratch tables-rule-mismatch-no-corner]
+    set result [run make -s -C $root TABLEDIR=$out/gmid $out/gmid/mismatch_mos_xx.tbl]
+    list [lindex $result 0] [file exists $out/gmid/mismatch_mos_xx.tbl]
+} -result {2 0}
 
 cleanupTests
