@@ -68,8 +68,10 @@ xrref8 rref_7 reference_diode vss cocap_rppd_segment
 xreference1 reference_diode reference_diode reference_diode vss vss cocap_mirror
 xreference2 reference_diode reference_diode reference_diode vss vss cocap_mirror
 xreference3 reference_diode reference_diode reference_diode vss vss cocap_mirror
-xpair sense reference_input first_p first_m tail vdd vss cocap_hv_pair
-xload first_p first_m cmfb vss vss cocap_mirror
+xpair1 sense reference_input first_p first_m tail vdd vss cocap_hv_pair
+xpair2 sense reference_input first_p first_m tail vdd vss cocap_hv_pair
+xload1 first_p first_m cmfb vss vss cocap_mirror
+xload2 first_p first_m cmfb vss vss cocap_mirror
 xcc_p1 first_p outp cocap_cmim_unit
 xcc_m1 first_m outm cocap_cmim_unit
 xcc_p2 first_p outp cocap_cmim_unit
@@ -166,6 +168,24 @@ xcc_p47 first_p outp cocap_cmim_unit
 xcc_m47 first_m outm cocap_cmim_unit
 xcc_p48 first_p outp cocap_cmim_unit
 xcc_m48 first_m outm cocap_cmim_unit
+xcc_p49 first_p outp cocap_cmim_unit
+xcc_m49 first_m outm cocap_cmim_unit
+xcc_p50 first_p outp cocap_cmim_unit
+xcc_m50 first_m outm cocap_cmim_unit
+xcc_p51 first_p outp cocap_cmim_unit
+xcc_m51 first_m outm cocap_cmim_unit
+xcc_p52 first_p outp cocap_cmim_unit
+xcc_m52 first_m outm cocap_cmim_unit
+xcc_p53 first_p outp cocap_cmim_unit
+xcc_m53 first_m outm cocap_cmim_unit
+xcc_p54 first_p outp cocap_cmim_unit
+xcc_m54 first_m outm cocap_cmim_unit
+xcc_p55 first_p outp cocap_cmim_unit
+xcc_m55 first_m outm cocap_cmim_unit
+xcc_p56 first_p outp cocap_cmim_unit
+xcc_m56 first_m outm cocap_cmim_unit
+xcc_p57 first_p outp cocap_cmim_unit
+xcc_m57 first_m outm cocap_cmim_unit
 xdriver_p1 outp outp first_p vss vss cocap_mirror
 xdriver_m1 outm outm first_m vss vss cocap_mirror
 xdriver_p2 outp outp first_p vss vss cocap_mirror
@@ -176,12 +196,35 @@ xdriver_p4 outp outp first_p vss vss cocap_mirror
 xdriver_m4 outm outm first_m vss vss cocap_mirror
 xcmfb_p outp reference cmfb vss cmfb_tail_p vdd vss cocap_hv_pair
 xcmfb_m outm reference cmfb vss cmfb_tail_m vdd vss cocap_hv_pair
-xcmfb_diode cmfb cmfb cmfb vss vss cocap_mirror
+xcmfb_diode1 cmfb cmfb cmfb vss vss cocap_mirror
+xcmfb_diode2 cmfb cmfb cmfb vss vss cocap_mirror
 xloop_sense sense reference_input vss vss loop_tail vdd vss cocap_hv_pair
 xloop_reference reference reference loop_gate loop_gate loop_tail vdd vss cocap_hv_pair
-xloop_diode loop_gate vss loop_gate vss vss cocap_mirror
+xloop_diode_1 loop_gate loop_gate loop_gate loop_diode_1 vss cocap_mirror
+xloop_diode_2 loop_diode_1 loop_diode_1 loop_gate loop_diode_2 vss cocap_mirror
+xloop_diode_3 loop_diode_2 loop_diode_2 loop_gate loop_diode_3 vss cocap_mirror
+xloop_diode_4 loop_diode_3 loop_diode_3 loop_gate loop_diode_4 vss cocap_mirror
+xloop_diode_5 loop_diode_4 loop_diode_4 loop_gate loop_diode_5 vss cocap_mirror
+xloop_diode_6 loop_diode_5 loop_diode_5 loop_gate loop_diode_6 vss cocap_mirror
+xloop_diode_7 loop_diode_6 loop_diode_6 loop_gate loop_diode_7 vss cocap_mirror
+xloop_diode_8 loop_diode_7 loop_diode_7 loop_gate vss vss cocap_mirror
 xloop_bleed loop_gate vss nbias vss vss cocap_mirror
-xsink sense reference_input loop_gate vss vss cocap_mirror
+xsink_sense_1 sense sense loop_gate sink_sense_1 vss cocap_mirror
+xsink_sense_2 sink_sense_1 sink_sense_1 loop_gate sink_sense_2 vss cocap_mirror
+xsink_sense_3 sink_sense_2 sink_sense_2 loop_gate sink_sense_3 vss cocap_mirror
+xsink_sense_4 sink_sense_3 sink_sense_3 loop_gate sink_sense_4 vss cocap_mirror
+xsink_sense_5 sink_sense_4 sink_sense_4 loop_gate sink_sense_5 vss cocap_mirror
+xsink_sense_6 sink_sense_5 sink_sense_5 loop_gate sink_sense_6 vss cocap_mirror
+xsink_sense_7 sink_sense_6 sink_sense_6 loop_gate sink_sense_7 vss cocap_mirror
+xsink_sense_8 sink_sense_7 sink_sense_7 loop_gate vss vss cocap_mirror
+xsink_reference_1 reference_input reference_input loop_gate sink_reference_1 vss cocap_mirror
+xsink_reference_2 sink_reference_1 sink_reference_1 loop_gate sink_reference_2 vss cocap_mirror
+xsink_reference_3 sink_reference_2 sink_reference_2 loop_gate sink_reference_3 vss cocap_mirror
+xsink_reference_4 sink_reference_3 sink_reference_3 loop_gate sink_reference_4 vss cocap_mirror
+xsink_reference_5 sink_reference_4 sink_reference_4 loop_gate sink_reference_5 vss cocap_mirror
+xsink_reference_6 sink_reference_5 sink_reference_5 loop_gate sink_reference_6 vss cocap_mirror
+xsink_reference_7 sink_reference_6 sink_reference_6 loop_gate sink_reference_7 vss cocap_mirror
+xsink_reference_8 sink_reference_7 sink_reference_7 loop_gate vss vss cocap_mirror
 xrf_p1 outm rf_p_1 vss cocap_rppd_segment
 xrf_p2 rf_p_1 rf_p_2 vss cocap_rppd_segment
 xrf_p3 rf_p_2 rf_p_3 vss cocap_rppd_segment
@@ -395,7 +438,9 @@ xcr27 reference_input drive cocap_cmim_unit
 xcr28 reference_input drive cocap_cmim_unit
 xcr29 reference_input drive cocap_cmim_unit
 xcr30 reference_input drive cocap_cmim_unit
-xcr31 reference_input drive cocap_cmim_unit
+xcr_half1 reference_input cr_half cocap_cmim_unit
+xcr_half2 cr_half drive cocap_cmim_unit
+xcr_half_reset cr_half vss rst rst_b vdd vss cocap_switch
 xbank0_1 reference_input bank0 cocap_cmim_unit
 xbank0_set drive bank0 trim0 trim0_b vdd vss cocap_switch
 xbank0_clear bank0 vss trim0_b trim0 vdd vss cocap_switch

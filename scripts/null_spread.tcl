@@ -1,8 +1,6 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tool]
 package require cocap
 
-# The spread of the trim bench's nulls against the tool's offset sigma.
-# Usage: tclsh scripts/null_spread.tcl [-spec FOLDER] [-offset PATH]
 if {[catch {cocap::trim::null_spread {*}$argv} result]} {
     puts stderr $result
     exit 1
