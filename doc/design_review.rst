@@ -19,17 +19,17 @@ First review
      - With the input common mode set only through Rf, the inputs settle with a time constant of about 0.5 us and still move at the read instant. The reset edge pulls them below the range of an nmos pair. The nonlinearity comes to 1.0 to 1.2 %, full scale is 7 to 9 % low, and the block can power up with inputs and outputs at 0 V.
      - high
      - A pmos input pair, an input common-mode loop of at least 10 uS per input that trims a sink at each input, and a preset of both inputs to the reference during reset.
-     - The sizing tool refuses a loop under 10 uS per input in any case and gives 20.1 uS at mos_tt (test size-loop). The sweep bench on the schematic gives 0.591, 0.531 and 0.634 % at mos_tt, mos_ss and mos_ff, within 0.011 % of the Cl bend, with the input common mode moving 11 mV or less over the sweep. The start-up bench settles at its first sample with rst held low and held high at all three corners. Both are runs of the front-end schematic note, Results. Pending: cocap:study:crossings, and the extracted rows of the front end
+     - The sizing tool refuses a loop under 10 uS per input in any case and gives 20.1 uS at mos_tt (test size-loop). The sweep bench on the schematic gives 0.621, 0.496 and 0.620 % at mos_tt, mos_ss and mos_ff, within 0.042 % of the Cl bend, with the input common mode moving 11 mV or less over the sweep. The start-up bench settles at its first sample with rst held low and held high at all three corners. Both are runs of the front-end schematic note, Results. Pending: cocap:study:crossings, and the extracted rows of the front end
    * - 2
      - The full-scale budget left out the capacitor corner. Cl is 89 % of the drive-node capacitance, so cap_cmim at wcs costs 8 %, and the fast, hot crossing with capacitors at wcs gives 98.7 mV against the 100 mV row.
      - high
      - Rf times Ib raised to 4.5 V, and the bias device placed near its zero-temperature-coefficient point. The tool holds at least 115 mV at that crossing.
-     - The sizing tool predicts 119.3 mV at that crossing (case fast_hot_low of the front-end sizing note, test size-fast-hot). The sweep bench on the schematic gives 160.8, 148.6 and 173.5 mV at mos_tt, mos_ss and mos_ff (front-end schematic note, Results). The crossing itself is not simulated yet. Pending: cocap:study:crossings
+     - The sizing tool predicts 121.2 mV at that crossing (case fast_hot_low of the front-end sizing note, test size-fast-hot). The sweep bench on the schematic gives 158.3, 146.2 and 171.1 mV at mos_tt, mos_ss and mos_ff (front-end schematic note, Results). The crossing itself is not simulated yet. Pending: cocap:study:crossings
    * - 3
      - At slow and cold with passives at bcs and Cm of 0.8 pF, V1 ends the ramp at 2.1 to 2.3 V. The charging cascode is left with 0.64 to 0.88 V and an nmos bank switch would not close.
      - medium
      - V1 at the end of the ramp held 1.0 V below vdd there, a wide-swing cascode, and transmission-gate bank switches.
-     - The sizing tool refuses V1 above vdd - 1.0 V in any case (test limit-v1) and predicts 1.718 V against 1.97 V at ss, -40 C, bcs (case high_v1_cold). Sweep at that crossing. Pending: cocap:study:crossings. The transmission gate is the leaf cocap_switch.
+     - The sizing tool refuses V1 above vdd - 1.0 V in any case (test limit-v1) and predicts 1.717 V against 1.97 V at ss, -40 C, bcs (case high_v1_cold). Sweep at that crossing. Pending: cocap:study:crossings. The transmission gate is the leaf cocap_switch.
    * - 4
      - At power-up the pump's output and pmos wells start at 0 V while a top plate is driven to twice vin, so a pmos gate sees up to 3.96 V.
      - medium
@@ -54,12 +54,12 @@ First review
      - With V1 held by an ideal source in the noise testbench, no signal current flows and the slope dVout/dC is zero there.
      - low
      - The slope comes from a short transient in the same deck.
-     - The noise bench's slope at mos_tt is 0.2117 mV/fF against the sweep's fitted 0.2115 mV/fF, 0.1 % apart, and the noise is 0.70 fF rms there (front-end schematic note, Results).
+     - The noise bench's slope at mos_tt is 0.2115 mV/fF against the sweep's fitted 0.2113 mV/fF, 0.1 % apart, and the noise is 0.67 fF rms there (front-end schematic note, Results).
    * - 9
      - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
      - medium
-     - The trim walk starts at the tool's predicted code, about four transients per Cm, and one extracted transient is timed at the first block run.
-     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench starts each walk at the tool's code and took 22 to 44 transients a run on the schematic, 378 for the three corners and ten samples (trim note, Results). The extracted transient waits for the tiled block. Pending: frontend:spec:trim_residual, frontend:spec:trim_residual_mismatch
+     - The trim walk starts at the tool's predicted code and stops at the first sign change, about two transients per Cm, and one extracted transient is timed at the first block run.
+     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). The extracted transient waits for the tiled block. Pending: frontend:spec:trim_residual, frontend:spec:trim_residual_mismatch
 
 The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs with a Cm of 0.8 pF), the trim range at both capacitor corners, the supply current (about 150 uA at the worst crossing), the area (25,000 to 33,000 um2), the noise (about 0.4 fF) and the damping of the differential loop.
 
@@ -92,6 +92,51 @@ Each case holds for the plan as written. Its rule is written into the part that 
      - The crossings (highest V1 at ss, 85 C, passives bcs, lowest full scale at ff, 85 C, wcs, start-up at slow and cold) were to be run with the shortest bench, the supply bench, which cannot see a cascode leaving saturation or a low full scale.
      - The crossings study runs the sweep, trim and start-up benches besides supply, judges every binding row, and is repeated on the final extracted layout before release.
      - cocap:study:crossings
+
+Third review: offset and the trim range
+---------------------------------------
+
+A sign-off run on the schematic with the trim row's mismatch at all three locked corners found case 14. The plan's fix is built as the third-review rows below say. One more reviewer then read the plan's fix by hand, and cases 15 to 19 are that reading's. Each fix is in the plan's Trim and CI time sections.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 14
+     - The specification holds the trim residual over corners and Monte Carlo, but the lock ran mismatch at mos_tt only. At mos_ss 4 of 10 samples put the null of 0.8 pF below code 0, and the bench exited with an error, so the row had no value. The first budget assumed 30 fF of offset and left out the input sinks.
+     - high
+     - Mismatch at every locked corner, an offset budget in the tool from the kit's mismatch models, the offset-critical pairs sized for three sigma inside the bank, and a null outside the bank measured as a figure.
+     - The tool's offset budget (size note, Offset budget) gives 12 to 15 fF of sigma at the locked corners and keeps three sigma inside the bank at every case, the least room being 2.8 fF at fast_hot_low (test offset-room). The trim bench at commit a3d36c6 ran ten samples at each locked corner on the schematic, with every residual at most 1.746 % and every null inside the bank (trim note, Results). The bench measures a null outside the bank (tests trim-bench-outside, trim-log-below, trim-log-above). Pending: frontend:spec:trim_residual_mismatch, until the block is extracted
+   * - 15
+     - The CI budget counted 260 trim transients where 33 runs of five walks of about four transients are 660, plus the carries. The old walk took 22 to 44 transients a run.
+     - high
+     - A walk of about two transients per Cm, proved by the sign change between adjacent codes, each later Cm of a sample starting from the first Cm's code plus the predicted step.
+     - The sign-change walk took 17 or 18 transients a run, 567 for the 33 runs, at commit a3d36c6 (trim note, Results). The bench's walk and cocap::trim's take the same codes on a stand-in deck (test trim-ngspice-same-walks), and a sample's offset is walked at the first Cm only (test trim-bench-offset-once). The CI time table below has the two-core figure.
+   * - 16
+     - With Cr0 of whole units the best centring leaves 35 fF at mos_ff, so a sigma of 15 fF still puts a three-sigma null outside the bank at mos_ss or at mos_ff.
+     - medium
+     - The room is computed from the Cr0 that the tool writes, which may end in a half unit of two units in series, at each end's own Cm.
+     - The tool centres Cr0 in half units and computes the room from the Cr0 that it writes, 30.5 units in the nominal run (tests centre-half-unit, room-inside, room-past, room-past-reversed, room-top, netlist-half-unit). The half unit's middle node is reset to vss, which the netlist test netlist-dc-path holds.
+   * - 17
+     - Nothing checked the tool's sigma. A bench that judges the residual alone passes with a true sigma twice the prediction.
+     - medium
+     - The bench writes each sample's null in fF, and the spread of the 30 samples' nulls over the tool's sigma must lie within 0.6 to 1.5.
+     - The bench writes each null to nulls.txt, and scripts/null_spread.tcl, run by .ci/run, gives a spread of 1.364 on the run at commit a3d36c6 (trim note, Results). Its tests step just inside and outside each bound (tests null-spread-*). The offset study note compares each pair's share with a forced imbalance in the block.
+   * - 18
+     - A null up to about 0.6 LSB outside the bank still trims within 2 % at the end code, which the bench passed and `cocap::trim` refused. A sizing tool that refuses a design whose sigma misses the room by a little leaves nothing built.
+     - medium
+     - `cocap::trim` returns the end code with a warning while the residual is within 2 %, and `cocap::size frontend` writes its best design and prints the shortfall.
+     - ``cocap::trim`` returns code 0 or 31 with a warning within 2 % and fails beyond, in the model and in the walk, each against a hand calculation (tests trim-model-below, trim-model-above, trim-walk-below, trim-walk-above and their -far cases). ``cocap::size frontend`` writes its best design and prints the shortfall where none fits (tests room-past, room-past-reversed, room-top).
+   * - 19
+     - Lower gm/ID or rppd degeneration cuts a sink's mismatch and the input common-mode loop by the same factor, which can leave the loop under 10 uS per input.
+     - medium
+     - The loop's 10 uS per input stays a constraint at every case, and the cut comes from device area.
+     - In our loop the sinks mirror a diode of the same stack one to one, so the stack leaves the loop's 20.1 uS per input as it was (test size-loop). What a longer stack costs is the mirror pole, which the tool holds at half the loop's unity gain or more. The sweep on the schematic gives 0.621, 0.496 and 0.620 % of nonlinearity at mos_tt, mos_ss and mos_ff (front-end schematic note, Results).
 
 CI time
 -------

@@ -12,22 +12,23 @@
 | charging source | 4 sides, cascoded by 2 mirror_p units whose gates sit on the reference | xsource, xcascode1, xcascode2 |
 | nmos bias | a diode of two nmos units fed by one pmos side | xnbias1, xnbias2 |
 | common-mode reference | 3 nmos diode units under 8 segments, fed by 3 pmos sides, about 1.22 V | xreference1 to 3, xrref1 to xrref8 |
-| OTA first stage | the pmos pair leaf on a tail of Ibias, nmos loads set by the CMFB | xpair, xload |
-| OTA second stage | 4 nmos units and 3 pmos sides per output, Cc of 48 unit caps per side | xdriver_p1 to 4, xdriver_m1 to 4, xcc_p, xcc_m |
-| output CMFB | two pair leaves, each comparing one output with the reference, into an nmos diode | xcmfb_p, xcmfb_m, xcmfb_diode |
-| input common-mode loop | a sensing pair leaf on both inputs against a pair leaf on the reference, a diode less a bleed of Ibias/4, one sink unit into the two inputs | xloop_sense, xloop_reference, xloop_diode, xloop_bleed, xsink |
+| OTA first stage | 2 pmos pair leaves in parallel on a tail of Ibias, 2 nmos load units in parallel set by the CMFB | xpair1, xpair2, xload1, xload2 |
+| OTA second stage | 4 nmos units and 3 pmos sides per output, Cc of 57 unit caps per side | xdriver_p1 to 4, xdriver_m1 to 4, xcc_p, xcc_m |
+| output CMFB | two pair leaves, each comparing one output with the reference, into an nmos diode of as many units as the loads | xcmfb_p, xcmfb_m, xcmfb_diode1, xcmfb_diode2 |
+| input common-mode loop | a sensing pair leaf on both inputs against a pair leaf on the reference, a diode less a bleed of Ibias/4, a sink into each input, the diode and each sink a stack of 8 nmos units in series with both sides of a unit in parallel | xloop_sense, xloop_reference, xloop_diode_1 to 8, xloop_bleed, xsink_sense_1 to 8, xsink_reference_1 to 8 |
 | feedback | Rf of 53 segments and Cd of 32 unit caps per side | xrf_p, xrf_m, xcd_p, xcd_m |
-| drive node | Cl of 13 large cap_cmim, Cr0 of 31 unit caps | xcl, xcr |
+| drive node | Cl of 13 large cap_cmim, Cr0 of 30 unit caps and a half unit of two in series, reset to vss with V1 | xcl, xcr, xcr_half1, xcr_half2, xcr_half_reset |
 | trim bank | 2^b unit caps for bit b on plate bank b, a transmission gate to V1 and one to vss | xbank |
 | reset | transmission gates from V1 to vss, between the outputs and from each input to the reference | xreset_drive, xreset_output, xpreset_sense, xpreset_reference |
 | inverters | one nmos and one pmos unit for rst and each trim bit | xinvert |
 
 Counts follow from the tool's sizes at mos_tt and change with them. The tool counts the leaves from the same list of instances that it writes, so size.tcl and the netlist cannot disagree. tests/netlist.test checks the ports against the plan's order, the pin count of every instance against its leaf, every inner net for a second connection, each resistor chain for its length, the bank's binary weights, and the sense of the feedback.
 
-The plan's table differs from this netlist in three places.
+The plan's table differs from this netlist in four places.
 
 - The common-mode reference is fed by three pmos sides, not one. When V1 falls at the start of reset, Cm and Cr pull both inputs down, and the reference must return about 2 Cm V1, or 2.4 pC, through the preset switches. The tool takes the fewest sides that return it within half the reset phase.
 - The cascode gates of the charging source sit on the common-mode reference, so the cascode needs no bias branch of its own. Estimated from the reference and one pmos Vth, the cascode stays in saturation up to a V1 of about 2 V, which is above the 1.72 V that the tool predicts at the highest crossing. That crossing is not simulated yet.
+- The half unit of Cr0 is two units in series, whose middle node has no DC path of its own. A switch returns it to vss during reset, as the drive node is returned, so that it starts each ramp where V1 does and the operating point is not singular. Before the switch, runs of the block failed at their operating point at all three corners.
 - The bias core's start-up is a stack of two nmos diode units from pbias to the drain of M1. With no current in the core, pbias sits near vdd and the stack lifts M2's gate. In operation pbias sits about 1 V below vdd, which leaves each diode well below its threshold. A single diode leaked 150 nA, about 4 % of Ibias, into M1 at mos_ff, where vdd is 3.63 V and the pmos Vgs is least. The stack leaks under 1 pA at the three locked corners in a DC operating point of the block.
 
 ## Ports
@@ -52,7 +53,7 @@ Each bench is a plain ngspice deck under benches/. The sign-off configuration na
 | sweep | the trim search at dC = 0, then one period at each dC from 0 to 0.75 pF in 50 fF steps | fs_mv, inl_pct, fs_error_pct, and slope_mv_per_ff, cm_first_v and cm_last_v for reading |
 | startup | the trim search, the sweep's last step as the target, then two runs of 40 us from a vdd ramp of 1 us with rst held low and held high until 2 us | settle_us for each ramp run |
 | noise | one period at dC = 0 and one at 0.75 pF for the slope, then .noise from 1 kHz to 1 MHz with rst low and the drive node held at the middle of the ramp | cnoise_ff, and slope_mv_per_ff for reading |
-| trim | a walk from the tool's code at each Cm from 0.8 to 1.2 pF, the full scale at 1 pF, and the six codes of the bank's carries at 1 pF | residual_pct, and the walked and predicted codes for reading |
+| trim | a walk from the tool's code at 0.8 pF and from that code plus the tool's step at each later Cm to 1.2 pF, the full scale at 1 pF, and the six codes of the bank's carries at 1 pF | residual_pct, and the walked and predicted codes and the nulls in fF for reading |
 
 The trim search in benches/trim_search.ngspice is a successive approximation from the MSB on the sign of the output at dC = 0. It then runs the code found and the next one up and keeps the one nearer to zero. The sweep and the start-up bench both source it, so the start-up target is the sweep's output at 0.75 pF for the same corner and code. It measures each code through benches/trim_point.ngspice, the same script as the trim bench's walk. tests/trim_search.test runs the search on a stand-in deck whose output crosses zero at a chosen code.
 
@@ -60,28 +61,34 @@ The start-up figure is the time from vdd at 90 % to the first sample after which
 
 ## Results
 
-These figures come from `signoff run signoff/frontend.toml` on the schematic, at the commit that adds this note, and the trim residual from the run at commit 18c59c4, which gave the other figures again to the last digit. They are in build/signoff/frontend/spec/values.csv of those runs. The prediction is the tool's for the same corner, from `make size`. The reference thesis gives figures for its own prototype at one condition (*Capacitive Sensor Interface Circuits*, section 7.4 and Table 7.1).
+These figures come from `signoff run signoff/frontend.toml --only spec` on the schematic at commit a3d36c6, in build/signoff/frontend/spec/values.csv of that run. The prediction is the tool's for the same corner, from `make size` at the same commit. The reference thesis gives figures for its own prototype at one condition (*Capacitive Sensor Interface Circuits*, section 7.4 and Table 7.1).
 
 | Figure | Limit | mos_tt | predicted | mos_ss | predicted | mos_ff | predicted | Thesis |
 |---|---|---|---|---|---|---|---|---|
 | supply current (uA) | at most 200 | 79.6 | 79.8 | 71.8 | 72.0 | 88.4 | 88.7 | 145, at 5 V |
-| full scale (mV) | at least 100 | 160.8 | 161.0 | 148.6 | 142.8 | 173.5 | 174.1 | 136.4 |
-| nonlinearity (% FS) | at most 1 | 0.591 | 0.580 | 0.531 | 0.533 | 0.634 | 0.635 | 0.17 without stray, 0.67 with 0.25 pF |
-| prediction error (%) | -15 to 15 | -0.09 | | 4.08 | | -0.32 | | |
+| full scale (mV) | at least 100 | 158.3 | 158.5 | 146.2 | 145.2 | 171.1 | 171.6 | 136.4 |
+| nonlinearity (% FS) | at most 1 | 0.621 | 0.579 | 0.496 | 0.533 | 0.620 | 0.634 | 0.17 without stray, 0.67 with 0.25 pF |
+| prediction error (%) | -15 to 15 | -0.09 | | 0.71 | | -0.31 | | |
 | start-up (us) | at most 20 | 3.10 | not predicted | 3.10 | not predicted | 3.10 | not predicted | not given |
-| noise (fF rms), stretch | at most 3 | 0.70 | not predicted | 0.91 | not predicted | 0.52 | not predicted | not given in fF |
-| trim code at 1 pF | | 13 | 13 | 9 | 10 | 18 | 18 | |
-| trim residual (% FS) | at most 2 | 1.548 | | 1.679 | | 1.408 | | |
+| noise (fF rms), stretch | at most 3 | 0.67 | not predicted | 0.88 | not predicted | 0.49 | not predicted | not given in fF |
+| trim code at 1 pF | | 14 | 14 | 10 | 10 | 19 | 19 | |
+| trim residual (% FS) | at most 2 | 1.578 | | 1.699 | | 1.427 | | |
 
-- Every schematic item passes at the three locked corners, and the trim residual passes in all ten mismatch samples at mos_tt, from 1.534 to 1.648 %. The trim note gives the trim bench's figures and its run. The rows themselves stay open until the block is tiled and extracted.
-- The full scale at mos_ss is 4.1 % above the prediction because the search finds code 9 where the tool predicts 10. One code moves the output at dC = 0 by about 3 % of full scale, and full scale is read at 0.75 pF without removing that offset, as the specification defines it.
+- Every schematic item passes at the three locked corners, and the trim residual passes in all 30 mismatch samples, from 1.554 to 1.608 % at mos_tt, 1.675 to 1.746 % at mos_ss and 1.402 to 1.453 % at mos_ff. The trim note gives the trim bench's figures. The rows themselves stay open until the block is tiled and extracted.
 - Both start-up runs at every corner settle at the first sample after the ramp, 3.1 us after vdd reaches 90 %. The clock starts at 2 us, so no earlier sample exists.
-- The input common mode at the read instant rises by 10 to 11 mV from dC = 0 to 0.75 pF at each corner (1.209 to 1.220 V at mos_tt). The loop holds it within that, and the nonlinearity stays within 0.011 % of the Cl bend that the tool predicts.
-- The noise bench's slope at mos_tt is 0.2117 mV/fF, from two points at code 16. The sweep's fitted slope is 0.2115 mV/fF at code 13. They differ by 0.1 %.
+- The input common mode at the read instant rises by 10 to 11 mV from dC = 0 to 0.75 pF at each corner (1.211 to 1.222 V at mos_tt).
+- The noise bench's slope at mos_tt is 0.2115 mV/fF, from two points at code 16. The sweep's fitted slope is 0.2113 mV/fF at code 14.
+
+What moved with the offset budget, against the run at the commit that added this note (one sink unit of 4 um / 2 um per input, one pair leaf, one load unit, Cr0 of 31 units):
+
+- The nonlinearity at mos_tt rose from 0.591 to 0.621 %, 0.042 % above the Cl bend. The sink stack's mirror pole lies near the loop's unity gain there, and a probe with the stack alone changed gave 0.619 %, so the stack is the cause. At mos_ss and mos_ff it fell, from 0.531 to 0.496 % and from 0.634 to 0.620 %.
+- Full scale fell by 1.5 % at each corner, as Cr0 is half a unit smaller and the code at 1 pF one higher. The prediction error at mos_ss fell from 4.08 to 0.71 %, as the search now finds the tool's code there.
+- Noise fell by 3 to 7 %, from 0.70, 0.91 and 0.52 fF rms to 0.67, 0.88 and 0.49. We take the cause to be the sinks' gm, about half as large in the stack, which lowers their thermal noise current. We did not separate it by simulation.
+- Supply current and start-up did not move.
 
 ## What was not run
 
-- Mismatch, apart from the trim bench's ten samples at mos_tt. No other row has samples.
+- Mismatch, apart from the trim bench's ten samples at each locked corner. No other row has samples.
 - The crossings outside the locked corners. The study is the pending row cocap:study:crossings.
 - Anything after extraction. The block has no layout yet.
 

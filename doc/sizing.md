@@ -28,6 +28,7 @@ Values take SPICE notation with an optional unit, as in 0.75pF or 200uA. As in S
 | prediction.tcl | `prediction(CASE)`, a dict of figures for each case |
 | prediction.json | the same, for tools outside Tcl |
 | report.txt | the printed table |
+| offset.tcl | `sigma(CASE,BASELINE)`, the predicted offset sigma in F at each case for the trim bench's five baselines, which the null spread check reads |
 
 The tool checks everything before it writes, and writes each file under a temporary name first. A refused run therefore leaves the previous results or none.
 
@@ -51,14 +52,15 @@ The reader interpolates linearly in temperature and Vsb, on a log scale in lengt
 
 The front end follows the plan's circuit. The tool fixes its branches as whole leaves, each pmos current source being one side of a mirror_p unit on the common bias gate at Ibias.
 
-1. **Trim bank.** Cr0 is whole unit caps, so that Cr0 and the bank match. It is as large as the lowest baseline (0.8 C0 less 30 fF of offset) allows at wcs, and the 31 units of the bank must then reach 1.2 C0 plus 30 fF at bcs. The plan's large units would give Cr0 in steps of 1.35 pF, so they are kept for Cl.
+1. **Trim bank.** Cr0 is unit caps, so that Cr0 and the bank match, and may end in one half unit of two units in series. The tool refuses a bank that cannot span 0.8 C0 at wcs and 1.2 C0 at bcs. The offset budget below then chooses Cr0 in half units. The plan's large units would give Cr0 in steps of 1.35 pF, so they are kept for Cl.
 2. **Cl.** The fewest large units whose Cl bend at mos_tt, a least-squares fit of dC / (a + dC) over the 16 sweep points, is within the 0.6 % target.
 3. **Ib.** The charging current gives a V1 swing of 1.2 V at mos_tt. It is four pmos sides of Ibias.
 4. **Bias core.** M1 is the number of nmos mirror sides, one to eight, whose Vgs moves least from -40 to 85 C at mos_tt. Rb is the number of rppd segments that sets Ibias = Vgs / Rb. The zero-temperature-coefficient point lies at a current density above what one 4 um side gives at 4 uA, so the tool takes one side.
 5. **Reference.** nmos units as a diode under rppd segments for 1.2 V, one unit and one pmos side for each Ibias of feed. Two hv nmos diodes in series give about 1.6 V, which leaves the pmos pair no headroom at 2.97 V. The plan's diode stack is replaced for that reason. When V1 falls at the start of reset, Cm and Cr pull the inputs down, and the reference returns their charge 2 Cm V1 through the preset switches. The tool takes the fewest sides that return it within half the reset phase, three at 1 pF and 1.2 V.
 6. **Rf and Cd.** Rf is the number of segments for 160 mV at mos_tt. Cd sets the transimpedance bandwidth near 0.8 MHz.
 7. **OTA.** The pmos pair is one pair leaf at Ibias / 2 per side. Cc is set for 5 MHz of gain-bandwidth at mos_tt. The second stage takes the fewest pmos sides, then the fewest nmos units, whose gm puts the second pole at 2.5 times the gain-bandwidth over the 1 pF load and Cd.
-8. **Input common-mode loop.** A pmos sensing pair (inputs against the reference, two pair leaves) has its reference side drain into an nmos diode, with a bleed of Ibias / 4 from the nmos bias beside it. The diode's Ibias / 4 is copied one to one into the sink at each input. The loop transconductance per input is then the gm of one reference-side device, about 20 uS.
+8. **Input common-mode loop.** A pmos sensing pair (inputs against the reference, two pair leaves) has its reference side drain into an nmos diode, with a bleed of Ibias / 4 from the nmos bias beside it. The diode's Ibias / 4 is copied one to one into the sink at each input. The loop transconductance per input is then the gm of one reference-side device, about 20 uS. The diode and each sink are stacks of nmos units in series, both sides of a unit in parallel, so that a stack of K units is one device of 8 um by 2K um.
+9. **Offset-critical pairs.** The offset budget below chooses the sink stack's height, the number of OTA pair leaves in parallel and the number of load units in parallel, with as many units in the CMFB diode as in the loads.
 
 The tool writes these branches as the block's netlist, with six inverters for rst and the trim bits (one nmos and one pmos unit each, as there is no logic leaf) and fourteen switches (V1 reset, output short, two input presets and a pair per bank bit). The leaf counts are counted from that netlist. The front-end schematic note describes it.
 
@@ -86,9 +88,32 @@ Full scale is Vout at dC = 0.75 pF, as the specification defines it. The nonline
 
 The tool refuses a design whose full scale falls below 115 mV, whose nonlinearity passes 1 %, whose supply current passes -ibudget, whose loop gives less than 10 uS per input, whose pmos pair has no headroom, whose V1 passes vdd - 1.0 V, or whose null at C0 lies at either end of the bank, in any case. The message names the figure, its value and the case.
 
+## Offset budget
+
+The trim bank must hold the null of 0.8 C0 and of 1.2 C0 inside codes 0 to 31 at every case, with three standard deviations of offset on either side (the plan, section Trim). The tool predicts that standard deviation, in F of Cm, from each matched pair that reaches the zero-signal output.
+
+| Pair | Imbalance | Sigma in F of Cm |
+|---|---|---|
+| input sinks | current, sigma_i of the sink stack at Ib Cm / a | sigma_i times Ib Cm / a, times a / Ib |
+| OTA pair | input offset, sigma_v of one leaf at its share of Ibias / 2, over the square root of the leaves | sigma_v times a / (Rf Ib) |
+| OTA loads | current, sigma_i of one unit at its share of Ibias / 2, over the square root of the units, referred to the input by gm1 | sigma_i Ibias / (2 gm1) times a / (Rf Ib) |
+| preset switches | gate charge times the switch's sigma_v, left through Rf Cd by the read | that charge over Cd, times exp(-1.5 us / Rf Cd), times a / (Rf Ib) |
+| CMFB pairs, loop sensing pair | a common-mode shift only | 0 |
+| Rf sides | a ratio error on a current that is zero at the null | 0 |
+
+The sigmas are the leaves' own, from a fixed-seed Monte Carlo of each leaf in the kit's mismatch models that `make tables` runs and writes to build/gmid/mismatch_CORNER.tbl. The reader interpolates them on a log scale in the current per side and refuses a current outside the table, a stack height that the table does not hold, and any garbled row. The offset study note compares each pair's share with a forced imbalance of that pair in the block.
+
+The room at each case is the bottom room, 0.8 C0 less Cr0, and the top room, Cr0 plus 31 units less 1.2 C0, each at the case's unit cap and less three sigma at that end's own Cm. The sinks' share grows with Cm, as the loop sets them to Ib Cm / a. The tool centres Cr0 in half units where the least of all these rooms is largest.
+
+The tool tries every sink stack of 1, 2, 4, 8, 12 and 16 units, every count of 1, 2, 3, 4, 6 and 8 load units and every count of 1 to 4 pair leaves. It drops a combination whose currents fall outside the mismatch table, and a sink stack whose mirror pole lies below half the input common-mode loop's unity gain at any case. The pole is the diode stack's gm over the gates of the three stacks, and the loop's unity gain is its transconductance over an input's common-mode capacitance. Of the combinations that keep three sigma inside the bank at every case it writes the one of least leaf area. Where none does, it writes the one with the most room and prints the shortfall in fF and in codes.
+
+The pole ratio of one half comes from sweeps of the block on the schematic at mos_tt, in probes made for this note and not kept as benches. With the same sizes otherwise, stacks of 1, 8, 12 and 16 units gave 0.591, 0.619, 0.631 and 0.714 % of nonlinearity. A stack of 8 units gave 0.504 and 0.623 % at mos_ss and mos_ff, where a single unit gave 0.530 and 0.634 %.
+
+report.txt prints the OFFSET table, each contributor at both ends of the sensor range at the three locked corners and its share at the case and end of least room, and the ROOM table, the sigmas, the rooms in fF and in codes, and the pole and loop frequencies at every case.
+
 ## Results
 
-These come from `make size` with the nominal options, on the tables that `make tables` built at the commit that adds the block netlist.
+These come from `make size` with the nominal options, on the tables that `make tables` built at commit 514244f, the first with the mismatch tables. The netlist of this run is the one committed at a3d36c6.
 
 | Quantity | Value | Realisation |
 |---|---|---|
@@ -98,39 +123,40 @@ These come from `make size` with the nominal options, on the tables that `make t
 | Rf | 276 kOhm | 53 segments per side |
 | Cd | 720 fF | 32 unit caps per side |
 | Cl | 17.61 pF | 13 large cap_cmim |
-| Cr0 | 697.5 fF | 31 unit caps |
+| Cr0 | 686.2 fF | 30.5 unit caps, the half unit two units in series |
 | LSB | 22.5 fF | one unit cap, 31 in the bank |
 | reference | 1.22 V | three nmos units under 8 segments, fed by three pmos sides |
-| OTA pair | 20 um / 1 um | gm 33.6 uS at gm/ID 16.8 |
-| OTA Cc | 1.08 pF | 48 unit caps per side |
+| OTA pair | 40 um / 1 um | two pair leaves in parallel, gm 40.2 uS |
+| OTA loads | 8 um / 2 um | two nmos units in parallel, and two in the CMFB diode |
+| OTA Cc | 1.28 pF | 57 unit caps per side |
 | OTA second stage | 32 um / 2 um | 3 pmos sides per output, gm 148 uS |
-| input sinks | 1.0 uA | 4 um / 2 um per input, loop 20.1 uS per input |
+| input sinks | 1.0 uA | a stack of 8 nmos units per input, 8 um / 16 um, loop 20.1 uS per input |
 
 | Leaf | Count |
 |---|---|
-| cocap_hv_pair | 5 |
-| cocap_mirror | 28 |
+| cocap_hv_pair | 6 |
+| cocap_mirror | 52 |
 | cocap_mirror_p | 18 |
 | cocap_rppd_segment | 152 |
-| cocap_cmim_unit | 222 |
+| cocap_cmim_unit | 241 |
 | cocap_cmim_large | 13 |
-| cocap_switch | 14 |
+| cocap_switch | 15 |
 
-The leaves alone take 32,900 um2, against the plan's 27,000 and the limit of 50,000. The rppd segments take 8,420 um2, of which Rb and the reference take 2,550 because Ibias is only 4 uA.
+The leaves alone take 35,900 um2, against the plan's 27,000 and the limit of 50,000. The offset budget added 3,000 um2 of it, most in the 24 units of the sink stacks and the loop's diode. The rppd segments take 8,420 um2, of which Rb and the reference take 2,550 because Ibias is only 4 uA.
 
 | Case | Ib (uA) | Full scale (mV) | Nonlinearity (%) | Supply (uA) | V1 (V) | vdd - 1.0 V | Code at 1 pF |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 15.96 | 161.0 | 0.580 | 79.8 | 1.200 | 2.300 | 13 |
-| mos_ss | 14.40 | 142.8 | 0.533 | 72.0 | 0.994 | 1.970 | 10 |
-| mos_ff | 17.74 | 174.1 | 0.635 | 88.7 | 1.462 | 2.630 | 18 |
-| mos_sf | 16.54 | 166.9 | 0.580 | 82.7 | 1.244 | 2.300 | 13 |
-| mos_fs | 15.36 | 154.9 | 0.580 | 76.8 | 1.155 | 2.300 | 13 |
-| slow_cold | 16.26 | 159.1 | 0.533 | 81.3 | 1.122 | 1.970 | 10 |
-| fast_hot_low | 12.25 | 119.3 | 0.523 | 61.2 | 0.830 | 1.970 | 10 |
-| high_v1_hot | 18.26 | 187.2 | 0.649 | 91.3 | 1.539 | 1.970 | 18 |
-| high_v1_cold | 20.39 | 205.3 | 0.649 | 101.9 | 1.718 | 1.970 | 18 |
+| mos_tt | 15.96 | 158.5 | 0.579 | 79.8 | 1.199 | 2.300 | 14 |
+| mos_ss | 14.40 | 145.2 | 0.533 | 72.0 | 0.994 | 1.970 | 10 |
+| mos_ff | 17.74 | 171.6 | 0.634 | 88.7 | 1.461 | 2.630 | 19 |
+| mos_sf | 16.54 | 164.3 | 0.579 | 82.7 | 1.243 | 2.300 | 14 |
+| mos_fs | 15.36 | 152.5 | 0.579 | 76.8 | 1.154 | 2.300 | 14 |
+| slow_cold | 16.26 | 161.9 | 0.533 | 81.3 | 1.123 | 1.970 | 10 |
+| fast_hot_low | 12.25 | 121.2 | 0.523 | 61.2 | 0.831 | 1.970 | 10 |
+| high_v1_hot | 18.26 | 184.5 | 0.649 | 91.3 | 1.538 | 1.970 | 19 |
+| high_v1_cold | 20.39 | 202.5 | 0.649 | 101.9 | 1.717 | 1.970 | 19 |
 
-The lowest full scale is 119.3 mV at fast_hot_low, above the tool's 115 mV. The highest V1 is 1.718 V at high_v1_cold, 0.25 V below its limit. With a loop of 20 uS the input common-mode residue is below 0.001 %, so the nonlinearity is the Cl bend.
+The lowest full scale is 121.2 mV at fast_hot_low, above the tool's 115 mV. The highest V1 is 1.718 V at high_v1_cold, 0.25 V below its limit. With a loop of 20 uS the input common-mode residue is below 0.001 %, so the nonlinearity is the Cl bend.
 
 | Quantity | This design at mos_tt | *Capacitive Sensor Interface Circuits*, Table 7.1 |
 |---|---|---|
@@ -138,9 +164,21 @@ The lowest full scale is 119.3 mV at fast_hot_low, above the tool's 115 mV. The 
 | capacitance range | 0.75 pF | 0.75 pF |
 | charging current | 15.96 uA | 2.5 uA |
 | feedback resistor | 276 kOhm | 200 kOhm |
-| full scale | 161.0 mV | 136.4 mV |
+| full scale | 158.5 mV | 136.4 mV |
 | nonlinearity | 0.58 % | 0.17 % without stray, 0.67 % with 0.25 pF |
 | supply current | 80 uA | 145 uA, at 5 V |
+
+The offset budget of this run:
+
+| Contributor | mos_tt 0.8 pF | mos_tt 1.2 pF | mos_ss 0.8 pF | mos_ss 1.2 pF | mos_ff 0.8 pF | mos_ff 1.2 pF |
+|---|---|---|---|---|---|---|
+| input sinks | 7.96 | 10.45 | 7.34 | 9.72 | 8.65 | 11.36 |
+| OTA pair | 4.14 | 4.31 | 4.51 | 4.68 | 3.79 | 3.96 |
+| OTA loads | 8.28 | 8.62 | 9.27 | 9.62 | 7.21 | 7.53 |
+| preset switches, CMFB pairs, loop sensing pair, Rf sides | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| total (fF rms of Cm) | 12.21 | 14.21 | 12.65 | 14.45 | 11.88 | 14.20 |
+
+The least room is 2.77 fF, at the bottom of the bank at fast_hot_low (ff, 85 C, wcs), where the sigma at 0.8 pF is 14.74 fF. The next least are 6.5 fF at the top at mos_ff and 9.0 fF at the bottom at mos_ss. Cr0 of 30.5 units is centred, as a whole unit more or less leaves a negative room at one end. The sink stack of 8 has its mirror pole at 0.71 to 1.24 times the loop's unity gain over the cases. The old design, one sink unit of 4 um / 2 um per input and one pair leaf and load unit, had a sigma of about 60 fF from ten samples at mos_tt (trim note).
 
 The thesis figures are for comparison only. Its nonlinearity was estimated with an ideal capacitor bank and corrected by inverting its equation 7.7, where our figure is the analog output's own.
 
@@ -158,10 +196,22 @@ tests/tables.test compares table points with separate ngspice operating points a
 - every bad input of the issue, each leaving the output folder empty;
 - `package require cocap` inside Magic.
 
+tests/offset.test holds the offset budget to:
+
+- three sigma inside the bank at both ends of every case in the nominal run, and the sigma file for every case and baseline;
+- a hand calculation of the sinks' share, sigma_i times Cm, and of the pair's, sigma_v a / (Rf Ib), within 1 %;
+- a bottom room 0.01 fF inside and 0.01 fF past three sigma, in both orders of two cases, a top room past it, and the centring of Cr0 at 30.5 units between units of 24.75 and 20.25 fF;
+- the largest contributor in both orders, and the root sum of squares;
+- a current past the mismatch table, a stack height it does not hold, a missing table, a garbled row and a sigma of zero, each refused, and a good table read again after a garbled one.
+
+tests/netlist.test holds the stacks to their height from each input to vss, the pair leaves, load units and CMFB diode units to their counts, the half unit to two units in series with its reset switch, and every inner net to a pin of a leaf other than a capacitor.
+
 ## Limits of the model
 
 - The plan's ideal-element ngspice model gave 1.30 %, 0.87 %, 0.74 % and 0.57 % of nonlinearity for the inputs held through Rf only, by fixed sinks, by a loop of 1 uS and by one of 10 uS. The tool's model gives 0.88 %, 0.72 %, 0.64 % and 0.58 %. It agrees where the design works and finds less residue for weak loops. The test study-rf-only is a listed miss for that reason, and the sweep testbench must judge the residue.
 - Cpar on the drive node beyond the testbench's 0.25 pF is an estimate of 0.1 pF. At a of 20 pF, 0.1 pF moves full scale by 0.5 %.
-- The mirrors are taken as exact, without channel-length modulation or mismatch, and the second pole is a rule of thumb, not a phase-margin figure.
+- The mirrors are taken as exact, without channel-length modulation, in every figure but the offset, and the second pole is a rule of thumb, not a phase-margin figure.
+- The offset budget adds the pairs as independent, counts the CMFB pairs, the loop's sensing pair and the Rf sides as zero and leaves out capacitor mismatch. The offset study note gives each of them from a forced imbalance in the block.
+- The sink mirror's pole enters only as the rule of one half of the loop's unity gain. Its effect on the nonlinearity is not predicted.
 - M1 is not at its zero-temperature-coefficient point. Full scale follows Vgs / Rb times Rf and so tracks Vgs, which falls 69 mV from -40 to 85 C at mos_tt.
 - Noise and area after wiring are not predicted.

@@ -80,6 +80,53 @@ A folder CORNER_sample_N is a mismatch sample at CORNER, and the folder CORNER t
 
 ## Results
 
+These come from `signoff run signoff/frontend.toml --only spec` on the schematic at commit a3d36c6, the design of the offset budget, in build/signoff/frontend/spec/values.csv and the run folders under build/signoff/frontend/spec/trim. The mismatch samples run with seeds 1 to 10 at each locked corner. Nulls are in fF, Cr at the null less Cm.
+
+| Run | Codes at 0.8 to 1.2 pF | Walk (% FS) | Carry (% FS) | residual_pct | Nulls at 0.8 to 1.2 pF (fF) | Transients |
+|---|---|---|---|---|---|---|
+| mos_tt | 5 10 14 18 23 | 1.451 | 1.578 | 1.578 | 1.4 0.9 0.7 0.7 0.7 | 17 |
+| mos_tt sample 1 | 3 8 12 17 21 | 1.554 | 1.570 | 1.570 | -35.3 -36.9 -38.3 -39.8 -41.0 | 18 |
+| mos_tt sample 2 | 5 10 14 19 23 | 1.340 | 1.554 | 1.554 | 8.2 8.3 8.4 8.4 8.8 | 17 |
+| mos_tt sample 3 | 5 9 14 18 23 | 1.171 | 1.586 | 1.586 | -3.8 -4.2 -4.5 -4.8 -4.8 | 17 |
+| mos_tt sample 4 | 5 9 14 18 23 | 1.522 | 1.608 | 1.608 | -6.1 -6.9 -7.1 -7.4 -7.3 | 17 |
+| mos_tt sample 5 | 5 10 14 18 23 | 1.455 | 1.597 | 1.597 | 3.2 2.8 2.4 1.9 1.7 | 17 |
+| mos_tt sample 6 | 4 8 13 17 22 | 1.393 | 1.587 | 1.587 | -22.5 -24.3 -26.1 -27.5 -28.8 | 17 |
+| mos_tt sample 7 | 6 10 14 19 23 | 1.526 | 1.566 | 1.566 | 10.3 10.3 10.5 10.3 10.5 | 18 |
+| mos_tt sample 8 | 4 9 13 18 22 | 1.463 | 1.570 | 1.570 | -13.4 -14.3 -14.9 -15.6 -15.9 | 17 |
+| mos_tt sample 9 | 6 10 14 19 23 | 1.457 | 1.563 | 1.563 | 11.4 11.6 12.0 12.5 13.0 | 17 |
+| mos_tt sample 10 | 5 10 14 18 23 | 1.366 | 1.583 | 1.583 | 2.7 2.1 1.7 1.2 1.1 | 17 |
+| mos_ss | 2 6 10 14 18 | 0.574 | 1.699 | 1.699 | 1.4 2.0 2.1 1.9 1.6 | 17 |
+| mos_ss sample 1 | 0 4 8 12 16 | 1.038 | 1.744 | 1.744 | -39.8 -41.2 -42.8 -45.1 -47.8 | 18 |
+| mos_ss sample 2 | 2 6 10 15 19 | 1.600 | 1.675 | 1.675 | 10.1 10.8 11.3 11.4 11.0 | 17 |
+| mos_ss sample 3 | 2 6 10 14 18 | 1.486 | 1.728 | 1.728 | -8.2 -7.3 -6.8 -6.9 -7.5 | 17 |
+| mos_ss sample 4 | 2 6 10 14 18 | 1.632 | 1.746 | 1.746 | -9.1 -8.4 -8.5 -8.7 -9.3 | 17 |
+| mos_ss sample 5 | 2 6 10 14 18 | 1.377 | 1.707 | 1.707 | 8.6 8.6 8.6 8.4 7.7 | 17 |
+| mos_ss sample 6 | 1 5 9 13 17 | 0.610 | 1.709 | 1.709 | -26.6 -26.9 -27.5 -28.7 -30.1 | 18 |
+| mos_ss sample 7 | 3 7 11 15 19 | 0.769 | 1.722 | 1.722 | 21.6 21.5 21.4 21.6 21.5 | 17 |
+| mos_ss sample 8 | 1 5 9 13 17 | 0.992 | 1.718 | 1.718 | -18.1 -17.8 -18.1 -18.8 -20.1 | 17 |
+| mos_ss sample 9 | 2 6 11 15 19 | 1.706 | 1.739 | 1.739 | 12.4 13.4 14.0 14.3 14.5 | 17 |
+| mos_ss sample 10 | 2 6 10 14 18 | 1.329 | 1.693 | 1.693 | 9.3 9.0 8.5 8.1 7.4 | 17 |
+| mos_ff | 9 14 19 24 29 | 1.026 | 1.427 | 1.427 | 1.2 1.1 1.1 1.0 1.0 | 17 |
+| mos_ff sample 1 | 7 12 17 22 27 | 1.015 | 1.437 | 1.437 | -33.5 -34.9 -36.6 -38.1 -39.5 | 18 |
+| mos_ff sample 2 | 9 14 19 24 29 | 0.850 | 1.410 | 1.410 | 8.3 8.5 8.5 9.0 9.3 | 17 |
+| mos_ff sample 3 | 9 14 19 23 28 | 1.317 | 1.437 | 1.437 | -3.9 -3.8 -4.0 -3.9 -3.9 | 17 |
+| mos_ff sample 4 | 9 13 18 23 28 | 1.400 | 1.413 | 1.413 | -6.4 -6.4 -6.6 -6.7 -6.8 | 17 |
+| mos_ff sample 5 | 9 14 19 24 29 | 1.095 | 1.453 | 1.453 | 2.1 1.8 1.1 0.8 0.5 | 17 |
+| mos_ff sample 6 | 8 13 17 22 27 | 1.278 | 1.402 | 1.402 | -24.2 -25.5 -26.9 -28.4 -29.7 | 18 |
+| mos_ff sample 7 | 9 14 19 24 29 | 1.005 | 1.427 | 1.427 | 9.4 9.2 8.8 8.5 8.5 | 17 |
+| mos_ff sample 8 | 8 13 18 23 28 | 0.636 | 1.428 | 1.428 | -13.6 -14.0 -14.6 -15.0 -15.4 | 17 |
+| mos_ff sample 9 | 9 14 19 24 29 | 1.252 | 1.412 | 1.412 | 11.3 12.0 12.5 12.9 13.5 | 17 |
+| mos_ff sample 10 | 9 14 19 24 29 | 1.187 | 1.440 | 1.440 | 2.0 1.4 0.6 0.2 -0.2 | 17 |
+
+- Both rows' schematic items pass at every corner and in all 30 samples. The worst is 1.746 % at mos_ss sample 4. Every null lies inside the bank. The lowest is that of sample 1 at mos_ss and 0.8 pF, 39.8 fF below Cm, which lies 0.2 codes above code 0. The rows stay open until the block is tiled and extracted.
+- Without mismatch the bench's codes equal the tool's at every Cm and corner, and code_error_lsb is 0.
+- The runs took 17 or 18 transients each, 567 for the 33 runs. Seven a run are the full scale and the carries.
+- The nulls of one seed move together across the corners, as signoff gives a sample the same seed at each corner. The 30 samples are therefore ten draws seen three times, and sample 1 is the largest at every corner.
+
+`tclsh scripts/null_spread.tcl` on that run gives a null spread of 1.364 of the tool's sigma over the 30 samples, within 0.6 to 1.5. By corner the root mean square of z is 1.26 to 1.28 at mos_tt, 1.51 to 1.54 at mos_ss and 1.26 to 1.29 at mos_ff. Sample 1 alone lies at 2.85 to 3.42 sigma below its corner's null. Without it the root mean square of z would be 0.92 at mos_tt, 1.16 at mos_ss and 0.94 at mos_ff, so we read the spread as the draw of ten seeds more than a bias of the model, but ten draws cannot tell a bias of 20 % from none. A whole-block Monte Carlo of 24 samples at mos_tt and 1 pF, on a design with one load unit where this one has two, gave 2.78 mV rms, 12.6 fF, against 13.3 fF that the tool predicted for that design from the same leaves. That probe was not kept as a bench.
+
+### The design before the offset budget
+
 These come from `signoff run signoff/frontend.toml` on the schematic at commit 18c59c4, in build/signoff/frontend/spec/values.csv and the run folders under build/signoff/frontend/spec/trim. The mismatch samples run at mos_tt with seeds 1 to 10.
 
 | Run | Codes at 0.8 to 1.2 pF | Tool's codes | Walk (% FS) | Carry (% FS) | residual_pct | fs_mv | Transients |
@@ -112,7 +159,7 @@ We compared each kind of figure once with a hand calculation or a second simulat
 
 ### The sign-change walk
 
-The table above is the walk before this change. The sign-change walk of commit 6f20808 was timed against it on the same sizes and schematic, those of commit 0292705 before the offset budget of bce2957, with `signoff sim -j 2 signoff/frontend.toml trim --corner mos_tt --schematic`. That runs mos_tt and its ten mismatch samples, two at a time. Another user's ngspice ran on the machine through both runs.
+The table above is the walk before this change. The sign-change walk of commit 6f20808 was timed against it on the same sizes and schematic, those of commit 0292705 before the offset budget of bce2957, with `signoff sim -j 2 signoff/frontend.toml trim --corner mos_tt --schematic`. That runs mos_tt and its ten mismatch samples, two at a time. Other ngspice runs shared the machine through both runs.
 
 | Walk | Transients a run | Transients in all, 11 runs | Wall time | Processor time |
 |---|---|---|---|---|
@@ -130,12 +177,10 @@ One transient of the trim bench at mos_tt on the schematic took 2.24 s of analys
 ## What was not run
 
 - Anything after extraction, as the block has no layout yet.
-- Mismatch at mos_ff, and at mos_ss beyond samples 1 and 2, with the sign-change walk. The locked specification now runs ten samples at each locked corner, and that sign-off run is the lead's.
-- The null spread against the tool's sigma on a real run. build/frontend/offset.tcl is written by the offset budget of bce2957, whose design the runs above do not have, and the committed block netlist does not yet carry that design.
 - The crossings outside the locked corners, which wait for the study cocap:study:crossings.
 
 ## Known weaknesses
 
-- Mismatch moves the null by up to five codes, about 112 fF, in these ten samples, where the plan budgeted about 30 fF of offset. The samples still trim within 1.65 %, but at 0.8 pF samples 1, 3 and 6 end at code 1. At mos_ss the 0.8 pF baseline already trims to code 1 without mismatch, and sample 1 there puts its null below code 0 and leaves 8.21 % FS, as the sign-change walk's run above measured. We have not isolated the cause. A difference of about 70 nA between the two input sinks, flowing through Rf, would give the 20 mV of output that five codes are, and the plan's offset budget did not count the sinks.
+- The least room of the design is 2.8 fF at fast_hot_low, a crossing that no row runs with mismatch. Ten samples leave the null of 0.8 pF inside the bank at the locked corners, but a sample like sample 1 at that crossing would sit near code 0.
 - The full scale that the residual is divided by is the one at 1 pF. At 0.8 and 1.2 pF the block's own full scale differs from it by about 2 %, which moves the walk's figure there by the same fraction.
 - The start rule takes the code found at 0.8 pF. When that walk ends at code 0 or 31 short of its null, the later walks of the sample start that far from their own nulls and walk the offset again, as sample 1 at mos_ss did in 28 transients. Starting them from the 0.8 pF null in codes, rounded, would avoid it, which the plan's rule does not say.
