@@ -141,7 +141,7 @@ A sign-off run on the schematic with the trim row's mismatch at all three locked
 CI time
 -------
 
-CI must end within 60 minutes on a two-core machine (finding 9). The estimate is the plan's. The measured column comes from one run of .ci/run at commit 18c59c4 on a clean clone, with an empty HOME and held to two cores of this machine with taskset. The whole run took 874 s and passed, with both configurations SIGNOFF OPEN. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
+CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). The estimates are the plan's. The measured column comes from one run of .ci/run at commit a3d36c6 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset. The whole run took 39 min 0 s and passed, with both configurations SIGNOFF OPEN and a null spread of 1.364. An offset study ran on the other cores of the machine at the same time. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
 
 .. list-table::
    :header-rows: 1
@@ -152,15 +152,21 @@ CI must end within 60 minutes on a two-core machine (finding 9). The estimate is
      - Measured
    * - tables, sizing, netlists, tiling, GDS
      - 5 min
-     - 34 s: tables and the tests 30 s, sizing 1 s, the six leaf GDS 3 s. The block is not tiled yet.
+     - 3 min 25 s: the tables 3 min, of which the five mismatch runs are most, the tests 25 s, sizing and the six leaf GDS a few seconds. The block is not tiled yet.
    * - DRC, LVS, RC extraction of leaves and block
-     - 15 min
-     - 23 s, for the six leaves only.
-   * - benches at 3 corners and 10 samples
-     - 30 min
-     - 838 s on the schematic. The trim bench is about two thirds of it. Its 13 runs took 18.7 min of processor time in a `signoff sim` of the bench alone, 2.6 s for each transient at mos_tt.
+     - 10 min
+     - 35 s, for the six leaves only.
+   * - front-end benches at 3 corners and 10 samples at each
+     - 25 min
+     - 35 min 32 s on the schematic. The trim bench's 33 runs took 567 transients. One transient of the new netlist at mos_tt takes 2.63 s of analysis where the netlist before the offset budget took 2.03 s, in a probe on this machine.
+   * - pump benches at 3 corners
+     - 5 min
+     - none written yet.
    * - faults
      - 10 min
      - none planted yet.
+   * - free
+     - 5 min
+     -
 
-The benches would stay within their 30 minutes after extraction only if an extracted transient took at most about twice as long as a schematic one. The tiling issue times one extracted transient. If it is slower than that, we make each transient cheaper, for example with a print step of 20 ns, which took 27 % less analysis time and moved the output by 0.6 uV in a probe at mos_tt. We never make the sample count smaller.
+On the schematic the benches already take 10 minutes more than their estimate, and the whole run leaves 21 minutes for the block's DRC, LVS and extraction, the slower extracted transients, the pump and the faults. That does not fit if an extracted transient is more than slightly slower than a schematic one. The tiling issue times one extracted transient, and we then make each transient cheaper before anything else, first with a print step of 20 ns, which took 27 % less analysis time and moved the output by 0.6 uV in a probe at mos_tt before the offset budget. We never make the sample count smaller.
