@@ -623,6 +623,8 @@ proc spread_nulls {folder run values} {
     write_lines [file join $folder trim $run nulls.txt] $lines
 }
 
+# The stand-in's z are 0.2 at mos_tt and 1.4 at mos_ss in rms, over two
+# samples each, so the spread is the square root of (0.04 + 1.96) / 2, 1.
 test null-spread-stand-in "the stand-in runs give a spread of 1, with each corner's rms of z" -body {
     set folder [spread_copy]
     set result [cocap::trim::spread [file join $folder trim] [file join $folder offset.tcl]]
