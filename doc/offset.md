@@ -54,8 +54,8 @@ The study forces one matched pair at a time out of balance in the block and meas
 | -netlist | ROOT/build/frontend/cocap_frontend.spice | the block, from `make size` |
 | -size | ROOT/build/frontend/size.tcl | the sizes for the tool's trim codes |
 | -trim_tables | ROOT/build/gmid | the tables for the tool's trim codes |
-| -tables | build/gmid | the mismatch and passive tables |
-| -cells | cells | the leaf subcircuits |
+| -tables | the repository's build/gmid | the mismatch and passive tables |
+| -cells | the repository's cells | the leaf subcircuits |
 | -corners | mos_tt mos_ss mos_ff | the locked corners |
 | -sensors | 0.8p 1p 1.2p | the sensor values |
 | -samples | 40 | whole-block mismatch samples at mos_tt and the middle sensor |
@@ -89,7 +89,7 @@ The sensitivity is the difference of the two outputs over twice the forcing. The
 
 ### Results at d7de83e
 
-These come from `tclsh scripts/offset_study.tcl -root TREE -label d7de83e -out build/offset/d7de83e`, where TREE is an export of commit d7de83e after `make tables size` in it, run at commit 514244f's mismatch tables. The run took 4 min 36 s with three jobs. Sigmas are in fF of Cm, shares of the variance.
+These come from `tclsh scripts/offset_study.tcl -root TREE -label d7de83e -out build/offset/d7de83e`, where TREE is an export of commit d7de83e after `make tables size` in it, with the mismatch tables of commit 514244f. The run took 3 min 59 s with three jobs. Sigmas are in fF of Cm, shares of the variance.
 
 mos_tt, codes 5, 13 and 22, slope 0.224, 0.219 and 0.215 mV/fF:
 
@@ -135,13 +135,28 @@ mos_ff, codes 8, 18 and 28, slope 0.245, 0.239 and 0.234 mV/fF:
 - The pair passes to the output at 1.02 to 1.17 V/V.
 - The CMFB pairs, the loop's sensing pair, the preset switches and Rf together stay below 0.1 fF.
 
+The tests of tests/offset_study.test compare one sensitivity of each kind with a hand calculation. The sinks' sensitivity at mos_tt and 1 pF in the points of this run, kept as a test case, is within 2 % of Rf, 53 segments of 5208.36 ohm, and the pair's within 5 % of one volt per volt. The test offset-run sizes a block with the tool and runs the study on it for the sinks and the pair at mos_tt and 1 pF, and holds the sinks' sensitivity within 3 % of that run's Rf.
+
 ### Whole-block check
 
-The same command ran 40 samples of the whole block at mos_tt and 1 pF, with the `_mismatch` sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib and seeds 1 to 40 in signoff's header. A sample runs code 13 at 10 fF below and above 1 pF, and its null is its output at 1 pF, interpolated between the two, over the slope between them. The nulls have a standard deviation of 56.9 fF, against 60.1 fF from the root sum of squares of the contributors, a ratio of 0.947. The sigma of 40 samples is known within 11 %, so the two agree.
+The same command ran 40 samples of the whole block at mos_tt and 1 pF, with the `_mismatch` sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib and seeds 1 to 40 in signoff's header. A sample runs code 13 at 10 fF below and above 1 pF, and its null is its output at 1 pF, interpolated between the two, over the slope between them. The nulls have a standard deviation of 56.8 fF, against 60.1 fF from the root sum of squares of the contributors, a ratio of 0.946. The sigma of 40 samples is known within 11 %, so the two agree.
 
-The header and netlist are signoff's, and a seed draws as signoff's sample of the same seed does. Samples 1, 3, 6 and 7 put their nulls 95.6, 96.6, 80.4 and 68.5 fF from Cm, and the trim bench's walks at the same sizes found those four samples three to four codes below the tool's code at 1 pF (trim note, section Results), 67 to 90 fF. The other six of the first ten lie within 18 fF, where the bench found them within one code.
+The header and netlist are signoff's, and a seed draws as signoff's sample of the same seed does. Samples 1, 3, 6 and 7 put their nulls 95.5, 96.5, 80.4 and 68.4 fF from Cm, and the trim bench's walks at the same sizes found those four samples three to four codes below the tool's code at 1 pF (trim note, section Results), 67 to 90 fF. The other six of the first ten lie within 18 fF, where the bench found them within one code.
 
-The tests of tests/offset_study.test compare one sensitivity of each kind with a hand calculation. The sinks' sensitivity at mos_tt and 1 pF in the points of this run is within 2 % of Rf, 53 segments of 5208.36 ohm, and the pair's within 5 % of one volt per volt. The test offset-run sizes a block with the tool and runs the study on it for the sinks and the pair at mos_tt and 1 pF, and holds the sinks' sensitivity within 3 % of that run's Rf.
+### Results at 60d4115
+
+The same command ran on an export of commit 60d4115, whose netlist is the offset budget's design of the sizing note: sink stacks of 8 units, two load units and two pair leaves in parallel, and Cr0 of 30.5 units. Its header carries the options of that commit's signoff configuration, itl1=500 itl6=200 rshunt=1e14. The run took 8 min 25 s with three jobs, while other users' runs shared the machine. The CMFB pairs, the loop's sensing pair, the preset switches and Rf stay below 0.1 fF at every corner and sensor and are left out of the table.
+
+| Contributor | mos_tt 0.8 pF | mos_tt 1.2 pF | mos_ss 0.8 pF | mos_ss 1.2 pF | mos_ff 0.8 pF | mos_ff 1.2 pF |
+|---|---|---|---|---|---|---|
+| input sinks | 8.39 | 10.5 | 7.83 | 9.91 | 8.90 | 11.3 |
+| OTA loads | 8.01 | 8.65 | 12.3 | 12.8 | 7.30 | 7.60 |
+| OTA pair | 4.00 | 4.33 | 6.01 | 6.23 | 3.85 | 4.00 |
+| root sum of squares | 12.27 | 14.28 | 15.78 | 17.33 | 12.14 | 14.22 |
+
+- At mos_tt and mos_ff each contributor lies within 10 % of the sizing tool's budget for the same design (sizing note, section Results).
+- At mos_ss the loads and the pair give about a third more than the budget, 12.3 against 9.27 fF and 6.01 against 4.51 fF at 0.8 pF. Their sensitivities there are 40.7 kOhm and 1.29 V/V, where the budget takes 1 / gm1 and one volt per volt. The sum at mos_ss is 15.8 to 17.3 fF, above the 15 fF of the plan.
+- The 40 whole-block samples at mos_tt and 1 pF have a standard deviation of 15.4 fF, against 13.3 fF from the contributors, a ratio of 1.16. That is within 1.5 standard deviations of the samples' own error of 11 %. The difference in quadrature, 7.7 fF, is that error or the pairs that the study does not force, listed below.
 
 ## Tests
 
@@ -160,11 +175,12 @@ tests/offset_study.test holds the study to:
 
 ## What was not run
 
-- Mismatch of the second stage, of the pmos current sources into the outputs, of the charging source and of xloop_reference against xloop_sense. The study forces only the pairs of the issue's list, and the whole-block samples include all of these.
+- Mismatch of the second stage, of the pmos current sources into the outputs, of the charging source and of xloop_reference against xloop_sense. The study forces only the pairs of the plan's offset budget, and the whole-block samples include all of these.
 - Mismatch of the capacitors. The kit's cap_cmim mismatch of 1 % over the square root of the area in um2 gives 0.06 fF for one unit cap, and about 0.4 fF for the 44 units of Cr at code 13, by that formula and not simulated.
 - The pmos of the preset switches. The table holds the nmos alone, and the study moves only the nmos gate.
 - xcmfb_m is counted as the equal of xcmfb_p and not forced.
 - Whole-block samples at mos_ss and mos_ff, and at 0.8 and 1.2 pF.
+- The runs again at a scaled forcing or sensor step. No run of the two studies above needed one, so only the reading of such a run and the runner's report of failed runs are tested, on stand-in logs and a stand-in ngspice.
 - The extracted block.
 
 ## Known weaknesses
