@@ -212,6 +212,7 @@ tests/netlist.test holds the stacks to their height from each input to vss, the 
 - Cpar on the drive node beyond the testbench's 0.25 pF is an estimate of 0.1 pF. At a of 20 pF, 0.1 pF moves full scale by 0.5 %.
 - The mirrors are taken as exact, without channel-length modulation, in every figure but the offset, and the second pole is a rule of thumb, not a phase-margin figure.
 - The offset budget adds the pairs as independent, counts the CMFB pairs, the loop's sensing pair and the Rf sides as zero and leaves out capacitor mismatch. The offset study note gives each of them from a forced imbalance in the block.
+- The budget takes the OTA pair's offset to the output at one volt per volt and the loads' through 1 / gm1. The offset study on this design finds both within 10 % at mos_tt and mos_ff, but about a third higher at mos_ss, 1.29 V/V and 40.7 kOhm, which puts the sigma there at 15.8 fF at 0.8 pF where the tool has 12.65 fF. By the study's figure the bottom room at mos_ss would be about -0.4 fF, not the 9.0 fF that the tool prints. We have not found the cause.
 - The sink mirror's pole enters only as the rule of one half of the loop's unity gain. Its effect on the nonlinearity is not predicted.
 - M1 is not at its zero-temperature-coefficient point. Full scale follows Vgs / Rb times Rf and so tracks Vgs, which falls 69 mV from -40 to 85 C at mos_tt.
 - Noise and area after wiring are not predicted.
