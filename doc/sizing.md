@@ -34,7 +34,7 @@ The tool checks everything before it writes, and writes each file under a tempor
 
 ## gm/ID tables
 
-benches/gmid/nmos.sp and pmos.sp sweep one device of 5 um at one corner each, so `make tables` runs ten ngspice processes and the passives deck side by side, one thread each. From a clean build folder it took 2.7 s with 8 jobs, and 8.8 s when held to two cores with taskset, in the runs made for this note.
+benches/gmid/nmos.sp and pmos.sp sweep one device of 5 um at one corner each, so `make tables` runs ten ngspice processes, the passives deck and the five mismatch decks of the offset note side by side, one thread each. The sweeps alone took 2.7 s with 8 jobs, and 8.8 s when held to two cores with taskset, in the runs made for this note before the mismatch decks. With them, `taskset -c 0,1 make tables` from an empty folder took 3 min 1 s, most of it in the sink stacks of the mismatch decks (offset note, Time).
 
 | Axis | Points |
 |---|---|
