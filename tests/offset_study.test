@@ -87,31 +87,31 @@ test offset-header "a sample's header takes the mismatch sections, its seed and 
 
 # LOGS
 test offset-log-garbled "a point whose output is not a number fails" -body {
-    lindex [outcome {offset_study::log $cases/offset_garbled.log}] 0
+    lindex [outcome {offset_study::log $cases/offset_garbled_points.txt}] 0
 } -result {OFFSET LOG}
 
 test offset-log-missing "a missing log fails" -body {
-    outcome {offset_study::log $cases/offset_no_such.log}
-} -result [list {OFFSET MISSING} "offset study: $cases/offset_no_such.log is missing"]
+    outcome {offset_study::log $cases/offset_no_such_points.txt}
+} -result [list {OFFSET MISSING} "offset study: $cases/offset_no_such_points.txt is missing"]
 
 test offset-log-error "a log with an ngspice error fails" -body {
-    lindex [outcome {offset_study::log $cases/offset_error.log}] 0
+    lindex [outcome {offset_study::log $cases/offset_error_points.txt}] 0
 } -result {OFFSET LOG}
 
 test offset-log-flat "a forcing that leaves the output as it was fails" -body {
-    set log [offset_study::log $cases/offset_flat.log]
+    set log [offset_study::log $cases/offset_flat_points.txt]
     lindex [outcome {offset_study::sensitivity [offset_study::output $log 1e-12 0 0] \
         [offset_study::output $log 1e-12 0 2e-8] [offset_study::output $log 1e-12 0 -2e-8] 2e-8}] 0
 } -result {OFFSET FLAT}
 
 # A run again at 1.05 times 20 nA: 11.571 mV over 42 nA is 275.5 kOhm.
 test offset-scaled "a run at a scaled forcing gives its change over that forcing" -body {
-    lassign [offset_study::forced_outputs [offset_study::log $cases/offset_scaled.log] 1e-12] plus size minus
+    lassign [offset_study::forced_outputs [offset_study::log $cases/offset_scaled_points.txt] 1e-12] plus size minus
     list $size [format %.1f [expr {1e-3 * [dict get [offset_study::sensitivity 0.002206 $plus $minus $size] sensitivity]}]]
 } -result {21e-9 -275.5}
 
 test offset-lopsided "forcings that are not opposite fail" -body {
-    lindex [outcome {offset_study::forced_outputs [offset_study::log $cases/offset_lopsided.log] 1e-12}] 0
+    lindex [outcome {offset_study::forced_outputs [offset_study::log $cases/offset_lopsided_points.txt] 1e-12}] 0
 } -result {OFFSET LOG}
 
 # A stand-in ngspice that fails in the folder named fails and prints one
@@ -136,11 +136,11 @@ test offset-run-failures "the runs that fail or whose log reports an error are r
 # The output rises by 4.388 mV over 20 fF, 0.2194 mV/fF, and is 2.206 mV
 # at the sensor, so the null lies 10.05 fF below it.
 test offset-sample-null "a sample's null is its output at the sensor over its slope" -body {
-    format %.2f [expr {1e15 * [offset_study::null [offset_study::log $cases/offset_sample.log] 1e-12]}]
+    format %.2f [expr {1e15 * [offset_study::null [offset_study::log $cases/offset_sample_points.txt] 1e-12]}]
 } -result -10.05
 
 test offset-sample-one-side "a sample without a point below the sensor fails" -body {
-    lindex [outcome {offset_study::null [offset_study::log $cases/offset_scaled.log] 1e-12}] 0
+    lindex [outcome {offset_study::null [offset_study::log $cases/offset_scaled_points.txt] 1e-12}] 0
 } -result {OFFSET LOG}
 
 # SENSITIVITY
@@ -171,7 +171,7 @@ test offset-second-order-halves "unequal half-steps fail a first-order pair and 
 # volt per volt, as the inputs see no DC path but Rf. The log holds the
 # points of the study's run at d7de83e, mos_tt and 1 pF.
 test offset-sensitivity-hand "the sinks' sensitivity is Rf and the pair's one volt per volt" -body {
-    set log [offset_study::log $cases/offset_runs_mos_tt.log]
+    set log [offset_study::log $cases/offset_runs_mos_tt_points.txt]
     set base [offset_study::output $log 1e-12 0 0]
     set sinks [offset_study::sensitivity $base [offset_study::output $log 1e-12 0 2e-8] \
         [offset_study::output $log 1e-12 0 -2e-8] 2e-8]
