@@ -9,7 +9,7 @@ GDSDIR ?= build/gds
 LEAVES := $(basename $(notdir $(wildcard layout/cocap_*.mag)))
 GDS := $(LEAVES:%=$(GDSDIR)/%.gds)
 
-.PHONY: all gds signoff draw tables size netlist test clean
+.PHONY: all gds signoff draw tables size pump netlist test clean
 .DELETE_ON_ERROR:
 
 all: size signoff
@@ -176,17 +176,24 @@ $(TABLEDIR)/mismatch_%.tbl: $(BENCHDIR)/mismatch.sp $(MISMATCH_LEAVES:%=cells/%.
 	@awk -v header="$(MISMATCH_COLUMNS)" -v rows=$(MISMATCH_ROWS) "$$MISMATCH_CHECK" $(run)/mismatch.tbl
 	@cp $(run)/mismatch.tbl $@.tmp && mv $@.tmp $@
 
-# FRONT-END SIZING
+# SIZING
 FRONTEND := -cm 1p -span 0.75p -vdd 3.3 -ibudget 200u
+PUMP := -vin 1.8 -vout 3.0 -iload 200u -fclk 10meg
 
 size: tables
 	tclsh scripts/size.tcl frontend $(FRONTEND)
+	tclsh scripts/size.tcl pump $(PUMP)
 
-# BLOCK NETLIST
-# The tool writes the netlist under build/frontend. The copy in cells/ is
-# the committed schematic view, which signoff holds equal to the one built.
+# The pump alone, on tables already built
+pump:
+	tclsh scripts/size.tcl pump $(PUMP)
+
+# BLOCK NETLISTS
+# The tool writes each netlist under build/. The copies in cells/ are the
+# committed schematic views, which signoff holds equal to those built.
 netlist: size
 	cp build/frontend/cocap_frontend.spice cells/cocap_frontend.spice
+	cp build/pump/cocap_pump.spice cells/cocap_pump.spice
 
 test: tables
 	tclsh tests/all.tcl

@@ -383,7 +383,7 @@ test bad-kit-message "the kit message names the kit" -body {
 test bad-block "an unknown block fails" -body {
     catch {cocap::size pumpkin} message
     set message
-} -result {cocap::size: no block 'pumpkin', only frontend}
+} -result {cocap::size: no block 'pumpkin', only frontend and pump}
 
 test bad-table-missing "a missing table fails and writes nothing" -body {
     set empty [scratch size_no_tables]

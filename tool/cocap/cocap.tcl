@@ -12,8 +12,10 @@ source [file join [file dirname [info script]] tables.tcl]
 source [file join [file dirname [info script]] frontend.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] pump.tcl]
 source [file join [file dirname [info script]] trim.tcl]
 source [file join [file dirname [info script]] offset.tcl]
+source [file join [file dirname [info script]] stress.tcl]
 
 # OPTIONS
 # Each option is given as a dict of name {unit default}. Units are those of
@@ -71,8 +73,11 @@ proc cocap::size {block args} {
         frontend {
             return [frontend::size {*}$args]
         }
+        pump {
+            return [pump::size {*}$args]
+        }
         default {
-            error "cocap::size: no block '$block', only frontend" {} {COCAP OPTION}
+            error "cocap::size: no block '$block', only frontend and pump" {} {COCAP OPTION}
         }
     }
 }
