@@ -34,17 +34,17 @@ First review
      - At power-up the pump's output and pmos wells start at 0 V while a top plate is driven to twice vin, so a pmos gate sees up to 3.96 V.
      - medium
      - A pre-charge device from vin to vout, and a binding stress row of 3.63 V on every pump device, power-up included.
-     - pump load testbench (stress_v) at every corner. Pending: pump:spec:stress, cocap:bench:pump_load
+     - The pump's load bench gives the largest voltage between any two terminals of any device over a loaded and an unloaded run, each with vin ramping up from 0 V. On the schematic it is 1.984, 1.789 and 2.114 V at mos_tt, mos_ss and mos_ff, with the pre-charge diode in place (pump note, Results, run at commit c7218e4). Pending: pump:spec:stress, until the pump is extracted
    * - 5
      - The gm/ID tables had Vsb = 0, one Vds and one temperature, and the range guard looked at gm/ID alone. The pump's refresh nmos at Vsb = vin has about 1.6 times the table's on-resistance at the slow corner.
      - medium
      - Tables over Vsb and at -40, 27 and 85 C, triode on-resistance tables for switches, and a guard on every axis.
-     - make tables sweeps Vsb from 0 to 2.0 V at -40, 27 and 85 C and writes triode tables. The tool's tests step just past each end of each axis (tests ``table-*``). droop_prediction at every pump corner. Pending: pump:spec:droop_prediction
+     - make tables sweeps Vsb from 0 to 2.0 V at -40, 27 and 85 C and writes triode tables. The tool's tests step just past each end of each axis (tests ``table-*``). The pump's refresh nmos now sits in a p-well on vin, so each pump switch is looked up at its real Vsb of zero. droop_prediction on the schematic is 2.26, 3.44 and 2.88 % at mos_tt, mos_ss and mos_ff (pump note, Results, run at commit c7218e4). Pending: pump:spec:droop_prediction, until the pump is extracted
    * - 6
      - The pump droop equation added the slow- and fast-switching limits and missed a correctly working pump by 16 to 29 %, past the 15 % row.
      - high
      - The two-phase coth form with the flying-capacitor term, corrected for a finite Cout, and droop measured from the settled mean of vout.
-     - droop_prediction at every pump corner and one hand calculation in the tool's tests. Pending: cocap:size:pump, pump:spec:droop_prediction
+     - ``cocap::size pump`` takes the coth form with the refresh and transfer paths apart and corrects it for a finite Cout (pump note, Sizing). Its tests hold the form to a hand calculation (pump-model-hand), the plan's ideal-switch table (pump-model-plan) and our own ideal-switch deck (pump-model-ideal-deck). droop_prediction on the schematic is 2.26, 3.44 and 2.88 % at mos_tt, mos_ss and mos_ff, and the droop_term fault moves it to 16.6 to 90.2 % (pump note, Results and Fault, run at commit c7218e4). Pending: pump:spec:droop_prediction, until the pump is extracted
    * - 7
      - rst returns the output to zero every 2 us, so settling within 1 % of the final swing is reached only at the last reset edge, and the start-up row fails for any circuit.
      - medium
@@ -66,7 +66,7 @@ The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs wi
 Second review
 -------------
 
-Each case holds for the plan as written. Its rule is written into the part that must meet it, or into the reason of the pending row of a part not built yet. Case 2 is met by the start-up bench and case 3 by the trim bench, both on the schematic. The parts of cases 1 and 4 are not built yet, so neither has been simulated.
+Each case holds for the plan as written, and keeps the review's number. Its rule is written into the part that must meet it, or into the reason of the pending row of a part not built yet. Case 10 is met by the pump's load bench, case 11 by the start-up bench and case 12 by the trim bench, all on the schematic. The part of case 13 is not built yet, so it has not been simulated.
 
 .. list-table::
    :header-rows: 1
@@ -76,19 +76,19 @@ Each case holds for the plan as written. Its rule is written into the part that 
      - Failing case
      - Rule for the part
      - Covering run or pending row
-   * - 1
+   * - 10
      - The refresh nmos pair has its bulk at vss while its drain rises to twice vin, which is 3.96 V at 1.98 V without load, and an output capacitor to vss sees the same. A bench that leaves out bulks and capacitors, or runs only with load, passes this.
      - The stress figure covers every terminal pair of every pump device, bulks and capacitors included, with and without load. Devices and capacitors on vout are placed so that none sees more than 3.63 V, for example in isolated p-wells tied to vin, with Cout returned to vin.
-     - cocap:bench:pump_load
-   * - 2
+     - The refresh pair sits in an isolbox whose p-well and nwell ring are on vin, and Cout returns to vin. The load bench reads every M, D, Q, J and X device from the netlist that signoff hands it, isolboxes and kit capacitors included, and measures every pair of their terminals over a loaded and an unloaded run (tests/stress.test). On the schematic the worst pair stands 1.984, 1.789 and 2.114 V at mos_tt, mos_ss and mos_ff, and unloaded vout reaches 3.946 V at mos_ff while no pair stands more than 0.19 V above vin (pump note, Results, run at commit c7218e4). Pending: pump:spec:stress, until the pump is extracted
+   * - 11
      - A front end that never starts gives the same wrong output in every sample, which settles at once against the last sample and passes the 20 us row. A run that ends at 20 us passes an output that still drifts.
      - The start-up figure settles against the sweep's output at a dC of 0.75 pF for the same corner and trim code, the run lasts well past 20 us, and a last sample outside 1 % fails.
      - The start-up bench runs the sweep's trim search and takes the sweep's last step as its target. Its runs last 40 us, and a run whose last sample lies outside 1 % gives no figure (tests/measure.test).
-   * - 3
+   * - 12
      - Layout stray can make the MSB of the bank larger than 16 LSB, so the gap between codes 15 and 16 cannot be trimmed closed. A Cm in that gap misses the 2 % row, while the five tested values of Cm all fall elsewhere.
      - In every corner and sample the trim bench also measures the output at codes 7, 8, 15, 16, 23 and 24 at a fixed Cm, and half of the largest adjacent step counts in trim.residual_pct.
      - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV, and one LSB from Rf Ib / a is 4.97 mV (trim note, Results). The layout stray waits for the tiled block. Pending: frontend:spec:trim_residual, frontend:spec:trim_residual_mismatch
-   * - 4
+   * - 13
      - The crossings (highest V1 at ss, 85 C, passives bcs, lowest full scale at ff, 85 C, wcs, start-up at slow and cold) were to be run with the shortest bench, the supply bench, which cannot see a cascode leaving saturation or a low full scale.
      - The crossings study runs the sweep, trim and start-up benches besides supply, judges every binding row, and is repeated on the final extracted layout before release.
      - cocap:study:crossings

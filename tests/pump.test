@@ -325,6 +325,21 @@ test pump-figures-unsettled "a load run whose last five periods move by 3 mV fai
         [lindex [failure {cocap::pump::figures [cycles pump_cycles_unsettled.txt] 1.8 0.2626 1.9835}] 1]
 } -result 1
 
+# The last five means 1.9 mV above the first five pass and 2.1 mV fail
+test pump-figures-settled-edge "the settled check at 1.9 and 2.1 mV, in the load and the idle run" -body {
+    set results {}
+    foreach run {load idle} {
+        foreach step {1.9e-3 2.1e-3} {
+            set cycles [cycles pump_cycles.txt]
+            dict set cycles $run means [lmap index {0 1 2 3 4 5 6 7 8 9} {
+                expr {3.3 + ($index >= 5 ? $step : 0)}
+            }]
+            lappend results [catch {cocap::pump::figures $cycles 1.8 0.2626 1.9835}]
+        }
+    }
+    set results
+} -result {0 1 0 1}
+
 # LOAD BENCH
 # The bench runs the load deck on the ideal-switch stand-in at the nominal
 # design's Cfly, Cout and mos_tt paths. Its droop and ripple must lie

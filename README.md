@@ -6,25 +6,26 @@ The design uses only the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), the r
 
 ## Status
 
-The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rppd segment, the cap_cmim unit and the transmission gate) are drawn and pass drc, lvs and pex on their own, as doc/leaves.md lists. The gm/ID tables of the hv devices and the sizing command `cocap::size frontend` are written, and doc/sizing.md gives the sizes and predictions of the nominal run. The tool also writes the block's netlist, and the supply, sweep, start-up and noise benches hold that schematic to the specification at the three locked corners, as doc/frontend.md shows. `cocap::trim` gives the trim code of a sensor baseline, and the trim bench walks the block from that code at the three corners and in ten mismatch samples at each. The tool's offset budget sizes the input sinks, the OTA pair and its loads from the leaves' own mismatch tables so that three sigma of offset stay inside the trim bank, as doc/sizing.md and doc/trim.md show, and doc/offset.md finds each pair's share by simulation. The layout of the block and the pump follow. signoff/pending lists every row, cell and check that is still open, with its reason.
+The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rppd segment, the cap_cmim unit and the transmission gate) are drawn and pass drc, lvs and pex on their own, as doc/leaves.md lists. The gm/ID tables of the hv devices and the sizing command `cocap::size frontend` are written, and doc/sizing.md gives the sizes and predictions of the nominal run. The tool also writes the block's netlist, and the supply, sweep, start-up and noise benches hold that schematic to the specification at the three locked corners, as doc/frontend.md shows. `cocap::trim` gives the trim code of a sensor baseline, and the trim bench walks the block from that code at the three corners and in ten mismatch samples at each. The tool's offset budget sizes the input sinks, the OTA pair and its loads from the leaves' own mismatch tables so that three sigma of offset stay inside the trim bank, as doc/sizing.md and doc/trim.md show, and doc/offset.md finds each pair's share by simulation. `cocap::size pump` sizes the supply pump from the triode tables and writes its netlist from the pump's own leaf schematics, and its load bench holds that schematic to the droop prediction and stress rows at the three pump corners, loaded and unloaded, as doc/pump.md shows. The layout of the front end and of the pump follow. signoff/pending lists every row, cell and check that is still open, with its reason.
 
 | Folder | Contents |
 |---|---|
 | tool/cocap | the Tcl package `cocap`, the sizing tool |
-| benches | ngspice decks of the block, the trim search and the trim walk that they source, under gmid/ the sweeps and the leaves' Monte Carlo of the tables, and under offset/ the offset study |
+| benches | ngspice decks of the block and of the pump's load, the trim search and the trim walk that they source, under gmid/ the sweeps and the leaves' Monte Carlo of the tables, and under offset/ the offset study |
 | layout | leaf .mag cells, and under draw/ the Magic scripts that drew them |
-| cells | leaf schematics in SPICE, written apart from the layout, and the block netlist that the tool writes |
-| scripts | build steps (GDS from Magic, the EXTBlock layer, the sizing run), the measurement run after each bench, the command that runs the trim bench, the null spread check and the offset study |
+| cells | leaf schematics in SPICE, written apart from the layout, and the block netlists that the tool writes |
+| scripts | build steps (GDS from Magic, the EXTBlock layer, the sizing run), the measurement run after each bench, the commands that run the trim and the load bench, the null spread check and the offset study |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | design notes, the design review table and the leaf figures |
 | tests | tcltest tests, tests/cases for own inputs |
 
 ## Use
 
-    make          # sizes the front end, builds every GDS and runs sign-off on each configuration
+    make          # sizes the front end and the pump, builds every GDS and runs sign-off on each configuration
     make tables   # the gm/ID, passive and mismatch tables under build/gmid
-    make size     # cocap::size frontend with the nominal options, into build/frontend
-    make netlist  # copies the block netlist that make size wrote into cells/, for committing
+    make size     # cocap::size frontend and pump with the nominal options, into build/frontend and build/pump
+    make pump     # cocap::size pump alone, on tables already built
+    make netlist  # copies the netlists that make size wrote into cells/, for committing
     make test     # builds the tables and runs the tests
 
 `make draw` draws the leaf .mag files again from their scripts. The .mag files are the committed sources, so the build does not need it.
@@ -34,6 +35,7 @@ The tool runs in tclsh and inside Magic alike:
     lappend auto_path tool
     package require cocap
     cocap::size frontend -cm 1p -span 0.75p -vdd 3.3 -ibudget 200u
+    cocap::size pump -vin 1.8 -vout 3.0 -iload 200u -fclk 10meg
     cocap::trim -cm 1.15p -corner mos_tt
 
 ## Tools
