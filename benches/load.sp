@@ -2,10 +2,10 @@ Pump load bench, vin ramp with the testbench clock running, then the load
 
 * SUPPLY, CLOCK AND LOAD
 * The clock is an ideal testbench source at vin's final level, as the
-* pump has no oscillator of its own. scripts/load.tcl gives fclk and load
+* pump has no oscillator of its own. The bench command gives fclk and load
 * from the sizing run. vin ramps from 0 over 1 us, the load steps on at
 * 4 us and the last ten periods before 8 us are the settled cycles.
-.param period={1 / fclk} edge={0.002 / fclk} start=4u stop=8u
+.param period={1 / fclk} edge={0.002 / fclk} start=4u
 vsupply vin 0 pwl(0 0 1u {vdd})
 vclock clock 0 pulse(0 {vdd} 0 {edge} {edge} {period / 2 - edge} {period})
 iload vout 0 pwl(0 0 {start} 0 {start + 0.1u} {load})
@@ -18,7 +18,7 @@ set num_threads=1
 set benches = $ROOT/benches
 
 * FROM THE SIZING RUN
-* scripts/load.tcl writes the clock's frequency and the stress lines of
+* The bench command writes the clock's frequency and the stress lines of
 * each run into the run folder.
 source load_start.ngspice
 

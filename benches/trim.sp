@@ -24,7 +24,7 @@ set num_threads=1
 set benches = $ROOT/benches
 
 * PREDICTED CODES
-* scripts/trim.tcl writes the sensor values, the tool's predicted code for
+* The bench command writes the sensor values, the tool's predicted code for
 * each at this corner, the top code and the index of the nominal 1 pF into
 * the run folder.
 source trim_start.ngspice

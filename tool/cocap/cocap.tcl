@@ -82,4 +82,47 @@ proc cocap::size {block args} {
     }
 }
 
+# BENCH COMMANDS
+# signoff runs some benches as commands, which put the deck behind its
+# header and netlist, with LINES between them and the deck's body, and run
+# ngspice once in the run folder, where the deck finds the files that the
+# command wrote there. Gives the log's path.
+proc cocap::run_deck {bench folder deck environment {lines {}}} {
+    set deck_lines [split [read_text $deck] \n]
+    set text [lindex $deck_lines 0]\n
+    append text ".include [dict get $environment SIGNOFF_HEADER]\n"
+    append text ".include [dict get $environment SIGNOFF_NETLIST]\n"
+    foreach line $lines {
+        append text $line\n
+    }
+    append text [string map [list {$ROOT} $cocap::root] [join [lrange $deck_lines 1 end] \n]]
+    write_text [file join $folder run.sp] $text
+
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b run.sp > $log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        error "$bench bench: ngspice failed: [lindex [split [string trim $message] \n] end], see $log" {} {COCAP BENCH}
+    }
+    return $log
+}
+
+proc cocap::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc cocap::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 package provide cocap 0.1

@@ -595,9 +595,7 @@ proc cocap::pump::bench {environment args} {
         [dict get $environment SIGNOFF_TEMP]] $vin]
 
     # Deck and instance
-    set channel [open $deck]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [cocap::read_text $deck] \n]
     set instance [lsearch -inline -regexp $lines {^xdut\s}]
     if {$instance eq ""} {
         error "load bench: $deck has no xdut line" {} {COCAP BENCH}
@@ -616,33 +614,17 @@ proc cocap::pump::bench {environment args} {
     foreach run {load idle} {
         set text "*ng_script\n* Written by cocap::pump::bench\n.control\n"
         append text [join [cocap::stress::control $pairs $run stress.txt] \n]\n.endc\n
-        write_text [file join $folder stress_$run.ngspice] $text
+        cocap::write_text [file join $folder stress_$run.ngspice] $text
     }
     set fclk [dict get $sizes fclk]
-    write_text [file join $folder load_start.ngspice] \
+    cocap::write_text [file join $folder load_start.ngspice] \
         "*ng_script\n* Written by cocap::pump::bench\n.control\nlet fclk = $fclk\n.endc\n"
     file delete [file join $folder stress.txt] [file join $folder load_cycles.txt]
 
-    set text [lindex $lines 0]\n
-    append text ".include [dict get $environment SIGNOFF_HEADER]\n"
-    append text ".include [dict get $environment SIGNOFF_NETLIST]\n"
-    append text ".param fclk=[format %.6g $fclk] load=[format %.6g [dict get $sizes iload]]\n"
-    append text [string map [list {$ROOT} $cocap::root] [join [lrange $lines 1 end] \n]]
-    write_text [file join $folder run.sp] $text
-
     # One ngspice run
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b run.sp > $log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        error "load bench: ngspice failed: [lindex [split [string trim $message] \n] end], see $log" {} {COCAP BENCH}
-    }
-    set errors [lsearch -all -inline -regexp [split [read_text $log] \n] {(?i)error}]
+    set log [cocap::run_deck load $folder $deck $environment \
+        [list ".param fclk=[format %.6g $fclk] load=[format %.6g [dict get $sizes iload]]"]]
+    set errors [lsearch -all -inline -regexp [split [cocap::read_text $log] \n] {(?i)error}]
     if {[llength $errors]} {
         error "load bench: ngspice reported [lindex $errors 0], see $log" {} {COCAP BENCH}
     }
@@ -659,7 +641,7 @@ proc cocap::pump::bench {environment args} {
     set text "droop_v [format %.6g [dict get $figures droop_v]]\npredicted_droop_v [format %.6g $predicted]\n"
     append text "idle_v [format %.6g [expr {[tcl::mathop::+ {*}$idle] / double([llength $idle])}]]\n"
     append text "stress_pair $run [join $pair { }] [lindex $owners 0]\n"
-    write_text [file join $folder load_figures.txt] $text
+    cocap::write_text [file join $folder load_figures.txt] $text
 
     set printed {}
     foreach name {vout_v ripple_mv droop_error_pct stress_v} {
@@ -717,7 +699,7 @@ proc cocap::pump::read_cycles {path} {
     }
     set result [dict create]
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [cocap::read_text $path] \n] {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {![llength $words]} {
@@ -763,15 +745,3 @@ proc cocap::pump::dict_value {dictionary args} {
     return {}
 }
 
-proc cocap::pump::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc cocap::pump::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}

@@ -275,7 +275,7 @@ proc cocap::trim::write {folder result} {
     dict for {key value} $result {
         append text [list set trim($key) $value] \n
     }
-    write_text $name.partial $text
+    cocap::write_text $name.partial $text
     file rename -force $name.partial $name
     return $name
 }
@@ -350,31 +350,11 @@ proc cocap::trim::bench {environment args} {
     append text "set predicted = ( $predicted )\n"
     append text "set top = [dict get $model top]\n"
     append text "set nominal = $nominal\n.endc\n"
-    write_text [file join $folder trim_start.ngspice] $text
-
-    # Deck behind the header and netlist
-    set channel [open $deck]
-    set lines [split [read $channel] \n]
-    close $channel
-    set text [lindex $lines 0]\n
-    append text ".include [dict get $environment SIGNOFF_HEADER]\n"
-    append text ".include [dict get $environment SIGNOFF_NETLIST]\n"
-    append text [string map [list {$ROOT} $cocap::root] [join [lrange $lines 1 end] \n]]
-    write_text [file join $folder run.sp] $text
+    cocap::write_text [file join $folder trim_start.ngspice] $text
 
     # One ngspice run
     # It runs in the run folder, where the deck finds trim_start.ngspice.
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b run.sp > $log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        error "trim bench: ngspice failed: [lindex [split [string trim $message] \n] end], see $log" {} {COCAP BENCH}
-    }
+    set log [cocap::run_deck trim $folder $deck $environment]
     set values {}
     foreach sensor $sensors {
         lappend values [cocap::value $sensor F]
@@ -392,19 +372,13 @@ proc cocap::trim::bench {environment args} {
         set null [dict get $figures null_[cocap::measure::sensor_name $value]_ff]
         append text "null $sensor [format %.6g $null]\n"
     }
-    write_text [file join $folder nulls.txt] $text
+    cocap::write_text [file join $folder nulls.txt] $text
 
     set printed {}
     dict for {name value} $figures {
         lappend printed "$name = [format %.6g $value]"
     }
     return [join $printed \n]
-}
-
-proc cocap::trim::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # NULL SPREAD

@@ -61,7 +61,7 @@ R_ref and R_tra are the paths with the inverter included. share is the finite-Co
 
 ## Load bench
 
-signoff runs the load bench as the command `tclsh scripts/load.tcl` at each corner and at vdd = 1.8 V for the stretch rows. The command reads the sizing run's clock frequency and load from build/pump/size.tcl, puts benches/load.sp behind signoff's header and netlist, writes the stress lines of every terminal pair and runs ngspice once. The deck ramps vin from 0 to vdd over 1 us with the clock already running, steps 200 uA of load on at 4 us and takes the last ten periods before 8 us as the settled cycles. A second run in the same deck repeats this without load.
+signoff runs the load bench as the command `tclsh scripts/bench.tcl pump` at each corner and at vdd = 1.8 V for the stretch rows. The command reads the sizing run's clock frequency and load from build/pump/size.tcl, puts benches/load.sp behind signoff's header and netlist, writes the stress lines of every terminal pair and runs ngspice once. The deck ramps vin from 0 to vdd over 1 us with the clock already running, steps 200 uA of load on at 4 us and takes the last ten periods before 8 us as the settled cycles. A second run in the same deck repeats this without load.
 
 | Figure | Definition |
 |---|---|
@@ -88,7 +88,7 @@ The figures come from `signoff run signoff/pump.toml` on the schematic at commit
 
 - Both binding rows hold on the schematic at the three corners, and both stretch rows hold at 1.8 V at the three process corners. The ripple of 30.31 mV at mos_ff is at 1.98 V, where no row holds it.
 - The simulated droop lies 2.3 to 3.4 % above the tool's at every case, which is inside the plan's aim of 5 %.
-- The worst stress pair is a bottom plate to vss across the nmos of the last clock stage at mos_tt, mos_ss and both 1.8 V runs, and the output of the first chain stage to vss at mos_ff. Both stand 0.13 to 0.18 V above vin, so a clock node overshoots its rail. We have not traced when in the run this happens.
+- The worst stress pair is a bottom plate to vss across the nmos of the last clock stage at mos_tt, mos_ss and both 1.8 V runs, and the output of the first chain stage to vss at mos_ff. Both stand 0.13 to 0.18 V above vin, so a clock node overshoots its rail. In a probe of the mos_tt run, not committed, bottom_a was highest, at 1.984 V, at the end of the vin ramp at 1 us, and after 4 us it overshot vin by at most 0.08 V, at the clock edges. We have not traced the other corners.
 - Unloaded, vout reaches 3.946 V at mos_ff, above the front end's 3.63 V. As the plan says, this pump must not feed the front end before the regulation of the next release.
 
 ## Checks of the model

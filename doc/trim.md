@@ -38,7 +38,7 @@ The result is a dict of cm, corner, code, predicted (the model's code), residual
 
 ## Testbench
 
-The trim bench runs the same walk in an ngspice control loop on the block, for Cm = 0.8, 0.9, 1.0, 1.1 and 1.2 pF. The walk at 0.8 pF, the first of the list, starts at the tool's predicted code for that Cm and the run's corner. Each later walk starts at the code found at 0.8 pF plus the tool's step, its predicted code for that Cm less its predicted code for 0.8 pF, clamped to 0 to 31. A sample's offset is then walked once, at 0.8 pF, and the later walks cost about two transients each. A deck cannot see the corner's name, so the bench is a command, scripts/trim.tcl. For each corner and sample it writes the five predicted codes and the top code into the run folder as trim_start.ngspice, puts benches/trim.sp behind signoff's header and netlist, and runs ngspice once. A mismatch sample therefore keeps its draw for every transient of the run.
+The trim bench runs the same walk in an ngspice control loop on the block, for Cm = 0.8, 0.9, 1.0, 1.1 and 1.2 pF. The walk at 0.8 pF, the first of the list, starts at the tool's predicted code for that Cm and the run's corner. Each later walk starts at the code found at 0.8 pF plus the tool's step, its predicted code for that Cm less its predicted code for 0.8 pF, clamped to 0 to 31. A sample's offset is then walked once, at 0.8 pF, and the later walks cost about two transients each. A deck cannot see the corner's name, so the bench is a command, `tclsh scripts/bench.tcl trim`. For each corner and sample it writes the five predicted codes and the top code into the run folder as trim_start.ngspice, puts benches/trim.sp behind signoff's header and netlist, and runs ngspice once. A mismatch sample therefore keeps its draw for every transient of the run.
 
 | File | Part |
 |---|---|
@@ -46,7 +46,7 @@ The trim bench runs the same walk in an ngspice control loop on the block, for C
 | benches/trim_walk.ngspice | the walk for one Cm, the same as cocap::trim's |
 | benches/trim_point.ngspice | one code: one reset and measurement period, output read at 1.998 us, also used by the sweep's trim search |
 | benches/trim_code.ngspice | the bits of a code, for the point script and the trim search |
-| scripts/trim.tcl | the command that signoff runs, through `cocap::trim::bench` |
+| scripts/bench.tcl | the command that signoff runs, `cocap::trim::bench` for the argument trim |
 
 Every code is its own 2 us transient from the operating point. Each walk prints a line `walk SENSOR FIRST CODE OUTPUT PAIR PAIR_OUTPUT`: the code it started at, the code it found with its output, and the other code of the two it ended on with its output. That other code is the far side of the sign change, or for a null outside the bank the end code's one neighbour. After the five walks the bench runs the full scale at 1 pF and dC = 0.75 pF with the code that the 1 pF walk found. It then runs codes 7, 8, 15, 16, 23 and 24 at 1 pF, the carries of the bank. A carry whose upper code steps further than one LSB leaves a gap that no Cm in it can be trimmed across, and half of that step is the residual that such a Cm would keep.
 
