@@ -141,7 +141,7 @@ A sign-off run on the schematic with the trim row's mismatch at all three locked
 CI time
 -------
 
-CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). The estimates are the plan's. The measured column comes from one run of .ci/run at commit a3d36c6 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset. The whole run took 39 min 0 s and passed, with both configurations SIGNOFF OPEN and a null spread of 1.364. An offset study ran on the other cores of the machine at the same time. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
+CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). The estimates are the plan's. The measured column comes from one run of .ci/run at commit 58d1ff9 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset. The whole run took 57 min 7 s and passed, with both configurations SIGNOFF OPEN and a null spread of 1.364. During its first five minutes our tests and one sign-off simulation ran on other cores of the machine, and after that nothing else ran. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
 
 .. list-table::
    :header-rows: 1
@@ -152,21 +152,21 @@ CI must end within 60 minutes on a two-core machine (finding 9 and third-review 
      - Measured
    * - tables, sizing, netlists, tiling, GDS
      - 5 min
-     - 3 min 25 s: the tables 3 min, of which the five mismatch runs are most, the tests 25 s, sizing and the six leaf GDS a few seconds. The block is not tiled yet.
+     - 5 min 13 s: the tables 3 min 43 s, of which the five mismatch runs are most, the tests 1 min 16 s, the sizing of the front end and the pump 10 s and the six leaf GDS 4 s. The block is not tiled yet.
    * - DRC, LVS, RC extraction of leaves and block
      - 10 min
-     - 35 s, for the six leaves only.
+     - 59 s, for the six leaves only.
    * - front-end benches at 3 corners and 10 samples at each
      - 25 min
-     - 35 min 32 s on the schematic. The trim bench's 33 runs took 567 transients. One transient of the new netlist at mos_tt takes 2.63 s of analysis where the netlist before the offset budget took 2.03 s, in a probe on this machine.
+     - 50 min 37 s on the schematic. The same benches took 35 min 32 s in the run at commit a3d36c6. The front-end decks and netlist are still that run's, apart from one comment line of benches/trim.sp and the script that starts the trim bench. After the run, one pump deck took 8.3 s on one core of this machine and 10.8 s on two others, so the machine's speed moves the total by a quarter or more. The trim bench's 33 runs take 567 transients. One transient of the new netlist at mos_tt takes 2.63 s of analysis where the netlist before the offset budget took 2.03 s, in a probe on this machine.
    * - pump benches at 3 corners
      - 5 min
-     - none written yet.
+     - 46 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
    * - faults
      - 10 min
-     - none planted yet.
+     - 30 s, the droop_term fault's three runs of the load bench.
    * - free
      - 5 min
-     -
+     - 2 min 53 s
 
-On the schematic the benches already take 10 minutes more than their estimate, and the whole run leaves 21 minutes for the block's DRC, LVS and extraction, the slower extracted transients, the pump and the faults. That does not fit if an extracted transient is more than slightly slower than a schematic one. The tiling issue times one extracted transient, and we then make each transient cheaper before anything else, first with a print step of 20 ns, which took 27 % less analysis time and moved the output by 0.6 uV in a probe at mos_tt before the offset budget. We never make the sample count smaller.
+In this run the front-end benches took 25 minutes more than their estimate on the schematic, and the whole run left under 3 minutes for the block's DRC, LVS and extraction, the slower extracted transients and the front end's faults. That does not fit at all on a machine as slow as this one was during the run. The tiling issue times one extracted transient, and we then make each transient cheaper before anything else, first with a print step of 20 ns, which took 27 % less analysis time and moved the output by 0.6 uV in a probe at mos_tt before the offset budget. We never make the sample count smaller.

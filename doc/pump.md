@@ -74,7 +74,7 @@ The tool's droop is evaluated in the bench from the sizes in size.tcl, at the ru
 
 ## Results
 
-The figures come from `signoff run signoff/pump.toml` on the schematic at commit c7218e4, on this machine with all eight cores, in build/signoff/pump/spec/values.csv and the load_figures.txt of each run folder of that run.
+The figures come from `signoff run signoff/pump.toml` on the schematic at commit c7218e4, on this machine with all eight cores, in build/signoff/pump/spec/values.csv and the load_figures.txt of each run folder of that run. The .ci/run at commit 58d1ff9 that the design review's CI time table names gave the same values.csv.
 
 | Figure | Limit | mos_tt | mos_ss | mos_ff | mos_ss at 1.8 V | mos_ff at 1.8 V |
 |---|---|---|---|---|---|---|
