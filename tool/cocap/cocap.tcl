@@ -82,7 +82,62 @@ proc cocap::size {block args} {
     }
 }
 
+# BLOCK FILES
+# A block is a list of instances, each a name, a leaf and its pins. The
+# tool counts its leaves from the same list that it writes, so that
+# size.tcl and the netlist cannot disagree.
+proc cocap::leaf_counts {instances} {
+    set counts [dict create]
+    foreach instance $instances {
+        dict incr counts [lindex $instance 1]
+    }
+    return $counts
+}
+
+proc cocap::subckt {cell ports instances command} {
+    set lines [list "* $cell, written by $command, do not edit" ""]
+    lappend lines ".subckt $cell $ports"
+    foreach instance $instances {
+        lassign $instance name leaf pins
+        lappend lines "$name [join $pins] $leaf"
+    }
+    lappend lines ".ends"
+    return [join $lines \n]\n
+}
+
+# FILES is a list of names and texts. Every file is written to a temporary
+# name first, so a failure leaves the previous results or none, never half.
+proc cocap::write_files {folder files} {
+    file mkdir $folder
+    foreach {name text} $files {
+        write_text [file join $folder $name.partial] $text
+    }
+    foreach {name text} $files {
+        file rename -force [file join $folder $name.partial] [file join $folder $name]
+    }
+}
+
 # BENCH COMMANDS
+# The SIGNOFF_ variables NAMES must be set, SIGNOFF_DIR, SIGNOFF_HEADER and
+# SIGNOFF_NETLIST among them, and the run folder, the header, the netlist
+# and every file of PATHS must exist, or BENCH fails.
+proc cocap::bench_inputs {bench environment names paths} {
+    foreach name $names {
+        if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
+            error "$bench bench: $name is not set" {} {COCAP BENCH}
+        }
+    }
+    set folder [dict get $environment SIGNOFF_DIR]
+    if {![file isdirectory $folder]} {
+        error "$bench bench: the run folder $folder is missing" {} {COCAP BENCH}
+    }
+    foreach path [concat $paths [dict get $environment SIGNOFF_HEADER] [dict get $environment SIGNOFF_NETLIST]] {
+        if {![file isfile $path]} {
+            error "$bench bench: $path is missing" {} {COCAP BENCH}
+        }
+    }
+}
+
 # signoff runs some benches as commands, which put the deck behind its
 # header and netlist, with LINES between them and the deck's body, and run
 # ngspice once in the run folder, where the deck finds the files that the

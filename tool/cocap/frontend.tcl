@@ -733,10 +733,7 @@ proc cocap::frontend::baselines {cm} {
 }
 
 # OUTPUT
-# Every file is written to a temporary name first, so a failure leaves the
-# previous results or none, never half.
 proc cocap::frontend::write {folder design predictions report offset} {
-    file mkdir $folder
     set command [command $design]
 
     set size "# Written by $command, do not edit\n"
@@ -779,12 +776,5 @@ proc cocap::frontend::write {folder design predictions report offset} {
     set files [list size.tcl $size prediction.tcl $prediction prediction.json $json report.txt $report\n \
         offset.tcl $sigma \
         cocap_frontend.spice [netlist $design]]
-    foreach {name text} $files {
-        set channel [open [file join $folder $name.partial] w]
-        puts -nonewline $channel $text
-        close $channel
-    }
-    foreach {name text} $files {
-        file rename -force [file join $folder $name.partial] [file join $folder $name]
-    }
+    cocap::write_files $folder $files
 }

@@ -185,11 +185,7 @@ proc cocap::frontend::stack {prefix top count} {
 
 # LEAF COUNTS
 proc cocap::frontend::count {sizes} {
-    set counts [dict create]
-    foreach instance [instances $sizes] {
-        dict incr counts [lindex $instance 1]
-    }
-    return $counts
+    cocap::leaf_counts [instances $sizes]
 }
 
 # The pmos sides on pbias that carry Ibias from vdd, the bias core's two
@@ -209,12 +205,5 @@ proc cocap::frontend::pbias_sides {sizes} {
 # NETLIST
 proc cocap::frontend::netlist {design} {
     variable ports
-    set lines [list "* cocap_frontend, written by [command $design], do not edit" ""]
-    lappend lines ".subckt cocap_frontend $ports"
-    foreach instance [instances [dict get $design sizes]] {
-        lassign $instance name leaf pins
-        lappend lines "$name [join $pins] $leaf"
-    }
-    lappend lines ".ends"
-    return [join $lines \n]\n
+    cocap::subckt cocap_frontend $ports [instances [dict get $design sizes]] [command $design]
 }

@@ -364,7 +364,7 @@ proc cocap::pump::size {args} {
     set design [sized $design [dict get $choice strength] [dict get $choice fly] [dict get $choice out]]
     dict set design met [dict get $choice met]
     dict set design shortfall [shortfall $design]
-    dict set design leaves [count [dict get $design sizes]]
+    dict set design leaves [cocap::leaf_counts [instances [dict get $design sizes]]]
     set predictions [predict $design]
     set report [report $design $predictions]
     write $out $design $predictions $report
@@ -427,24 +427,9 @@ proc cocap::pump::instances {sizes} {
     return $list
 }
 
-proc cocap::pump::count {sizes} {
-    set counts [dict create]
-    foreach instance [instances $sizes] {
-        dict incr counts [lindex $instance 1]
-    }
-    return $counts
-}
-
 proc cocap::pump::netlist {design} {
     variable ports
-    set lines [list "* cocap_pump, written by [command $design], do not edit" ""]
-    lappend lines ".subckt cocap_pump $ports"
-    foreach instance [instances [dict get $design sizes]] {
-        lassign $instance name leaf pins
-        lappend lines "$name [join $pins] $leaf"
-    }
-    lappend lines ".ends"
-    return [join $lines \n]\n
+    cocap::subckt cocap_pump $ports [instances [dict get $design sizes]] [command $design]
 }
 
 # REPORT
@@ -499,10 +484,7 @@ proc cocap::pump::report {design predictions} {
 }
 
 # OUTPUT
-# Every file is written to a temporary name first, so a failure leaves the
-# previous results or none, never half.
 proc cocap::pump::write {folder design predictions report} {
-    file mkdir $folder
     set command [command $design]
     set size "# Written by $command, do not edit\n"
     foreach name {vin vout iload fclk ripple} {
@@ -520,14 +502,7 @@ proc cocap::pump::write {folder design predictions report} {
     }
     set files [list size.tcl $size prediction.tcl $prediction report.txt $report\n \
         cocap_pump.spice [netlist $design]]
-    foreach {name text} $files {
-        set channel [open [file join $folder $name.partial] w]
-        puts -nonewline $channel $text
-        close $channel
-    }
-    foreach {name text} $files {
-        file rename -force [file join $folder $name.partial] [file join $folder $name]
-    }
+    cocap::write_files $folder $files
 }
 
 # LOAD TESTBENCH
@@ -542,38 +517,19 @@ namespace eval cocap::pump {
 }
 
 proc cocap::pump::bench {environment args} {
-    set options [cocap::options "cocap::pump::bench" $args {
-        deck   {"" ""}
-        size   {"" ""}
-        tables {"" ""}
-    }]
+    set options [cocap::options "cocap::pump::bench" $args [list \
+        deck   [list "" [file join $cocap::root benches load.sp]] \
+        size   [list "" [file join $cocap::root build pump size.tcl]] \
+        tables [list "" [file join $cocap::root build gmid]]]]
     dict with options {}
-    foreach {name default} [list deck [file join $cocap::root benches load.sp] \
-        size [file join $cocap::root build pump size.tcl] \
-        tables [file join $cocap::root build gmid]] {
-        if {[set $name] eq ""} {
-            set $name $default
-        }
-    }
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
-            error "load bench: $name is not set" {} {COCAP BENCH}
-        }
-    }
+    cocap::bench_inputs load $environment \
+        {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST} [list $deck $size]
     foreach name {SIGNOFF_VDD SIGNOFF_TEMP} {
         if {![string is double -strict [dict get $environment $name]]} {
             error "load bench: $name is '[dict get $environment $name]', not a number" {} {COCAP BENCH}
         }
     }
     set folder [dict get $environment SIGNOFF_DIR]
-    if {![file isdirectory $folder]} {
-        error "load bench: the run folder $folder is missing" {} {COCAP BENCH}
-    }
-    foreach path [list $deck $size [dict get $environment SIGNOFF_HEADER] [dict get $environment SIGNOFF_NETLIST]] {
-        if {![file isfile $path]} {
-            error "load bench: $path is missing" {} {COCAP BENCH}
-        }
-    }
     set vin [dict get $environment SIGNOFF_VDD]
     set sizes [cocap::trim::read_array $size size]
     foreach name {vin vout iload fclk ripple strength fly_units out_units} {

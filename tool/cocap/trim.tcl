@@ -302,36 +302,17 @@ proc cocap::trim::bench {environment args} {
     variable sensors
     variable nominal
     variable code_tolerance
-    set options [cocap::options "cocap::trim::bench" $args {
-        deck   {"" ""}
-        size   {"" ""}
-        tables {"" ""}
-    }]
+    set options [cocap::options "cocap::trim::bench" $args [list \
+        deck   [list "" [file join $cocap::root benches trim.sp]] \
+        size   [list "" [file join $cocap::root build frontend size.tcl]] \
+        tables [list "" [file join $cocap::root build gmid]]]]
     dict with options {}
-    foreach {name default} [list deck [file join $cocap::root benches trim.sp] \
-        size [file join $cocap::root build frontend size.tcl] tables [file join $cocap::root build gmid]] {
-        if {[set $name] eq ""} {
-            set $name $default
-        }
-    }
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
-            error "trim bench: $name is not set" {} {COCAP BENCH}
-        }
-    }
+    cocap::bench_inputs trim $environment {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} [list $deck]
     set folder [dict get $environment SIGNOFF_DIR]
     set corner [dict get $environment SIGNOFF_CORNER]
     set seed [expr {[dict exists $environment SIGNOFF_SEED] ? [dict get $environment SIGNOFF_SEED] : ""}]
-    if {![file isdirectory $folder]} {
-        error "trim bench: the run folder $folder is missing" {} {COCAP BENCH}
-    }
     if {![dict exists $cocap::frontend::cases $corner]} {
         error "trim bench: the tool has no case '$corner'" {} {COCAP BENCH}
-    }
-    foreach path [list $deck [dict get $environment SIGNOFF_HEADER] [dict get $environment SIGNOFF_NETLIST]] {
-        if {![file isfile $path]} {
-            error "trim bench: $path is missing" {} {COCAP BENCH}
-        }
     }
 
     # Predicted codes
