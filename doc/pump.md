@@ -101,7 +101,7 @@ The figures come from `signoff run signoff/pump.toml` on the schematic at commit
 | the load bench on an ideal-switch stand-in of the pump with the same values | pump-bench-stand-in | droop 1.6 % and ripple 3.6 % above the model, with the bench's 0.2 ns clock edges, and a stress of 1.796 V against 1.8 V by hand |
 | the bench's figures from a cycles file against a hand calculation | pump-figures-hand | vout 3.331 V, ripple 19.1 mV, droop error 2.228 % |
 
-The ideal deck's figures are those of the test's run at commit c7218e4. The deck's edges are a hundred-thousandth of the period, as slower edges add to the droop, which the closed form leaves out.
+The hand, plan and cycles-file rows give the tests' expected results. The ideal-deck and stand-in tests print only whether each figure lies within its band, so their figures in the table come from one run of the same decks and the same model at the same values, made at commit c7218e4 outside the test suite. The ideal deck's edges are a hundred-thousandth of the period, as slower edges add to the droop, which the closed form leaves out.
 
 ## Fault
 
