@@ -7,9 +7,10 @@ LAYOUT ?= layout
 GDSDIR ?= build/gds
 
 LEAVES := $(basename $(notdir $(wildcard layout/cocap_*.mag)))
-GDS := $(LEAVES:%=$(GDSDIR)/%.gds)
+GDS := $(LEAVES:%=$(GDSDIR)/%.gds) $(GDSDIR)/cocap_frontend.gds
+TILEDIR ?= build/tile
 
-.PHONY: all gds signoff draw tables size pump netlist test clean
+.PHONY: all gds tile signoff draw tables size pump netlist test clean
 .DELETE_ON_ERROR:
 
 all: size signoff
@@ -29,6 +30,30 @@ $(GDSDIR)/%.magic.gds: $(LAYOUT)/%.mag scripts/write_gds.tcl
 
 $(GDSDIR)/%.gds: $(GDSDIR)/%.magic.gds scripts/extblock.py
 	$(PYTHON) scripts/extblock.py $< $@
+
+# TILED BLOCK
+# cocap::tile runs inside Magic on the counts of size.tcl and writes the
+# block's .mag under build/tile, where its leaves are found by a relative
+# path. The GDS then takes the same EXTBlock step as the leaves.
+$(TILEDIR)/cocap_frontend.mag: build/frontend/size.tcl layout/floorplan.tcl $(LEAVES:%=layout/%.mag) \
+  scripts/tile.tcl tool/cocap/tile.tcl tool/cocap/netlist.tcl
+	@mkdir -p $(TILEDIR)
+	@TILE_OPTIONS="-out $(TILEDIR)/cocap_frontend.mag" $(MAGIC) scripts/tile.tcl > $(TILEDIR)/tile.log 2>&1 \
+	  || { tail -n 3 $(TILEDIR)/tile.log; exit 1; }
+	@tail -n 1 $(TILEDIR)/tile.log
+
+build/frontend/size.tcl:
+	@echo "no $@, run make size first"; exit 1
+
+tile: $(TILEDIR)/cocap_frontend.mag
+
+$(GDSDIR)/cocap_frontend.magic.gds: $(TILEDIR)/cocap_frontend.mag scripts/write_gds.tcl
+	@mkdir -p $(GDSDIR)
+	@CELL=$(TILEDIR)/cocap_frontend OUT=$(abspath $@) $(MAGIC) scripts/write_gds.tcl \
+	  > $(GDSDIR)/cocap_frontend.magic.log 2>&1 || { tail -n 3 $(GDSDIR)/cocap_frontend.magic.log; exit 1; }
+	@if grep -qi "couldn't be read\|error" $(GDSDIR)/cocap_frontend.magic.log; then \
+	  grep -i -m 3 "couldn't be read\|error" $(GDSDIR)/cocap_frontend.magic.log; exit 1; fi
+	@test -s $@ || { echo "magic wrote no $@, see $(GDSDIR)/cocap_frontend.magic.log"; exit 1; }
 
 signoff: gds
 	signoff run signoff/frontend.toml

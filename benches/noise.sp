@@ -53,6 +53,9 @@ alterparam delta = 0
 alterparam hold = 1
 alterparam v1mid = $level
 reset
+* ngspice has no noise analysis with KLU, which the sign-off options
+* choose, so the sparse solver takes over after the reset.
+option sparse
 noise v(outp,outm) vsupply dec 20 1k 1meg
 setplot noise2
 let onoise = onoise_total

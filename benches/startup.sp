@@ -7,9 +7,12 @@ Front-end start-up from a vdd ramp with rst held low and held high, at dC = 0.75
 * In every run the reset and measurement phases repeat from 2 us on.
 .param ramp=0 held=0 code4=0 code3=0 code2=0 code1=0 code0=0 delta=0
 vsupply vdd 0 pwl(0 {vdd * (1 - ramp)} 1u {vdd} 40u {vdd})
-vclock clock 0 pulse(0 {vdd} 2u 1n 1n 0.498u 2u)
-vhold rst clock pwl(0 {vdd * (1 - ramp)} 0.5u {vdd * (1 - ramp) + vdd * ramp * held * 0.5}
-+ 0.501u {vdd * ramp * held * 0.501} 1u {vdd * ramp * held} 2u {vdd * ramp * held} 2.001u 0)
+* rst is one source whose pwl repeats from 2.5 us. The same waveform as the
+* sum of a pulse and a pwl in series kept KLU from finishing one transient
+* of the extracted block in 5 minutes, where this source takes 24 s.
+vreset rst 0 pwl(0 {vdd * (1 - ramp)} 0.5u {vdd * (1 - ramp) + vdd * ramp * held * 0.5}
++ 0.501u {vdd * ramp * held * 0.501} 1u {vdd * ramp * held} 2u {vdd * ramp * held}
++ 2.001u {vdd} 2.499u {vdd} 2.5u 0 4u 0 4.001u {vdd} 4.499u {vdd} 4.5u 0) r=2.5u
 vtrim4 trim4 0 {vdd * code4}
 vtrim3 trim3 0 {vdd * code3}
 vtrim2 trim2 0 {vdd * code2}

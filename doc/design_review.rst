@@ -59,7 +59,7 @@ First review
      - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
      - medium
      - The trim walk starts at the tool's predicted code and stops at the first sign change, about two transients per Cm, and one extracted transient is timed at the first block run.
-     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). The extracted transient waits for the tiled block. Pending: frontend:spec:trim_residual, frontend:spec:trim_residual_mismatch
+     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). On the tiled block one extracted transient of the sweep with its operating point took 25.6 s with KLU against 3.9 s on the schematic, and the front end's sign-off took 43 min 40 s on the whole machine (tiled front-end note, Sign-off). Two cores would need about three times that, so CI does not fit 60 minutes on two cores yet. The CI time table below has the figures.
 
 The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs with a Cm of 0.8 pF), the trim range at both capacitor corners, the supply current (about 150 uA at the worst crossing), the area (25,000 to 33,000 um2), the noise (about 0.4 fF) and the damping of the differential loop.
 
@@ -87,7 +87,7 @@ Each case holds for the plan as written, and keeps the review's number. Its rule
    * - 12
      - Layout stray can make the MSB of the bank larger than 16 LSB, so the gap between codes 15 and 16 cannot be trimmed closed. A Cm in that gap misses the 2 % row, while the five tested values of Cm all fall elsewhere.
      - In every corner and sample the trim bench also measures the output at codes 7, 8, 15, 16, 23 and 24 at a fixed Cm, and half of the largest adjacent step counts in trim.residual_pct.
-     - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV, and one LSB from Rf Ib / a is 4.97 mV (trim note, Results). The layout stray waits for the tiled block. Pending: frontend:spec:trim_residual, frontend:spec:trim_residual_mismatch
+     - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV, and one LSB from Rf Ib / a is 4.97 mV (trim note, Results). On the first extraction of the tiled block the carry from 15 to 16 was 1.24 LSB at mos_tt, as cr_half, the floating middle of Cr0's half unit, ran beside the MSB's plate net. With cr_half kept clear of other nets the trim residual is 1.67 % at mos_tt and at most 1.84 % over the 30 mismatch samples (tiled front-end note, Results).
    * - 13
      - The crossings (highest V1 at ss, 85 C, passives bcs, lowest full scale at ff, 85 C, wcs, start-up at slow and cold) were to be run with the shortest bench, the supply bench, which cannot see a cascode leaving saturation or a low full scale.
      - The crossings study runs the sweep, trim and start-up benches besides supply, judges every binding row, and is repeated on the final extracted layout before release.
@@ -169,4 +169,6 @@ CI must end within 60 minutes on a two-core machine (finding 9 and third-review 
      - 5 min
      - 2 min 53 s
 
-In this run the front-end benches took 25 minutes more than their estimate on the schematic, and the whole run left under 3 minutes for the block's DRC, LVS and extraction, the slower extracted transients and the front end's faults. That does not fit at all on a machine as slow as this one was during the run. The tiling issue times one extracted transient, and we then make each transient cheaper before anything else, first with a print step of 20 ns, which took 27 % less analysis time and moved the output by 0.6 uV in a probe at mos_tt before the offset budget. We never make the sample count smaller.
+The tiling issue's sign-off run of the front end, on the whole machine of eight cores, took 43 min 40 s, nearly all of it the benches on the extracted block with KLU (tiled front-end note). One extracted transient of the sweep with its operating point takes 25.6 s with KLU, 6.6 times the schematic's 3.9 s, and about 70 % of it is the operating point. On two cores the front-end benches would take several times the 60 minutes of CI, so the table's 25 minutes are missed. We have not timed a two-core run of the extracted block. The next step is a cheaper operating point, which a nodeset of the bias nodes gave on the capacitance-only extraction (36 iterations in place of about 770) but not on the RC extraction. We never make the sample count smaller.
+
+In the run at 58d1ff9 the front-end benches took 25 minutes more than their estimate on the schematic, and the whole run left under 3 minutes for the block's DRC, LVS and extraction, the slower extracted transients and the front end's faults. That does not fit at all on a machine as slow as this one was during the run. The tiling issue times one extracted transient, and we then make each transient cheaper before anything else, first with a print step of 20 ns, which took 27 % less analysis time and moved the output by 0.6 uV in a probe at mos_tt before the offset budget. We never make the sample count smaller.

@@ -1,0 +1,95 @@
+# Tiled front end
+
+`cocap::tile frontend` lays the block out from whole leaf cells. It runs inside Magic, reads build/frontend/size.tcl, takes the block's instances and nets from the same list that `cocap::size frontend` writes as the netlist, places each instance by the floorplan in layout/floorplan.tcl and draws the wiring. `make tile` writes build/tile/cocap_frontend.mag, and `make gds` writes build/gds/cocap_frontend.gds through the same EXTBlock step as the leaves. Neither file is committed.
+
+The layout and the netlist come from one list of instances, so they cannot disagree on a connection. A change to the tool's connectivity moves both. The tiler stops with an error and leaves no .mag when size.tcl is missing or garbled, when it asks for a leaf that has no .mag under layout/, when a count is not above zero, when its counts differ from the list of instances, and when the floorplan places an instance twice or leaves one out. tests/tile.test holds each of these and counts the leaves in a tiled .mag against size.tcl.
+
+## Floorplan
+
+The floorplan is a list of bands from the bottom up. A band is a row below a routing channel and a row above it. A row is one of three kinds.
+
+| Kind | Leaves | Placement |
+|---|---|---|
+| leaves | mirror units, pair leaves, switches | side by side, each gap wide enough for the stubs of the pins on either side of it and at least 2 um |
+| chain | rppd segments of one resistor | abutted, every second segment upside down |
+| caps | unit and large capacitors | islands of abutting units, one island per capacitor or trim bit |
+
+| Band | Row below the channel | Row above the channel |
+|---|---|---|
+| 1 | Rf, Cm side (xrf_p) | Rf, Cr side (xrf_m) |
+| 2 | Rb and the reference chain | Cl, first 7 large units |
+| 3 | Cl, last 6 large units | Cc, one island per side |
+| 4 | Cd, one island per side | Cr0, the half unit and the bank, one island per bit |
+| 5 | switches | pair leaves |
+| 6 | bias core, nmos bias and reference diodes | pmos sources |
+| 7 | cascodes, loads, CMFB diode and bleed | second-stage drivers |
+| 8 | loop diode stack | sense sink stack |
+| 9 | reference sink stack | nmos inverters |
+| 10 | pmos inverters | |
+
+## Wiring
+
+Every pin leaves its leaf on a vertical Metal4 stub towards the channel of its band. Metal3 tracks run along the channel, one group for the row above and one for the row below, and each stub ends on its net's track with a via. A net that appears in more than one row, and every port, has a vertical Metal4 trunk in the spine at the left of the block, which each of its tracks reaches. Tracks of nets that stay in one row share a track where they do not overlap.
+
+- Transistor leaves. A pin is brought up to Metal3 at its centre and runs on Metal3 to its stub in the gap beside the leaf. The floorplan names the few pins that leave elsewhere. The pair's rings are reached on their plain Metal1 corners, away from the diffusion contacts, and its source on the Metal3 bar that the leaf already draws. The switch's rails leave from opposite ends, clear of its gate pins.
+- Chains. Neighbouring segments are joined by a Metal2 bridge between their pins, and a Metal1 bar along the rings' lower side ties every ring to vss. Only the two ends and the vss bar leave the row.
+- Capacitor islands. Abutting units share their Metal5 bottom plate, and one TopMetal1 plate covers the island's tops. The bottom plate leaves through a via on the margin that faces the channel. The top plate reaches a landing left of the island, where a TopVia1 and a Via4 bring it down to its stub. Islands stand 4.4 um apart, so that two top plates keep their 1.64 um space.
+- Ground plane. A Metal2 plane tied to vss lies under every channel and under the spine, 0.7 um clear of every leaf. It shields every track and trunk. Metal2 wider than 30 um needs slits, so the plane is cut into strips of at most 25 um, 0.6 um apart.
+- Quiet nets. The two OTA inputs and cr_half, the floating middle of Cr0's half unit, keep two empty trunk places and one empty track on either side. Without that, the sense trunk ran beside the outp and drive trunks, with 77 fF to outp and 57 fF to drive in the extraction, and cr_half ran beside the MSB's plate net with 17 fF. The MSB's carry from code 15 to 16 was then 1.24 LSB at mos_tt and the trim residual 1.97 %. With the quiet places the extraction gives 9.7 fF from sense to outp, 7.1 fF to drive and 4.6 fF from cr_half to bank4.
+
+Each pin's via stack has a Metal2 or Metal3 pad of 0.4 um by 0.4 um, above the 0.144 um2 that Metal2 and Metal3 need.
+
+## Layout rules of the plan
+
+- Sense and reference inputs. Both nets run on Metal3 and Metal4 from the pins to the pair leaves, over the ground plane wherever they lie in a channel or the spine. The stubs in the gaps between leaves and the Metal3 from each pin to its stub are not shielded. The plan gives 71.7 um of sense and 58.1 um of reference_input that way, counted by `cocap::tile::plan` from its own shapes. Both nets reach pair leaves, Cd, Rf, the sinks and a preset switch, and Cr and the bank on the reference side only, so their lengths are not equal.
+- Trim bank. The bank's top plates are the reference input, the OTA's Cr side. Each bit is an island of its own, 1, 2, 4, 8 and 16 units, whose bottom plate reaches its two switches in the band above.
+- Thick oxide. Leaves stand at least 2 um apart, so the pair and the switch, which do not fill their outline with thick oxide, keep TGO.e to every neighbour.
+- Ports. Every port of the Ports table is labelled on its Metal4 trunk at the top of the spine. The substrate is vss, which every leaf ties through its rings.
+
+## Sign-off
+
+`signoff run signoff/frontend.toml` judges the tiled block's GDS with parasitics = "rc". drc, lvs and pex pass for the block and the seven leaves. The block's area is 94,497 um2 at its bounding box, against the specification's 50,000 um2, and the row stays open. The leaves alone take about 35,800 um2 at their GDS areas, more than the plan's whole budget of 27,000 um2, as the tool sizes 114 Cc units, 46 segments for Rb and the reference and 70 mirror units. The channels, the spine and the gaps between leaves take the rest. Meeting the limit needs the capacitor islands over the resistor and transistor rows, which Metal5 and TopMetal1 allow, as the transistor leaves use Metal1 to Metal3 only.
+
+The extracted netlist holds about 12,800 resistors, most of them on vss inside the leaves' rings. A 2 us transient of the sweep bench with its operating point took more than 4 minutes with ngspice's default sparse solver and 25.6 s with KLU, against 3.9 s on the schematic, in probes on this machine. The configuration therefore selects KLU. The noise bench switches back to the sparse solver for its .noise analysis, which KLU does not have. The start-up bench drives rst from one repeating pwl source in place of a pulse and a pwl in series, which kept KLU from finishing one transient in 5 minutes. A simulation of both forms on their own gives the same waveform within 16 pV over 40 us for each ramp and hold setting.
+
+## Results
+
+The schematic figures come from .ci/run at commit 3c7c780. The extracted figures come from `signoff run signoff/frontend.toml` on this issue's tree before the ground plane was cut into strips, 2,620 s on the whole machine. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
+
+| Row | Limit | Corner | Schematic | Extracted | Predicted |
+|---|---|---|---|---|---|
+| supply current (uA) | at most 200 | mos_tt | 79.58 | 78.66 | |
+| | | mos_ss | 71.75 | 71.04 | |
+| | | mos_ff | 88.37 | 87.17 | |
+| full scale (mV) | at least 100 | mos_tt | 158.34 | 150.16 | 158.48 |
+| | | mos_ss | 146.24 | 145.23 | 145.20 |
+| | | mos_ff | 171.11 | 166.65 | 171.64 |
+| nonlinearity (% FS) | at most 1 | mos_tt | 0.621 | 0.642 | |
+| | | mos_ss | 0.496 | 0.449 | |
+| | | mos_ff | 0.620 | 0.629 | |
+| trim residual (% FS) | at most 2 | mos_tt | 1.578 | 1.671 | |
+| | | mos_ss | 1.699 | 1.688 | |
+| | | mos_ff | 1.427 | 1.484 | |
+| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.608 | 1.718 | |
+| | | mos_ss | 1.746 | 1.840 | |
+| | | mos_ff | 1.453 | 1.506 | |
+| prediction (%) | within 15 | mos_tt | -0.09 | -5.25 | |
+| | | mos_ss | 0.71 | 0.02 | |
+| | | mos_ff | -0.31 | -2.91 | |
+| start-up (us) | at most 20 | mos_tt | 3.098 | 3.098 | |
+| | | mos_ss | 3.098 | no figure | |
+| | | mos_ff | 3.098 | 3.098 | |
+| noise, stretch (fF rms) | at most 3 | mos_tt | 0.674 | 0.732 | |
+| | | mos_ss | 0.882 | 0.903 | |
+| | | mos_ff | 0.485 | 0.522 | |
+
+The extracted full scale falls by 5.2 % at mos_tt and 2.9 % at mos_ff and not at mos_ss. The tool's stray on V1 and on the inputs is the plan's estimate, not the layout's, and the prediction row still holds with room.
+
+At mos_ss the start-up runs settle in 3.1 us to 0.14731 V, steady within 10 uV from 6 us to 40 us in both ramp runs. The target, one period from the DC operating point, is 0.14524 V, so the settled output lies 1.43 % above it and the row gives no figure. At mos_tt and mos_ff the two differ by 0.18 %. A period that starts from the previous period differs from one that starts from the operating point, so some node does not return in the 0.5 us reset at the slow, hot corner. We have not found that node yet, and frontend:spec:startup stays open.
+
+## Not done
+
+- The area row is missed by 44,500 um2.
+- The start-up row is open at mos_ss.
+- Stubs and escapes of the OTA inputs are not shielded, 71.7 um of sense and 58.1 um of reference_input.
+- The front end's two layout faults come with the next issue, and our own guard-ring, shield and spacing checks after it.
