@@ -169,6 +169,6 @@ CI must end within 60 minutes on a two-core machine (finding 9 and third-review 
      - 5 min
      - 2 min 53 s
 
-The tiling issue's sign-off run of the front end, on the whole machine of eight cores, took 43 min 40 s, nearly all of it the benches on the extracted block with KLU (tiled front-end note). One extracted transient of the sweep with its operating point takes 25.6 s with KLU, 6.6 times the schematic's 3.9 s, and about 70 % of it is the operating point. On two cores the front-end benches would take several times the 60 minutes of CI, so the table's 25 minutes are missed. We have not timed a two-core run of the extracted block. The next step is a cheaper operating point, which a nodeset of the bias nodes gave on the capacitance-only extraction (36 iterations in place of about 770) but not on the RC extraction. We never make the sample count smaller.
+The tiling issue's sign-off run of the front end, on the whole machine of eight cores, took 43 min 40 s, nearly all of it the benches on the extracted block with KLU (tiled front-end note). One extracted transient of the sweep with its operating point takes 25.6 s with KLU, 6.6 times the schematic's 3.9 s, and about 70 % of it is the operating point. On two cores the front-end benches would take several times the 60 minutes of CI, so the table's 25 minutes are missed. The .ci/run at e0c8070 on the whole machine took 42 min 52 s with 308 min 40 s of processor time, so two cores would need at least 2 h 34 min. We have not timed a two-core run of the extracted block. The next step is a cheaper operating point, which a nodeset of the bias nodes gave on the capacitance-only extraction (36 iterations in place of about 770) but not on the RC extraction. We never make the sample count smaller.
 
 In the run at 58d1ff9 the front-end benches took 25 minutes more than their estimate on the schematic, and the whole run left under 3 minutes for the block's DRC, LVS and extraction, the slower extracted transients and the front end's faults. That does not fit at all on a machine as slow as this one was during the run. The tiling issue times one extracted transient, and we then make each transient cheaper before anything else, first with a print step of 20 ns, which took 27 % less analysis time and moved the output by 0.6 uV in a probe at mos_tt before the offset budget. We never make the sample count smaller.
