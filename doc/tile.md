@@ -85,9 +85,9 @@ The schematic figures come from .ci/run at commit 3c7c780. The extracted figures
 
 The extracted full scale falls by 5.2 % at mos_tt and 2.9 % at mos_ff and not at mos_ss. The tool's stray on V1 and on the inputs is the plan's estimate, not the layout's, and the prediction row still holds with room.
 
-At mos_ss the start-up runs settle in 3.1 us to 0.14731 V, steady within 10 uV from 6 us to 40 us in both ramp runs. The target, one period from the DC operating point, is 0.14524 V, so the settled output lies 1.43 % above it and the row gives no figure. At mos_tt and mos_ff the two differ by 0.18 %. A period that starts from the previous period differs from one that starts from the operating point, so some node does not return in the 0.5 us reset at the slow, hot corner. We have not found that node yet, and frontend:spec:startup stays open.
+At mos_ss the start-up runs settle in 3.1 us to 0.14731 V, steady within 10 uV from 6 us to 40 us in both ramp runs. The target, one period from the DC operating point, is 0.14524 V, so the settled output lies 1.43 % above it and the row gives no figure. At mos_tt and mos_ff the two differ by 0.18 %. A period that starts from the previous period differs from one that starts from the operating point, so some node does not return in the 0.5 us reset at the slow, hot corner. A probe of five periods of the extracted block at mos_ss, code 9 and dC = 0.75 pF, run outside the bench, points at the inputs. At the end of the first reset, from the operating point, sense and reference_input sit at 1.121 V and the first stage's outputs 1.3 mV apart. At the end of the fifth reset both inputs sit at 1.019 V, 102 mV lower, and first_p and first_m lie 82 mV apart. The preset switches and the common-mode reference do not bring the inputs back within the reset phase there. Why the extracted block recovers slower than the schematic is not found yet, and frontend:spec:startup stays open.
 
-The .ci/run at e0c8070 repeats these figures within 0.05 mV on the outputs and fails on our own null spread check, 1.596 of the tool's sigma against at most 1.5. By corner the root mean square of z is 1.15 to 1.24 at mos_tt, 2.16 to 2.34 at mos_ss and 1.14 to 1.15 at mos_ff, where the schematic gave 1.26 to 1.28, 1.51 to 1.54 and 1.26 to 1.29 (trim note). The extracted block's offset at the slow, hot corner is therefore about 1.5 times what the schematic showed there, at the same corner where start-up fails. We have not found the cause.
+The .ci/run at e0c8070 repeats these figures within 0.05 mV on the outputs and fails on our own null spread check, 1.596 of the tool's sigma against at most 1.5. By corner the root mean square of z is 1.15 to 1.24 at mos_tt, 2.16 to 2.34 at mos_ss and 1.14 to 1.15 at mos_ff, where the schematic gave 1.26 to 1.28, 1.51 to 1.54 and 1.26 to 1.29 (trim note). The extracted block's offset at the slow, hot corner is therefore about 1.5 times what the schematic showed there, at the same corner where the inputs do not recover within the reset. We have not shown that the two have one cause.
 
 ## Not done
 
