@@ -180,8 +180,8 @@ test tile-wrong-block "only the front end is tiled" -body {
 } -result {1 {cocap::tile: no block 'pump', only frontend}}
 
 test tile-relative "the leaves' path is taken from the block's folder" -body {
-    list [cocap::tile::relative /work/project/build/tile /work/project/layout] \
-        [cocap::tile::relative /work/project /work/project/layout]
+    list [cocap::tile::relative /cocap/build/tile /cocap/layout] \
+        [cocap::tile::relative /cocap /cocap/layout]
 } -result {../../layout layout}
 
 # MAGIC

@@ -45,6 +45,24 @@ proc leaf_port {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
+# A MIM CAPACITOR LEAF
+# One cap_cmim of SIZE um square. Magic holds the top plate's TopMetal1 in
+# the Vmim contact type (mimcc), so the plate is found as mimcc: a search
+# for metal6 finds nothing. The bottom plate is labelled on the Metal5
+# margin at the left edge, outside the MIM.
+proc leaf_capacitor {name size} {
+    leaf_start $name
+    leaf_device cap_cmim c1 0 0 w $size l $size
+    leaf_finish $name
+    select top cell
+    lassign [select bbox] x0 y0 x1 y1
+    set plate [leaf_find mimcc $x0 $y0 $x1 $y1]
+    lassign [leaf_find mimcap $x0 $y0 $x1 $y1] mim_x0
+    leaf_port top metal6 {*}$plate 1
+    leaf_port bot metal5 $x0 $y0 $mim_x0 $y1 2
+    save $name
+}
+
 # FLATTEN AND SAVE
 # The device cells are flattened into the leaf so that one .mag holds the
 # whole leaf. Their labels are dropped and the leaf labels its own ports.

@@ -350,12 +350,10 @@ proc cocap::tile::leaves_row {patterns toward} {
     }
     set minimum_gap 2.0
     set uses {}
-    set shapes {}
     set terminals {}
     set height 0
     set cursor 0.0
     set waiting 0
-    set previous_right 0.0
     foreach name $names {
         set leaf [dict get [instance $name] leaf]
         lassign [dict get [leaf $leaf] outline] left bottom right top
@@ -401,7 +399,7 @@ proc cocap::tile::leaves_row {patterns toward} {
         set waiting [dict get $count right]
     }
     set width [expr {$cursor + $pitch * $waiting + 0.6}]
-    dict create uses $uses shapes $shapes terminals $terminals height $height width $width
+    dict create uses $uses shapes {} terminals $terminals height $height width $width
 }
 
 # RPPD CHAINS
