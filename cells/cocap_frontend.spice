@@ -44,8 +44,8 @@ xrb35 rb_34 rb_35 vss cocap_rppd_segment
 xrb36 rb_35 rb_36 vss cocap_rppd_segment
 xrb37 rb_36 rb_37 vss cocap_rppd_segment
 xrb38 rb_37 vss vss cocap_rppd_segment
-xsource1 nbias reference pbias vdd vdd cocap_mirror_p
-xsource2 reference reference pbias vdd vdd cocap_mirror_p
+xsource1 nbias preset_gate pbias vdd vdd cocap_mirror_p
+xsource2 preset_gate preset_gate pbias vdd vdd cocap_mirror_p
 xsource3 charging charging pbias vdd vdd cocap_mirror_p
 xsource4 charging charging pbias vdd vdd cocap_mirror_p
 xsource5 tail cmfb_tail_p pbias vdd vdd cocap_mirror_p
@@ -68,6 +68,10 @@ xrref8 rref_7 reference_diode vss cocap_rppd_segment
 xreference1 reference_diode reference_diode reference_diode vss vss cocap_mirror
 xreference2 reference_diode reference_diode reference_diode vss vss cocap_mirror
 xreference3 reference_diode reference_diode reference_diode vss vss cocap_mirror
+xfollower_diode preset_gate preset_gate preset_gate reference vss cocap_mirror
+xfollower vdd vdd preset_gate preset vss cocap_mirror
+xfollower_bias1 preset preset reference_diode vss vss cocap_mirror
+xfollower_bias2 preset preset reference_diode vss vss cocap_mirror
 xpair1 sense reference_input first_p first_m tail vdd vss cocap_hv_pair
 xpair2 sense reference_input first_p first_m tail vdd vss cocap_hv_pair
 xload1 first_p first_m cmfb vss vss cocap_mirror
@@ -484,8 +488,8 @@ xbank4_set drive bank4 trim4 trim4_b vdd vss cocap_switch
 xbank4_clear bank4 vss trim4_b trim4 vdd vss cocap_switch
 xreset_drive drive vss rst rst_b vdd vss cocap_switch
 xreset_output outp outm rst rst_b vdd vss cocap_switch
-xpreset_sense sense reference rst rst_b vdd vss cocap_switch
-xpreset_reference reference_input reference rst rst_b vdd vss cocap_switch
+xpreset_sense sense preset rst rst_b vdd vss cocap_switch
+xpreset_reference reference_input preset rst rst_b vdd vss cocap_switch
 xinvert_rst_n rst_b rst_b rst vss vss cocap_mirror
 xinvert_rst_p rst_b rst_b rst vdd vdd cocap_mirror_p
 xinvert_trim0_n trim0_b trim0_b trim0 vss vss cocap_mirror

@@ -30,7 +30,7 @@ band below {caps {{xcl[89] xcl1[0-9]} 1}} above {caps {xcc_p* 3} {xcc_m* 3}}
 band below {caps {xcd_p* 2} {xcd_m* 2}} \
     above {caps {xcr[0-9]* 2} {xcr_half1 1} {xcr_half2 1} {xbank0_[0-9]* 1} {xbank1_[0-9]* 2} {xbank2_[0-9]* 2} {xbank3_[0-9]* 2} {xbank4_[0-9]* 2}}
 
-band below {leaves xcr_half_reset xbank*_set xbank*_clear xreset_* xpreset_*} \
+band below {leaves xcr_half_reset xbank*_set xbank*_clear xreset_* xpreset_* xfollower*} \
     above {leaves xpair* xcmfb_p xcmfb_m xloop_sense xloop_reference}
 band below {leaves xcore_* xnbias* xreference*} above {leaves xsource*}
 band below {leaves xcascode* xload* xcmfb_diode* xloop_bleed} above {leaves xdriver*}

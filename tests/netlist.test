@@ -241,11 +241,32 @@ test netlist-half-unit "a half unit of Cr0 is two units in series between the in
 } -result {30 {{reference_input cr_half} {cr_half drive} {cr_half vss rst rst_b vdd vss}}}
 
 # REFERENCE FEED
-test netlist-reference-sides "the reference feed returns 2 Cm V1 within half the reset phase" -body {
+test netlist-reference-sides "the reference feed is the current that returns 2 Cm V1 within half the reset phase" -body {
     # 2 x 1 pF x 1.2 V / (Ibias x 0.25 us)
     set needed [expr {2 * 1e-12 * 1.2 / ($built::size(ibias) * 0.25e-6)}]
     list [format %.2f $needed] $built::size(reference_sides)
 } -result {2.41 3}
+
+test netlist-preset-follower "the preset switches hang on the follower, whose diode carries the whole feed into the reference" -body {
+    set pins [dict create]
+    foreach instance $instances {
+        lassign $instance name nets leaf
+        if {[regexp {^(xpreset_sense|xpreset_reference|xfollower_diode|xfollower|xfollower_bias\d+)$} $name]} {
+            dict set pins $name $nets
+        }
+    }
+    set feed 0
+    foreach instance $instances {
+        lassign $instance name nets leaf
+        if {[string match xsource* $name]} {
+            incr feed [llength [lsearch -all [lrange $nets 0 1] preset_gate]]
+        }
+    }
+    list [lindex [dict get $pins xpreset_sense] 1] [lindex [dict get $pins xpreset_reference] 1] \
+        [dict get $pins xfollower_diode] [dict get $pins xfollower] \
+        [llength [lsearch -all [dict keys $pins] xfollower_bias*]] [dict get $pins xfollower_bias1] \
+        [expr {$feed == $built::size(reference_sides)}]
+} -result {preset preset {preset_gate preset_gate preset_gate reference vss} {vdd vdd preset_gate preset vss} 2 {preset preset reference_diode vss vss} 1}
 
 # BAD INPUTS
 test netlist-reader-parameter "the reader refuses m= on an own subcircuit" -body {

@@ -81,8 +81,9 @@ test hand-supply "supply current is the sum of the branches fed from vdd" -body 
     set tt $result::prediction(mos_tt)
     set ibias [dict get $tt ibias]
     # bias core 2, nbias feed 1, reference feed, charging source 4, OTA
-    # tail 1, second stage 2 x sides, CMFB 2, sensing amplifier 1
-    set branches [expr {2 + 1 + $result::size(reference_sides) + 4 + 1 + 2 * $result::size(second_sides) + 2 + 1}]
+    # tail 1, second stage 2 x sides, CMFB 2, sensing amplifier 1, preset
+    # follower
+    set branches [expr {2 + 1 + $result::size(reference_sides) + 4 + 1 + 2 * $result::size(second_sides) + 2 + 1 + $result::size(follower_bias_units)}]
     set hand [expr {1e6 * $branches * $ibias}]
     expr {abs([dict get $tt supply] / $hand - 1) < 0.01}
 } -result 1

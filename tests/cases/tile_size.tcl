@@ -31,9 +31,10 @@ set size(sink_length) 2e-6
 set size(loop) 2.010354459159446e-5
 set size(m1_width) 4e-6
 set size(m1_length) 2e-6
-set size(leaf_area) 3.585455e-8
+set size(leaf_area) 3.6220630000000005e-8
 set size(m1_sides) 1
 set size(reference_sides) 3
+set size(follower_bias_units) 2
 set size(reference_segments) 8
 set size(rb_segments) 38
 set size(rf_segments) 53
@@ -54,7 +55,7 @@ set size(large) 1.3548E-12
 set size(segment) 5208.36
 set size(stray) 3.5e-13
 set count(cocap_mirror_p) 18
-set count(cocap_mirror) 52
+set count(cocap_mirror) 56
 set count(cocap_rppd_segment) 152
 set count(cocap_hv_pair) 6
 set count(cocap_cmim_unit) 241

@@ -311,10 +311,17 @@ proc cocap::frontend::design {cm span vdd ibudget {choice {}}} {
     # Common-mode reference
     # rppd segments over nmos units as a diode, one unit and one pmos side
     # for each Ibias of feed. Two hv nmos diodes in series would give about
-    # 1.6 V, which leaves the pmos pair no headroom at 2.97 V. The feed must
-    # return the charge 2 Cm V1 that the inputs lose when V1 falls, within
-    # half the reset phase.
+    # 1.6 V, which leaves the pmos pair no headroom at 2.97 V. The feed is
+    # the current that would return the charge 2 Cm V1, which the inputs
+    # lose when V1 falls, within half the reset phase. The preset follower
+    # returns it, and its diode runs at the feed's current.
     set reference_sides [expr {int(ceil(2 * $cm * $v1_swing / ($ibias * $reset / 2)))}]
+
+    # Preset follower bias
+    # In reset the follower also carries both sinks, about half an Ibias,
+    # so one Ibias less than the feed puts it within half an Ibias of its
+    # diode's current.
+    set follower_bias_units [expr {max(1, $reference_sides - 1)}]
     set diode [dict get [device nmos mos_tt 27 [dict get $mirror length] 0 $ibias [expr {2 * [dict get $mirror width]}]] vgs]
     set reference_segments [expr {max(0, round(($reference - $diode) / ($reference_sides * $ibias * $segment)))}]
     set reference_resistor [expr {$reference_sides * $reference_segments * $segment}]
@@ -374,7 +381,7 @@ proc cocap::frontend::design {cm span vdd ibudget {choice {}}} {
         sink_length [dict get $mirror length] loop [dict get $second loop] \
         m1_width $m1_width m1_length [dict get $mirror length]]
     dict set design sizes [dict create \
-        m1_sides $m1_sides reference_sides $reference_sides \
+        m1_sides $m1_sides reference_sides $reference_sides follower_bias_units $follower_bias_units \
         reference_segments $reference_segments rb_segments $rb_segments rf_segments $rf_segments \
         cd_units $cd_units cc_units $cc_units large_count $large_count \
         fixed_units $fixed bank_units $bank second_sides $sides second_units $units \
@@ -535,7 +542,9 @@ proc cocap::frontend::evaluate {design case {overrides {}}} {
     set a0 [expr {$cm + $cr + $cl + $stray}]
     set v1 [expr {$ib * $measure / $a0}]
 
-    set supply [expr {[pbias_sides $sizes] * $ibias}]
+    # Supply
+    # The pbias sides and the preset follower's bias units
+    set supply [expr {([pbias_sides $sizes] + [dict get $sizes follower_bias_units]) * $ibias}]
 
     return [dict create \
         corner $corner temp $temp vdd $vdd res [dict get $case res] cap [dict get $case cap] \
@@ -609,6 +618,8 @@ proc cocap::frontend::report {design predictions offset} {
         "OTA second stage" "[expr {8 * [dict get $sizes second_units]}]u / 2u" "[dict get $sizes second_units] nmos units and [dict get $sizes second_sides] pmos sides per side, gm2 [cocap::spice [dict get $values gm2]]S" \
         "OTA loads" "[expr {4 * [dict get $sizes load_units]}]u / 2u" "[dict get $sizes load_units] nmos units, as many in the CMFB diode" \
         "input sinks" "[cocap::spice [dict get $predictions mos_tt sink]]A" "8u / [expr {2 * [dict get $sizes sink_stack]}]u per input, a stack of [dict get $sizes sink_stack] nmos units, loop [cocap::spice [dict get $predictions mos_tt loop]]S per input" \
+        reference "[format %.3f [dict get $values reference]] V" "[dict get $sizes reference_segments] rppd segments over [dict get $sizes reference_sides] nmos units, [dict get $sizes reference_sides] pmos sides of feed" \
+        "preset follower" "[dict get $sizes follower_bias_units] Ibias" "one nmos unit on a diode unit in the feed, [dict get $sizes follower_bias_units] bias units" \
         "leaf area" "[format %.0f [expr {1e12 * [dict get $values leaf_area]}]] um2" "the leaves alone, without the channels between them"]
     lappend lines [format "%-18s %-12s %s" Quantity Value Realisation]
     foreach {name value note} $rows {

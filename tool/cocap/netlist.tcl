@@ -27,7 +27,7 @@ proc cocap::frontend::instances {sizes} {
     # sides are paired into units in the order listed.
     set sides {nbias}
     for {set index 0} {$index < $reference_sides} {incr index} {
-        lappend sides reference
+        lappend sides preset_gate
     }
     for {set index 0} {$index < $charging_sides} {incr index} {
         lappend sides charging
@@ -57,6 +57,19 @@ proc cocap::frontend::instances {sizes} {
     lappend list {*}[chain xrref reference reference_diode $reference_segments rref]
     for {set index 1} {$index <= $reference_sides} {incr index} {
         lappend list [list xreference$index cocap_mirror {reference_diode reference_diode reference_diode vss vss}]
+    }
+
+    # Preset follower
+    # The feed reaches the reference through a diode unit, and a follower
+    # unit on that diode's gate drives the preset switches. Tied to the
+    # reference itself, the inputs would return the charge that they lose
+    # when V1 falls, and the sinks' current, through the rppd chain, which
+    # at mos_ss does not recover within the reset. The bias units copy the
+    # reference diode, one Ibias each.
+    lappend list [list xfollower_diode cocap_mirror {preset_gate preset_gate preset_gate reference vss}]
+    lappend list [list xfollower cocap_mirror {vdd vdd preset_gate preset vss}]
+    for {set index 1} {$index <= $follower_bias_units} {incr index} {
+        lappend list [list xfollower_bias$index cocap_mirror {preset preset reference_diode vss vss}]
     }
 
     # OTA first stage
@@ -144,8 +157,8 @@ proc cocap::frontend::instances {sizes} {
     # Reset
     lappend list [list xreset_drive cocap_switch {drive vss rst rst_b vdd vss}]
     lappend list [list xreset_output cocap_switch {outp outm rst rst_b vdd vss}]
-    lappend list [list xpreset_sense cocap_switch {sense reference rst rst_b vdd vss}]
-    lappend list [list xpreset_reference cocap_switch {reference_input reference rst rst_b vdd vss}]
+    lappend list [list xpreset_sense cocap_switch {sense preset rst rst_b vdd vss}]
+    lappend list [list xpreset_reference cocap_switch {reference_input preset rst rst_b vdd vss}]
 
     # Inverters
     set inputs {rst}

@@ -11,7 +11,8 @@
 | pmos sources | one side of a mirror_p unit on pbias for each Ibias | xsource1 to xsource10 |
 | charging source | 4 sides, cascoded by 2 mirror_p units whose gates sit on the reference | xsource, xcascode1, xcascode2 |
 | nmos bias | a diode of two nmos units fed by one pmos side | xnbias1, xnbias2 |
-| common-mode reference | 3 nmos diode units under 8 segments, fed by 3 pmos sides, about 1.22 V | xreference1 to 3, xrref1 to xrref8 |
+| common-mode reference | 3 nmos diode units under 8 segments, fed by 3 pmos sides through the preset follower's diode unit, about 1.22 V | xreference1 to 3, xrref1 to xrref8 |
+| preset follower | an nmos unit from vdd whose gate sits one diode unit above the reference, biased by 2 nmos units that copy the reference diode | xfollower, xfollower_diode, xfollower_bias1, xfollower_bias2 |
 | OTA first stage | 2 pmos pair leaves in parallel on a tail of Ibias, 2 nmos load units in parallel set by the CMFB | xpair1, xpair2, xload1, xload2 |
 | OTA second stage | 4 nmos units and 3 pmos sides per output, Cc of 57 unit caps per side | xdriver_p1 to 4, xdriver_m1 to 4, xcc_p, xcc_m |
 | output CMFB | two pair leaves, each comparing one output with the reference, into an nmos diode of as many units as the loads | xcmfb_p, xcmfb_m, xcmfb_diode1, xcmfb_diode2 |
@@ -19,17 +20,26 @@
 | feedback | Rf of 53 segments and Cd of 32 unit caps per side | xrf_p, xrf_m, xcd_p, xcd_m |
 | drive node | Cl of 13 large cap_cmim, Cr0 of 30 unit caps and a half unit of two in series, reset to vss with V1 | xcl, xcr, xcr_half1, xcr_half2, xcr_half_reset |
 | trim bank | 2^b unit caps for bit b on plate bank b, a transmission gate to V1 and one to vss | xbank |
-| reset | transmission gates from V1 to vss, between the outputs and from each input to the reference | xreset_drive, xreset_output, xpreset_sense, xpreset_reference |
+| reset | transmission gates from V1 to vss, between the outputs and from each input to the preset follower | xreset_drive, xreset_output, xpreset_sense, xpreset_reference |
 | inverters | one nmos and one pmos unit for rst and each trim bit | xinvert |
 
 Counts follow from the tool's sizes at mos_tt and change with them. The tool counts the leaves from the same list of instances that it writes, so size.tcl and the netlist cannot disagree. tests/netlist.test checks the ports against the plan's order, the pin count of every instance against its leaf, every inner net for a second connection, each resistor chain for its length, the bank's binary weights, and the sense of the feedback.
 
-The plan's table differs from this netlist in four places.
+The plan's table differs from this netlist in five places.
 
-- The common-mode reference is fed by three pmos sides, not one. When V1 falls at the start of reset, Cm and Cr pull both inputs down, and the reference must return about 2 Cm V1, or 2.4 pC, through the preset switches. The tool takes the fewest sides that return it within half the reset phase.
+- The common-mode reference is fed by three pmos sides, not one. When V1 falls at the start of reset, Cm and Cr pull both inputs down, and about 2 Cm V1, or 2.4 pC, must return to them through the preset switches. The tool takes the fewest sides that would return it within half the reset phase.
+- The preset switches hang on a source follower and not on the reference itself. See the next section.
 - The cascode gates of the charging source sit on the common-mode reference, so the cascode needs no bias branch of its own. Estimated from the reference and one pmos Vth, the cascode stays in saturation up to a V1 of about 2 V, which is above the 1.72 V that the tool predicts at the highest crossing. That crossing is not simulated yet.
 - The half unit of Cr0 is two units in series, whose middle node has no DC path of its own. A switch returns it to vss during reset, as the drive node is returned, so that it starts each ramp where V1 does and the operating point is not singular. Before the switch, runs of the block failed at their operating point at all three corners.
 - The bias core's start-up is a stack of two nmos diode units from pbias to the drain of M1. With no current in the core, pbias sits near vdd and the stack lifts M2's gate. In operation pbias sits about 1 V below vdd, which leaves each diode well below its threshold. A single diode leaked 150 nA, about 4 % of Ibias, into M1 at mos_ff, where vdd is 3.63 V and the pmos Vgs is least. The stack leaks under 1 pA at the three locked corners in a DC operating point of the block.
+
+## Preset follower
+
+The feed of the common-mode reference flows through a diode-connected nmos unit, xfollower_diode, whose source is the reference. A second nmos unit, xfollower, has its gate on that diode and its drain on vdd, so its source, the net preset, sits at the reference plus the difference of the two gate-source voltages. The preset switches join the inputs to preset during reset. Two nmos units on the reference diode's gate bias the follower with 2 Ibias, and in reset the two input sinks add about half an Ibias. The diode carries the whole feed of 3 Ibias, so preset lies a few tens of mV above the reference.
+
+Without the follower the inputs hung on the reference through the switches. The reference's source impedance is the 8 rppd segments and its diode, so it returned the charge that the inputs lose when V1 falls with a time constant of a few hundred ns, and the sinks' 2 uA pulled it 0.1 V low for the whole reset. A probe of five periods of the schematic at mos_ss, code 9 and dC = 0.75 pF, showed the reference and both inputs at 1.03 V at the end of every reset after the first, against 1.12 V when the first reset starts from the operating point, and 1.21 V during the measurement. The extracted block ended each reset 0.1 V lower still. The follower's pull-up has no such limit. In the same probe with the follower, the inputs ended every reset at 1.227 V, equal to five digits from the second period on, with the reference at 1.210 V. The outputs of the first and of later periods differed by 0.25 % at mos_ss and by under 0.01 % at mos_tt and mos_ff.
+
+The follower's diode sits in series with the feed, so the feed's pmos sides keep only vdd less the reference and one nmos Vgs. In a DC operating point of the schematic at mos_ss and 2.97 V the follower's gate was at 2.37 V at 85 C and 2.60 V at -40 C, which leaves the feed 0.60 and 0.37 V. At -40 C and 2.8 V the reference moved by 15 mV, so the slow, cold crossing is where the feed runs out of room first.
 
 ## Ports
 
@@ -94,6 +104,6 @@ What moved with the offset budget, against the run at the commit that added this
 
 ## Known weaknesses
 
-- During reset the input sinks draw about 2 uA from the reference through the preset switches, which pulls the reference about 0.1 V below its 1.22 V. The inputs therefore start each measurement about 0.1 V below the level that the loop then holds. The loop closes that step in well under the 1.5 us phase, and the sweep's nonlinearity shows no residue from it, but the CMFB and the cascode gates share the same node and see the same dip.
+- The preset follower's diode leaves the reference feed 0.37 V at mos_ss and -40 C. No bench runs that crossing, which is part of the pending study cocap:study:crossings.
 - The supply, noise and start-up benches run at the fixed code 16 or at the searched code for 1 pF. Only the trim bench walks each Cm to its own code.
 - The start-up row does not see the loss of the start-up stack. In a probe that removed the stack from a copy of the netlist, not committed, the start-up bench gave 7.1 us at mos_tt and at mos_ff with rst held low and high. The core came up between 4 and 8 us without the stack, so a block without it still passes the 20 us row at those corners. With the stack the figure is 3.1 us.

@@ -56,7 +56,7 @@ The front end follows the plan's circuit. The tool fixes its branches as whole l
 2. **Cl.** The fewest large units whose Cl bend at mos_tt, a least-squares fit of dC / (a + dC) over the 16 sweep points, is within the 0.6 % target.
 3. **Ib.** The charging current gives a V1 swing of 1.2 V at mos_tt. It is four pmos sides of Ibias.
 4. **Bias core.** M1 is the number of nmos mirror sides, one to eight, whose Vgs moves least from -40 to 85 C at mos_tt. Rb is the number of rppd segments that sets Ibias = Vgs / Rb. The zero-temperature-coefficient point lies at a current density above what one 4 um side gives at 4 uA, so the tool takes one side.
-5. **Reference.** nmos units as a diode under rppd segments for 1.2 V, one unit and one pmos side for each Ibias of feed. Two hv nmos diodes in series give about 1.6 V, which leaves the pmos pair no headroom at 2.97 V. The plan's diode stack is replaced for that reason. When V1 falls at the start of reset, Cm and Cr pull the inputs down, and the reference returns their charge 2 Cm V1 through the preset switches. The tool takes the fewest sides that return it within half the reset phase, three at 1 pF and 1.2 V.
+5. **Reference.** nmos units as a diode under rppd segments for 1.2 V, one unit and one pmos side for each Ibias of feed. Two hv nmos diodes in series give about 1.6 V, which leaves the pmos pair no headroom at 2.97 V. The plan's diode stack is replaced for that reason. When V1 falls at the start of reset, Cm and Cr pull the inputs down, and their charge 2 Cm V1 returns through the preset switches. The tool takes the fewest sides that would return it within half the reset phase, three at 1 pF and 1.2 V. The feed reaches the reference through the diode unit of a source follower, which drives the preset switches, and the follower's bias is one Ibias less than the feed, two units that copy the reference diode. The front-end schematic note gives the reason.
 6. **Rf and Cd.** Rf is the number of segments for 160 mV at mos_tt. Cd sets the transimpedance bandwidth near 0.8 MHz.
 7. **OTA.** The pmos pair is one pair leaf at Ibias / 2 per side. Cc is set for 5 MHz of gain-bandwidth at mos_tt. The second stage takes the fewest pmos sides, then the fewest nmos units, whose gm puts the second pole at 2.5 times the gain-bandwidth over the 1 pF load and Cd.
 8. **Input common-mode loop.** A pmos sensing pair (inputs against the reference, two pair leaves) has its reference side drain into an nmos diode, with a bleed of Ibias / 4 from the nmos bias beside it. The diode's Ibias / 4 is copied one to one into the sink at each input. The loop transconductance per input is then the gm of one reference-side device, about 20 uS. The diode and each sink are stacks of nmos units in series, both sides of a unit in parallel, so that a stack of K units is one device of 8 um by 2K um.
@@ -72,7 +72,7 @@ Each case evaluates the bias core at its corner, temperature and resistor corner
 
 with a = Cm + dC + Cr + Cl + Cpar. Cr is trimmed to the case's baseline. Cpar is the testbench's 0.25 pF and an estimate of 0.1 pF for the block, which extraction will replace. r is the input common-mode residue. Each input's common mode starts at the preset and follows C dx/dt = Cavg Ib / a - Isink - (g + 1/Rf) x, and its slope at the read instant takes (Cl + Cpar) dx/dt from the differential current. e is the settling of the transimpedance, exp(-1.5 us / (Rf Cd + 1 / (2 pi beta GBW))).
 
-Full scale is Vout at dC = 0.75 pF, as the specification defines it. The nonlinearity is the largest deviation from the least-squares line over the 16 points, in percent of the line's span. Supply current is Ibias times the pmos sides fed from vdd. V1 at the end of the ramp is Ib × 1.5 us / a at dC = 0, where a is least.
+Full scale is Vout at dC = 0.75 pF, as the specification defines it. The nonlinearity is the largest deviation from the least-squares line over the 16 points, in percent of the line's span. Supply current is Ibias times the pmos sides fed from vdd and the preset follower's bias units. V1 at the end of the ramp is Ib × 1.5 us / a at dC = 0, where a is least.
 
 | Case | Corner | Temperature | vdd | Passives | Cm |
 |---|---|---|---|---|---|
@@ -126,6 +126,7 @@ These come from `make size` with the nominal options, on the tables that `make t
 | Cr0 | 686.2 fF | 30.5 unit caps, the half unit two units in series |
 | LSB | 22.5 fF | one unit cap, 31 in the bank |
 | reference | 1.22 V | three nmos units under 8 segments, fed by three pmos sides |
+| preset follower | 2 Ibias | one nmos unit on a diode unit in the feed, two bias units |
 | OTA pair | 40 um / 1 um | two pair leaves in parallel, gm 40.2 uS |
 | OTA loads | 8 um / 2 um | two nmos units in parallel, and two in the CMFB diode |
 | OTA Cc | 1.28 pF | 57 unit caps per side |
@@ -135,26 +136,26 @@ These come from `make size` with the nominal options, on the tables that `make t
 | Leaf | Count |
 |---|---|
 | cocap_hv_pair | 6 |
-| cocap_mirror | 52 |
+| cocap_mirror | 56 |
 | cocap_mirror_p | 18 |
 | cocap_rppd_segment | 152 |
 | cocap_cmim_unit | 241 |
 | cocap_cmim_large | 13 |
 | cocap_switch | 15 |
 
-The leaves alone take 35,900 um2, against the plan's 27,000 and the limit of 50,000. The offset budget added 3,000 um2 of it, most in the 24 units of the sink stacks and the loop's diode. The rppd segments take 8,420 um2, of which Rb and the reference take 2,550 because Ibias is only 4 uA.
+The leaves alone take 36,200 um2, against the plan's 27,000 and the limit of 50,000. The offset budget added 3,000 um2 of it, most in the 24 units of the sink stacks and the loop's diode. The rppd segments take 8,420 um2, of which Rb and the reference take 2,550 because Ibias is only 4 uA.
 
 | Case | Ib (uA) | Full scale (mV) | Nonlinearity (%) | Supply (uA) | V1 (V) | vdd - 1.0 V | Code at 1 pF |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 15.96 | 158.5 | 0.579 | 79.8 | 1.199 | 2.300 | 14 |
-| mos_ss | 14.40 | 145.2 | 0.533 | 72.0 | 0.994 | 1.970 | 10 |
-| mos_ff | 17.74 | 171.6 | 0.634 | 88.7 | 1.461 | 2.630 | 19 |
-| mos_sf | 16.54 | 164.3 | 0.579 | 82.7 | 1.243 | 2.300 | 14 |
-| mos_fs | 15.36 | 152.5 | 0.579 | 76.8 | 1.154 | 2.300 | 14 |
-| slow_cold | 16.26 | 161.9 | 0.533 | 81.3 | 1.123 | 1.970 | 10 |
-| fast_hot_low | 12.25 | 121.2 | 0.523 | 61.2 | 0.831 | 1.970 | 10 |
-| high_v1_hot | 18.26 | 184.5 | 0.649 | 91.3 | 1.538 | 1.970 | 19 |
-| high_v1_cold | 20.39 | 202.5 | 0.649 | 101.9 | 1.717 | 1.970 | 19 |
+| mos_tt | 15.96 | 158.5 | 0.579 | 87.8 | 1.199 | 2.300 | 14 |
+| mos_ss | 14.40 | 145.2 | 0.533 | 79.2 | 0.994 | 1.970 | 10 |
+| mos_ff | 17.74 | 171.6 | 0.634 | 97.6 | 1.461 | 2.630 | 19 |
+| mos_sf | 16.54 | 164.3 | 0.579 | 91.0 | 1.243 | 2.300 | 14 |
+| mos_fs | 15.36 | 152.5 | 0.579 | 84.5 | 1.154 | 2.300 | 14 |
+| slow_cold | 16.26 | 161.9 | 0.533 | 89.4 | 1.123 | 1.970 | 10 |
+| fast_hot_low | 12.25 | 121.2 | 0.523 | 67.4 | 0.831 | 1.970 | 10 |
+| high_v1_hot | 18.26 | 184.5 | 0.649 | 100.4 | 1.538 | 1.970 | 19 |
+| high_v1_cold | 20.39 | 202.5 | 0.649 | 112.1 | 1.717 | 1.970 | 19 |
 
 The lowest full scale is 121.2 mV at fast_hot_low, above the tool's 115 mV. The highest V1 is 1.718 V at high_v1_cold, 0.25 V below its limit. With a loop of 20 uS the input common-mode residue is below 0.001 %, so the nonlinearity is the Cl bend.
 
@@ -166,7 +167,7 @@ The lowest full scale is 121.2 mV at fast_hot_low, above the tool's 115 mV. The 
 | feedback resistor | 276 kOhm | 200 kOhm |
 | full scale | 158.5 mV | 136.4 mV |
 | nonlinearity | 0.58 % | 0.17 % without stray, 0.67 % with 0.25 pF |
-| supply current | 80 uA | 145 uA, at 5 V |
+| supply current | 88 uA | 145 uA, at 5 V |
 
 The offset budget of this run:
 
