@@ -1,10 +1,10 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tool]
 package require cocap
 
-# The block whose bench command runs, trim or pump
+# The bench command that runs: trim, pump, sweep or startup
 set block [lindex $argv 0]
-if {$block ni {trim pump}} {
-    puts stderr "bench: give trim or pump, not '$block'"
+if {$block ni {trim pump sweep startup}} {
+    puts stderr "bench: give trim, pump, sweep or startup, not '$block'"
     exit 1
 }
 
@@ -13,7 +13,12 @@ set environment [dict create]
 foreach name [array names env SIGNOFF_*] {
     dict set environment $name $env($name)
 }
-if {[catch {cocap::${block}::bench $environment {*}[lrange $argv 1 end]} figures]} {
+if {$block in {sweep startup}} {
+    set command [list cocap::measure::bench $environment $block]
+} else {
+    set command [list cocap::${block}::bench $environment]
+}
+if {[catch {{*}$command {*}[lrange $argv 1 end]} figures]} {
     puts stderr $figures
     exit 1
 }

@@ -429,4 +429,35 @@ test script-flat "a nonlinearity that is not finite fails" -body {
     measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt] sweep -prediction $predictions
 } -result {1 {} {measure sweep: sweep.inl_pct is Inf, not a finite number}}
 
+# DECK COMMAND
+# The stand-in start-up deck runs behind a header that sets vdd to 3.3 V.
+# Its low run settles 1 us after t90 and its high run 3 us after it.
+proc deck_bench {args} {
+    set folder [scratch measure_deck]
+    write_lines [file join $folder header.spice] {{* stand-in header} {.param vdd=3.3}}
+    write_lines [file join $folder cells.spice] {{* no cells}}
+    set environment [dict create SIGNOFF_DIR $folder SIGNOFF_CORNER mos_tt \
+        SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cells.spice] {*}$args]
+    set deck [file join $::root tests cases measure_startup_stand_in.sp]
+    if {[catch {cocap::measure::bench $environment startup -deck $deck} result]} {
+        return [string map [list $folder FOLDER] $result]
+    }
+    return $result
+}
+
+test deck-command "the start-up command runs the deck from its operating point's nodesets" -body {
+    set figures [deck_bench]
+    set folder [file join $root build tests measure_deck]
+    list $figures [regexp -line {^\.nodeset v\(middle\)=2\.2$} [read_binary [file join $folder nodeset.spice]]] \
+        [regexp -line "^\\.include [file join $folder nodeset.spice]\$" [read_binary [file join $folder run.sp]]]
+} -result [list "settle_us = 1\nsettle_us = 3" 1 1]
+
+test deck-command-no-corner "a run without its corner fails before any simulation" -body {
+    list [deck_bench SIGNOFF_CORNER ""] [file exists [file join $root build tests measure_deck operating_point.sp]]
+} -result {{startup bench: SIGNOFF_CORNER is not set} 0}
+
+test deck-command-other "a bench that is not run as a deck command fails" -body {
+    list [catch {cocap::measure::bench {} noise} message] $message
+} -result {1 {no deck bench 'noise', only sweep and startup}}
+
 cleanupTests

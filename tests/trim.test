@@ -539,6 +539,15 @@ null 1.1p -11.0097
 null 1.2p -21.0105
 } 17}
 
+# The stand-in's operating point at code 0 and 1 pF puts outp at 0.005 x
+# (40 - 27) = 65 mV by hand.
+test trim-bench-nodeset "the walk's run starts from the operating point run's nodesets" -body {
+    bench_run 0
+    set folder [file join $root build tests trim_bench]
+    list [regexp -line "^\\.include [file join $folder nodeset.spice]\$" [read_binary [file join $folder run.sp]]] \
+        [regexp -line {^\.nodeset v\(outp\)=0\.065$} [read_binary [file join $folder nodeset.spice]]]
+} -result {1 1}
+
 # With SHIFT 2.4 the first walk goes from 5 up to the sign change between
 # 7 and 8, four transients, and finds 7. The later walks start at 7 plus
 # the tool's steps of 4, 8, 13 and 17 codes, at 11, 15, 20 and 24, and take

@@ -168,6 +168,92 @@ proc cocap::run_deck {bench folder deck environment {lines {}}} {
     return $log
 }
 
+# OPERATING POINT START
+# On the extracted block Newton fails from ngspice's default start, and the
+# gmin stepping after it takes about two thirds of a 2 us transient. A bench
+# command therefore solves the operating point of the deck's circuit once,
+# and the deck's own runs start each operating point from it as .nodeset
+# lines. A nodeset only seeds Newton, so every run still solves its own
+# operating point to the usual tolerances. Gives the nodeset file's path.
+proc cocap::operating_point {bench folder deck environment} {
+    set deck_lines [split [read_text $deck] \n]
+    set end [lsearch -regexp $deck_lines {^\s*\.control}]
+    if {$end < 1} {
+        error "$bench bench: $deck has no circuit before its .control section" {} {COCAP BENCH}
+    }
+    set text [lindex $deck_lines 0]\n
+    append text ".include [dict get $environment SIGNOFF_HEADER]\n"
+    append text ".include [dict get $environment SIGNOFF_NETLIST]\n"
+    append text [string map [list {$ROOT} $cocap::root] [join [lrange $deck_lines 1 $end-1] \n]]\n
+    # The run goes straight to gmin stepping, as the direct Newton attempt
+    # fails on the extracted block after itl1 iterations.
+    append text ".option noopiter\n"
+    append text ".control\nset num_threads=1\nop\nset filetype=ascii\nwrite operating_point.raw\n.endc\n.end\n"
+    write_text [file join $folder operating_point.sp] $text
+
+    set raw [file join $folder operating_point.raw]
+    file delete $raw
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b operating_point.sp > operating_point.log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        error "$bench bench: the operating point run failed: [lindex [split [string trim $message] \n] end], see [file join $folder operating_point.log]" {} {COCAP BENCH}
+    }
+    set path [file join $folder nodeset.spice]
+    write_text $path [nodesets $raw]
+    return $path
+}
+
+# The .nodeset lines of an ASCII raw file of one operating point. Nodes
+# inside devices and the pieces of an extracted net are left out: ngspice
+# checks every node against every nodeset at each load, so the pieces would
+# cost more time than they save, and they follow their net in a step.
+proc cocap::nodesets {path} {
+    if {[catch {read_text $path} text]} {
+        error "nodesets: $path is missing" {} {COCAP INPUT}
+    }
+    set lines [split [string trimright $text] \n]
+    set count_line [lsearch -inline -glob $lines {No. Variables:*}]
+    set points_line [lsearch -inline -glob $lines {No. Points:*}]
+    set start [lsearch -exact $lines Variables:]
+    set values_at [lsearch -exact $lines Values:]
+    if {![regexp {^No. Variables:\s*(\d+)$} $count_line -> count]
+        || ![regexp {^No. Points:\s*1$} $points_line] || $start < 0 || $values_at < 0} {
+        error "nodesets: $path is not an ASCII raw file of one operating point" {} {COCAP INPUT}
+    }
+    set names [lrange $lines $start+1 $start+$count]
+    set values [lrange $lines $values_at+1 $values_at+$count]
+    if {[llength $values] != $count || $values_at != $start + $count + 1} {
+        error "nodesets: $path does not hold $count variables and $count values" {} {COCAP INPUT}
+    }
+    set result ""
+    set index -1
+    foreach name_line $names value_line $values {
+        incr index
+        set words [regexp -all -inline {\S+} $name_line]
+        set value_words [regexp -all -inline {\S+} $value_line]
+        set value [lindex $value_words end]
+        if {[llength $words] != 3 || [lindex $words 0] != $index
+            || [llength $value_words] != ($index == 0 ? 2 : 1) || ![string is double -strict $value]} {
+            error "nodesets: $path has a garbled variable $index: '$name_line' '$value_line'" {} {COCAP INPUT}
+        }
+        lassign $words - name type
+        if {$type ne "voltage" || ![regexp {^v\((.+)\)$} $name -> node]
+            || [string match n.* $node] || [string first # $node] >= 0 || [string first __ $node] >= 0} {
+            continue
+        }
+        append result ".nodeset v($node)=[format %.9g $value]\n"
+    }
+    if {$result eq ""} {
+        error "nodesets: $path holds no node voltage" {} {COCAP INPUT}
+    }
+    return $result
+}
+
 proc cocap::read_text {path} {
     set channel [open $path]
     set text [read $channel]

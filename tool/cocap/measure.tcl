@@ -298,10 +298,14 @@ proc cocap::measure::main {arguments} {
     if {![file isdirectory $folder]} {
         fail "the run folder $folder (SIGNOFF_DIR) is missing"
     }
+    return [figures $bench $folder $env(SIGNOFF_CORNER) $prediction]
+}
 
+# The figure lines of BENCH from the files of its run in FOLDER
+proc cocap::measure::figures {bench folder corner prediction} {
     switch -- $bench {
         sweep {
-            set figures [sweep $folder $env(SIGNOFF_CORNER) $prediction]
+            set figures [sweep $folder $corner $prediction]
         }
         startup {
             set figures [startup $folder]
@@ -320,6 +324,25 @@ proc cocap::measure::main {arguments} {
         lappend lines "[string range $name [string length $bench.] end] = [format %.6g $value]"
     }
     return [join $lines \n]
+}
+
+# DECK BENCHES AS COMMANDS
+# The sweep and the start-up run many 2 us transients of the same circuit,
+# so signoff runs them through this command, which solves the operating
+# point once and starts the deck's own operating points from it.
+proc cocap::measure::bench {environment bench args} {
+    if {$bench ni {sweep startup}} {
+        fail "no deck bench '$bench', only sweep and startup"
+    }
+    set options [cocap::options "cocap::measure::bench" $args [list \
+        deck       [list "" [file join $cocap::root benches $bench.sp]] \
+        prediction [list "" [file join $cocap::root build frontend prediction.tcl]]]]
+    dict with options {}
+    cocap::bench_inputs $bench $environment {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} [list $deck]
+    set folder [dict get $environment SIGNOFF_DIR]
+    set nodeset [cocap::operating_point $bench $folder $deck $environment]
+    cocap::run_deck $bench $folder $deck $environment [list ".include $nodeset"]
+    figures $bench $folder [dict get $environment SIGNOFF_CORNER] $prediction
 }
 
 # TRIM

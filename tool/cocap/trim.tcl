@@ -333,9 +333,10 @@ proc cocap::trim::bench {environment args} {
     append text "set nominal = $nominal\n.endc\n"
     cocap::write_text [file join $folder trim_start.ngspice] $text
 
-    # One ngspice run
-    # It runs in the run folder, where the deck finds trim_start.ngspice.
-    set log [cocap::run_deck trim $folder $deck $environment]
+    # Operating point, then one ngspice run
+    # Both run in the run folder, where the deck finds trim_start.ngspice.
+    set nodeset [cocap::operating_point trim $folder $deck $environment]
+    set log [cocap::run_deck trim $folder $deck $environment [list ".include $nodeset"]]
     set values {}
     foreach sensor $sensors {
         lappend values [cocap::value $sensor F]
