@@ -32,7 +32,7 @@ set num_threads=1
 * SLOPE
 * The same period as in the sweep, at dC = 0 and at the span. V1 at the
 * middle of the ramp at dC = 0 is the level that the noise analysis holds.
-tran 10n 2u
+tran 20n 2u
 let vout = v(outp) - v(outm)
 meas tran zero find vout at=1.998u
 meas tran middle find v(drive) at=1.25u
@@ -41,7 +41,7 @@ echo "vout_zero $&zero" > noise.dat
 destroy all
 alterparam delta = 0.75e-12
 reset
-tran 10n 2u
+tran 20n 2u
 let vout = v(outp) - v(outm)
 meas tran span find vout at=1.998u
 echo "vout_span $&span" >> noise.dat

@@ -38,7 +38,7 @@ source $benches/trim_search.ngspice
 * reset state
 alterparam delta = 0.75e-12
 reset
-tran 10n 2u
+tran 20n 2u
 let vout = v(outp) - v(outm)
 meas tran target find vout at=1.998u
 echo "target $&target" > startup_reference.dat
@@ -49,7 +49,7 @@ alterparam ramp = 1
 foreach level 0 1
   alterparam held = $level
   reset
-  tran 10n 40u uic
+  tran 20n 40u uic
   let vout = v(outp) - v(outm)
   if $level = 0
     meas tran top find v(vdd) at=39u

@@ -33,7 +33,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let capacitance = $step * 50e-15
   alterparam delta = $&capacitance
   reset
-  tran 10n 2u
+  tran 20n 2u
   let vout = v(outp) - v(outm)
   meas tran out find vout at=1.998u
   meas tran sense find v(sense) at=1.998u

@@ -38,7 +38,7 @@ The result is a dict of cm, corner, code, predicted (the model's code), residual
 
 ## Testbench
 
-The trim bench runs the same walk in an ngspice control loop on the block, for Cm = 0.8, 0.9, 1.0, 1.1 and 1.2 pF. The walk at 0.8 pF, the first of the list, starts at the tool's predicted code for that Cm and the run's corner. Each later walk starts at the code found at 0.8 pF plus the tool's step, its predicted code for that Cm less its predicted code for 0.8 pF, clamped to 0 to 31. A sample's offset is then walked once, at 0.8 pF, and the later walks cost about two transients each. A deck cannot see the corner's name, so the bench is a command, `tclsh scripts/bench.tcl trim`. For each corner and sample it writes the five predicted codes and the top code into the run folder as trim_start.ngspice, puts benches/trim.sp behind signoff's header and netlist, and runs ngspice once. A mismatch sample therefore keeps its draw for every transient of the run.
+The trim bench runs the same walk in an ngspice control loop on the block, for Cm = 0.8, 0.9, 1.0, 1.1 and 1.2 pF. The walk at 0.8 pF, the first of the list, starts at the tool's predicted code for that Cm and the run's corner. Each later walk starts at the code found at 0.8 pF plus the tool's step, its predicted code for that Cm less its predicted code for 0.8 pF, clamped to 0 to 31. A sample's offset is then walked once, at 0.8 pF, and the later walks cost about two transients each. A deck cannot see the corner's name, so the bench is a command, `tclsh scripts/bench.tcl trim`. For each corner and sample it writes the five predicted codes and the top code into the run folder as trim_start.ngspice, puts benches/trim.sp behind signoff's header and netlist, and runs ngspice twice in the run folder. The first run solves the operating point of the deck's circuit alone, and the second runs the deck, whose every transient starts its operating point from the first one's node voltages (see Operating point start below). A mismatch sample keeps its draw for every transient of the second run.
 
 | File | Part |
 |---|---|
@@ -47,6 +47,7 @@ The trim bench runs the same walk in an ngspice control loop on the block, for C
 | benches/trim_point.ngspice | one code: one reset and measurement period, output read at 1.998 us, also used by the sweep's trim search |
 | benches/trim_code.ngspice | the bits of a code, for the point script and the trim search |
 | scripts/bench.tcl | the command that signoff runs, `cocap::trim::bench` for the argument trim |
+| operating_point.sp, nodeset.spice | in the run folder, the operating point run and its nodesets |
 
 Every code is its own 2 us transient from the operating point. Each walk prints a line `walk SENSOR FIRST CODE OUTPUT PAIR PAIR_OUTPUT`: the code it started at, the code it found with its output, and the other code of the two it ended on with its output. That other code is the far side of the sign change, or for a null outside the bank the end code's one neighbour. After the five walks the bench runs the full scale at 1 pF and dC = 0.75 pF with the code that the 1 pF walk found. It then runs codes 7, 8, 15, 16, 23 and 24 at 1 pF, the carries of the bank. A carry whose upper code steps further than one LSB leaves a gap that no Cm in it can be trimmed across, and half of that step is the residual that such a Cm would keep.
 
@@ -66,6 +67,16 @@ The bench places each Cm's null on the line through the two outputs of its walk 
 At mos_tt, outside the mismatch samples, a code_error_lsb above one fails the run, as the plan requires the tool's code to be within one LSB of the bench's there. A null outside the bank does not fail the run: its end code's output enters walk_residual_pct, and the row judges it. A walk that does not stop, an ngspice error, a missing or garbled line, a walk that did not start by the start rule, a walk line whose two codes are not adjacent or whose code is not the one the walk's rules give, two adjacent codes with the same output, or a full scale that is not above zero fails the run. The bench has no may_fail list. Each measure finds the output at a fixed instant, so none is expected to fail.
 
 The plan runs the six carry codes as one transient of 12 us that changes the code at each reset. We run them as six short transients through the same point script as the walk, which keeps the deck's trim sources static. A probe at mos_tt on the schematic ran both ways. The six outputs agreed within 1.5 uV, and the one long transient took 13.7 s against about 15.6 s for the six short ones.
+
+## Operating point start
+
+On the extracted block, ngspice's direct Newton iteration fails from its default start at every operating point, and the gmin stepping after it finds the point. In a probe of one 2 us period of the extracted block at mos_ss, the operating point took 21 s of 29 s, 9 s of them in the 500 failed Newton iterations. The trim walk runs 17 or 18 such periods, each from its own operating point, and the sweep and the start-up run their trim search first.
+
+The bench commands of the trim, the sweep and the start-up therefore solve the operating point once, with the deck's circuit and signoff's header in a deck of their own in the run folder (operating_point.sp), which goes straight to gmin stepping. `cocap::nodesets` reads its ASCII raw file and writes one `.nodeset` line for each node of the circuit to nodeset.spice, leaving out the nodes inside devices and the pieces of extracted nets. ngspice checks each nodeset against each node at every load, so all 3,583 nodes took 7.5 s of loading in the probe, against 1.1 s for the 762 named nodes. The deck runs behind an `.include` of that file. A nodeset only seeds Newton, and every operating point of the deck is still solved to ngspice's tolerances at its own code and sensor. In the probe, the operating point from the named nodes took 9 Newton iterations and 1.3 s and gave the same voltages at the reference, sense, outp and outm to the seven digits printed. With three of five trim bits set differently from the seed it took 28 iterations and 1.8 s.
+
+The sweep and the start-up run as the commands `tclsh scripts/bench.tcl sweep` and `tclsh scripts/bench.tcl startup`, which do the same with benches/sweep.sp and benches/startup.sp and then print the figures that `cocap::measure` works out from the files of the run.
+
+tests/nodeset.test holds `cocap::nodesets` to a hand-written raw file and refuses a missing, garbled, short or reordered one, one of a sweep and one without a circuit node. It runs the operating point of a resistor divider, whose middle is 2.2 V by hand, and checks that the deck's own control section is left out. tests/trim.test and tests/measure.test check that the bench's deck includes the nodesets of its own operating point.
 
 tests/trim.test holds the command, the bench's walk and the bench's figures to their rules. The walk of the bench runs on a stand-in deck against the same cases as the command's walk, the non-monotonic one and a start on code 0 included, and must measure the same codes and end on the same one. The whole bench runs on a stand-in block whose nulls lie on chosen codes or 0.4 codes above them, and its figures, nulls and transient count are checked against hand calculations.
 
@@ -172,7 +183,7 @@ At mos_ss, `signoff sim -j 2 signoff/frontend.toml trim --corner mos_ss --sample
 
 ## Cost
 
-One transient of the trim bench at mos_tt on the schematic took 2.24 s of analysis, and 3.7 s with loading the netlist, in a probe run on this machine. Within the bench, a run of 22 transients took 57 s, 2.6 s each with the reset that reloads the circuit. With a print step of 20 ns in place of 10 ns the analysis took 1.63 s and the output moved by 0.6 uV. We keep 10 ns, as the sweep uses, until the extracted transient has been timed. The design review's CI time table gives the whole run.
+One transient of the trim bench at mos_tt on the schematic took 2.24 s of analysis, and 3.7 s with loading the netlist, in a probe run on this machine. Within the bench, a run of 22 transients took 57 s, 2.6 s each with the reset that reloads the circuit. With a print step of 20 ns in place of 10 ns the analysis took 1.63 s and the output moved by 0.6 uV. The front-end benches now use 20 ns. On the extracted block at mos_ss, code 10 and 1 pF, with the operating point started from nodesets, one period took 6.3 s of analysis against 9.1 s with 10 ns, and the output moved by 6 uV at dC = 0 and by 12 uV at 0.75 pF, in probes on this machine while a .ci/run ran beside them. The design review's CI time table gives the whole run.
 
 ## What was not run
 
