@@ -123,6 +123,37 @@ test tile-plane-whole "a plane of 25 um stays whole" -body {
     llength [cocap::tile::plane 0 0 25 100 x]
 } -result 1
 
+# Plane pieces are the Metal2 shapes of the plan above 50 um2, as the
+# Metal2 of the pins' via stacks is 0.4 um square. The channels' pieces
+# overlap the spine's, so a via counts for the first piece that holds it.
+test tile-plane-ties "no piece of the ground plane holds more than one via2 to vss" -body {
+    set plan [cocap::tile::plan $sizes $floorplan $layout]
+    set pieces {}
+    set vias {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer x0 y0 x1 y1
+        if {$layer eq "metal2" && ($x1 - $x0) * ($y1 - $y0) > 50} {
+            lappend pieces $shape
+        } elseif {$layer eq "via2"} {
+            lappend vias $shape
+        }
+    }
+    set counts [lrepeat [llength $pieces] 0]
+    foreach via $vias {
+        lassign $via - vx0 vy0 vx1 vy1
+        set index 0
+        foreach piece $pieces {
+            lassign $piece - px0 py0 px1 py1
+            if {$vx0 >= $px0 && $vx1 <= $px1 && $vy0 >= $py0 && $vy1 <= $py1} {
+                lset counts $index [expr {[lindex $counts $index] + 1}]
+                break
+            }
+            incr index
+        }
+    }
+    list [expr {[llength $pieces] > 10}] [expr {[tcl::mathop::+ {*}$counts] > 5}] [tcl::mathfunc::max {*}$counts]
+} -result {1 1 1}
+
 # BAD INPUT
 test tile-missing-size "a missing size.tcl fails and leaves no .mag" -body {
     tile_result -size [file join $folder nothing.tcl]

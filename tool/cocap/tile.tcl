@@ -776,9 +776,12 @@ proc cocap::tile::route {} {
     lappend planes {*}[plane $spine_left 0 -$plane_margin $top x]
     lappend shapes {*}$planes
 
-    # The plane is tied to vss where the vss tracks meet their trunk and
-    # every 20 um along them, wherever the via lands on the plane and not
-    # in a slit
+    # Each piece of the plane is tied to vss by one via2, the first in the
+    # order of the vss tracks at their trunk end and every 20 um along them
+    # that lands on it and not in a slit. With a via at each of those
+    # places, the extracted plane became a mesh that made one KLU
+    # factorisation of the block 2.3 times as slow.
+    set tied {}
     foreach track $vss_tracks {
         lassign $track low high ty
         set xs {}
@@ -788,12 +791,17 @@ proc cocap::tile::route {} {
         foreach x [list {*}$xs $high] {
             set via [square via2 $x $ty]
             lassign $via - vx0 vy0 vx1 vy1
+            set index 0
             foreach piece $planes {
                 lassign $piece - px0 py0 px1 py1
                 if {$vx0 >= $px0 && $vx1 <= $px1 && $vy0 >= $py0 && $vy1 <= $py1} {
-                    lappend shapes $via
+                    if {$index ni $tied} {
+                        lappend shapes $via
+                        lappend tied $index
+                    }
                     break
                 }
+                incr index
             }
         }
     }
