@@ -23,6 +23,10 @@ test nodeset-nodes "circuit nodes become nodesets, device nodes, net pieces and 
     cocap::nodesets [file join $cases nodeset_operating_point.txt]
 } -result ".nodeset v(vdd)=3.3\n.nodeset v(xdut.reference)=1.21573\n.nodeset v(outp)=1.210409\n"
 
+test nodeset-leave "a node that matches a pattern to leave gets no nodeset" -body {
+    cocap::nodesets [file join $cases nodeset_operating_point.txt] {xdut.* nothing}
+} -result ".nodeset v(vdd)=3.3\n.nodeset v(outp)=1.210409\n"
+
 test nodeset-missing "a missing raw file fails" -body {
     cocap::nodesets [file join [scratch nodeset_missing] operating_point.raw]
 } -returnCodes error -match glob -result {nodesets: * is missing}

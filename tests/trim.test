@@ -541,12 +541,13 @@ null 1.2p -21.0105
 
 # The stand-in's operating point at code 0 and 1 pF puts outp at 0.005 x
 # (40 - 27) = 65 mV by hand.
-test trim-bench-nodeset "the walk's run starts from the operating point run's nodesets" -body {
+test trim-bench-nodeset "the walk's run starts from the operating point run's nodesets, without the trim pins" -body {
     bench_run 0
     set folder [file join $root build tests trim_bench]
+    set nodesets [read_binary [file join $folder nodeset.spice]]
     list [regexp -line "^\\.include [file join $folder nodeset.spice]\$" [read_binary [file join $folder run.sp]]] \
-        [regexp -line {^\.nodeset v\(outp\)=0\.065$} [read_binary [file join $folder nodeset.spice]]]
-} -result {1 1}
+        [regexp -line {^\.nodeset v\(outp\)=0\.065$} $nodesets] [regexp {v\(trim} $nodesets]
+} -result {1 1 0}
 
 # With SHIFT 2.4 the first walk goes from 5 up to the sign change between
 # 7 and 8, four transients, and finds 7. The later walks start at 7 plus

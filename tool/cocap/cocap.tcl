@@ -168,14 +168,22 @@ proc cocap::run_deck {bench folder deck environment {lines {}}} {
     return $log
 }
 
+# The trim pins and their inverters' outputs, which follow a bench's code.
+# Seeded with another code's levels, the operating point of the extracted
+# block at mos_tt failed in a probe and went on to gmin stepping.
+namespace eval cocap {
+    variable code_nodes {trim? xdut.trim?_b}
+}
+
 # OPERATING POINT START
 # On the extracted block Newton fails from ngspice's default start, and the
 # gmin stepping after it takes about two thirds of a 2 us transient. A bench
 # command therefore solves the operating point of the deck's circuit once,
 # and the deck's own runs start each operating point from it as .nodeset
 # lines. A nodeset only seeds Newton, so every run still solves its own
-# operating point to the usual tolerances. Gives the nodeset file's path.
-proc cocap::operating_point {bench folder deck environment} {
+# operating point to the usual tolerances. Nodes that match a pattern of
+# LEAVE get no nodeset. Gives the nodeset file's path.
+proc cocap::operating_point {bench folder deck environment {leave {}}} {
     set deck_lines [split [read_text $deck] \n]
     set end [lsearch -regexp $deck_lines {^\s*\.control}]
     if {$end < 1} {
@@ -204,15 +212,16 @@ proc cocap::operating_point {bench folder deck environment} {
         error "$bench bench: the operating point run failed: [lindex [split [string trim $message] \n] end], see [file join $folder operating_point.log]" {} {COCAP BENCH}
     }
     set path [file join $folder nodeset.spice]
-    write_text $path [nodesets $raw]
+    write_text $path [nodesets $raw $leave]
     return $path
 }
 
-# The .nodeset lines of an ASCII raw file of one operating point. Nodes
-# inside devices and the pieces of an extracted net are left out: ngspice
-# checks every node against every nodeset at each load, so the pieces would
-# cost more time than they save, and they follow their net in a step.
-proc cocap::nodesets {path} {
+# The .nodeset lines of an ASCII raw file of one operating point, without
+# the nodes that match a pattern of LEAVE. Nodes inside devices and the
+# pieces of an extracted net are left out as well: ngspice checks every node
+# against every nodeset at each load, so the pieces would cost more time
+# than they save, and they follow their net in a step.
+proc cocap::nodesets {path {leave {}}} {
     if {[catch {read_text $path} text]} {
         error "nodesets: $path is missing" {} {COCAP INPUT}
     }
@@ -244,6 +253,9 @@ proc cocap::nodesets {path} {
         lassign $words - name type
         if {$type ne "voltage" || ![regexp {^v\((.+)\)$} $name -> node]
             || [string match n.* $node] || [string first # $node] >= 0 || [string first __ $node] >= 0} {
+            continue
+        }
+        if {[lsearch -exact [lmap pattern $leave {string match $pattern $node}] 1] >= 0} {
             continue
         }
         append result ".nodeset v($node)=[format %.9g $value]\n"

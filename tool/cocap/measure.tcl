@@ -340,7 +340,7 @@ proc cocap::measure::bench {environment bench args} {
     dict with options {}
     cocap::bench_inputs $bench $environment {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} [list $deck]
     set folder [dict get $environment SIGNOFF_DIR]
-    set nodeset [cocap::operating_point $bench $folder $deck $environment]
+    set nodeset [cocap::operating_point $bench $folder $deck $environment $cocap::code_nodes]
     cocap::run_deck $bench $folder $deck $environment [list ".include $nodeset"]
     figures $bench $folder [dict get $environment SIGNOFF_CORNER] $prediction
 }

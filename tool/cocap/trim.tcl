@@ -335,7 +335,7 @@ proc cocap::trim::bench {environment args} {
 
     # Operating point, then one ngspice run
     # Both run in the run folder, where the deck finds trim_start.ngspice.
-    set nodeset [cocap::operating_point trim $folder $deck $environment]
+    set nodeset [cocap::operating_point trim $folder $deck $environment $cocap::code_nodes]
     set log [cocap::run_deck trim $folder $deck $environment [list ".include $nodeset"]]
     set values {}
     foreach sensor $sensors {

@@ -72,7 +72,7 @@ The plan runs the six carry codes as one transient of 12 us that changes the cod
 
 On the extracted block, ngspice's direct Newton iteration fails from its default start at every operating point, and the gmin stepping after it finds the point. In a probe of one 2 us period of the extracted block at mos_ss, the operating point took 21 s of 29 s, 9 s of them in the 500 failed Newton iterations. The trim walk runs 17 or 18 such periods, each from its own operating point, and the sweep and the start-up run their trim search first.
 
-The bench commands of the trim, the sweep and the start-up therefore solve the operating point once, with the deck's circuit and signoff's header in a deck of their own in the run folder (operating_point.sp), which goes straight to gmin stepping. `cocap::nodesets` reads its ASCII raw file and writes one `.nodeset` line for each node of the circuit to nodeset.spice, leaving out the nodes inside devices and the pieces of extracted nets. ngspice checks each nodeset against each node at every load, so all 3,583 nodes took 7.5 s of loading in the probe, against 1.1 s for the 762 named nodes. The deck runs behind an `.include` of that file. A nodeset only seeds Newton, and every operating point of the deck is still solved to ngspice's tolerances at its own code and sensor. In the probe, the operating point from the named nodes took 9 Newton iterations and 1.3 s and gave the same voltages at the reference, sense, outp and outm to the seven digits printed. With three of five trim bits set differently from the seed it took 28 iterations and 1.8 s.
+The bench commands of the trim, the sweep and the start-up therefore solve the operating point once, with the deck's circuit and signoff's header in a deck of their own in the run folder (operating_point.sp), which goes straight to gmin stepping. `cocap::nodesets` reads its ASCII raw file and writes one `.nodeset` line for each node of the circuit to nodeset.spice, leaving out the nodes inside devices and the pieces of extracted nets. ngspice checks each nodeset against each node at every load, so all 3,583 nodes took 7.5 s of loading in the probe, against 1.1 s for the 762 named nodes. The trim pins and the inverters' outputs get no nodeset either, as they follow each transient's code. A two-core .ci/run at commit 659132f, stopped before its end, seeded them too: the sweep fell back to gmin stepping at 21 of its 23 operating points at mos_tt and at 20 at mos_ff. In a probe at mos_tt, code 12 seeded from code 0 took 968 iterations and gmin stepping with them and 13 iterations without them, and at mos_ff 21 iterations without them. The deck runs behind an `.include` of that file. A nodeset only seeds Newton, and every operating point of the deck is still solved to ngspice's tolerances at its own code and sensor. In the probe, the operating point from the named nodes took 9 Newton iterations and 1.3 s and gave the same voltages at the reference, sense, outp and outm to the seven digits printed. With three of five trim bits set differently from the seed it took 28 iterations and 1.8 s.
 
 The sweep and the start-up run as the commands `tclsh scripts/bench.tcl sweep` and `tclsh scripts/bench.tcl startup`, which do the same with benches/sweep.sp and benches/startup.sp and then print the figures that `cocap::measure` works out from the files of the run.
 
