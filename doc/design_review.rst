@@ -59,7 +59,7 @@ First review
      - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
      - medium
      - The trim walk starts at the tool's predicted code and stops at the first sign change, about two transients per Cm, and one extracted transient is timed at the first block run.
-     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). On the tiled block one extracted transient of the sweep with its operating point took 25.6 s with KLU against 3.9 s on the schematic, and the front end's sign-off took 43 min 40 s on the whole machine (tiled front-end note, Sign-off). Two cores would need about three times that, so CI does not fit 60 minutes on two cores yet. The CI time table below has the figures.
+     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). On the tiled block each extracted transient starts its operating point from nodesets, and .ci/run at fa6f4f8 took 87 min 42 s on two cores, so CI does not fit 60 minutes on two cores yet. The CI time section below has the figures and the next steps.
 
 The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs with a Cm of 0.8 pF), the trim range at both capacitor corners, the supply current (about 150 uA at the worst crossing), the area (25,000 to 33,000 um2), the noise (about 0.4 fF) and the damping of the differential loop.
 
@@ -87,7 +87,7 @@ Each case holds for the plan as written, and keeps the review's number. Its rule
    * - 12
      - Layout stray can make the MSB of the bank larger than 16 LSB, so the gap between codes 15 and 16 cannot be trimmed closed. A Cm in that gap misses the 2 % row, while the five tested values of Cm all fall elsewhere.
      - In every corner and sample the trim bench also measures the output at codes 7, 8, 15, 16, 23 and 24 at a fixed Cm, and half of the largest adjacent step counts in trim.residual_pct.
-     - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV, and one LSB from Rf Ib / a is 4.97 mV (trim note, Results). On the first extraction of the tiled block the carry from 15 to 16 was 1.24 LSB at mos_tt, as cr_half, the floating middle of Cr0's half unit, ran beside the MSB's plate net. With cr_half kept clear of other nets the trim residual is 1.67 % at mos_tt and at most 1.84 % over the 30 mismatch samples (tiled front-end note, Results).
+     - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV, and one LSB from Rf Ib / a is 4.97 mV (trim note, Results). On the first extraction of the tiled block the carry from 15 to 16 was 1.24 LSB at mos_tt, as cr_half, the floating middle of Cr0's half unit, ran beside the MSB's plate net. With cr_half kept clear of other nets the trim residual is 1.60 % at mos_tt and at most 1.87 % over the 30 mismatch samples (tiled front-end note, Results).
    * - 13
      - The crossings (highest V1 at ss, 85 C, passives bcs, lowest full scale at ff, 85 C, wcs, start-up at slow and cold) were to be run with the shortest bench, the supply bench, which cannot see a cascode leaving saturation or a low full scale.
      - The crossings study runs the sweep, trim and start-up benches besides supply, judges every binding row, and is repeated on the final extracted layout before release.
@@ -141,7 +141,7 @@ A sign-off run on the schematic with the trim row's mismatch at all three locked
 CI time
 -------
 
-CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). The estimates are the plan's. The measured column comes from one run of .ci/run at commit 58d1ff9 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset. The whole run took 57 min 7 s and passed, with both configurations SIGNOFF OPEN and a null spread of 1.364. During its first five minutes our tests and one sign-off simulation ran on other cores of the machine, and after that nothing else ran. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
+CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). The estimates are the plan's. The measured column comes from one run of .ci/run at commit fa6f4f8 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset. The whole run took 87 min 42 s with 170 min 16 s of processor time and passed, with both configurations SIGNOFF OPEN and a null spread of 1.091. It misses the 60 minutes. Probes and sign-off simulations of ours ran on the other six cores during the run. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
 
 .. list-table::
    :header-rows: 1
@@ -152,23 +152,34 @@ CI must end within 60 minutes on a two-core machine (finding 9 and third-review 
      - Measured
    * - tables, sizing, netlists, tiling, GDS
      - 5 min
-     - 5 min 13 s: the tables 3 min 43 s, of which the five mismatch runs are most, the tests 1 min 16 s, the sizing of the front end and the pump 10 s and the six leaf GDS 4 s. The block is not tiled yet.
+     - 6 min 18 s: the tables 4 min 37 s, the tests 1 min 22 s, the sizing of the front end and the pump 12 s, and the leaf GDS and the tiled block 7 s.
    * - DRC, LVS, RC extraction of leaves and block
      - 10 min
-     - 59 s, for the six leaves only.
+     - 54 s for the front end's block and seven leaves, and 30 s of DRC for the pump's one leaf.
    * - front-end benches at 3 corners and 10 samples at each
      - 25 min
-     - 50 min 37 s on the schematic. The same benches took 35 min 32 s in the run at commit a3d36c6. The front-end decks and netlist are still that run's, apart from one comment line of benches/trim.sp and the script that starts the trim bench. After the run, one pump deck took 8.3 s on one core of this machine and 10.8 s on two others, so the machine's speed moves the total by a quarter or more. The trim bench's 33 runs take 567 transients. One transient of the new netlist at mos_tt takes 2.63 s of analysis where the netlist before the offset budget took 2.03 s, in a probe on this machine.
+     - 79 min 51 s on the extracted block, two runs at a time. Summed over the runs, the trim bench took 6,669 s for 576 transients in 33 runs, the start-up 1,037 s, the sweep 802 s, the noise 718 s and the supply 191 s.
    * - pump benches at 3 corners
      - 5 min
-     - 46 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
+     - 62 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
    * - faults
      - 10 min
-     - 30 s, the droop_term fault's three runs of the load bench.
+     - 28 s, the droop_term fault's three runs of the load bench.
    * - free
      - 5 min
-     - 2 min 53 s
+     - none, 27 min 42 s over
 
-The tiling issue's sign-off run of the front end, on the whole machine of eight cores, took 43 min 40 s, nearly all of it the benches on the extracted block with KLU (tiled front-end note). One extracted transient of the sweep with its operating point takes 25.6 s with KLU, 6.6 times the schematic's 3.9 s, and about 70 % of it is the operating point. On two cores the front-end benches would take several times the 60 minutes of CI, so the table's 25 minutes are missed. The .ci/run at e0c8070 on the whole machine took 42 min 52 s with 308 min 40 s of processor time, so two cores would need at least 2 h 34 min. We have not timed a two-core run of the extracted block. The next step is a cheaper operating point, which a nodeset of the bias nodes gave on the capacitance-only extraction (36 iterations in place of about 770) but not on the RC extraction. We never make the sample count smaller.
+The run at 58d1ff9, on the schematic before the block was tiled, took 57 min 7 s on two cores, 50 min 37 s of it the front-end benches. The .ci/run at e0c8070, the tiled block's first, took on eight cores 42 min 52 s with 308 min 40 s of processor time. One extracted 2 us transient of the sweep then took 25.6 s with KLU, about 70 % of it the operating point, against 3.9 s on the schematic.
 
-In the run at 58d1ff9 the front-end benches took 25 minutes more than their estimate on the schematic, and the whole run left under 3 minutes for the block's DRC, LVS and extraction, the slower extracted transients and the front end's faults. That does not fit at all on a machine as slow as this one was during the run. The tiling issue times one extracted transient, and we then make each transient cheaper before anything else, first with a print step of 20 ns, which took 27 % less analysis time and moved the output by 0.6 uV in a probe at mos_tt before the offset budget. We never make the sample count smaller.
+This issue made each extracted transient cheaper in three steps, and none changes the sample count.
+
+- The bench commands solve the operating point once per run and start every later one from it as nodesets (trim note, Operating point start). In a probe at mos_ss the operating point took 1.3 s in place of 21 s.
+- The ground plane has one via to vss per strip, which cut the KLU factorisation time of one extracted period from 6.4 s to 2.8 s in a probe (tiled front-end note, Wiring).
+- The front-end benches print every 20 ns in place of 10 ns, 30 % less analysis time in a probe, with the output 6 uV and 12 uV away at dC = 0 and 0.75 pF (trim note).
+
+A trim transient now takes 11.6 s on average, the run's own operating point included, and the front-end benches take 9,417 s summed over their runs. They need about 35 % less for the whole of CI to end within 60 minutes on two cores. These further steps are not built yet, and the figures beside them come from probes on this machine.
+
+- Codes set by altering the trim sources in place of alterparam and reset. The reset reparses the extracted netlist, 1.15 s of each transient at mos_tt.
+- The six carry codes as one transient of 12 us, as the plan has it, now that every reset returns the inputs to the same point. That saves five operating points a run.
+- The supply bench at 20 ns, which moved its figure by 0.003 % at mos_tt. The noise and supply decks as bench commands with nodesets, not probed.
+- A print step of 40 ns, which took 25 % less analysis time than 20 ns and moved the output at dC = 0 by 35 uV at mos_tt, 0.7 % of an LSB. It costs accuracy, so we leave it for last.

@@ -35,9 +35,9 @@ The plan's table differs from this netlist in five places.
 
 ## Preset follower
 
-The feed of the common-mode reference flows through a diode-connected nmos unit, xfollower_diode, whose source is the reference. A second nmos unit, xfollower, has its gate on that diode and its drain on vdd, so its source, the net preset, sits at the reference plus the difference of the two gate-source voltages. The preset switches join the inputs to preset during reset. Two nmos units on the reference diode's gate bias the follower with 2 Ibias, and in reset the two input sinks add about half an Ibias. The diode carries the whole feed of 3 Ibias, so preset lies a few tens of mV above the reference.
+The feed of the common-mode reference flows through a diode-connected nmos unit, xfollower_diode, whose source is the reference. A second nmos unit, xfollower, has its gate on that diode and its drain on vdd, so its source, the net preset, sits at the reference plus the difference of the two gate-source voltages. The preset switches join the inputs to preset during reset. Two nmos units on the reference diode's gate bias the follower with 2 Ibias, and in reset the two input sinks add about half an Ibias. The diode carries the whole feed of 3 Ibias, so preset lies a little above the reference, 16 mV at mos_ss in the probe below.
 
-Without the follower the inputs hung on the reference through the switches. The reference's source impedance is the 8 rppd segments and its diode, so it returned the charge that the inputs lose when V1 falls with a time constant of a few hundred ns, and the sinks' 2 uA pulled it 0.1 V low for the whole reset. A probe of five periods of the schematic at mos_ss, code 9 and dC = 0.75 pF, showed the reference and both inputs at 1.03 V at the end of every reset after the first, against 1.12 V when the first reset starts from the operating point, and 1.21 V during the measurement. The extracted block ended each reset 0.1 V lower still. The follower's pull-up has no such limit. In the same probe with the follower, the inputs ended every reset at 1.227 V, equal to five digits from the second period on, with the reference at 1.210 V. The outputs of the first and of later periods differed by 0.25 % at mos_ss and by under 0.01 % at mos_tt and mos_ff.
+Without the follower the inputs hung on the reference through the switches. The reference's source impedance is the 8 rppd segments and its diode, so it returned the charge that the inputs lose when V1 falls with a time constant of a few hundred ns, and the sinks' 2 uA pulled it 0.1 V low for the whole reset. A probe of five periods of the schematic at mos_ss, code 9 and dC = 0.75 pF, showed the reference and both inputs at 1.03 V at the end of every reset after the first, against 1.12 V when the first reset starts from the operating point, and 1.21 V during the measurement. The extracted block ended each reset at 1.02 V. The follower's pull-up has no such limit. In the same probe with the follower, the inputs ended every reset at 1.227 V, equal to five digits from the second period on, with the reference at 1.210 V. The outputs of the first and of later periods differed by 0.25 % at mos_ss and by under 0.01 % at mos_tt and mos_ff.
 
 The follower's diode sits in series with the feed, so the feed's pmos sides keep only vdd less the reference and one nmos Vgs. In a DC operating point of the schematic at mos_ss and 2.97 V the follower's gate was at 2.37 V at 85 C and 2.60 V at -40 C, which leaves the feed 0.60 and 0.37 V. At -40 C and 2.8 V the reference moved by 15 mV, so the slow, cold crossing is where the feed runs out of room first.
 
@@ -71,7 +71,7 @@ The start-up figure is the time from vdd at 90 % to the first sample after which
 
 ## Results
 
-These figures come from `signoff run signoff/frontend.toml --only spec` on the schematic at commit a3d36c6, in build/signoff/frontend/spec/values.csv of that run. The prediction is the tool's for the same corner, from `make size` at the same commit. The reference thesis gives figures for its own prototype at one condition (*Capacitive Sensor Interface Circuits*, section 7.4 and Table 7.1).
+These figures come from `signoff run signoff/frontend.toml --only spec` on the schematic at commit a3d36c6, in build/signoff/frontend/spec/values.csv of that run. That netlist had no preset follower. The tiled front-end note gives every row of the netlist with the follower, on the schematic and extracted. The prediction is the tool's for the same corner, from `make size` at the same commit. The reference thesis gives figures for its own prototype at one condition (*Capacitive Sensor Interface Circuits*, section 7.4 and Table 7.1).
 
 | Figure | Limit | mos_tt | predicted | mos_ss | predicted | mos_ff | predicted | Thesis |
 |---|---|---|---|---|---|---|---|---|

@@ -20,7 +20,7 @@ The floorplan is a list of bands from the bottom up. A band is a row below a rou
 | 2 | Rb and the reference chain | Cl, first 7 large units |
 | 3 | Cl, last 6 large units | Cc, one island per side |
 | 4 | Cd, one island per side | Cr0, the half unit and the bank, one island per bit |
-| 5 | switches | pair leaves |
+| 5 | switches and the preset follower | pair leaves |
 | 6 | bias core, nmos bias and reference diodes | pmos sources |
 | 7 | cascodes, loads, CMFB diode and bleed | second-stage drivers |
 | 8 | loop diode stack | sense sink stack |
@@ -34,7 +34,7 @@ Every pin leaves its leaf on a vertical Metal4 stub towards the channel of its b
 - Transistor leaves. A pin is brought up to Metal3 at its centre and runs on Metal3 to its stub in the gap beside the leaf. The floorplan names the few pins that leave elsewhere. The pair's rings are reached on their plain Metal1 corners, away from the diffusion contacts, and its source on the Metal3 bar that the leaf already draws. The switch's rails leave from opposite ends, clear of its gate pins.
 - Chains. Neighbouring segments are joined by a Metal2 bridge between their pins, and a Metal1 bar along the rings' lower side ties every ring to vss. Only the two ends and the vss bar leave the row.
 - Capacitor islands. Abutting units share their Metal5 bottom plate, and one TopMetal1 plate covers the island's tops. The bottom plate leaves through a via on the margin that faces the channel. The top plate reaches a landing left of the island, where a TopVia1 and a Via4 bring it down to its stub. Islands stand 4.4 um apart, so that two top plates keep their 1.64 um space.
-- Ground plane. A Metal2 plane tied to vss lies under every channel and under the spine, 0.7 um clear of every leaf. It shields every track and trunk. Metal2 wider than 30 um needs slits, so the plane is cut into strips of at most 25 um, 0.6 um apart.
+- Ground plane. A Metal2 plane tied to vss lies under every channel and under the spine, 0.7 um clear of every leaf. It shields every track and trunk. Metal2 wider than 30 um needs slits, so the plane is cut into strips of at most 25 um, 0.6 um apart. The channels' strips overlap the spine's, and each strip has one via2 to a vss track above it, the first of the places at the vss tracks' trunk ends and every 20 um along them. With a via at every such place, the extraction turned the plane and the vss tracks into a mesh of 9,889 vss resistors, against 8,134 with one via per strip. In two probes of one period at mos_ss, code 10 and 1 pF, run side by side on this machine, the transient's KLU factorisations took 6.4 s with the mesh and 2.8 s without it, and the output moved by 15 uV between the two.
 - Quiet nets. The two OTA inputs and cr_half, the floating middle of Cr0's half unit, keep two empty trunk places and one empty track on either side. Without that, the sense trunk ran beside the outp and drive trunks, with 77 fF to outp and 57 fF to drive in the extraction, and cr_half ran beside the MSB's plate net with 17 fF. The MSB's carry from code 15 to 16 was then 1.24 LSB at mos_tt and the trim residual 1.97 %. With the quiet places the extraction gives 9.7 fF from sense to outp, 7.1 fF to drive and 4.6 fF from cr_half to bank4.
 
 Each pin's via stack has a Metal2 or Metal3 pad of 0.4 um by 0.4 um, above the 0.144 um2 that Metal2 and Metal3 need.
@@ -48,51 +48,52 @@ Each pin's via stack has a Metal2 or Metal3 pad of 0.4 um by 0.4 um, above the 0
 
 ## Sign-off
 
-`signoff run signoff/frontend.toml` judges the tiled block's GDS with parasitics = "rc". drc, lvs and pex pass for the block and the seven leaves. The block's area is 94,497 um2 at its bounding box, against the specification's 50,000 um2, and the row stays open. The leaves alone take about 35,800 um2 at their GDS areas, more than the plan's whole budget of 27,000 um2, as the tool sizes 114 Cc units, 46 segments for Rb and the reference and 70 mirror units. The channels, the spine and the gaps between leaves take the rest. Meeting the limit needs the capacitor islands over the resistor and transistor rows, which Metal5 and TopMetal1 allow, as the transistor leaves use Metal1 to Metal3 only.
+`signoff run signoff/frontend.toml` judges the tiled block's GDS with parasitics = "rc". drc, lvs and pex pass for the block and the seven leaves. The block's area is 95,028 um2 at its bounding box, against the specification's 50,000 um2, and the row stays open. The leaves alone take about 36,200 um2 at their GDS areas, more than the plan's whole budget of 27,000 um2, as the tool sizes 114 Cc units, 46 segments for Rb and the reference and 74 mirror units. The channels, the spine and the gaps between leaves take the rest. Meeting the limit needs the capacitor islands over the resistor and transistor rows, which Metal5 and TopMetal1 allow, as the transistor leaves use Metal1 to Metal3 only.
 
-The extracted netlist holds about 12,800 resistors, most of them on vss inside the leaves' rings. A 2 us transient of the sweep bench with its operating point took more than 4 minutes with ngspice's default sparse solver and 25.6 s with KLU, against 3.9 s on the schematic, in probes on this machine. The configuration therefore selects KLU. The noise bench switches back to the sparse solver for its .noise analysis, which KLU does not have. The start-up bench drives rst from one repeating pwl source in place of a pulse and a pwl in series, which kept KLU from finishing one transient in 5 minutes. A simulation of both forms on their own gives the same waveform within 16 pV over 40 us for each ramp and hold setting.
+The extracted netlist holds about 11,800 resistors, 8,134 of them on vss. A 2 us transient of the sweep bench with its operating point took more than 4 minutes with ngspice's default sparse solver and 25.6 s with KLU, against 3.9 s on the schematic, in probes on this machine before the plane's vias were cut to one per strip. The configuration therefore selects KLU. The bench commands start each operating point from nodesets, as the trim note describes. The noise bench switches back to the sparse solver for its .noise analysis, which KLU does not have. The start-up bench drives rst from one repeating pwl source in place of a pulse and a pwl in series, which kept KLU from finishing one transient in 5 minutes. A simulation of both forms on their own gives the same waveform within 16 pV over 40 us for each ramp and hold setting.
 
 ## Results
 
-The schematic figures come from .ci/run at commit 3c7c780. The extracted figures come from `signoff run signoff/frontend.toml` on this issue's tree before the ground plane was cut into strips, 2,620 s on the whole machine. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
+The extracted figures come from .ci/run at commit fa6f4f8 on a clean clone, held to two cores of this machine (design review, CI time). The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f, whose netlist and benches are those of fa6f4f8 apart from the nodes that the nodesets leave out. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
 
 | Row | Limit | Corner | Schematic | Extracted | Predicted |
 |---|---|---|---|---|---|
-| supply current (uA) | at most 200 | mos_tt | 79.58 | 78.66 | |
-| | | mos_ss | 71.75 | 71.04 | |
-| | | mos_ff | 88.37 | 87.17 | |
-| full scale (mV) | at least 100 | mos_tt | 158.34 | 150.16 | 158.48 |
-| | | mos_ss | 146.24 | 145.23 | 145.20 |
-| | | mos_ff | 171.11 | 166.65 | 171.64 |
-| nonlinearity (% FS) | at most 1 | mos_tt | 0.621 | 0.642 | |
-| | | mos_ss | 0.496 | 0.449 | |
-| | | mos_ff | 0.620 | 0.629 | |
-| trim residual (% FS) | at most 2 | mos_tt | 1.578 | 1.671 | |
-| | | mos_ss | 1.699 | 1.688 | |
-| | | mos_ff | 1.427 | 1.484 | |
-| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.608 | 1.718 | |
-| | | mos_ss | 1.746 | 1.840 | |
-| | | mos_ff | 1.453 | 1.506 | |
-| prediction (%) | within 15 | mos_tt | -0.09 | -5.25 | |
-| | | mos_ss | 0.71 | 0.02 | |
-| | | mos_ff | -0.31 | -2.91 | |
-| start-up (us) | at most 20 | mos_tt | 3.098 | 3.098 | |
-| | | mos_ss | 3.098 | no figure | |
-| | | mos_ff | 3.098 | 3.098 | |
-| noise, stretch (fF rms) | at most 3 | mos_tt | 0.674 | 0.732 | |
-| | | mos_ss | 0.882 | 0.903 | |
-| | | mos_ff | 0.485 | 0.522 | |
+| supply current (uA) | at most 200 | mos_tt | 88.38 | 87.56 |  |
+|  |  | mos_ss | 79.62 | 78.99 |  |
+|  |  | mos_ff | 98.24 | 97.14 |  |
+| full scale (mV) | at least 100 | mos_tt | 158.49 | 155.84 | 158.48 |
+|  |  | mos_ss | 146.19 | 144.79 | 145.20 |
+|  |  | mos_ff | 171.15 | 166.19 | 171.64 |
+| nonlinearity (% FS) | at most 1 | mos_tt | 0.576 | 0.621 |  |
+|  |  | mos_ss | 0.577 | 0.654 |  |
+|  |  | mos_ff | 0.634 | 0.600 |  |
+| trim residual (% FS) | at most 2 | mos_tt | 1.573 | 1.602 |  |
+|  |  | mos_ss | 1.702 | 1.719 |  |
+|  |  | mos_ff | 1.428 | 1.490 |  |
+| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.610 | 1.639 |  |
+|  |  | mos_ss | 1.764 | 1.870 |  |
+|  |  | mos_ff | 1.462 | 1.541 |  |
+| prediction (%) | within 15 | mos_tt | 0.01 | -1.67 |  |
+|  |  | mos_ss | 0.68 | -0.28 |  |
+|  |  | mos_ff | -0.29 | -3.18 |  |
+| start-up (us) | at most 20 | mos_tt | 3.098 | 3.098 |  |
+|  |  | mos_ss | 3.098 | 3.098 |  |
+|  |  | mos_ff | 3.098 | 3.098 |  |
+| noise, stretch (fF rms) | at most 3 | mos_tt | 0.672 | 0.716 |  |
+|  |  | mos_ss | 0.876 | 0.926 |  |
+|  |  | mos_ff | 0.485 | 0.525 |  |
 
-The extracted full scale falls by 5.2 % at mos_tt and 2.9 % at mos_ff and not at mos_ss. The tool's stray on V1 and on the inputs is the plan's estimate, not the layout's, and the prediction row still holds with room.
+Every row but the area holds on the extracted block at the three corners and in the 30 samples. The extracted full scale lies 1.7 % below the prediction at mos_tt and 3.2 % at mos_ff, as the tool's strays on V1 and on the inputs are the plan's estimates and not the layout's. The nonlinearity moves by at most 0.08 % of full scale after extraction and stays under 0.66 %.
 
-At mos_ss the start-up runs settle in 3.1 us to 0.14731 V, steady within 10 uV from 6 us to 40 us in both ramp runs. The target, one period from the DC operating point, is 0.14524 V, so the settled output lies 1.43 % above it and the row gives no figure. At mos_tt and mos_ff the two differ by 0.18 %. A period that starts from the previous period differs from one that starts from the operating point, so some node does not return in the 0.5 us reset at the slow, hot corner. A probe of five periods of the extracted block at mos_ss, code 9 and dC = 0.75 pF, run outside the bench, points at the inputs. At the end of the first reset, from the operating point, sense and reference_input sit at 1.121 V and the first stage's outputs 1.3 mV apart. At the end of the fifth reset both inputs sit at 1.019 V, 102 mV lower, and first_p and first_m lie 82 mV apart. The preset switches and the common-mode reference do not bring the inputs back within the reset phase there. Why the extracted block recovers slower than the schematic is not found yet, and frontend:spec:startup stays open.
+The null spread of that run is 1.091 of the tool's sigma, within 0.6 to 1.5. By corner the root mean square of z is 0.90 to 1.14 at mos_tt, 1.32 to 1.41 at mos_ss and 0.83 to 0.87 at mos_ff. On the schematic of the same netlist the trim run of the schematic sims above gives 0.976, with 1.14 to 1.24 at mos_ss.
 
-The .ci/run at e0c8070 repeats these figures within 0.05 mV on the outputs and fails on our own null spread check, 1.596 of the tool's sigma against at most 1.5. By corner the root mean square of z is 1.15 to 1.24 at mos_tt, 2.16 to 2.34 at mos_ss and 1.14 to 1.15 at mos_ff, where the schematic gave 1.26 to 1.28, 1.51 to 1.54 and 1.26 to 1.29 (trim note). The extracted block's offset at the slow, hot corner is therefore about 1.5 times what the schematic showed there, at the same corner where the inputs do not recover within the reset. We have not shown that the two have one cause.
+### Start-up and the input preset
+
+The preset follower comes from this issue. Before it, the start-up row gave no figure at mos_ss on the extracted block, as the output settled 1.43 % above the bench's target of one period from the operating point, and the null spread was 1.596 in .ci/run at e0c8070, with 2.16 to 2.34 at mos_ss. A probe of five periods at mos_ss, code 9 and dC = 0.75 pF showed the reason. The inputs hung on the common-mode reference through the preset switches, and the reference's rppd chain returned the charge that the inputs lose when V1 falls too slowly. Every reset after the first ended with both inputs about 0.1 V below the first one, on the schematic as on the extracted block, so every measurement after the first started from another input common mode. The settled output lay 0.6 % from the first period's in the probe of the schematic, and 1.43 % from the bench's target on the extracted block. The front-end schematic note gives the follower and the probes. With it, the start-up runs on the extracted block settle 0.43 % from the target at mos_ss and within 0.03 % at mos_tt and mos_ff, and the row gives 3.098 us at every corner.
 
 ## Not done
 
-- The area row is missed by 44,500 um2.
-- The start-up row is open at mos_ss.
-- The null spread check fails at mos_ss, so .ci/run fails.
-- Stubs and escapes of the OTA inputs are not shielded, 71.7 um of sense and 58.1 um of reference_input.
+- The area row is missed by 45,028 um2.
+- Stubs and escapes of the OTA inputs are not shielded, 71.7 um of sense and 58.1 um of reference_input, as `cocap::tile::plan` counts them.
+- CI takes 87 min 42 s on two cores, against 60 minutes (design review, CI time).
 - The front end's two layout faults come with the next issue, and our own guard-ring, shield and spacing checks after it.
