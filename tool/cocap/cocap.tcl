@@ -144,6 +144,13 @@ proc cocap::bench_inputs {bench environment names paths} {
 # ngspice once in the run folder, where the deck finds the files that the
 # command wrote there. Gives the log's path.
 proc cocap::run_deck {bench folder deck environment {lines {}}} {
+    write_text [file join $folder run.sp] [deck_text $deck $environment $lines]
+    run_ngspice $bench $folder run ngspice
+}
+
+# The deck's title, the header and the netlist, LINES and the deck's body up
+# to its line LAST
+proc cocap::deck_text {deck environment lines {last end}} {
     set deck_lines [split [read_text $deck] \n]
     set text [lindex $deck_lines 0]\n
     append text ".include [dict get $environment SIGNOFF_HEADER]\n"
@@ -151,19 +158,22 @@ proc cocap::run_deck {bench folder deck environment {lines {}}} {
     foreach line $lines {
         append text $line\n
     }
-    append text [string map [list {$ROOT} $cocap::root] [join [lrange $deck_lines 1 end] \n]]
-    write_text [file join $folder run.sp] $text
+    append text [string map [list {$ROOT} $cocap::root] [join [lrange $deck_lines 1 $last] \n]]
+    return $text
+}
 
-    set log [file join $folder run.log]
+# ngspice on NAME.sp in FOLDER, logged to NAME.log. Gives the log's path.
+proc cocap::run_ngspice {bench folder name what} {
+    set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec ngspice -b run.sp > $log 2>@1} message]
+        set status [catch {exec ngspice -b $name.sp > $log 2>@1} message]
     } finally {
         cd $here
     }
     if {$status} {
-        error "$bench bench: ngspice failed: [lindex [split [string trim $message] \n] end], see $log" {} {COCAP BENCH}
+        error "$bench bench: $what failed: [lindex [split [string trim $message] \n] end], see $log" {} {COCAP BENCH}
     }
     return $log
 }
@@ -184,15 +194,11 @@ namespace eval cocap {
 # operating point to the usual tolerances. Nodes that match a pattern of
 # LEAVE get no nodeset. Gives the nodeset file's path.
 proc cocap::operating_point {bench folder deck environment {leave {}}} {
-    set deck_lines [split [read_text $deck] \n]
-    set end [lsearch -regexp $deck_lines {^\s*\.control}]
+    set end [lsearch -regexp [split [read_text $deck] \n] {^\s*\.control}]
     if {$end < 1} {
         error "$bench bench: $deck has no circuit before its .control section" {} {COCAP BENCH}
     }
-    set text [lindex $deck_lines 0]\n
-    append text ".include [dict get $environment SIGNOFF_HEADER]\n"
-    append text ".include [dict get $environment SIGNOFF_NETLIST]\n"
-    append text [string map [list {$ROOT} $cocap::root] [join [lrange $deck_lines 1 $end-1] \n]]\n
+    set text [deck_text $deck $environment {} [expr {$end - 1}]]\n
     # The run goes straight to gmin stepping, as the direct Newton attempt
     # fails on the extracted block after itl1 iterations.
     append text ".option noopiter\n"
@@ -201,16 +207,7 @@ proc cocap::operating_point {bench folder deck environment {leave {}}} {
 
     set raw [file join $folder operating_point.raw]
     file delete $raw
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b operating_point.sp > operating_point.log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        error "$bench bench: the operating point run failed: [lindex [split [string trim $message] \n] end], see [file join $folder operating_point.log]" {} {COCAP BENCH}
-    }
+    run_ngspice $bench $folder operating_point "the operating point run"
     set path [file join $folder nodeset.spice]
     write_text $path [nodesets $raw $leave]
     return $path
