@@ -96,7 +96,7 @@ Each case holds for the plan as written, and keeps the review's number. Its rule
 Third review: offset and the trim range
 ---------------------------------------
 
-A sign-off run on the schematic with the trim row's mismatch at all three locked corners found case 14. One more reviewer then read the plan's fix by hand, and cases 15 to 19 are that reading's. Each fix is in the plan's Trim and CI time sections, and the rows below say how the project built it.
+A sign-off run on the schematic with the trim row's mismatch at all three locked corners found case 14. One more reviewer then read the plan's fix by hand, and cases 15 to 19 are that reading's (Design review of the architecture, Third review). Each fix is in the plan's Trim and CI time sections, and the rows below say how the project built it.
 
 .. list-table::
    :header-rows: 1
