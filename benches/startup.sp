@@ -5,7 +5,8 @@ Front-end start-up from a vdd ramp with rst held low and held high, at dC = 0.75
 * held at held times vdd until 2 us. The steady runs reset from 0 to 0.5 us
 * and read at the end of the measurement phase at 2 us, as the sweep does.
 * In every run the reset and measurement phases repeat from 2 us on.
-.param ramp=0 held=0 code4=0 code3=0 code2=0 code1=0 code0=0 delta=0
+.param ramp=0 held=0
+.csparam supply = {vdd}
 vsupply vdd 0 pwl(0 {vdd * (1 - ramp)} 1u {vdd} 40u {vdd})
 * rst is one source whose pwl repeats from 2.5 us. The same waveform as the
 * sum of a pulse and a pwl in series kept KLU from finishing one transient
@@ -13,15 +14,15 @@ vsupply vdd 0 pwl(0 {vdd * (1 - ramp)} 1u {vdd} 40u {vdd})
 vreset rst 0 pwl(0 {vdd * (1 - ramp)} 0.5u {vdd * (1 - ramp) + vdd * ramp * held * 0.5}
 + 0.501u {vdd * ramp * held * 0.501} 1u {vdd * ramp * held} 2u {vdd * ramp * held}
 + 2.001u {vdd} 2.499u {vdd} 2.5u 0 4u 0 4.001u {vdd} 4.499u {vdd} 4.5u 0) r=2.5u
-vtrim4 trim4 0 {vdd * code4}
-vtrim3 trim3 0 {vdd * code3}
-vtrim2 trim2 0 {vdd * code2}
-vtrim1 trim1 0 {vdd * code1}
-vtrim0 trim0 0 {vdd * code0}
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * BLOCK AND LOADS
 xdut vdd 0 drive sense outp outm rst trim4 trim3 trim2 trim1 trim0 cocap_frontend
-csensor drive sense {1p + delta}
+csensor drive sense 1p
 cdrive drive 0 0.25p
 coutp outp 0 1p
 coutm outm 0 1p
@@ -36,8 +37,7 @@ source $benches/trim_search.ngspice
 * TARGET
 * The sweep's last step: the same code, dC = 0.75 pF, one period from the
 * reset state
-alterparam delta = 0.75e-12
-reset
+alter csensor = 1.75p
 tran 20n 2u
 let vout = v(outp) - v(outm)
 meas tran target find vout at=1.998u
@@ -45,10 +45,15 @@ echo "target $&target" > startup_reference.dat
 destroy all
 
 * RAMP RUNS
+* The ramp's sources need a reset, which returns the trim sources and the
+* sensor to the netlist's values, so both are set again after it.
+set trial = $final
 alterparam ramp = 1
 foreach level 0 1
   alterparam held = $level
   reset
+  source $benches/trim_code.ngspice
+  alter csensor = 1.75p
   tran 20n 40u uic
   let vout = v(outp) - v(outm)
   if $level = 0

@@ -3,18 +3,18 @@ Front-end deltaC sweep from 0 to 0.75 pF after a trim search at dC = 0
 * SUPPLY AND CONTROLS
 * One reset phase of 0.5 us from the DC operating point, then one
 * measurement phase that ends at 2 us.
-.param code4=0 code3=0 code2=0 code1=0 code0=0 delta=0
+.csparam supply = {vdd}
 vsupply vdd 0 {vdd}
 vrst rst 0 pulse({vdd} 0 0.5u 1n 1n 1.498u 2u)
-vtrim4 trim4 0 {vdd * code4}
-vtrim3 trim3 0 {vdd * code3}
-vtrim2 trim2 0 {vdd * code2}
-vtrim1 trim1 0 {vdd * code1}
-vtrim0 trim0 0 {vdd * code0}
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * BLOCK AND LOADS
 xdut vdd 0 drive sense outp outm rst trim4 trim3 trim2 trim1 trim0 cocap_frontend
-csensor drive sense {1p + delta}
+csensor drive sense 1p
 cdrive drive 0 0.25p
 coutp outp 0 1p
 coutm outm 0 1p
@@ -23,7 +23,7 @@ coutm outm 0 1p
 set num_threads=1
 
 * TRIM SEARCH
-* The search leaves the code in final and its bits in code4 to code0.
+* The search leaves the code in final and the trim sources at it.
 set benches = $ROOT/benches
 source $benches/trim_search.ngspice
 
@@ -31,8 +31,8 @@ source $benches/trim_search.ngspice
 echo "dc vout vcm" > sweep.dat
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let capacitance = $step * 50e-15
-  alterparam delta = $&capacitance
-  reset
+  let sensor = 1p + capacitance
+  alter csensor = $&sensor
   tran 20n 2u
   let vout = v(outp) - v(outm)
   meas tran out find vout at=1.998u

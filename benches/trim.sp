@@ -3,18 +3,18 @@ Front-end trim walk for Cm from 0.8 to 1.2 pF, with the bank's carries
 * SUPPLY AND CONTROLS
 * One reset phase of 0.5 us from the DC operating point, then one
 * measurement phase that ends at 2 us.
-.param code4=0 code3=0 code2=0 code1=0 code0=0 sensor=1p delta=0
+.csparam supply = {vdd}
 vsupply vdd 0 {vdd}
 vrst rst 0 pulse({vdd} 0 0.5u 1n 1n 1.498u 2u)
-vtrim4 trim4 0 {vdd * code4}
-vtrim3 trim3 0 {vdd * code3}
-vtrim2 trim2 0 {vdd * code2}
-vtrim1 trim1 0 {vdd * code1}
-vtrim0 trim0 0 {vdd * code0}
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * BLOCK AND LOADS
 xdut vdd 0 drive sense outp outm rst trim4 trim3 trim2 trim1 trim0 cocap_frontend
-csensor drive sense {sensor + delta}
+csensor drive sense 1p
 cdrive drive 0 0.25p
 coutp outp 0 1p
 coutm outm 0 1p
@@ -33,10 +33,11 @@ source trim_start.ngspice
 * The first sensor's walk starts at its predicted code. Each later one
 * starts at the code found there plus the tool's step from the first
 * sensor to it, within the bank, so that a sample's offset is walked once.
+* Sensor and code are set by alter, which needs no reset.
 set codes = ( )
 set index = 1
 foreach sensor $sensors
-  alterparam sensor = $sensor
+  alter csensor = $sensor
   if $index = 1
     set first = $predicted[1]
   else
@@ -52,12 +53,12 @@ end
 * FULL SCALE
 * At the nominal sensor and its own code, as in the sweep
 set sensor = $sensors[$nominal]
-alterparam sensor = $sensor
-alterparam delta = 0.75p
+let span = $sensor + 0.75p
+alter csensor = $&span
 set trial = $codes[$nominal]
 source $benches/trim_point.ngspice
 echo "full_scale $value"
-alterparam delta = 0
+alter csensor = $sensor
 
 * CARRIES
 * Each code of the three carries is its own transient from the operating

@@ -423,11 +423,14 @@ test trim-log-missing "a missing log fails" -body {
 
 # NGSPICE WALK
 # The walk of the trim bench runs on a stand-in deck whose output at each
-# code is OUTPUT, an expression of code. Gives the code and the measured
-# codes, or the walk's error line, and with LINE the walk line itself.
+# code is OUTPUT, an expression of code, which the deck's B source reads as
+# the voltage v(code) that the trim sources set. Gives the code and the
+# measured codes, or the walk's error line, and with LINE the walk line
+# itself.
 proc walk_ngspice {output first {line 0}} {
     set folder [scratch trim_walk]
     set text [read_binary [file join $::cases trim_walk_stand_in.sp]]
+    set output [string map {code v(code)} $output]
     set text [string map [list OUTPUT $output FIRST $first BENCHES [file join $::root benches]] $text]
     write_lines [file join $folder deck.sp] [list $text]
     catch {exec ngspice -b [file join $folder deck.sp] 2>@1} log
@@ -466,7 +469,7 @@ test trim-ngspice-same-walks "the bench's walk takes the same codes as cocap::tr
         {peak -0.001} 1p 13 {0.01 * (6 - abs(code - 13)) - 0.001 * (code - 13)}
     } {
         set tool [walked $simulate $cm]
-        set bench [walk_ngspice "{$expression}" $first]
+        set bench [walk_ngspice $expression $first]
         if {$tool ne $bench} {
             lappend mismatches $simulate $tool $bench
         }
@@ -475,7 +478,7 @@ test trim-ngspice-same-walks "the bench's walk takes the same codes as cocap::tr
 } -result {}
 
 test trim-ngspice-outside "the bench's walk reports the end code and its neighbour for a null outside the bank" -body {
-    list [walk_ngspice {{0.005 * (-0.4 - code)}} 2 1] [walk_ngspice {{0.005 * (31.4 - code)}} 31 1]
+    list [walk_ngspice {0.005 * (-0.4 - code)} 2 1] [walk_ngspice {0.005 * (31.4 - code)} 31 1]
 } -result {{walk 1E-12 2 0 -0.002 1 -0.007} {walk 1E-12 31 31 0.002 30 0.007}}
 
 # TRIM BENCH
@@ -539,14 +542,14 @@ null 1.1p -11.0097
 null 1.2p -21.0105
 } 17}
 
-# The stand-in's operating point at code 0 and 1 pF puts outp at 0.005 x
-# (40 - 27) = 65 mV by hand.
+# At the operating point the stand-in's sensor carries no current, so at
+# code 0 outp lies at 0.005 x (0 - 27) = -135 mV by hand.
 test trim-bench-nodeset "the walk's run starts from the operating point run's nodesets, without the trim pins" -body {
     bench_run 0
     set folder [file join $root build tests trim_bench]
     set nodesets [read_binary [file join $folder nodeset.spice]]
     list [regexp -line "^\\.include [file join $folder nodeset.spice]\$" [read_binary [file join $folder run.sp]]] \
-        [regexp -line {^\.nodeset v\(outp\)=0\.065$} $nodesets] [regexp {v\(trim} $nodesets]
+        [regexp -line {^\.nodeset v\(outp\)=-0\.135$} $nodesets] [regexp {v\(trim} $nodesets]
 } -result {1 1 0}
 
 # With SHIFT 2.4 the first walk goes from 5 up to the sign change between

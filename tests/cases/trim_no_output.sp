@@ -1,7 +1,13 @@
 Trim search on a stand-in block that has no outm
 
-.param code4=0 code3=0 code2=0 code1=0 code0=0
-voutp outp 0 {(NULL - (16 * code4 + 8 * code3 + 4 * code2 + 2 * code1 + code0)) * 0.01}
+.param vdd=1
+.csparam supply = {vdd}
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+boutp outp 0 v = (NULL - (16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0))) * 0.01
 rp outp 0 1k
 
 .control
