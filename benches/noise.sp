@@ -4,7 +4,7 @@ Front-end capacitance noise, V1 held at mid-ramp by an ideal testbench source, s
 * hold is 0 for the transients and 1 for the noise analysis, where rst stays
 * low and an ideal switch ties the drive node to v1mid, as .noise needs a
 * DC operating point. The trim code is 16.
-.param hold=0 delta=0 v1mid=0.6
+.param hold=0 v1mid=0.6
 vsupply vdd 0 dc {vdd} ac 1
 vrst rst 0 pulse({vdd * (1 - hold)} 0 0.5u 1n 1n 1.498u 2u)
 vtrim4 trim4 0 {vdd}
@@ -15,7 +15,7 @@ vtrim0 trim0 0 0
 
 * BLOCK AND LOADS
 xdut vdd 0 drive sense outp outm rst trim4 trim3 trim2 trim1 trim0 cocap_frontend
-csensor drive sense {1p + delta}
+csensor drive sense 1p
 cdrive drive 0 0.25p
 coutp outp 0 1p
 coutm outm 0 1p
@@ -39,8 +39,7 @@ meas tran middle find v(drive) at=1.25u
 set level = "$&middle"
 echo "vout_zero $&zero" > noise.dat
 destroy all
-alterparam delta = 0.75e-12
-reset
+alter csensor = 1.75p
 tran 20n 2u
 let vout = v(outp) - v(outm)
 meas tran span find vout at=1.998u
@@ -49,7 +48,7 @@ echo "span 0.75e-12" >> noise.dat
 destroy all
 
 * NOISE
-alterparam delta = 0
+* The reset returns the sensor to 1 pF.
 alterparam hold = 1
 alterparam v1mid = $level
 reset

@@ -18,9 +18,8 @@ coutm outm 0 1p
 
 .control
 set num_threads=1
-tran 2n 2u
+tran 20n 2u
 meas tran idd avg i(vsupply) from=0 to=2u
-let idd_ua = -1e6 * idd
-echo "idd_ua = $&idd_ua"
+echo "idd $&idd" > supply.dat
 .endc
 .end

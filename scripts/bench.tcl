@@ -1,10 +1,11 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tool]
 package require cocap
 
-# The bench command that runs: trim, pump, sweep or startup
+# The bench command that runs: trim, pump, or a deck of the front end
 set block [lindex $argv 0]
-if {$block ni {trim pump sweep startup}} {
-    puts stderr "bench: give trim, pump, sweep or startup, not '$block'"
+set names [list trim pump {*}$cocap::measure::benches]
+if {$block ni $names} {
+    puts stderr "bench: give [join $names {, }], not '$block'"
     exit 1
 }
 
@@ -13,7 +14,7 @@ set environment [dict create]
 foreach name [array names env SIGNOFF_*] {
     dict set environment $name $env($name)
 }
-if {$block in {sweep startup}} {
+if {$block in $cocap::measure::benches} {
     set command [list cocap::measure::bench $environment $block]
 } else {
     set command [list cocap::${block}::bench $environment]

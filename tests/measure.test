@@ -364,70 +364,86 @@ test noise-limits "a slope of zero or below, a negative noise and a zero span fa
     set results
 } -result {{noise.dat: the slope is 0 V/F, not above zero} {noise.dat: the slope is -1.333e+09 V/F, not above zero} 600.0000 {noise.dat: the output noise -1e-12 V is negative} 0.0000 {noise.dat: the span 0.0 F is not above zero}}
 
-# ENTRY POINT
-# The script runs as signoff runs it, with only the variables given
-set output [scratch measure_output]
-
-proc measure_run {variables args} {
-    set out [file join $::output stdout.txt]
-    set err [file join $::output stderr.txt]
-    set command [list env -u SIGNOFF_DIR -u SIGNOFF_CORNER {*}$variables \
-        [info nameofexecutable] [file join $::root scripts measure.tcl] {*}$args]
-    set code [catch {exec {*}$command >$out 2>$err} message options]
-    if {$code} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "not run: $message"}]
+# FIGURE LINES
+# The lines that a bench command prints, or the message that fails it
+proc figure_lines {bench folder corner} {
+    if {[catch {cocap::measure::figures $bench $folder $corner $::predictions} result]} {
+        return [list 1 [string map [list $folder/ ""] $result]]
     }
-    list $code [string trim [read_binary $out]] [string trim [read_binary $err]]
+    list 0 $result
 }
 
-test script-sweep "the sweep prints its six figures and nothing else" -body {
-    set folder [scratch measure_script_sweep]
+test lines-sweep "the sweep gives its six figures and nothing else" -body {
+    set folder [scratch measure_lines_sweep]
     set vouts {}
     foreach dc [cocap::frontend::points 0.75e-12 16] {
         lappend vouts [expr {$dc / (2e-12 + $dc)}]
     }
     put_sweep $folder $vouts
-    measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt] sweep -prediction $predictions
+    figure_lines sweep $folder mos_tt
 } -result {0 {fs_mv = 272.727
 inl_pct = 5.38807
 slope_mv_per_ff = 0.360672
 fs_error_pct = 70.4545
 cm_first_v = 1.2
-cm_last_v = 1.25} {}}
+cm_last_v = 1.25}}
 
-test script-startup "start-up prints the same name twice, low run first" -body {
-    set folder [scratch measure_script_startup]
+test lines-startup "start-up gives the same name twice, low run first" -body {
+    set folder [scratch measure_lines_startup]
     write_lines [file join $folder startup_reference.dat] {"target 0.16" "t90 1e-6"}
     put_startup $folder low 6
     put_startup $folder high 3
-    measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_ss] startup
+    figure_lines startup $folder mos_ss
 } -result {0 {settle_us = 11
-settle_us = 5} {}}
+settle_us = 5}}
 
-test script-fail "a garbled file exits 1 with one line on stderr and no figure" -body {
-    set folder [scratch measure_script_fail]
+test lines-fail "a garbled file fails with one message and no figure" -body {
+    set folder [scratch measure_lines_fail]
     write_lines [file join $folder noise.dat] {"onoise 80e-6" "vout_zero 0.01" "vout_span 0.16" "span 0.75p"}
-    lassign [measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt] noise] code out err
-    list $code $out [string map [list $folder/ ""] $err]
-} -result {1 {} {measure noise: noise.dat line 4: '0.75p' is not a number}}
+    figure_lines noise $folder mos_tt
+} -result {1 {noise.dat line 4: '0.75p' is not a number}}
 
-test script-usage "a missing variable, an unknown bench, a stray option and a missing prediction fail" -body {
-    set folder [scratch measure_script_usage]
+test lines-prediction "a missing prediction fails the sweep" -body {
+    set folder [scratch measure_lines_prediction]
     put_sweep $folder [straight 16]
-    set variables [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt]
-    list [measure_run [list SIGNOFF_DIR=$folder] sweep -prediction $predictions] \
-        [measure_run $variables supply] \
-        [measure_run $variables sweep -prediction] \
-        [string map [list $folder/ ""] [measure_run $variables sweep -prediction $folder/none.tcl]]
-} -result {{1 {} {measure sweep: SIGNOFF_CORNER is not set}} {1 {} {measure supply: no bench 'supply', only sweep, startup, noise}} {1 {} {measure sweep: the only option is -prediction PATH, not '-prediction'}} {1 {} {measure sweep: none.tcl is missing}}}
+    set code [catch {cocap::measure::figures sweep $folder mos_tt $folder/none.tcl} message]
+    list $code [string map [list $folder/ ""] $message]
+} -result {1 {none.tcl is missing}}
 
 # A flat output of 100 mV has a full scale but no line span
-test script-flat "a nonlinearity that is not finite fails" -body {
-    set folder [scratch measure_script_flat]
+test lines-flat "a nonlinearity that is not finite fails" -body {
+    set folder [scratch measure_lines_flat]
     put_sweep $folder [lrepeat 16 0.1]
-    measure_run [list SIGNOFF_DIR=$folder SIGNOFF_CORNER=mos_tt] sweep -prediction $predictions
-} -result {1 {} {measure sweep: sweep.inl_pct is Inf, not a finite number}}
+    figure_lines sweep $folder mos_tt
+} -result {1 {sweep.inl_pct is Inf, not a finite number}}
+
+# SUPPLY
+# 88.4 uA drawn from vdd is an average current of -88.4 uA into vsupply.
+test supply-hand "the supply current against a hand calculation" -body {
+    set folder [scratch measure_supply]
+    write_lines [file join $folder supply.dat] {"idd -8.84e-05"}
+    figure_lines supply $folder mos_tt
+} -result {0 {idd_ua = 88.4}}
+
+test supply-sense "a current that does not flow into the block fails, and just inside passes" -body {
+    set folder [scratch measure_supply_sense]
+    set results {}
+    foreach idd {8.84e-05 0 -1e-12} {
+        write_lines [file join $folder supply.dat] [list "idd $idd"]
+        lappend results [figure_lines supply $folder mos_tt]
+    }
+    set results
+} -result {{1 {supply.dat: the average supply current 8.84e-05 A does not flow into the block}} {1 {supply.dat: the average supply current 0 A does not flow into the block}} {0 {idd_ua = 1e-06}}}
+
+test supply-garbled "a missing, garbled or doubled supply file fails" -body {
+    set folder [scratch measure_supply_garbled]
+    set results [list [figure_lines supply $folder mos_tt]]
+    foreach lines {{"idd -8.8e-5 uA"} {"idd -8.8e-5" "idd -8.8e-5"} {"iss -8.8e-5"}} {
+        write_lines [file join $folder supply.dat] $lines
+        lappend results [figure_lines supply $folder mos_tt]
+    }
+    set results
+} -result {{1 {supply.dat is missing}} {1 {supply.dat line 1 is not a name and a number}} {1 {supply.dat line 2: 'idd' is given twice}} {1 {supply.dat line 1: no key 'iss' is expected, only idd}}}
 
 # DECK COMMAND
 # The stand-in start-up deck runs behind a header that sets vdd to 3.3 V.
@@ -457,7 +473,7 @@ test deck-command-no-corner "a run without its corner fails before any simulatio
 } -result {{startup bench: SIGNOFF_CORNER is not set} 0}
 
 test deck-command-other "a bench that is not run as a deck command fails" -body {
-    list [catch {cocap::measure::bench {} noise} message] $message
-} -result {1 {no deck bench 'noise', only sweep and startup}}
+    list [catch {cocap::measure::bench {} trim} message] $message
+} -result {1 {no deck bench 'trim', only supply, sweep, startup, noise}}
 
 cleanupTests

@@ -1,5 +1,6 @@
 namespace eval cocap::measure {
-    variable benches {sweep startup noise}
+    # The benches that run as deck commands
+    variable benches {supply sweep startup noise}
 
     # SWEEP GRID
     # The sweep deck steps dC from 0 to 0.75 pF in 16 points. Its echo
@@ -249,6 +250,19 @@ proc cocap::measure::startup {folder} {
     return $figures
 }
 
+# SUPPLY
+# The deck writes the average current of vsupply over one period, which
+# flows into the source's positive node and so is negative while the
+# block draws current.
+proc cocap::measure::supply {folder} {
+    set path [file join $folder supply.dat]
+    set idd [dict get [pairs $path {idd}] idd]
+    if {$idd >= 0} {
+        fail "$path: the average supply current [format %.4g $idd] A does not flow into the block"
+    }
+    return [list supply.idd_ua [expr {-1e6 * $idd}]]
+}
+
 # NOISE
 # The slope comes from the deck's own short transient, as the noise
 # analysis holds V1 and carries no signal current.
@@ -272,35 +286,6 @@ proc cocap::measure::noise {folder} {
         noise.cnoise_ff [expr {1e15 * $onoise / $slope}]]
 }
 
-# ENTRY POINT
-# Gives the figure lines of a bench run in SIGNOFF_DIR at SIGNOFF_CORNER.
-# Every figure is worked out before any is given, so a failure gives none.
-proc cocap::measure::main {arguments} {
-    variable benches
-    global env
-    set bench [lindex $arguments 0]
-    if {$bench ni $benches} {
-        fail "no bench '$bench', only [join $benches {, }]"
-    }
-    set prediction [file join $cocap::root build frontend prediction.tcl]
-    set rest [lrange $arguments 1 end]
-    if {[llength $rest] == 2 && [lindex $rest 0] eq "-prediction"} {
-        set prediction [lindex $rest 1]
-    } elseif {[llength $rest]} {
-        fail "the only option is -prediction PATH, not '[join $rest]'"
-    }
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            fail "$name is not set"
-        }
-    }
-    set folder $env(SIGNOFF_DIR)
-    if {![file isdirectory $folder]} {
-        fail "the run folder $folder (SIGNOFF_DIR) is missing"
-    }
-    return [figures $bench $folder $env(SIGNOFF_CORNER) $prediction]
-}
-
 # The figure lines of BENCH from the files of its run in FOLDER
 proc cocap::measure::figures {bench folder corner prediction} {
     switch -- $bench {
@@ -312,6 +297,9 @@ proc cocap::measure::figures {bench folder corner prediction} {
         }
         noise {
             set figures [noise $folder]
+        }
+        supply {
+            set figures [supply $folder]
         }
     }
 
@@ -327,12 +315,13 @@ proc cocap::measure::figures {bench folder corner prediction} {
 }
 
 # DECK BENCHES AS COMMANDS
-# The sweep and the start-up run many 2 us transients of the same circuit,
-# so signoff runs them through this command, which solves the operating
-# point once and starts the deck's own operating points from it.
+# signoff runs the front end's decks through this command, which solves
+# the operating point once and starts the deck's own operating points from
+# it.
 proc cocap::measure::bench {environment bench args} {
-    if {$bench ni {sweep startup}} {
-        fail "no deck bench '$bench', only sweep and startup"
+    variable benches
+    if {$bench ni $benches} {
+        fail "no deck bench '$bench', only [join $benches {, }]"
     }
     set options [cocap::options "cocap::measure::bench" $args [list \
         deck       [list "" [file join $cocap::root benches $bench.sp]] \
