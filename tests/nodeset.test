@@ -19,7 +19,7 @@ proc nodesets_of {text} {
 }
 
 # RAW FILE
-test nodeset-nodes "circuit nodes become nodesets, device nodes, net pieces and currents do not" -body {
+test nodeset-nodes "circuit nodes become nodesets, device nodes, net pieces, leaf nets and currents do not" -body {
     cocap::nodesets [file join $cases nodeset_operating_point.txt]
 } -result ".nodeset v(vdd)=3.3\n.nodeset v(xdut.reference)=1.21573\n.nodeset v(outp)=1.210409\n"
 
@@ -37,7 +37,7 @@ test nodeset-garbled-value "a value that is no number fails" -body {
 
 test nodeset-short "a raw file with fewer values than variables fails" -body {
     nodesets_of [join [lrange [split [string trim $case_text] \n] 0 end-1] \n]
-} -result {nodesets: RAW does not hold 6 variables and 6 values}
+} -result {nodesets: RAW does not hold 8 variables and 8 values}
 
 test nodeset-order "variables out of order fail" -body {
     nodesets_of [string map [list "\t1\tv(xdut" "\t7\tv(xdut"] $case_text]

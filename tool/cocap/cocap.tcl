@@ -214,10 +214,13 @@ proc cocap::operating_point {bench folder deck environment {leave {}}} {
 }
 
 # The .nodeset lines of an ASCII raw file of one operating point, without
-# the nodes that match a pattern of LEAVE. Nodes inside devices and the
-# pieces of an extracted net are left out as well: ngspice checks every node
-# against every nodeset at each load, so the pieces would cost more time
-# than they save, and they follow their net in a step.
+# the nodes that match a pattern of LEAVE. Only the nets that the deck and
+# the block name at their own level get one. Nodes inside devices, the
+# pieces of an extracted net, the nets inside the leaves (two levels down
+# in the schematic, net_ and the coordinates in the layout) are left out.
+# ngspice checks every node against every nodeset at each load of an
+# operating point, so each nodeset costs time, and these nodes follow the
+# named nets within a few steps.
 proc cocap::nodesets {path {leave {}}} {
     if {[catch {read_text $path} text]} {
         error "nodesets: $path is missing" {} {COCAP INPUT}
@@ -249,7 +252,8 @@ proc cocap::nodesets {path {leave {}}} {
         }
         lassign $words - name type
         if {$type ne "voltage" || ![regexp {^v\((.+)\)$} $name -> node]
-            || [string match n.* $node] || [string first # $node] >= 0 || [string first __ $node] >= 0} {
+            || [string match n.* $node] || [string first # $node] >= 0 || [string first __ $node] >= 0
+            || [string match *.*.* $node] || [regexp {(^|\.)net_[0-9_]+$} $node]} {
             continue
         }
         if {[lsearch -exact [lmap pattern $leave {string match $pattern $node}] 1] >= 0} {
