@@ -28,6 +28,8 @@ shold drive middle control 0 holdswitch
 
 .control
 set num_threads=1
+* Only the vectors that the measures read
+save outp outm drive
 
 * SLOPE
 * The same period as in the sweep, at dC = 0 and at the span. V1 at the

@@ -29,6 +29,8 @@ coutm outm 0 1p
 
 .control
 set num_threads=1
+* Only the vectors that the measures read
+save outp outm vdd
 
 * TRIM SEARCH
 set benches = $ROOT/benches
@@ -46,7 +48,8 @@ destroy all
 
 * RAMP RUNS
 * The ramp's sources need a reset, which returns the trim sources and the
-* sensor to the netlist's values, so both are set again after it.
+* sensor to the netlist's values and empties the save list, so all three
+* are set again after it.
 set trial = $final
 alterparam ramp = 1
 foreach level 0 1
@@ -54,6 +57,7 @@ foreach level 0 1
   reset
   source $benches/trim_code.ngspice
   alter csensor = 1.75p
+  save outp outm vdd
   tran 20n 40u uic
   let vout = v(outp) - v(outm)
   if $level = 0

@@ -21,6 +21,8 @@ coutm outm 0 1p
 
 .control
 set num_threads=1
+* Only the vectors that the measures read
+save outp outm sense xdut.reference_input
 
 * TRIM SEARCH
 * The search leaves the code in final and the trim sources at it.

@@ -21,6 +21,8 @@ coutm outm 0 1p
 
 .control
 set num_threads=1
+* Only the vectors that the measures read
+save outp outm
 set benches = $ROOT/benches
 
 * PREDICTED CODES
