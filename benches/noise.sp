@@ -34,7 +34,7 @@ save outp outm drive
 * SLOPE
 * The same period as in the sweep, at dC = 0 and at the span. V1 at the
 * middle of the ramp at dC = 0 is the level that the noise analysis holds.
-tran 20n 2u
+tran 40n 2u
 let vout = v(outp) - v(outm)
 meas tran zero find vout at=1.998u
 meas tran middle find v(drive) at=1.25u
@@ -42,7 +42,7 @@ set level = "$&middle"
 echo "vout_zero $&zero" > noise.dat
 destroy all
 alter csensor = 1.75p
-tran 20n 2u
+tran 40n 2u
 let vout = v(outp) - v(outm)
 meas tran span find vout at=1.998u
 echo "vout_span $&span" >> noise.dat

@@ -40,7 +40,7 @@ source $benches/trim_search.ngspice
 * The sweep's last step: the same code, dC = 0.75 pF, one period from the
 * reset state
 alter csensor = 1.75p
-tran 20n 2u
+tran 40n 2u
 let vout = v(outp) - v(outm)
 meas tran target find vout at=1.998u
 echo "target $&target" > startup_reference.dat
@@ -58,7 +58,7 @@ foreach level 0 1
   source $benches/trim_code.ngspice
   alter csensor = 1.75p
   save outp outm vdd
-  tran 20n 40u uic
+  tran 40n 40u uic
   let vout = v(outp) - v(outm)
   if $level = 0
     meas tran top find v(vdd) at=39u

@@ -20,7 +20,7 @@ coutm outm 0 1p
 set num_threads=1
 * Only the vectors that the measures read
 save vsupply#branch
-tran 20n 2u
+tran 40n 2u
 meas tran idd avg i(vsupply) from=0 to=2u
 echo "idd $&idd" > supply.dat
 .endc

@@ -35,7 +35,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let capacitance = $step * 50e-15
   let sensor = 1p + capacitance
   alter csensor = $&sensor
-  tran 20n 2u
+  tran 40n 2u
   let vout = v(outp) - v(outm)
   meas tran out find vout at=1.998u
   meas tran sense find v(sense) at=1.998u
