@@ -87,4 +87,47 @@ test nodeset-run-no-circuit "a deck whose .control section comes first fails" -b
     cocap::operating_point empty $folder [file join $folder deck.sp] {}
 } -returnCodes error -match glob -result {empty bench: * has no circuit before its .control section}
 
+# TWO STATES
+# The states are given in different orders, and the result follows OFF's.
+test nodeset-switched "the nodesets of two states follow the parameter" -body {
+    cocap::switched_nodesets hold 1 ".nodeset v(a)=1\n.nodeset v(xdut.b)=2\n" ".nodeset v(xdut.b)=5\n.nodeset v(a)=4\n"
+} -result ".nodeset v(a)=\{hold == 1 ? 4 : 1\}\n.nodeset v(xdut.b)=\{hold == 1 ? 5 : 2\}\n"
+
+test nodeset-switched-nodes "a node that only one state has fails, in either state" -body {
+    list [catch {cocap::switched_nodesets hold 1 ".nodeset v(a)=1\n.nodeset v(b)=2" ".nodeset v(a)=4"} first] $first \
+        [catch {cocap::switched_nodesets hold 1 ".nodeset v(a)=1" ".nodeset v(a)=4\n.nodeset v(b)=5"} second] $second
+} -result {1 {nodesets: the two states of hold do not have the same nodes} 1 {nodesets: the two states of hold do not have the same nodes}}
+
+test nodeset-switched-garbled "a line that is no nodeset fails" -body {
+    list [catch {cocap::switched_nodesets hold 1 ".nodeset v(a)=1" ".nodeset v(a)=4x"} message] $message
+} -result {1 {nodesets: '.nodeset v(a)=4x' is not a nodeset line}}
+
+# The divider's supply doubles at hold = 1, so its middle lies at 2.2 V and
+# at 4.4 V by hand. hold also forces the latch's set node low or high. In
+# the same latch without that force, whose two stable states the nodesets
+# pick, the operating point then takes the state of its hold.
+test nodeset-switched-run "the operating point runs of two states give nodesets that ngspice follows" -body {
+    set folder [scratch nodeset_switched]
+    write_lines [file join $folder header.spice] {{* stand-in header} {.param vdd=3.3}}
+    write_lines [file join $folder cells.spice] {{* no cells}}
+    write_lines [file join $folder deck.sp] {{Divider and latch} {.param hold=0} {vsupply top 0 {vdd * (1 + hold)}}
+        {rtop top middle 1k} {rbottom middle 0 2k}
+        {bset set 0 v = 0.5 + 0.5 * tanh(20 * (0.5 - v(reset)) + 40 * (hold - 0.5))} {breset reset 0 v = 0.5 + 0.5 * tanh(20 * (0.5 - v(set)))}
+        {rset set 0 1k} {rreset reset 0 1k} {.control} {.endc} {.end}}
+    set environment [dict create SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cells.spice]]
+    set path [cocap::operating_point divider $folder [file join $folder deck.sp] $environment {} {hold 1}]
+    set nodesets [read_binary $path]
+    set levels {}
+    foreach hold {0 1} {
+        write_lines [file join $folder latch.sp] [list {Latch} ".param hold=$hold" ".include $path" {vsupply top 0 {3.3 * (1 + hold)}} \
+            {rtop top middle 1k} {rbottom middle 0 2k} \
+            {bset set 0 v = 0.5 + 0.5 * tanh(20 * (0.5 - v(reset)))} {breset reset 0 v = 0.5 + 0.5 * tanh(20 * (0.5 - v(set)))} \
+            {rset set 0 1k} {rreset reset 0 1k} {.control} {op} {echo "set $&v(set)"} {.endc} {.end}]
+        catch {exec ngspice -b [file join $folder latch.sp] 2>@1} log
+        regexp -line {^set (\S+)$} $log -> level
+        lappend levels [expr {round($level)}]
+    }
+    list [regexp -line {^\.nodeset v\(middle\)=\{hold == 1 \? 4\.4 : 2\.2\}$} $nodesets] $levels
+} -result {1 {0 1}}
+
 cleanupTests

@@ -192,8 +192,26 @@ namespace eval cocap {
 # and the deck's own runs start each operating point from it as .nodeset
 # lines. A nodeset only seeds Newton, so every run still solves its own
 # operating point to the usual tolerances. Nodes that match a pattern of
-# LEAVE get no nodeset. Gives the nodeset file's path.
-proc cocap::operating_point {bench folder deck environment {leave {}}} {
+# LEAVE get no nodeset. A deck whose parameter puts the circuit into a
+# second state names it in SWITCH as the parameter and its value there. The
+# point is then solved in that state too, and each nodeset follows the
+# parameter. Gives the nodeset file's path.
+proc cocap::operating_point {bench folder deck environment {leave {}} {switch {}}} {
+    set text [nodesets [solve_point $bench $folder $deck $environment operating_point] $leave]
+    if {[llength $switch]} {
+        lassign $switch parameter value
+        set raw [solve_point $bench $folder $deck $environment operating_point_$parameter \
+            [list "alterparam $parameter = $value" reset]]
+        set text [switched_nodesets $parameter $value $text [nodesets $raw $leave]]
+    }
+    set path [file join $folder nodeset.spice]
+    write_text $path $text
+    return $path
+}
+
+# The operating point of the deck's circuit, after the control lines
+# BEFORE, in the ASCII raw file NAME.raw of the run folder. Gives its path.
+proc cocap::solve_point {bench folder deck environment name {before {}}} {
     set end [lsearch -regexp [split [read_text $deck] \n] {^\s*\.control}]
     if {$end < 1} {
         error "$bench bench: $deck has no circuit before its .control section" {} {COCAP BENCH}
@@ -202,15 +220,40 @@ proc cocap::operating_point {bench folder deck environment {leave {}}} {
     # The run goes straight to gmin stepping, as the direct Newton attempt
     # fails on the extracted block after itl1 iterations.
     append text ".option noopiter\n"
-    append text ".control\nset num_threads=1\nop\nset filetype=ascii\nwrite operating_point.raw\n.endc\n.end\n"
-    write_text [file join $folder operating_point.sp] $text
+    append text ".control\nset num_threads=1\n"
+    foreach line $before {
+        append text $line\n
+    }
+    append text "op\nset filetype=ascii\nwrite $name.raw\n.endc\n.end\n"
+    write_text [file join $folder $name.sp] $text
 
-    set raw [file join $folder operating_point.raw]
+    set raw [file join $folder $name.raw]
     file delete $raw
-    run_ngspice $bench $folder operating_point "the operating point run"
-    set path [file join $folder nodeset.spice]
-    write_text $path [nodesets $raw $leave]
-    return $path
+    run_ngspice $bench $folder $name "the operating point run"
+    return $raw
+}
+
+# The nodesets OFF and ON, as cocap::nodesets gives them, of the same nodes
+# in two states, merged into nodesets that take ON's value where PARAMETER
+# equals VALUE and OFF's elsewhere
+proc cocap::switched_nodesets {parameter value off on} {
+    foreach name {off on} {
+        set values($name) [dict create]
+        foreach line [split [string trim [set $name]] \n] {
+            if {![regexp {^\.nodeset v\(([^()\s]+)\)=(\S+)$} $line -> node level] || ![string is double -strict $level]} {
+                error "nodesets: '$line' is not a nodeset line" {} {COCAP INPUT}
+            }
+            dict set values($name) $node $level
+        }
+    }
+    if {[lsort [dict keys $values(off)]] ne [lsort [dict keys $values(on)]]} {
+        error "nodesets: the two states of $parameter do not have the same nodes" {} {COCAP INPUT}
+    }
+    set result ""
+    dict for {node level} $values(off) {
+        append result ".nodeset v($node)=\{$parameter == $value ? [dict get $values(on) $node] : $level\}\n"
+    }
+    return $result
 }
 
 # The .nodeset lines of an ASCII raw file of one operating point, without

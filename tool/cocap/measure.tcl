@@ -329,7 +329,12 @@ proc cocap::measure::bench {environment bench args} {
     dict with options {}
     cocap::bench_inputs $bench $environment {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} [list $deck]
     set folder [dict get $environment SIGNOFF_DIR]
-    set nodeset [cocap::operating_point $bench $folder $deck $environment $cocap::code_nodes]
+    # The noise analysis runs with hold at 1, rst low and the drive node held.
+    # Its operating point under the sparse solver took 1,029 iterations of
+    # gmin stepping, 185 s of factorisation, when seeded with the reset
+    # state of the transients, and 13 iterations with nodesets of its own.
+    set switch [expr {$bench eq "noise" ? {hold 1} : {}}]
+    set nodeset [cocap::operating_point $bench $folder $deck $environment $cocap::code_nodes $switch]
     cocap::run_deck $bench $folder $deck $environment [list ".include $nodeset"]
     figures $bench $folder [dict get $environment SIGNOFF_CORNER] $prediction
 }
