@@ -59,7 +59,7 @@ First review
      - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
      - medium
      - The trim walk starts at the tool's predicted code and stops at the first sign change, about two transients per Cm, and one extracted transient is timed at the first block run.
-     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). On the tiled block each extracted transient starts its operating point from nodesets, and .ci/run at fa6f4f8 took 87 min 42 s on two cores, so CI does not fit 60 minutes on two cores yet. The CI time section below has the figures and the next steps.
+     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). On the tiled block each extracted transient starts its operating point from nodesets of the named nets, the codes are set by alter and every front-end bench runs at a print step of 40 ns. .ci/run at 91b18f5 took 35 min 23 s on two cores of an otherwise idle machine, at 4.2 s a trim transient. The CI time section below has the figures.
 
 The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs with a Cm of 0.8 pF), the trim range at both capacitor corners, the supply current (about 150 uA at the worst crossing), the area (25,000 to 33,000 um2), the noise (about 0.4 fF) and the damping of the differential loop.
 
@@ -141,7 +141,7 @@ A sign-off run on the schematic with the trim row's mismatch at all three locked
 CI time
 -------
 
-CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). The estimates are the plan's. The measured column comes from one run of .ci/run at commit fa6f4f8 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset. The whole run took 87 min 42 s with 170 min 16 s of processor time and passed, with both configurations SIGNOFF OPEN and a null spread of 1.091. It misses the 60 minutes. Probes and sign-off simulations of ours ran on the other six cores during the run. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
+CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15), and our target is 45 minutes, which leaves room for the layout faults, the pump's extracted bench and our own layout checks. The estimates are the plan's. The measured column comes from one run of .ci/run at commit 91b18f5 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset, while no other simulation ran on the machine. The whole run took 35 min 23 s with 66 min 34 s of user time and passed, with both configurations SIGNOFF OPEN and a null spread of 1.095. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
 
 .. list-table::
    :header-rows: 1
@@ -152,34 +152,34 @@ CI must end within 60 minutes on a two-core machine (finding 9 and third-review 
      - Measured
    * - tables, sizing, netlists, tiling, GDS
      - 5 min
-     - 6 min 18 s: the tables 4 min 37 s, the tests 1 min 22 s, the sizing of the front end and the pump 12 s, and the leaf GDS and the tiled block 7 s.
+     - 4 min 0 s: the tables 3 min 4 s, the tests 44 s, the sizing of the front end and the pump 7 s, and the leaf GDS and the tiled block 5 s.
    * - DRC, LVS, RC extraction of leaves and block
      - 10 min
-     - 54 s for the front end's block and seven leaves, and 30 s of DRC for the pump's one leaf.
+     - 76 s for the front end's block and seven leaves (drc 18.6 s, lvs 7.0 s, pex 50.5 s), and 27 s for the pump's one leaf.
    * - front-end benches at 3 corners and 10 samples at each
      - 25 min
-     - 79 min 51 s on the extracted block, two runs at a time. Summed over the runs, the trim bench took 6,669 s for 576 transients in 33 runs, the start-up 1,037 s, the sweep 802 s, the noise 718 s and the supply 191 s.
+     - 29 min 48 s on the extracted block, two runs at a time, by signoff's report of the spec check. Summed over the runs, the trim bench took 2,444 s for 577 transients in 33 runs, 4.2 s a transient against 11.6 s at fa6f4f8, the start-up 464 s, the sweep 261 s, the noise 134 s and the supply 30 s, 3,333 s in all.
    * - pump benches at 3 corners
      - 5 min
-     - 62 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
+     - 59 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
    * - faults
      - 10 min
-     - 28 s, the droop_term fault's three runs of the load bench.
+     - 32 s, the droop_term fault's three runs of the load bench.
    * - free
      - 5 min
-     - none, 27 min 42 s over
+     - 24 min 37 s under 60 minutes, and 9 min 37 s under our target of 45
 
-The run at 58d1ff9, on the schematic before the block was tiled, took 57 min 7 s on two cores, 50 min 37 s of it the front-end benches. The .ci/run at e0c8070, the tiled block's first, took on eight cores 42 min 52 s with 308 min 40 s of processor time. One extracted 2 us transient of the sweep then took 25.6 s with KLU, about 70 % of it the operating point, against 3.9 s on the schematic.
+A run's summed time is the time from its header to its last file. With two runs at a time on two cores it is close to the run's processor time.
 
-This issue made each extracted transient cheaper in three steps, and none changes the sample count.
+The run before, .ci/run at fa6f4f8, took 87 min 42 s on two cores while probes ran on the other six, with 170 min 16 s of processor time. Summed over its runs, the trim bench took 6,669 s for 576 transients in 33 runs, 11.6 s a transient, the start-up 1,037 s, the sweep 802 s, the noise 718 s and the supply 191 s, 9,417 s in all. The run at 58d1ff9, on the schematic before the block was tiled, took 57 min 7 s on two cores. The .ci/run at e0c8070, the tiled block's first, took on eight cores 42 min 52 s with 308 min 40 s of processor time.
 
-- The bench commands solve the operating point once per run and start every later one from it as nodesets (trim note, Operating point start). In a probe at mos_ss the operating point took 1.3 s in place of 21 s.
-- The ground plane has one via to vss per strip, which cut the KLU factorisation time of one extracted period from 6.4 s to 2.8 s in a probe (tiled front-end note, Wiring).
-- The front-end benches print every 20 ns in place of 10 ns, 30 % less analysis time in a probe, with the output 6 uV and 12 uV away at dC = 0 and 0.75 pF (trim note).
+The tiled block's first issue made each extracted transient cheaper in three steps: the operating point from nodesets of one solved point per run, one via from each ground-plane strip to vss, and a print step of 20 ns. The next issue cut it in these steps, each its own commit with paired runs before and after (trim note, Cheaper extracted benches):
 
-A trim transient now takes 11.6 s on average, the run's own operating point included, and the front-end benches take 9,417 s summed over their runs. They need about 35 % less for the whole of CI to end within 60 minutes on two cores. These further steps are not built yet, and the figures beside them come from probes on this machine.
+- The trim sources and the sensor set by alter, with no reset and no new parse of the extracted netlist between transients (6d876d7).
+- The supply and noise decks as bench commands with nodesets, the supply at 20 ns in place of 2 ns (a0a7e2b).
+- Nodesets only on the nets that the deck and the block name, 53 in place of 759, which cut an operating point from 1.59 s to 0.47 s (fa5d34e).
+- Only the measured vectors saved (979b2b5).
+- A print step of 40 ns in every front-end deck (64c8a43).
+- Nodesets of the held state for the noise analysis, whose operating point under the sparse solver had taken 186 s of gmin stepping (91b18f5).
 
-- Codes set by altering the trim sources in place of alterparam and reset. The reset reparses the extracted netlist, 1.15 s of each transient at mos_tt.
-- The six carry codes as one transient of 12 us, as the plan has it, now that every reset returns the inputs to the same point. That saves five operating points a run.
-- The supply bench at 20 ns, which moved its figure by 0.003 % at mos_tt. The noise and supply decks as bench commands with nodesets, not probed.
-- A print step of 40 ns, which took 25 % less analysis time than 20 ns and moved the output at dC = 0 by 35 uV at mos_tt, 0.7 % of an LSB. It costs accuracy, so we leave it for last.
+The carries as one transient of 12 us, which the plan names, moved the trim residual at mos_ss by more than a tenth of its margin, and we left them out. In one trim run at mos_tt the steps together cut 128.3 s to 69.6 s. Of a transient's time, KLU's factorisation of the extracted network is now the largest part, 1.23 s of 2.10 s in a probe, and 8,134 of the extracted netlist's 11,842 resistors lie on vss.

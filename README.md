@@ -14,7 +14,7 @@ The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rp
 | benches | ngspice decks of the block and of the pump's load, the trim search and the trim walk that they source, under gmid/ the sweeps and the leaves' Monte Carlo of the tables, and under offset/ the offset study |
 | layout | leaf .mag cells, the front end's floorplan, and under draw/ the Magic scripts that drew the leaves |
 | cells | leaf schematics in SPICE, written apart from the layout, and the block netlists that the tool writes |
-| scripts | build steps (GDS from Magic, the EXTBlock layer, the sizing run, the tiling run in Magic), the measurement run after the noise bench, the command that runs the trim, sweep, start-up and load benches, the null spread check and the offset study |
+| scripts | build steps (GDS from Magic, the EXTBlock layer, the sizing run, the tiling run in Magic), the command that runs the front end's benches and the pump's load bench, the null spread check and the offset study |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | design notes, the design review table and the leaf figures |
 | tests | tcltest tests, tests/cases for own inputs |

@@ -55,7 +55,7 @@ The follower's diode sits in series with the feed, so the feed's pmos sides keep
 
 ## Testbenches
 
-Each bench is a plain ngspice deck under benches/. The sign-off configuration names the supply and noise decks directly. The trim deck runs through a command that first writes the tool's codes for the run's corner beside it, as the trim note describes. The trim, sweep and start-up commands solve the deck's operating point once and start every operating point of the deck from it, as the trim note's section on the operating point start describes. Each deck feeds the block from {vdd}, loads each output with 1 pF to vss and the drive node with 0.25 pF, and holds the sensor as an ideal capacitor of 1 pF plus dC from drive to sense. A period is a reset phase of 0.5 us from the DC operating point, which is the reset state, and a measurement phase of 1.5 us. The output is read 2 ns before the next reset edge. `cocap::measure` turns the files that a deck writes into the figures, through scripts/measure.tcl for the noise deck and through the bench command for the sweep and the start-up, and tests/measure.test holds it to its rules.
+Each bench is a plain ngspice deck under benches/, and signoff runs every one through a bench command, `tclsh scripts/bench.tcl BENCH`. The command solves the deck's operating point once and starts every operating point of the deck from it, as the trim note's section on the operating point start describes. The trim command first writes the tool's codes for the run's corner beside the deck, as the trim note describes. Each deck feeds the block from {vdd}, loads each output with 1 pF to vss and the drive node with 0.25 pF, and holds the sensor as an ideal capacitor of 1 pF plus dC from drive to sense. The decks set the sensor and the trim code by alter, which needs no reset, and save only the vectors that their measures read. A period is a reset phase of 0.5 us from the DC operating point, which is the reset state, and a measurement phase of 1.5 us. The output is read 2 ns before the next reset edge. `cocap::measure` turns the files that a deck writes into the figures, and tests/measure.test holds it to its rules.
 
 | Bench | Runs | Figures |
 |---|---|---|

@@ -50,42 +50,53 @@ Each pin's via stack has a Metal2 or Metal3 pad of 0.4 um by 0.4 um, above the 0
 
 `signoff run signoff/frontend.toml` judges the tiled block's GDS with parasitics = "rc". drc, lvs and pex pass for the block and the seven leaves. The block's area is 95,028 um2 at its bounding box, against the specification's 50,000 um2, and the row stays open. The leaves alone take about 36,200 um2 at their GDS areas, more than the plan's whole budget of 27,000 um2, as the tool sizes 114 Cc units, 46 segments for Rb and the reference and 74 mirror units. The channels, the spine and the gaps between leaves take the rest. Meeting the limit needs the capacitor islands over the resistor and transistor rows, which Metal5 and TopMetal1 allow, as the transistor leaves use Metal1 to Metal3 only.
 
-The extracted netlist holds about 11,800 resistors, 8,134 of them on vss. A 2 us transient of the sweep bench with its operating point took more than 4 minutes with ngspice's default sparse solver and 25.6 s with KLU, against 3.9 s on the schematic, in probes on this machine before the plane's vias were cut to one per strip. The configuration therefore selects KLU. The bench commands start each operating point from nodesets, as the trim note describes. The noise bench switches back to the sparse solver for its .noise analysis, which KLU does not have. The start-up bench drives rst from one repeating pwl source in place of a pulse and a pwl in series, which kept KLU from finishing one transient in 5 minutes. A simulation of both forms on their own gives the same waveform within 16 pV over 40 us for each ramp and hold setting.
+The extracted netlist holds about 11,800 resistors, 8,134 of them on vss. A 2 us transient of the sweep bench with its operating point took more than 4 minutes with ngspice's default sparse solver and 25.6 s with KLU, against 3.9 s on the schematic, in probes on this machine before the plane's vias were cut to one per strip. The configuration therefore selects KLU. The bench commands start each operating point from nodesets, as the trim note describes. The noise bench switches back to the sparse solver for its .noise analysis, which KLU does not have, and seeds that analysis's operating point with nodesets of its own held state.
+
+Every extracted bench costs less since the steps of the trim note's section on cheaper extracted benches. Each step's saving, in one trim run at mos_tt on the extracted block, runs held to a core each:
+
+- Codes and sensor by alter, with no reset between transients: 128.3 s to 115.8 s.
+- Nodesets only on the 53 nets that the deck and the block name, in place of 759: 115.8 s to 95.5 s.
+- Only the measured vectors saved: 95.5 s to 94.2 s.
+- A print step of 40 ns in place of 20 ns: 94.2 s to 69.6 s.
+- The supply and noise decks as bench commands, the supply at 20 ns in place of 2 ns: the supply's two corners from 141 s to 66 s of processor time in `signoff sim`, extraction included.
+- Nodesets of the held state for the noise analysis: a noise run from 146 to 164 s to 31 to 35 s.
+
+The carries as one 12 us transient would have saved about 10 s a trim run. They moved the trim residual at mos_ss by more than a tenth of its margin, so we left them out (trim note, Testbench). The start-up bench drives rst from one repeating pwl source in place of a pulse and a pwl in series, which kept KLU from finishing one transient in 5 minutes. A simulation of both forms on their own gives the same waveform within 16 pV over 40 us for each ramp and hold setting.
 
 ## Results
 
-The extracted figures come from .ci/run at commit fa6f4f8 on a clean clone, held to two cores of this machine (design review, CI time). The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f, whose netlist and benches are those of fa6f4f8 apart from the nodes that the nodesets leave out. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
+The extracted figures come from .ci/run at commit fa6f4f8 on a clean clone, held to two cores of this machine (design review, CI time). The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f, whose netlist and benches are those of fa6f4f8 apart from the nodes that the nodesets leave out. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale. The column for 91b18f5 comes from the two-core .ci/run of the cheaper benches (design review, CI time), on the same layout with the benches' codes set by alter, nodesets of the named nets and a print step of 40 ns. Every figure of it lies within 0.01 uA, 0.03 mV, 0.005 % FS, 0.02 % and 0.001 fF of the column before, except the worst mismatch sample at mos_ss, 1.878 against 1.870 % FS, which the paired runs of the print step bound (trim note, Paired runs).
 
-| Row | Limit | Corner | Schematic | Extracted | Predicted |
-|---|---|---|---|---|---|
-| supply current (uA) | at most 200 | mos_tt | 88.38 | 87.56 |  |
-|  |  | mos_ss | 79.62 | 78.99 |  |
-|  |  | mos_ff | 98.24 | 97.14 |  |
-| full scale (mV) | at least 100 | mos_tt | 158.49 | 155.84 | 158.48 |
-|  |  | mos_ss | 146.19 | 144.79 | 145.20 |
-|  |  | mos_ff | 171.15 | 166.19 | 171.64 |
-| nonlinearity (% FS) | at most 1 | mos_tt | 0.576 | 0.621 |  |
-|  |  | mos_ss | 0.577 | 0.654 |  |
-|  |  | mos_ff | 0.634 | 0.600 |  |
-| trim residual (% FS) | at most 2 | mos_tt | 1.573 | 1.602 |  |
-|  |  | mos_ss | 1.702 | 1.719 |  |
-|  |  | mos_ff | 1.428 | 1.490 |  |
-| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.610 | 1.639 |  |
-|  |  | mos_ss | 1.764 | 1.870 |  |
-|  |  | mos_ff | 1.462 | 1.541 |  |
-| prediction (%) | within 15 | mos_tt | 0.01 | -1.67 |  |
-|  |  | mos_ss | 0.68 | -0.28 |  |
-|  |  | mos_ff | -0.29 | -3.18 |  |
-| start-up (us) | at most 20 | mos_tt | 3.098 | 3.098 |  |
-|  |  | mos_ss | 3.098 | 3.098 |  |
-|  |  | mos_ff | 3.098 | 3.098 |  |
-| noise, stretch (fF rms) | at most 3 | mos_tt | 0.672 | 0.716 |  |
-|  |  | mos_ss | 0.876 | 0.926 |  |
-|  |  | mos_ff | 0.485 | 0.525 |  |
+| Row | Limit | Corner | Schematic | Extracted | Extracted, 91b18f5 | Predicted |
+|---|---|---|---|---|---|---|
+| supply current (uA) | at most 200 | mos_tt | 88.38 | 87.56 | 87.56 |  |
+|  |  | mos_ss | 79.62 | 78.99 | 79.00 |  |
+|  |  | mos_ff | 98.24 | 97.14 | 97.14 |  |
+| full scale (mV) | at least 100 | mos_tt | 158.49 | 155.84 | 155.84 | 158.48 |
+|  |  | mos_ss | 146.19 | 144.79 | 144.76 | 145.20 |
+|  |  | mos_ff | 171.15 | 166.19 | 166.19 | 171.64 |
+| nonlinearity (% FS) | at most 1 | mos_tt | 0.576 | 0.621 | 0.624 |  |
+|  |  | mos_ss | 0.577 | 0.654 | 0.655 |  |
+|  |  | mos_ff | 0.634 | 0.600 | 0.598 |  |
+| trim residual (% FS) | at most 2 | mos_tt | 1.573 | 1.602 | 1.602 |  |
+|  |  | mos_ss | 1.702 | 1.719 | 1.724 |  |
+|  |  | mos_ff | 1.428 | 1.490 | 1.490 |  |
+| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.610 | 1.639 | 1.639 |  |
+|  |  | mos_ss | 1.764 | 1.870 | 1.878 |  |
+|  |  | mos_ff | 1.462 | 1.541 | 1.540 |  |
+| prediction (%) | within 15 | mos_tt | 0.01 | -1.67 | -1.67 |  |
+|  |  | mos_ss | 0.68 | -0.28 | -0.30 |  |
+|  |  | mos_ff | -0.29 | -3.18 | -3.17 |  |
+| start-up (us) | at most 20 | mos_tt | 3.098 | 3.098 | 3.098 |  |
+|  |  | mos_ss | 3.098 | 3.098 | 3.098 |  |
+|  |  | mos_ff | 3.098 | 3.098 | 3.098 |  |
+| noise, stretch (fF rms) | at most 3 | mos_tt | 0.672 | 0.716 | 0.716 |  |
+|  |  | mos_ss | 0.876 | 0.926 | 0.926 |  |
+|  |  | mos_ff | 0.485 | 0.525 | 0.525 |  |
 
 Every row but the area holds on the extracted block at the three corners and in the 30 samples. The extracted full scale lies 1.7 % below the prediction at mos_tt and 3.2 % at mos_ff, as the tool's strays on V1 and on the inputs are the plan's estimates and not the layout's. The nonlinearity moves by at most 0.08 % of full scale after extraction and stays under 0.66 %.
 
-The null spread of that run is 1.091 of the tool's sigma, within 0.6 to 1.5. By corner the root mean square of z is 0.90 to 1.14 at mos_tt, 1.32 to 1.41 at mos_ss and 0.83 to 0.87 at mos_ff. On the schematic of the same netlist the trim run of the schematic sims above gives 0.976, with 1.14 to 1.24 at mos_ss.
+The null spread of that run is 1.091 of the tool's sigma, within 0.6 to 1.5. By corner the root mean square of z is 0.90 to 1.14 at mos_tt, 1.32 to 1.41 at mos_ss and 0.83 to 0.87 at mos_ff. On the schematic of the same netlist the trim run of the schematic sims above gives 0.976, with 1.14 to 1.24 at mos_ss. The run at 91b18f5 gives 1.095, with 0.90 to 1.15 at mos_tt, 1.33 to 1.42 at mos_ss and 0.83 to 0.87 at mos_ff.
 
 ### Start-up and the input preset
 
@@ -95,5 +106,4 @@ The preset follower comes from this issue. Before it, the start-up row gave no f
 
 - The area row is missed by 45,028 um2.
 - Stubs and escapes of the OTA inputs are not shielded, 71.7 um of sense and 58.1 um of reference_input, as `cocap::tile::plan` counts them.
-- CI takes 87 min 42 s on two cores, against 60 minutes (design review, CI time).
 - The front end's two layout faults come with the next issue, and our own guard-ring, shield and spacing checks after it.

@@ -49,7 +49,7 @@ The trim bench runs the same walk in an ngspice control loop on the block, for C
 | scripts/bench.tcl | the command that signoff runs, `cocap::trim::bench` for the argument trim |
 | operating_point.sp, nodeset.spice | in the run folder, the operating point run and its nodesets |
 
-Every code is its own 2 us transient from the operating point. Each walk prints a line `walk SENSOR FIRST CODE OUTPUT PAIR PAIR_OUTPUT`: the code it started at, the code it found with its output, and the other code of the two it ended on with its output. That other code is the far side of the sign change, or for a null outside the bank the end code's one neighbour. After the five walks the bench runs the full scale at 1 pF and dC = 0.75 pF with the code that the 1 pF walk found. It then runs codes 7, 8, 15, 16, 23 and 24 at 1 pF, the carries of the bank. A carry whose upper code steps further than one LSB leaves a gap that no Cm in it can be trimmed across, and half of that step is the residual that such a Cm would keep.
+Every code is its own 2 us transient from the operating point. The deck sets a code by altering the five trim sources to 0 V or vdd, which it reads through a `.csparam`, and a sensor value by altering csensor. An alter takes effect at the next analysis, so the extracted netlist is parsed once for the whole run, where alterparam needed a reset and a new parse for every code. Each walk prints a line `walk SENSOR FIRST CODE OUTPUT PAIR PAIR_OUTPUT`: the code it started at, the code it found with its output, and the other code of the two it ended on with its output. That other code is the far side of the sign change, or for a null outside the bank the end code's one neighbour. After the five walks the bench runs the full scale at 1 pF and dC = 0.75 pF with the code that the 1 pF walk found. It then runs codes 7, 8, 15, 16, 23 and 24 at 1 pF, the carries of the bank. A carry whose upper code steps further than one LSB leaves a gap that no Cm in it can be trimmed across, and half of that step is the residual that such a Cm would keep.
 
 The bench places each Cm's null on the line through the two outputs of its walk line: interpolated at the sign change, or extrapolated beyond the end code for a null outside the bank. It gives the null as an offset in fF, Cr at the null less Cm, with Cr = (fixed units + code) times the unit cap at the run's capacitor corner, both from cocap::trim::model. It writes the five nulls to nulls.txt in the run folder, one line `null SENSOR OFFSET_FF` for each Cm with SENSOR as in the list (0.8p, 0.9p, 1p, 1.1p, 1.2p), and prints them as the figures null_0p8_ff to null_1p2_ff, which no row uses and signoff only lists.
 
@@ -66,15 +66,15 @@ The bench places each Cm's null on the line through the two outputs of its walk 
 
 At mos_tt, outside the mismatch samples, a code_error_lsb above one fails the run, as the plan requires the tool's code to be within one LSB of the bench's there. A null outside the bank does not fail the run: its end code's output enters walk_residual_pct, and the row judges it. A walk that does not stop, an ngspice error, a missing or garbled line, a walk that did not start by the start rule, a walk line whose two codes are not adjacent or whose code is not the one the walk's rules give, two adjacent codes with the same output, or a full scale that is not above zero fails the run. The bench has no may_fail list. Each measure finds the output at a fixed instant, so none is expected to fail.
 
-The plan runs the six carry codes as one transient of 12 us that changes the code at each reset. We run them as six short transients through the same point script as the walk, which keeps the deck's trim sources static. A probe at mos_tt on the schematic ran both ways. The six outputs agreed within 1.5 uV, and the one long transient took 13.7 s against about 15.6 s for the six short ones.
+The plan runs the six carry codes as one transient of 12 us that changes the code at each reset. We run them as six short transients through the same point script as the walk, each from the operating point. On the schematic at mos_tt a probe ran both ways, and the six outputs agreed within 1.5 uV. On the extracted block at mos_ss they do not. We built the long transient with a pwl on each trim source that sets the next code 0.1 us into each reset, and ran the paired runs of the cheaper benches (see Cost). Every period after the first one of the long transient reads higher than a period from the operating point, by 0.89 mV at code 8, so the step from 7 to 8 shrank from 4.81 to 3.92 mV and the step from 15 to 16 grew from 4.98 to 5.11 mV. residual_pct moved from 1.721 to 1.763 % FS at mos_ss and from 1.870 to 1.899 % FS in sample 1 there, more than a tenth of the margin to 2 % at both. We left this step out. It would have saved five operating points a run, about 10 s.
 
 ## Operating point start
 
 On the extracted block, ngspice's direct Newton iteration fails from its default start at every operating point, and the gmin stepping after it finds the point. In a probe of one 2 us period of the extracted block at mos_ss, the operating point took 21 s of 29 s, 9 s of them in the 500 failed Newton iterations. The trim walk runs 17 or 18 such periods, each from its own operating point, and the sweep and the start-up run their trim search first.
 
-The bench commands of the trim, the sweep and the start-up therefore solve the operating point once, with the deck's circuit and signoff's header in a deck of their own in the run folder (operating_point.sp), which goes straight to gmin stepping. `cocap::nodesets` reads its ASCII raw file and writes one `.nodeset` line for each node of the circuit to nodeset.spice, leaving out the nodes inside devices and the pieces of extracted nets. ngspice checks each nodeset against each node at every load, so all 3,583 nodes took 7.5 s of loading in the probe, against 1.1 s for the 762 named nodes. The trim pins and the inverters' outputs get no nodeset either, as they follow each transient's code. A two-core .ci/run at commit 659132f, stopped before its end, seeded them too: the sweep fell back to gmin stepping at 21 of its 23 operating points at mos_tt and at 20 at mos_ff. In a probe at mos_tt, code 12 seeded from code 0 took 968 iterations and gmin stepping with them and 13 iterations without them, and at mos_ff 21 iterations without them. The deck runs behind an `.include` of that file. A nodeset only seeds Newton, and every operating point of the deck is still solved to ngspice's tolerances at its own code and sensor. In the probe, the operating point from the named nodes took 9 Newton iterations and 1.3 s and gave the same voltages at the reference, sense, outp and outm to the seven digits printed. With three of five trim bits set differently from the seed it took 28 iterations and 1.8 s.
+The bench commands of every front-end bench therefore solve the operating point once, with the deck's circuit and signoff's header in a deck of their own in the run folder (operating_point.sp), which goes straight to gmin stepping. `cocap::nodesets` reads its ASCII raw file and writes one `.nodeset` line to nodeset.spice for each net that the deck and the block name at their own level: the deck's nodes and the block's nets such as xdut.reference_input. It leaves out the nodes inside devices, the pieces of extracted nets, and the nets inside the leaves, which the extraction names net_ with coordinates and the schematic two levels down. ngspice works through every nodeset at each load of an operating point's first iterations, so each one costs time. All 3,583 nodes took 7.5 s of loading in an earlier probe, against 1.1 s for 762 nodes without the net pieces. Of the 759 nodesets of a run at mos_ss, 300 were net_ nets and 406 nodes inside the leaves' devices, such as xdut.x12.dt. In a probe at mos_ss, code 10 and 1 pF, the operating point took 14 Newton iterations from 759 nodesets in 1.85 s, 1.60 s of it loading, and 14 iterations from the 53 named nets in 0.47 s, with the same voltages at outp, outm, sense, reference_input, nbias and cmfb to the seven digits printed. The trim pins and the inverters' outputs get no nodeset either, as they follow each transient's code. A two-core .ci/run at commit 659132f, stopped before its end, seeded them too: the sweep fell back to gmin stepping at 21 of its 23 operating points at mos_tt and at 20 at mos_ff. In a probe at mos_tt, code 12 seeded from code 0 took 968 iterations and gmin stepping with them and 13 iterations without them, and at mos_ff 21 iterations without them. The deck runs behind an `.include` of that file. A nodeset only seeds Newton, and every operating point of the deck is still solved to ngspice's tolerances at its own code and sensor. In the paired runs of the cheaper benches no operating point of the trim, sweep or start-up decks fell back to gmin stepping.
 
-The sweep and the start-up run as the commands `tclsh scripts/bench.tcl sweep` and `tclsh scripts/bench.tcl startup`, which do the same with benches/sweep.sp and benches/startup.sp and then print the figures that `cocap::measure` works out from the files of the run.
+The supply, sweep, start-up and noise benches run as `tclsh scripts/bench.tcl BENCH`, which does the same with benches/BENCH.sp and then prints the figures that `cocap::measure` works out from the files of the run.
 
 tests/nodeset.test holds `cocap::nodesets` to a hand-written raw file and refuses a missing, garbled, short or reordered one, one of a sweep and one without a circuit node. It runs the operating point of a resistor divider, whose middle is 2.2 V by hand, and checks that the deck's own control section is left out. tests/trim.test and tests/measure.test check that the bench's deck includes the nodesets of its own operating point.
 
@@ -183,7 +183,59 @@ At mos_ss, `signoff sim -j 2 signoff/frontend.toml trim --corner mos_ss --sample
 
 ## Cost
 
-One transient of the trim bench at mos_tt on the schematic took 2.24 s of analysis, and 3.7 s with loading the netlist, in a probe run on this machine. Within the bench, a run of 22 transients took 57 s, 2.6 s each with the reset that reloads the circuit. With a print step of 20 ns in place of 10 ns the analysis took 1.63 s and the output moved by 0.6 uV. The front-end benches now use 20 ns. On the extracted block at mos_ss, code 10 and 1 pF, with the operating point started from nodesets, one period took 6.3 s of analysis against 9.1 s with 10 ns, and the output moved by 6 uV at dC = 0 and by 12 uV at 0.75 pF, in probes on this machine while a .ci/run ran beside them. The design review's CI time table gives the whole run.
+One transient of the trim bench at mos_tt on the schematic took 2.24 s of analysis, and 3.7 s with loading the netlist, in a probe run on this machine. Within the bench, a run of 22 transients took 57 s, 2.6 s each with the reset that reloads the circuit. With a print step of 20 ns in place of 10 ns the analysis took 1.63 s and the output moved by 0.6 uV. On the extracted block at mos_ss, code 10 and 1 pF, with the operating point started from nodesets, one period took 6.3 s of analysis against 9.1 s with 10 ns, and the output moved by 6 uV at dC = 0 and by 12 uV at 0.75 pF, in probes on this machine while a .ci/run ran beside them. The design review's CI time table gives the whole run.
+
+### Cheaper extracted benches
+
+Summed over their runs, the extracted benches took 9,417 s in .ci/run at commit fa6f4f8, 6,669 s of it the trim bench at 11.6 s a transient. We cut each transient in steps, each its own commit, and left the corners, the samples, the five values of Cm, the carries, the sweep's 16 points, the 40 us of start-up and the simulator's options as they were.
+
+Where the time of one period went, in probes of the extracted block at mos_ss, code 10 and 1 pF on this machine:
+
+| Part | Before | After |
+|---|---|---|
+| netlist read and expanded | 2.2 s at the start of the run, and a reset of 1.59 s before every code | 2.2 s at the start of the run only |
+| operating point, 14 Newton iterations | 1.59 s from 759 nodesets, 1.40 s of it loading | 0.47 s from 53 nodesets, 0.20 s of it loading |
+| transient | 3.89 s, 128 time points and 289 iterations, of which 2.26 s KLU factorisation and 1.28 s loading | 2.10 s, 81 time points and 194 iterations, of which 1.23 s factorisation and 0.69 s loading |
+
+The reset's time comes from a probe with nothing else running, the rest from probes run two at a time. The output at the read instant moved by 0.4 uV between the two columns.
+
+| Step | Commit | Change | One trim run at mos_tt |
+|---|---|---|---|
+| before | 77a00bd | | 128.3 s |
+| codes by alter | 6d876d7 | the trim sources and the sensor set by alter, with no reset and no new parse between transients | 115.8 s |
+| supply and noise as commands | a0a7e2b | the supply and noise decks behind the bench command and its nodesets, the supply at 20 ns in place of 2 ns | trim unchanged |
+| named nets | fa5d34e | nodesets only for the nets that the deck and the block name, 53 in place of 759 | 95.5 s |
+| saved vectors | 979b2b5 | each deck saves only the vectors that its measures read | 94.2 s |
+| print step | 64c8a43 | 40 ns in place of 20 ns in every front-end deck | 69.6 s |
+| noise state | 91b18f5 | the noise analysis seeded with nodesets of its own held state | trim unchanged |
+
+For the last column the bench command of each commit ran once at mos_tt on the same extracted netlist, as no step changed the layout. Each run took 17 transients and its operating point run, and the five ran at once, each held to its own core. Together the steps cut a trim run by 46 %. The noise bench ran 146 to 164 s a corner before its last step and 31 to 35 s after it, in runs of `signoff sim`. Its .noise analysis had taken 215 s in a probe at mos_ss, 186 s of it the sparse solver's factorisation in 1,029 iterations of gmin stepping towards the held state from the nodesets of the reset state. With nodesets of the held state it took 23 s and 13 iterations, and the noise came out the same to six digits. The supply bench as a command took 66 s of processor time for its two corners in `signoff sim`, extraction included, against 141 s as a plain deck at 2 ns.
+
+The carries as one transient were a step of their own, which we left out (see Testbench). A print step of 40 ns was the last step, as it costs accuracy. It moved the output of one period by tens of microvolts, which the paired runs below bound.
+
+### Paired runs
+
+For each step we ran `signoff sim` on the extracted block before and after, with the trim bench at mos_ss and its samples 1 and 2 and at mos_tt without mismatch, and the other benches at mos_ss and mos_tt. A figure may move by less than a tenth of its row's margin to the limit. These are the margins of the first column: trim residual 0.28 % FS at mos_ss, 0.12 % FS in sample 1 and 0.40 % FS at mos_tt, nonlinearity 0.35 and 0.38 % FS, full scale 45 and 56 mV, supply current 121 and 112 uA, noise 2.07 and 2.28 fF.
+
+| Figure | Case | 77a00bd | 6d876d7 | a0a7e2b | fa5d34e | 979b2b5 | 64c8a43 | 91b18f5 |
+|---|---|---|---|---|---|---|---|---|
+| trim residual (% FS) | mos_ss | 1.7245 | 1.7210 | | 1.7182 | 1.7211 | 1.7243 | |
+| | mos_ss sample 1 | 1.8753 | 1.8703 | | 1.8689 | 1.8703 | 1.8781 | |
+| | mos_tt | 1.6019 | 1.6019 | | 1.6019 | 1.6019 | 1.6016 | |
+| trim full scale (mV) | mos_ss sample 1 | 136.50 | 136.49 | | 136.49 | 136.49 | 136.29 | |
+| full scale (mV) | mos_ss | 144.79 | 144.79 | | 144.79 | 144.79 | 144.77 | |
+| | mos_tt | 155.84 | 155.84 | | 155.84 | 155.84 | 155.83 | |
+| nonlinearity (% FS) | mos_ss | 0.6537 | 0.6538 | | 0.6538 | 0.6537 | 0.6552 | |
+| | mos_tt | 0.6213 | 0.6212 | | 0.6209 | 0.6212 | 0.6239 | |
+| prediction (%) | mos_ss | -0.286 | -0.286 | | -0.286 | -0.284 | -0.299 | |
+| | mos_tt | -1.670 | -1.669 | | -1.669 | -1.670 | -1.670 | |
+| start-up (us) | mos_ss, mos_tt | 3.098 | 3.098 | | 3.098 | 3.098 | 3.098 | |
+| supply current (uA) | mos_ss | 78.994 | | 79.000 | 79.000 | 78.993 | 79.000 | |
+| | mos_tt | 87.561 | | 87.564 | 87.564 | 87.564 | 87.564 | |
+| noise (fF rms) | mos_ss | 0.92587 | | 0.92587 | 0.92587 | 0.92585 | 0.92596 | 0.92596 |
+| | mos_tt | 0.71594 | | 0.71594 | 0.71595 | 0.71594 | 0.71586 | 0.71586 |
+
+An empty cell is a bench that the step does not touch, and it keeps the figure to its left. The largest move of a step is that of the print step in sample 1, 0.008 % FS against a tenth of the margin of 0.012 % FS. The codes that the walks found stayed the same in every run. The nulls moved by at most 0.36 fF, at 0.8 pF in sample 1 with the print step, and walk_residual_pct by at most 0.030 % FS, at mos_tt with the print step, against a tenth of its own margin of 0.063 % FS there. The noise of the first column comes from the noise.dat of its runs through `cocap::measure::noise`, as their post step's script had left the tree by the time they ended. The runs of one step ran side by side with those of others, so their times are not the step's cost, which the table above gives.
 
 ## What was not run
 
