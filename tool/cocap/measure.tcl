@@ -331,7 +331,7 @@ proc cocap::measure::bench {environment bench args} {
     set folder [dict get $environment SIGNOFF_DIR]
     # The noise analysis runs with hold at 1, rst low and the drive node held.
     # Its operating point under the sparse solver took 1,029 iterations of
-    # gmin stepping, 185 s of factorisation, when seeded with the reset
+    # gmin stepping, 186 s of factorisation, when seeded with the reset
     # state of the transients, and 13 iterations with nodesets of its own.
     set switch [expr {$bench eq "noise" ? {hold 1} : {}}]
     set nodeset [cocap::operating_point $bench $folder $deck $environment $cocap::code_nodes $switch]
