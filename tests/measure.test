@@ -476,4 +476,27 @@ test deck-command-other "a bench that is not run as a deck command fails" -body 
     list [catch {cocap::measure::bench {} trim} message] $message
 } -result {1 {no deck bench 'trim', only supply, sweep, startup, noise}}
 
+# BENCH SCRIPT
+# The command that signoff runs, with only the variables given. Gives its
+# exit code, its output and its error output.
+proc bench_script {variables args} {
+    set output [scratch measure_bench_script]
+    set command [list env -u SIGNOFF_DIR -u SIGNOFF_CORNER -u SIGNOFF_HEADER -u SIGNOFF_NETLIST {*}$variables \
+        [info nameofexecutable] [file join $::root scripts bench.tcl] {*}$args]
+    set code [catch {exec {*}$command > [file join $output out.txt] 2> [file join $output err.txt]} message options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "not run: $message"}]
+    }
+    list $code [string trim [read_binary [file join $output out.txt]]] [string trim [read_binary [file join $output err.txt]]]
+}
+
+test bench-script-name "an unknown bench exits 1 and names the benches" -body {
+    bench_script {} nothing
+} -result {1 {} {bench: give trim, pump, supply, sweep, startup, noise, not 'nothing'}}
+
+test bench-script-supply "the supply bench without its variables exits 1 with no figure" -body {
+    bench_script {} supply
+} -result {1 {} {supply bench: SIGNOFF_DIR is not set}}
+
 cleanupTests
