@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard layout/cocap_*.mag)))
 GDS := $(LEAVES:%=$(GDSDIR)/%.gds) $(GDSDIR)/cocap_frontend.gds
 TILEDIR ?= build/tile
 
-.PHONY: all gds tile signoff draw tables size pump netlist test clean
+.PHONY: all gds tile picture signoff draw tables size pump netlist test clean
 .DELETE_ON_ERROR:
 
 all: size signoff
@@ -54,6 +54,12 @@ $(GDSDIR)/cocap_frontend.magic.gds: $(TILEDIR)/cocap_frontend.mag scripts/write_
 	@if grep -qi "couldn't be read\|error" $(GDSDIR)/cocap_frontend.magic.log; then \
 	  grep -i -m 3 "couldn't be read\|error" $(GDSDIR)/cocap_frontend.magic.log; exit 1; fi
 	@test -s $@ || { echo "magic wrote no $@, see $(GDSDIR)/cocap_frontend.magic.log"; exit 1; }
+
+# PICTURE
+# The tiled block as a PNG for the tiled front-end note, a small view that
+# is committed where the GDS is not
+picture: $(GDSDIR)/cocap_frontend.gds scripts/picture.py
+	$(PYTHON) scripts/picture.py $(GDSDIR)/cocap_frontend.gds doc/cocap_frontend.png 1000
 
 signoff: gds
 	signoff run signoff/frontend.toml

@@ -14,26 +14,35 @@ escape cocap_switch vss at {3.0 0.35} side right
 
 # BANDS
 # From the bottom up. Each band is a row below its channel and a row above
-# it. Rf, Rb and the reference chain lie at the bottom, then the
-# capacitors, then the switches, the pairs and the mirror units.
-band below {chain xrf_p} above {chain xrf_m}
-band below {chain xrb xrref} above {caps {{xcl[1-7]} 1}}
+# it, and some have capacitor islands laid over the row above. Every
+# island stands over transistor and resistor rows, none beside them.
 
-# Cl stands in two islands of one row each. A block of large units would
-# join their top plates into one TopMetal1 plate wider than 30 um, which
-# needs slits, and rows kept apart would be 1.6 um apart, under the
-# 1.64 um TopMetal1 space.
-band below {caps {{xcl[89] xcl1[0-9]} 1}} above {caps {xcc_p* 3} {xcc_m* 3}}
-# Cr and the trim bank
-# Each bit is an island of its own under the common top plate net, MSB
-# last, so that its bottom plate has the shortest way to its switches.
-band below {caps {xcd_p* 2} {xcd_m* 2}} \
-    above {caps {xcr[0-9]* 2} {xcr_half1 1} {xcr_half2 1} {xbank0_[0-9]* 1} {xbank1_[0-9]* 2} {xbank2_[0-9]* 2} {xbank3_[0-9]* 2} {xbank4_[0-9]* 2}}
+# Input switches and OTA pairs
+# Cl, whose bottom plate is vss, lies over the rows that carry the inputs,
+# the pairs, the sinks and the Rf ends, where a plate on another net would
+# couple into them. Its 13 units stand as columns, as a block of large
+# units would join their top plates into one TopMetal1 plate wider than
+# 30 um, which needs slits.
+band below {leaves xcr_half_reset xreset_* xpreset_* xfollower xfollower_diode xfollower_bias* xreference1 xreference2} \
+    above {leaves xpair* xcmfb_p xcmfb_m xloop_sense xloop_reference} \
+    over {caps {{xcl[123]} 3} {{xcl[456]} 3} {{xcl[789]} 3} {{xcl1[01]} 2} {{xcl1[23]} 2}}
 
-band below {leaves xcr_half_reset xbank*_set xbank*_clear xreset_* xpreset_* xfollower*} \
-    above {leaves xpair* xcmfb_p xcmfb_m xloop_sense xloop_reference}
-band below {leaves xcore_* xnbias* xreference*} above {leaves xsource*}
-band below {leaves xcascode* xload* xcmfb_diode* xloop_bleed} above {leaves xdriver*}
-band below {leaves xloop_diode_*} above {leaves xsink_sense_*}
-band below {leaves xsink_reference_*} above {leaves xinvert_*_n}
-band below {leaves xinvert_*_p}
+# Input sinks and Rf
+# Each Rf chain stands above its channel, so that its input end, the
+# last segment's lower pin, faces the channel over a short shielded stub.
+band below {leaves xsink_sense_*} above {chain xrf_p}
+band below {leaves xsink_reference_*} above {chain xrf_m}
+
+# Bias and OTA mirrors
+band below {chain xrb xrref} above {leaves xloop_diode_*} over {caps {xcc_p* 4} {xcc_m* 4}}
+band below {leaves xcore_* xnbias* xloop_bleed} above {leaves {xsource[1-8]}}
+band below {leaves xsource9 xcascode* xload* xcmfb_diode* xreference3} above {leaves xdriver*} \
+    over {caps {xcd_p* 2} {xcd_m* 2}}
+
+# Trim bank
+# The bank's switches and the inverters that drive them share a band with
+# the bank, Cr and the half unit, so that the bank's bottom plates and the
+# inverted trim bits stay inside it. Each bit is an island of its own.
+band below {leaves xinvert_*_n xbank0_set xbank0_clear xbank1_set xbank1_clear xbank2_set} \
+    above {leaves xinvert_*_p xbank2_clear xbank3_set xbank3_clear xbank4_set xbank4_clear} \
+    over {caps {xcr[0-9]* 3} {xcr_half1 1} {xcr_half2 1} {xbank0_[0-9]* 1} {xbank1_[0-9]* 2} {xbank2_[0-9]* 2} {xbank3_[0-9]* 3} {xbank4_[0-9]* 3}}

@@ -43,6 +43,13 @@ test size-nominal "the nominal run writes its six files" -body {
     list $nominal_status [lsort [glob -tails -directory $nominal *]]
 } -result {0 {cocap_frontend.spice offset.tcl prediction.json prediction.tcl report.txt size.tcl}}
 
+test size-outline "the nominal report predicts the tiled block's outline within the area limit, with every input shielded" -body {
+    set text [cocap::read_text [file join $nominal report.txt]]
+    regexp {\narea +(\d+) um2} $text -> area
+    list [string match *OUTLINE* $text] [expr {$area > 30000 && $area <= 50000}] [string match *warning:* $text] \
+        [regexp {sense unshielded +0\.0 um} $text] [regexp {reference_input unshielded +0\.0 um} $text]
+} -result {1 1 0 1 1}
+
 test size-leaf-counts "size.tcl names a count for every leaf" -body {
     lsort [array names result::count]
 } -result {cocap_cmim_large cocap_cmim_unit cocap_hv_pair cocap_mirror cocap_mirror_p cocap_rppd_segment cocap_switch}

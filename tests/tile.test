@@ -19,10 +19,10 @@ proc sizes_with {name lines} {
     return $path
 }
 
-# A copy of the floorplan with one line changed
-proc floorplan_with {name old new} {
+# A copy of the floorplan, or of another, with one part changed
+proc floorplan_with {name old new {base ""}} {
     set path [file join $::folder $name.tcl]
-    set text [cocap::read_text $::floorplan]
+    set text [cocap::read_text [expr {$base eq "" ? $::floorplan : $base}]]
     if {[string first $old $text] < 0} {
         error "the floorplan has no '$old'"
     }
@@ -89,31 +89,33 @@ test tile-tracks-quiet "a quiet net has its own track between two empty ones" -b
     list $count [dict get $assigned sense] [dict get $assigned a] [dict get $assigned b]
 } -result {4 1 3 3}
 
-test tile-plan-quiet "no trunk runs within two places of an OTA input's trunk" -body {
+test tile-plan-quiet "an OTA input's trunk has a vss shield line two places away on either side and nothing nearer" -body {
     set plan [cocap::tile::plan $sizes $floorplan $layout]
-    set trunks {}
+    set lines {}
+    set tied {}
     foreach shape [dict get $plan shapes] {
         lassign $shape layer x0 y0 x1 y1
         if {$layer eq "metal4" && $x1 < 0} {
-            lappend trunks [expr {($x0 + $x1) / 2.0}]
+            lappend lines [format %.3f [expr {($x0 + $x1) / 2.0}]]
+        } elseif {$layer eq "via2" && $x1 < 0} {
+            lappend tied [format %.3f [expr {($x0 + $x1) / 2.0}]]
         }
     }
-    set trunks [lsort -real -unique $trunks]
-    set near {}
-    foreach label {sense} {
-        foreach {name shape} [concat {*}[lmap item [dict get $plan labels] {lrange $item 0 1}]] {
-            if {$name ne $label} continue
-            lassign $shape - x0 - x1
-            set x [expr {($x0 + $x1) / 2.0}]
-            foreach other $trunks {
-                if {$other != $x && abs($other - $x) < 1.75} {
-                    lappend near $other
-                }
+    set lines [lsort -real -unique $lines]
+    set result {}
+    foreach {name shape} [concat {*}[lmap item [dict get $plan labels] {lrange $item 0 1}]] {
+        if {$name ni {sense}} continue
+        lassign $shape - x0 - x1
+        set x [expr {($x0 + $x1) / 2.0}]
+        foreach other $lines {
+            set places [expr {round(abs($other - $x) / $cocap::tile::pitch)}]
+            if {$places > 0 && $places < 3} {
+                lappend result [list $places [expr {$other in $tied}]]
             }
         }
     }
-    set near
-} -result {}
+    set result
+} -result {{2 1} {2 1}}
 
 test tile-plane-slits "a plane taller than 25 um is cut into equal strips 0.6 um apart" -body {
     lmap piece [cocap::tile::plane 0 0 100 60 y] {format "%.2f %.2f" [lindex $piece 2] [lindex $piece 4]}
@@ -126,7 +128,8 @@ test tile-plane-whole "a plane of 25 um stays whole" -body {
 # Plane pieces are the Metal2 shapes of the plan above 50 um2, as the
 # Metal2 of the pins' via stacks is 0.4 um square. The channels' pieces
 # overlap the spine's, so a via counts for the first piece that holds it.
-test tile-plane-ties "no piece of the ground plane holds more than one via2 to vss" -body {
+# The vias in the spine are the shield lines' ties.
+test tile-plane-ties "no piece of the ground plane holds more than one via2 to a vss track" -body {
     set plan [cocap::tile::plan $sizes $floorplan $layout]
     set pieces {}
     set vias {}
@@ -134,7 +137,7 @@ test tile-plane-ties "no piece of the ground plane holds more than one via2 to v
         lassign $shape layer x0 y0 x1 y1
         if {$layer eq "metal2" && ($x1 - $x0) * ($y1 - $y0) > 50} {
             lappend pieces $shape
-        } elseif {$layer eq "via2"} {
+        } elseif {$layer eq "via2" && $x0 >= 0} {
             lappend vias $shape
         }
     }
@@ -151,8 +154,159 @@ test tile-plane-ties "no piece of the ground plane holds more than one via2 to v
             incr index
         }
     }
-    list [expr {[llength $pieces] > 10}] [expr {[tcl::mathop::+ {*}$counts] > 5}] [tcl::mathfunc::max {*}$counts]
+    list [expr {[llength $pieces] > 5}] [expr {[tcl::mathop::+ {*}$counts] > 5}] [tcl::mathfunc::max {*}$counts]
 } -result {1 1 1}
+
+test tile-tracks-skip "the quiet block starts after the places that it skips, and the others fill those first" -body {
+    lassign [cocap::tile::tracks {a {0 10} sense {20 30} b {5 50} c {6 60} d {7 70}} sense 2] count assigned
+    list $count [dict get $assigned sense] [dict get $assigned a] [dict get $assigned b] [dict get $assigned c] [dict get $assigned d]
+} -result {7 3 0 1 5 6}
+
+# QUIET NETS
+test tile-plan-unshielded "the committed floorplan leaves none of a quiet net's wiring over no vss Metal2" -body {
+    dict map {net length} [dict get [cocap::tile::plan $sizes $floorplan $layout] unshielded] {format %.2f $length}
+} -result {sense 0.00 reference_input 0.00 cr_half 0.00}
+
+# Below its channel, the Rf chain's input end lies at the far side of
+# its last segment, so the stub crosses the resistor body.
+test tile-unshielded-refused "a floorplan that leaves an input unshielded is refused and leaves no .mag" -body {
+    set path [floorplan_with rf_below {band below {leaves xsink_sense_*} above {chain xrf_p}} \
+        {band below {chain xrf_p} above {leaves xsink_sense_*}}]
+    set length [dict get [cocap::tile::plan $sizes $path $layout] unshielded sense]
+    list [expr {$length > 15}] {*}[tile_result -size $sizes -floorplan $path]
+} -match glob -result {1 1 {cocap::tile: the floorplan leaves * um of sense over no vss Metal2} 0}
+
+set cl {over {caps {{xcl[123]} 3} {{xcl[456]} 3} {{xcl[789]} 3} {{xcl1[01]} 2} {{xcl1[23]} 2}}}
+set cc {over {caps {xcc_p* 4} {xcc_m* 4}}}
+
+test tile-island-noisy "an island whose bottom plate is an output over an input's wiring is refused" -body {
+    set path [floorplan_with cc_over_pairs $cl $cc]
+    set path [floorplan_with cc_over_pairs_2 "above {leaves xloop_diode_*} $cc" "above {leaves xloop_diode_*} $cl" $path]
+    tile_result -size $sizes -floorplan $path
+} -match glob -result {1 {cocap::tile: island xcc_p*, whose bottom plate is outp, lies over * at (*)} 0}
+
+test tile-island-apart "islands of two rows that overlap are refused" -body {
+    set path [floorplan_with cl_higher $cl {}]
+    set path [floorplan_with cl_higher_2 {above {chain xrf_p}} "above {chain xrf_p} $cl" $path]
+    tile_result -size $sizes -floorplan $path
+} -match glob -result {1 {cocap::tile: islands xc* and xc* stand less than 1 um apart} 0}
+
+# A wire 10 um long and 0.3 um wide along x, whose centre line is 9.7 um
+test tile-unshielded-covered "a shield reaching the margin past both sides of a wire leaves nothing" -body {
+    cocap::tile::unshielded {metal3 0 -0.15 10 0.15} {{metal2 -1 -0.3 11 0.3}} {}
+} -result 0.0
+
+test tile-unshielded-narrow "a shield 0.01 um short of the margin on one side counts the whole wire" -body {
+    format %.2f [cocap::tile::unshielded {metal3 0 -0.15 10 0.15} {{metal2 -1 -0.29 11 0.3}} {}]
+} -result 9.70
+
+test tile-unshielded-gap "a gap of 0.02 um between two shields counts 0.02 um" -body {
+    format %.3f [cocap::tile::unshielded {metal3 0 -0.15 10 0.15} {{metal2 -1 -0.3 4.99 0.3} {metal2 5.01 -0.3 11 0.3}} {}]
+} -result 0.020
+
+test tile-unshielded-vertical "a vertical wire is measured along y" -body {
+    format %.3f [cocap::tile::unshielded {metal4 -0.15 0 0.15 10} {{metal2 -0.3 -1 0.3 6} {metal2 -0.3 6.5 0.3 11}} {}]
+} -result 0.500
+
+test tile-unshielded-pin "the metal space around the wire's own pin counts as covered, and no further" -body {
+    set pin {metal2 -0.5 -0.2 0.2 0.2}
+    list [format %.3f [cocap::tile::unshielded {metal3 0 -0.15 10 0.15} {{metal2 0.5 -0.3 11 0.3}} $pin]] \
+        [format %.3f [cocap::tile::unshielded {metal3 0 -0.15 10 0.15} {{metal2 0.51 -0.3 11 0.3}} $pin]]
+} -result {0.000 0.010}
+
+test tile-trim "a shield is cut at an obstacle on the side away from its anchor" -body {
+    set obstacle {{0.5 6 2 7}}
+    list [cocap::tile::trim {0 0 1 10} $obstacle bottom] [cocap::tile::trim {0 0 1 10} $obstacle top] \
+        [cocap::tile::trim {0 6.5 10 6.8} {{4 6 5 7}} left] [cocap::tile::trim {0 6.5 10 6.8} {{4 6 5 7}} right] \
+        [cocap::tile::trim {0 0 1 10} {{3 3 4 4}} bottom]
+} -result {{0 0 1 6} {0 7 1 10} {0 6.5 4 6.8} {5 6.5 10 6.8} {0 0 1 10}}
+
+# Two stubs from y = 0 up to a track at 5, whose strips reach 0.6 um
+# either side of them
+test tile-shields-fill "strips closer than the clearance are joined and others are not" -body {
+    set near [cocap::tile::shields {{sense 0 0 5 {} {}} {sense 1.4 0 5 {} {}}} {} {}]
+    set far [cocap::tile::shields {{sense 0 0 5 {} {}} {sense 1.55 0 5 {} {}}} {} {}]
+    list [llength $near] [lmap value [lindex $near end] {if {[string is double $value]} {format %.2f $value} {set value}}] [llength $far]
+} -result {3 {metal2 0.60 -0.60 0.80 5.60} 2}
+
+# OUTLINE
+# A stand-in block of two mirror units below a channel and an island of
+# two unit caps above it, counted by hand from the floorplan's rules.
+#   Row below: a gap of 0.52 * 5 + 0.6 = 3.2 um before each unit, whose
+#   outline is 19.18 um by 4.48 um, and 0.6 um after the last: 45.36 um.
+#   Row above: the landing's 3.7 um, then two units of 5.02 um and 0.5 um:
+#   14.24 um wide and 5.02 um high.
+#   Channel: tracks a, g and vss below, a and vss above, all crossing,
+#   1.8 + (3 + 2 - 1) * 0.52 = 3.88 um.
+#   Spine: no net runs in it, so it is the 1.28 um left of the rows.
+#   Width 1.28 + 45.36 + 1.0 = 47.64 um, height 4.48 + 3.88 + 5.02 = 13.38 um,
+#   area 637.4 um2.
+set stand_in_block {instances {{xm1 cocap_mirror {a a g vss vss}} {xm2 cocap_mirror {g g g vss vss}}
+    {xc1 cocap_cmim_unit {a vss}} {xc2 cocap_cmim_unit {a vss}}} ports {a vss}}
+set stand_in_size [file join $cases outline_size.tcl]
+set stand_in_floorplan [file join $cases outline_floorplan.tcl]
+
+test tile-outline-hand "the predicted outline of a stand-in block equals the hand count" -body {
+    set text [cocap::frontend::outline $stand_in_size $stand_in_floorplan $layout 0 $stand_in_block]
+    regexp {width +(\S+) um} $text -> width
+    regexp {height +(\S+) um} $text -> height
+    regexp {\narea +(\S+) um2} $text -> area
+    list $width $height $area [string match *warning* $text]
+} -result {47.6 13.4 637 0}
+
+test tile-outline-limit "the outline warns just past the area limit and not just inside it" -body {
+    set saved [dict get $cocap::frontend::target area]
+    set result {}
+    foreach limit {637.3e-12 637.5e-12} {
+        dict set cocap::frontend::target area $limit
+        lappend result [string match *warning* [cocap::frontend::outline $stand_in_size $stand_in_floorplan $layout 0 $stand_in_block]]
+    }
+    set result
+} -cleanup {
+    dict set cocap::frontend::target area $saved
+} -result {1 0}
+
+test tile-outline-unplaced "a floorplan that does not place the design gives no outline and says why" -body {
+    set path [file join $folder outline_short.tcl]
+    write_lines $path {{band below {leaves xm1} above {caps {xc* 1}}}}
+    set text [cocap::frontend::outline $stand_in_size $path $layout 0 $stand_in_block]
+    string match "*no outline, as the floorplan does not place this design: cocap::tile: the floorplan places no xm2*" $text
+} -result 1
+
+# COUPLING
+set coupling_case [file join $cases coupling_stand_in.spice]
+
+test tile-coupling-sums "couplings are summed over the pieces of each net, largest first, and a net's own capacitors are left out" -body {
+    dict map {net others} [cocap::tile::coupling $coupling_case {sense reference_input cr_half}] {
+        lmap entry $others {list [lindex $entry 0] [format %.2f [expr {[lindex $entry 1] * 1e15}]]}
+    }
+} -result {sense {{vss 5.00} {outp 3.00} {reference_input 0.25}} reference_input {{outp 0.50} {sense 0.25}} cr_half {{vss 1.00}}}
+
+test tile-coupling-order "the largest comes first whichever order the netlist gives" -body {
+    set path [file join $folder coupling_reversed.spice]
+    write_lines $path [lreverse [split [string trim [cocap::read_text $coupling_case]] \n]]
+    string equal [cocap::tile::coupling $path {sense reference_input cr_half}] \
+        [cocap::tile::coupling $coupling_case {sense reference_input cr_half}]
+} -result 1
+
+test tile-coupling-garbled "a capacitor line without its value fails with its line number" -body {
+    set path [file join $folder coupling_garbled.spice]
+    write_lines $path {{Cw0 sense outp 1f} {Cw1 sense outp}}
+    list [catch {cocap::tile::coupling $path sense} message] $message
+} -match glob -result {1 {cocap::tile: */coupling_garbled.spice:2 is not a capacitor of two nodes and a value: Cw1 sense outp}}
+
+test tile-coupling-value "a capacitor whose value is not a number fails" -body {
+    set path [file join $folder coupling_value.spice]
+    write_lines $path {{Cw0 sense outp 1x}}
+    list [catch {cocap::tile::coupling $path sense} message] $message
+} -match glob -result {1 {cocap::tile: */coupling_value.spice:1 has no capacitance in '1x'}}
+
+test tile-coupling-missing "a missing or empty netlist fails" -body {
+    set path [file join $folder coupling_empty.spice]
+    write_lines $path {{* nothing}}
+    list [catch {cocap::tile::coupling [file join $folder none.spice] sense} first] \
+        [catch {cocap::tile::coupling $path sense} second] $second
+} -match glob -result {1 1 {cocap::tile: */coupling_empty.spice holds no capacitor}}
 
 # BAD INPUT
 test tile-missing-size "a missing size.tcl fails and leaves no .mag" -body {
@@ -182,11 +336,11 @@ test tile-no-counts "a size.tcl without leaf counts fails" -body {
 } -match glob -result {1 {cocap::tile: */no_counts.tcl gives no leaf counts} 0}
 
 test tile-unplaced "an instance that no band places fails" -body {
-    tile_result -size $sizes -floorplan [floorplan_with unplaced {above {leaves xsource*}} {}]
-} -result {1 {cocap::tile: the floorplan places no xsource1, xsource2, xsource3, xsource4, xsource5 and 4 more} 0}
+    tile_result -size $sizes -floorplan [floorplan_with unplaced {above {leaves xdriver*}} {}]
+} -result {1 {cocap::tile: the floorplan places no xdriver_p1, xdriver_m1, xdriver_p2, xdriver_m2, xdriver_p3 and 3 more} 0}
 
 test tile-twice "an instance placed twice fails" -body {
-    tile_result -size $sizes -floorplan [floorplan_with twice {above {leaves xsource*}} {above {leaves xsource* xsource1}}]
+    tile_result -size $sizes -floorplan [floorplan_with twice {above {leaves xdriver*}} {above {leaves xdriver* xsource1}}]
 } -result {1 {cocap::tile: xsource1 is placed twice by the floorplan} 0}
 
 test tile-no-match "a pattern that matches nothing fails" -body {
@@ -194,11 +348,11 @@ test tile-no-match "a pattern that matches nothing fails" -body {
 } -result {1 {cocap::tile: the floorplan's 'xnothing*' matches no instance} 0}
 
 test tile-bad-row "a row of an unknown kind fails" -body {
-    tile_result -size $sizes -floorplan [floorplan_with bad_row {above {leaves xsource*}} {above {stack xsource*}}]
+    tile_result -size $sizes -floorplan [floorplan_with bad_row {above {leaves xdriver*}} {above {stack xdriver*}}]
 } -result {1 {cocap::tile: the floorplan has a row of 'stack', not leaves, chain or caps} 0}
 
 test tile-garbled-floorplan "a floorplan that does not read fails" -body {
-    tile_result -size $sizes -floorplan [floorplan_with garbled_floorplan {band below {leaves xinvert_*_p}} {band below {leaves xinvert_*_p}
+    tile_result -size $sizes -floorplan [floorplan_with garbled_floorplan {band below {leaves xsink_sense_*}} {band below {leaves xsink_sense_*}
 ring}]
 } -match glob -result {1 {cocap::tile: floorplan */garbled_floorplan.tcl does not read: invalid command name "ring"} 0}
 

@@ -39,6 +39,7 @@ namespace eval cocap::frontend {
         bits 5
         points 16
         charging_sides 4
+        area 5e-8
     }
 
     # CASES
@@ -193,9 +194,11 @@ proc cocap::frontend::size {args} {
         span    {F 0.75p}
         vdd     {V 3.3}
         ibudget {A 200u}
-        kit     {"" ihp-sg13g2}
-        tables  {"" ""}
-        out     {"" ""}
+        kit       {"" ihp-sg13g2}
+        tables    {"" ""}
+        out       {"" ""}
+        floorplan {"" ""}
+        layout    {"" ""}
     }]
     dict with options {}
     foreach {name value} [list cm $cm span $span vdd $vdd ibudget $ibudget] {
@@ -209,6 +212,12 @@ proc cocap::frontend::size {args} {
     }
     if {$out eq ""} {
         set out [file join $cocap::root build frontend]
+    }
+    if {$floorplan eq ""} {
+        set floorplan [file join $cocap::root layout floorplan.tcl]
+    }
+    if {$layout eq ""} {
+        set layout [file join $cocap::root layout]
     }
     cocap::table::use [file normalize $tables]
 
@@ -225,8 +234,47 @@ proc cocap::frontend::size {args} {
     set offset [cocap::offset::budget $design $predictions [baselines $cm]]
     set report [report $design $predictions $offset]
     write $out $design $predictions $report $offset
+
+    # Outline
+    # The tiler plans the block from the size.tcl just written, so the
+    # outline is the one that cocap::tile draws.
+    append report \n[outline [file join $out size.tcl] $floorplan $layout [dict get $design values leaf_area]]
+    cocap::write_files $out [list report.txt $report\n]
     puts $report
     return $design
+}
+
+proc cocap::frontend::outline {size floorplan layout leaf_area {block {}}} {
+    variable target
+    set lines [list OUTLINE]
+    if {[catch {cocap::tile::plan $size $floorplan $layout $block} plan]} {
+        lappend lines "no outline, as the floorplan does not place this design: $plan"
+        return [join $lines \n]
+    }
+    lassign [dict get $plan outline] x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    set area [expr {$width * $height}]
+    lappend lines [format "%-26s %-12s %s" Quantity Value Source]
+    lappend lines [format "%-26s %-12s %s" width "[format %.1f $width] um" "the floorplan's rows and the spine"]
+    lappend lines [format "%-26s %-12s %s" height "[format %.1f $height] um" "the floorplan's rows, channels and islands"]
+    lappend lines [format "%-26s %-12s %s" area "[format %.0f $area] um2" "bounding box of the tiled block"]
+    lappend lines [format "%-26s %-12s %s" "leaf area" "[format %.0f [expr {1e12 * $leaf_area}]] um2" "the leaves alone"]
+    set index 0
+    foreach span [dict get $plan bands] {
+        lassign $span bottom top
+        incr index
+        lappend lines [format "%-26s %-12s %s" "band $index" "[format %.1f [expr {$top - $bottom}]] um" \
+            "[format %.0f [expr {($top - $bottom) * $width}]] um2 of the block's width"]
+    }
+    dict for {net length} [dict get $plan unshielded] {
+        lappend lines [format "%-26s %-12s %s" "$net unshielded" "[format %.1f $length] um" "its wiring over no vss Metal2"]
+    }
+    set limit [expr {1e12 * [dict get $target area]}]
+    if {$area > $limit} {
+        lappend lines "warning: the predicted area of [format %.0f $area] um2 passes the specification's [format %.0f $limit] um2"
+    }
+    join $lines \n
 }
 
 proc cocap::frontend::design {cm span vdd ibudget {choice {}}} {

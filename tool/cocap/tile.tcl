@@ -1,9 +1,9 @@
 namespace eval cocap::tile {
-    # Wires, stubs and tracks are 0.3 um wide on a 0.6 um pitch, which keeps
-    # every via pad of 0.3 um clear of its neighbours by more than the
+    # Wires, stubs and tracks are 0.3 um wide on a 0.52 um pitch, which
+    # keeps every via pad of 0.3 um 0.22 um from its neighbours, past the
     # 0.21 um metal space.
     variable wire 0.3
-    variable pitch 0.6
+    variable pitch 0.52
     variable grid 0.005
 
     # Metal2 ground plane keeps this far from any leaf, past the 0.6 um
@@ -19,7 +19,30 @@ namespace eval cocap::tile {
     variable island_gap 4.4
     variable plate_inset 0.8
 
+    # The landing's TopMetal1 is 2 um wide, past the 1.64 um that TopMetal1
+    # needs
+    variable landing_width 2.0
+
     variable via_layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6}
+
+    # Quiet nets
+    # The two OTA inputs and the floating middle of Cr0's half unit, which
+    # couples into the reference input. They keep empty places beside their
+    # tracks and stubs, vss shield lines beside their trunks, and run over
+    # vss Metal2 along their whole length.
+    variable quiet {sense reference_input cr_half}
+
+    # A shield reaches this far past each side of the wire above it, and
+    # keeps this far from Metal2 of any other net
+    variable shield_margin 0.15
+    variable shield_clearance 0.3
+
+    # Capacitor islands laid over a row stand this far into the channel
+    # below it, so that their bottom plate's via and their landing lie over
+    # the channel's ground plane. Where a top plate is a quiet net, the
+    # whole TopMetal1 landing lies over the plane.
+    variable overhang 3.3
+    variable quiet_overhang 3.65
 }
 
 # TILE A BLOCK
@@ -44,6 +67,21 @@ proc cocap::tile {block args} {
     # A failed run leaves no layout, so the old one goes first
     file delete -force $out
     set plan [tile::plan $size $floorplan $layout]
+
+    # Quiet nets
+    # The plan's rule is that the inputs run over the vss shield along their
+    # whole length, so a floorplan that leaves any of a quiet net's wiring
+    # over no vss Metal2 is refused.
+    set open {}
+    dict for {net length} [dict get $plan unshielded] {
+        puts "tile: [format %.2f $length] um of $net over no vss Metal2"
+        if {$length > 0.005} {
+            lappend open "[format %.2f $length] um of $net"
+        }
+    }
+    if {[llength $open]} {
+        error "cocap::tile: the floorplan leaves [join $open { and }] over no vss Metal2" {} {COCAP TILE}
+    }
     if {[info commands ::magic::box] eq ""} {
         error "cocap::tile: run inside Magic, as the layout is drawn there" {} {COCAP MAGIC}
     }
@@ -84,6 +122,7 @@ proc cocap::tile::read_leaf {path} {
     set layer ""
     set box {}
     set pins [dict create]
+    set metal2 {}
     set label {}
     foreach line [split [cocap::read_text $path] \n] {
         if {[regexp {^magscale (\d+) (\d+)} $line -> up down]} {
@@ -92,6 +131,9 @@ proc cocap::tile::read_leaf {path} {
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
             if {$layer ne "checkpaint"} {
                 set box [merge $box [list $x0 $y0 $x1 $y1]]
+            }
+            if {$layer eq "metal2"} {
+                lappend metal2 [scale [list $x0 $y0 $x1 $y1] $unit]
             }
         } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> metal x0 y0 x1 y1 name]} {
             set label [list $name $metal $x0 $y0 $x1 $y1]
@@ -104,7 +146,7 @@ proc cocap::tile::read_leaf {path} {
     if {$box eq "" || [dict size $pins] == 0} {
         error "cocap::tile: $path holds no drawn leaf with ports" {} {COCAP TILE}
     }
-    return [dict create outline [scale $box $unit] pins $pins]
+    return [dict create outline [scale $box $unit] pins $pins metal2 $metal2]
 }
 
 proc cocap::tile::scale {box unit} {
@@ -158,9 +200,15 @@ proc cocap::tile::read_floorplan {path} {
 # PLAN
 # Places every instance of the tool's connectivity by the floorplan and
 # routes every net. The result is a list of uses, paints and labels in um.
-proc cocap::tile::plan {size_path floorplan_path layout} {
+proc cocap::tile::plan {size_path floorplan_path layout {block {}}} {
     lassign [read_sizes $size_path] sizes counts
-    set instances [cocap::frontend::instances $sizes]
+    if {$block eq ""} {
+        set instances [cocap::frontend::instances $sizes]
+        set ports $cocap::frontend::ports
+    } else {
+        set instances [dict get $block instances]
+        set ports [dict get $block ports]
+    }
 
     # Counts
     # Every leaf that size.tcl names must exist, and the connectivity must
@@ -188,7 +236,7 @@ proc cocap::tile::plan {size_path floorplan_path layout} {
     lassign [read_floorplan $floorplan_path] escapes bands
     variable state
     set state [dict create leaves $leaves instances [dict create] escapes [dict create] \
-        shapes {} uses {} stubs {} rows {}]
+        shapes {} uses {} stubs {} rows {} ports $ports]
     foreach instance $instances {
         lassign $instance name leaf pins
         set ports [dict keys [dict get $leaves $leaf pins]]
@@ -209,7 +257,7 @@ proc cocap::tile::plan {size_path floorplan_path layout} {
     route
     return [dict create uses [dict get $state uses] shapes [dict get $state shapes] \
         labels [dict get $state labels] outline [dict get $state outline] counts $counts \
-        unshielded [dict get $state unshielded]]
+        unshielded [dict get $state unshielded] bands [dict get $state band_spans]]
 }
 
 # SHAPES
@@ -310,13 +358,13 @@ proc cocap::tile::leaf {name} {
 # the lower left corner of its outline and its orientation. Its terminals are the points where
 # a net leaves it on a vertical Metal4 stub towards the channel, each a
 # net, an x, a y and the shapes that bring the pin to that point.
-proc cocap::tile::row {spec toward} {
+proc cocap::tile::row {spec toward {avoid {}}} {
     set kind [lindex $spec 0]
     set parts [lrange $spec 1 end]
     switch -- $kind {
-        leaves { set row [leaves_row $parts $toward] }
-        chain { set row [chain_row $parts $toward] }
-        caps { set row [caps_row $parts $toward] }
+        leaves { set row [dict merge [leaves_row $parts $toward] {islands {}}] }
+        chain { set row [dict merge [chain_row $parts $toward] {islands {}}] }
+        caps { set row [caps_row $parts $toward $avoid] }
         default {
             error "cocap::tile: the floorplan has a row of '$kind', not leaves, chain or caps" {} {COCAP TILE}
         }
@@ -344,6 +392,7 @@ proc cocap::tile::escape {leaf port} {
 # Leaves side by side, with the stubs of their pins in the gaps between
 proc cocap::tile::leaves_row {patterns toward} {
     variable pitch
+    variable quiet
     set names {}
     foreach pattern $patterns {
         lappend names {*}[take $pattern]
@@ -357,13 +406,28 @@ proc cocap::tile::leaves_row {patterns toward} {
     foreach name $names {
         set leaf [dict get [instance $name] leaf]
         lassign [dict get [leaf $leaf] outline] left bottom right top
+        # A quiet net's stub leaves the place next to the leaf empty, so
+        # that its shield keeps clear of the leaf's Metal2, and it comes
+        # before the other stubs on its side.
         set escapes {}
+        set others {}
         set count [dict create left 0 right 0]
+        set shifted [dict create left 0 right 0]
         foreach port [dict keys [dict get [leaf $leaf] pins]] {
             set spec [escape $leaf $port]
-            dict incr count [dict get $spec side]
-            lappend escapes $port $spec
+            set side [dict get $spec side]
+            dict incr count $side
+            if {[dict get [instance $name] nets $port] in $quiet} {
+                lappend escapes $port $spec
+                if {![dict get $shifted $side]} {
+                    dict set shifted $side 1
+                    dict incr count $side
+                }
+            } else {
+                lappend others $port $spec
+            }
         }
+        lappend escapes {*}$others
         set gap [expr {max($minimum_gap, $pitch * ($waiting + [dict get $count left]) + 0.6)}]
         set x [expr {$cursor + $gap}]
         set origin_x [snap [expr {$x - $left}]]
@@ -372,7 +436,7 @@ proc cocap::tile::leaves_row {patterns toward} {
         set height [expr {max($height, $top - $bottom)}]
 
         # Stubs fill the gap outwards from the leaf's edge
-        set placed [dict create left 0 right 0]
+        set placed $shifted
         foreach {port spec} $escapes {
             set net [dict get [instance $name] nets $port]
             set side [dict get $spec side]
@@ -393,7 +457,10 @@ proc cocap::tile::leaves_row {patterns toward} {
                 lappend wires [segment metal3 $ax $ay $bx $by]
             }
             lappend wires {*}[vias metal3 metal4 $stub [lindex $points end]]
-            lappend terminals [list $net [snap $stub] [snap [lindex $points end]] $wires]
+            lassign [dict get [leaf $leaf] pins $port] - x0 y0 x1 y1
+            set pin [rect [dict get $spec metal] [expr {$x0 + $origin_x}] [expr {$y0 + $origin_y}] \
+                [expr {$x1 + $origin_x}] [expr {$y1 + $origin_y}]]
+            lappend terminals [list $net [snap $stub] [snap [lindex $points end]] $wires $pin]
         }
         set cursor [expr {$origin_x + $right}]
         set waiting [dict get $count right]
@@ -449,7 +516,8 @@ proc cocap::tile::chain_row {patterns toward} {
         set bar_y [expr {($vy0 + $vy1) / 2.0}]
         lappend shapes [rect metal1 [expr {$start + $vx0}] [expr {$bar_y - 0.15}] [expr {$end - $vx0}] [expr {$bar_y + 0.15}]]
         set vss_x [expr {$start + ($vx0 + $vx1) / 2.0}]
-        lappend terminals [list [dict get [instance $first] nets vss] [snap $vss_x] [snap $bar_y] [vias metal1 metal4 $vss_x $bar_y]]
+        lappend terminals [list [dict get [instance $first] nets vss] [snap $vss_x] [snap $bar_y] [vias metal1 metal4 $vss_x $bar_y] \
+            [square metal1 $vss_x $bar_y 0.4]]
 
         # Ends
         set last [expr {[llength $names] - 1}]
@@ -457,7 +525,8 @@ proc cocap::tile::chain_row {patterns toward} {
             lassign [pin $leaf $port [expr {$start + $index * $width}] [expr {$index % 2}] $top] metal x0 y0 x1 y1
             set x [expr {($x0 + $x1) / 2.0}]
             set y [expr {($y0 + $y1) / 2.0}]
-            lappend terminals [list [dict get [instance $name] nets $port] [snap $x] [snap $y] [vias $metal metal4 $x $y]]
+            lappend terminals [list [dict get [instance $name] nets $port] [snap $x] [snap $y] [vias $metal metal4 $x $y] \
+                [rect $metal $x0 $y0 $x1 $y1]]
         }
         set cursor [expr {$end + 2.0}]
     }
@@ -479,14 +548,17 @@ proc cocap::tile::pin {leaf port x flipped top} {
 # their Metal5 bottom plate, and one TopMetal1 plate joins their tops.
 # The bottom plate leaves on the margin that faces the channel, the top
 # plate through its landing on the channel side.
-proc cocap::tile::caps_row {islands toward} {
+proc cocap::tile::caps_row {islands toward {avoid {}}} {
     variable landing
     variable island_gap
     variable plate_inset
+    variable landing_width
+    variable pitch
     set cursor [expr {$landing + 0.5}]
     set uses {}
     set shapes {}
     set terminals {}
+    set placed {}
     set height 0
     foreach island $islands {
         lassign $island patterns rows
@@ -508,6 +580,28 @@ proc cocap::tile::caps_row {islands toward} {
         lassign [dict get [leaf $leaf] outline] left bottom right top
         set size [expr {$right - $left}]
         set columns [expr {([llength $names] + $rows - 1) / $rows}]
+
+        # Over a row, the landing's and the bottom plate's stubs keep a
+        # pitch from the row's own stubs. The island moves right until its
+        # landing and some place along its margin are both clear, and the
+        # bottom plate's via takes that place.
+        set island_width [expr {$columns * $size}]
+        for {set tries 0} {$tries < 200} {incr tries} {
+            set plate_x ""
+            if {[clear [expr {$cursor - $landing + 0.9}] $avoid]} {
+                for {set x [expr {$cursor + 0.5}]} {$x <= $cursor + $island_width - 0.5} {set x [expr {$x + $pitch / 2.0}]} {
+                    if {[clear $x $avoid]} {
+                        set plate_x $x
+                        break
+                    }
+                }
+            }
+            if {$plate_x ne ""} break
+            set cursor [expr {$cursor + $pitch}]
+        }
+        if {$plate_x eq ""} {
+            error "cocap::tile: island $pattern finds no place clear of the row's stubs" {} {COCAP TILE}
+        }
         set index 0
         foreach name $names {
             set column [expr {$index % $columns}]
@@ -527,24 +621,36 @@ proc cocap::tile::caps_row {islands toward} {
         set plate_top [expr {$island_height - $plate_inset}]
         lappend shapes [rect metal6 [expr {$cursor + $plate_inset}] $plate_inset [expr {$cursor + $island_width - $plate_inset}] $plate_top]
         if {$toward eq "down"} {
-            set band [list $plate_inset [expr {$plate_inset + 3.42}]]
+            set band [list $plate_inset [expr {$plate_inset + $landing_width}]]
         } else {
-            set band [list [expr {$plate_top - 3.42}] $plate_top]
+            set band [list [expr {$plate_top - $landing_width}] $plate_top]
         }
-        lappend shapes [rect metal6 [expr {$cursor - $landing}] [lindex $band 0] [expr {$cursor + $plate_inset}] [lindex $band 1]]
         set land_x [expr {$cursor - $landing + 0.9}]
         set land_y [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
-        lappend shapes [square metal5 $land_x $land_y 1.2] [square via5 $land_x $land_y 0.62]
-        lappend terminals [list $top_net [snap $land_x] [snap $land_y] [vias metal4 metal5 $land_x $land_y]]
+        set wires [list [rect metal6 [expr {$cursor - $landing}] [lindex $band 0] [expr {$cursor + $plate_inset}] [lindex $band 1]] \
+            [square metal5 $land_x $land_y 1.2] [square via5 $land_x $land_y 0.62] {*}[vias metal4 metal5 $land_x $land_y]]
+        lappend terminals [list $top_net [snap $land_x] [snap $land_y] $wires [square metal5 $land_x $land_y 1.2]]
+        lappend placed [list [rect island [expr {$cursor - $landing}] 0 [expr {$cursor + $island_width}] $island_height] \
+            $bottom_net $top_net $pattern [rect island $cursor 0 [expr {$cursor + $island_width}] $island_height]]
 
         # Bottom plate on the margin of the unit that faces the channel
-        set plate_x [expr {$cursor + $size / 2.0}]
         set plate_y [expr {$toward eq "down" ? 0.3 : $island_height - 0.3}]
-        lappend terminals [list $bottom_net [snap $plate_x] [snap $plate_y] [vias metal4 metal5 $plate_x $plate_y]]
+        lappend terminals [list $bottom_net [snap $plate_x] [snap $plate_y] [vias metal4 metal5 $plate_x $plate_y] \
+            [square metal5 $plate_x $plate_y 0.4]]
         set cursor [expr {$cursor + $island_width + $island_gap}]
     }
     dict create uses $uses shapes $shapes terminals $terminals height $height \
-        width [expr {$cursor - $island_gap + 0.5}]
+        width [expr {$cursor - $island_gap + 0.5}] islands $placed
+}
+
+proc cocap::tile::clear {x avoid} {
+    variable pitch
+    foreach other $avoid {
+        if {abs($x - $other) < $pitch - 1e-6} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # BANDS
@@ -553,17 +659,42 @@ proc cocap::tile::caps_row {islands toward} {
 # the upper row fall into it, each onto its own group of tracks.
 proc cocap::tile::place {bands} {
     variable state
+    variable overhang
+    variable quiet_overhang
+    variable quiet
     set placed {}
     foreach spec $bands {
         if {[llength $spec] % 2 || [llength $spec] == 0} {
             error "cocap::tile: a band is 'below ROW above ROW', not '$spec'" {} {COCAP TILE}
         }
-        set band [dict create below {} above {}]
+        set band [dict create below {} above {} over {}]
         foreach {where row} $spec {
-            if {$where ni {below above}} {
-                error "cocap::tile: a band has rows below and above, not '$where'" {} {COCAP TILE}
+            if {$where ni {below above over}} {
+                error "cocap::tile: a band has rows below, above and over, not '$where'" {} {COCAP TILE}
             }
-            dict set band $where [row $row [expr {$where eq "below" ? "up" : "down"}]]
+        }
+        foreach where {below above over} {
+            if {![dict exists $spec $where]} continue
+            set row [dict get $spec $where]
+            if {$where eq "over"} {
+                if {[lindex $row 0] ne "caps"} {
+                    error "cocap::tile: only capacitor islands lie over a row, not '[lindex $row 0]'" {} {COCAP TILE}
+                }
+                set avoid {}
+                if {[dict get $band above] ne ""} {
+                    set avoid [lmap terminal [dict get $band above terminals] {lindex $terminal 1}]
+                }
+                set over [row $row down $avoid]
+                dict set over overhang $overhang
+                foreach island [dict get $over islands] {
+                    if {[lindex $island 2] in $quiet} {
+                        dict set over overhang $quiet_overhang
+                    }
+                }
+                dict set band over $over
+            } else {
+                dict set band $where [row $row [expr {$where eq "below" ? "up" : "down"}]]
+            }
         }
         lappend placed $band
     }
@@ -582,19 +713,24 @@ proc cocap::tile::place {bands} {
 # TRACKS
 # Left-edge packing: nets sorted by their left end share a track while
 # they keep 1.2 um apart. Each quiet net takes a track of its own with an
-# empty track on either side, ahead of the others.
-proc cocap::tile::tracks {spans {quiet {}}} {
+# empty track on either side. The quiet block starts at place SKIP, and
+# the other nets fill the places before it first.
+proc cocap::tile::tracks {spans {quiet {}} {skip 0}} {
     set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0] [lindex $span 1]}]]
-    set ends {}
     set assigned [dict create]
-    set first 0
+    set block 0
     foreach entry $order {
         lassign $entry net
         if {$net in $quiet} {
-            dict set assigned $net [expr {$first + 1}]
-            incr first 3
+            dict set assigned $net [expr {$skip + $block + 1}]
+            incr block 3
         }
     }
+    if {$block == 0} {
+        set skip 0
+    }
+    set ends {}
+    set count [expr {$block ? $skip + $block : 0}]
     foreach entry $order {
         lassign $entry net low high
         if {$net in $quiet} continue
@@ -607,9 +743,11 @@ proc cocap::tile::tracks {spans {quiet {}}} {
         } else {
             lset ends $track $high
         }
-        dict set assigned $net [expr {$first + $track}]
+        set place [expr {$track < $skip ? $track : $track + $block}]
+        dict set assigned $net $place
+        set count [expr {max($count, $place + 1)}]
     }
-    list [expr {$first + [llength $ends]}] $assigned
+    list $count $assigned
 }
 
 proc cocap::tile::route {} {
@@ -617,21 +755,15 @@ proc cocap::tile::route {} {
     variable wire
     variable pitch
     variable plane_margin
-    set ports $cocap::frontend::ports
+    variable quiet
+    set ports [dict get $state ports]
     set bands [dict get $state bands]
 
-    # Quiet nets keep two empty trunk places and one empty track on either
-    # side, so that no other net runs beside them. These are the two OTA
-    # inputs and the floating middle of Cr0's half unit, which couples into
-    # the reference input. Beside the MSB's track it made the bank's carry
-    # from 15 to 16 1.24 LSB on the extracted block at mos_tt.
-    set quiet {sense reference_input cr_half}
-
-    # Nets that leave their group of tracks run through a trunk in the
-    # spine left of the rows. Every port has one, for its label.
+    # Nets that leave their group of tracks run through a trunk, and so
+    # does every port, for its label
     set groups [dict create]
     foreach band $bands {
-        foreach where {above below} {
+        foreach where {above below over} {
             set row [dict get $band $where]
             if {$row eq ""} continue
             foreach net [lsort -unique [lmap terminal [dict get $row terminals] {lindex $terminal 0}]] {
@@ -650,14 +782,102 @@ proc cocap::tile::route {} {
             lappend global $net
         }
     }
-    set trunk [dict create]
+
+    # TRUNKS
+    # A net that reaches the rows of bands FIRST to LAST runs on a Metal4
+    # trunk over the leaves there, at the place nearest the middle of its
+    # terminals that keeps a pitch from every stub of those bands, from
+    # every leaf with a quiet pin and from every other trunk. Quiet nets,
+    # and nets that find no such place, run in the spine left of the rows.
+    set reach [dict create]
+    set forbidden {}
+    set width 0
     set index 0
-    foreach net $global {
-        if {$net in $quiet} {
-            incr index 2
+    foreach band $bands {
+        set ranges {}
+        foreach where {below above over} {
+            set row [dict get $band $where]
+            if {$row eq ""} continue
+            set width [expr {max($width, [dict get $row width])}]
+            foreach terminal [dict get $row terminals] {
+                lassign $terminal net x
+                lappend ranges [list [expr {$x - $pitch}] [expr {$x + $pitch}]]
+                if {[dict exists $reach $net]} {
+                    lassign [dict get $reach $net] first last xs
+                    dict set reach $net [list $first $index [lappend xs $x]]
+                } else {
+                    dict set reach $net [list $index $index [list $x]]
+                }
+            }
+            foreach use [dict get $row uses] {
+                lassign $use leaf name x
+                if {[llength [lmap net [dict values [dict get [instance $name] nets]] {expr {$net in $quiet ? $net : [continue]}}]]} {
+                    lassign [dict get [leaf $leaf] outline] left bottom right top
+                    lappend ranges [list [expr {$x - $pitch}] [expr {$x + $right - $left + $pitch}]]
+                }
+            }
         }
-        dict set trunk $net [snap [expr {-1.2 - $index * $pitch}]]
-        incr index [expr {$net in $quiet ? 3 : 1}]
+        lappend forbidden $ranges
+        incr index
+    }
+    set trunk [dict create]
+    set inner {}
+    set spine {}
+    set order [lsort -integer -decreasing -index 1 [lmap net $global {
+        lassign [dict get $reach $net] first last
+        list $net [expr {$last - $first}]
+    }]]
+    foreach entry $order {
+        set net [lindex $entry 0]
+        lassign [dict get $reach $net] first last xs
+        set place ""
+        if {$net ni $quiet} {
+            set xs [lsort -real $xs]
+            set middle [lindex $xs [expr {[llength $xs] / 2}]]
+            for {set step 0} {$step < 2 * $width / $pitch} {incr step} {
+                set x [snap [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $pitch / 2.0}]]
+                if {$x < 1.0 || $x > $width - 1.0} continue
+                if {[trunk_free $x $first $last $forbidden $inner]} {
+                    set place $x
+                    break
+                }
+            }
+        }
+        if {$place eq ""} {
+            lappend spine $net
+        } else {
+            dict set trunk $net $place
+            lappend inner [list $place $first $last]
+        }
+    }
+    # The quiet trunks stand next to the rows, each two places from a vss
+    # shield line on either side, and the others beyond them. With empty
+    # places alone, the sense trunk ran 1.56 um from rst over the spine's
+    # whole height, 9.6 fF in the extraction. The empty place between a
+    # trunk and its shield keeps the shield from adding much to the
+    # input's own capacitance.
+    set index 0
+    set shield_lines {}
+    foreach net [list {*}[lmap net $spine {expr {$net in $quiet ? $net : [continue]}}] \
+                     {*}[lmap net $spine {expr {$net in $quiet ? [continue] : $net}}]] {
+        if {$net in $quiet} {
+            if {$index == 0} {
+                lappend shield_lines [snap [expr {-1.2 - $index * $pitch}]]
+                incr index 2
+            }
+            dict set trunk $net [snap [expr {-1.2 - $index * $pitch}]]
+            lappend shield_lines [snap [expr {-1.2 - ($index + 2) * $pitch}]]
+            incr index 4
+            set beside_shield 1
+        } else {
+            # Other trunks may stand next to the last shield line
+            if {[info exists beside_shield]} {
+                incr index -1
+                unset beside_shield
+            }
+            dict set trunk $net [snap [expr {-1.2 - $index * $pitch}]]
+            incr index
+        }
     }
     incr index -1
     set spine_left [expr {-1.2 - $index * $pitch - 0.6}]
@@ -666,81 +886,130 @@ proc cocap::tile::route {} {
     set uses {}
     set trunk_ys [dict create]
     set vss_tracks {}
-    set unshielded [dict create]
     set planes {}
-    set width 0
+    set islands {}
+    set quiet_wires {}
+    set quiet_stubs {}
+    set row_spans {}
+    set band_spans {}
+    set cover 0.0
     set y 0.0
     foreach band $bands {
-        # Track groups of the upper and the lower row
+        # Track groups
+        # The upper group serves the row above the channel and the islands
+        # over it, from the channel's top down. The lower group serves the
+        # row below, from the channel's bottom up, so that a quiet net's
+        # track lies next to its row and its stub crosses no other track.
         set group_tracks [dict create]
         set counts {}
-        foreach where {above below} {
-            set row [dict get $band $where]
+        foreach group {upper lower} {
             set spans {}
-            if {$row ne ""} {
-                set width [expr {max($width, [dict get $row width])}]
+            foreach where [expr {$group eq "upper" ? {above over} : {below}}] {
+                set row [dict get $band $where]
+                if {$row eq ""} continue
                 foreach terminal [dict get $row terminals] {
                     lassign $terminal net x
-                    set low [expr {[dict exists $trunk $net] ? min($x, [dict get $trunk $net]) : $x}]
+                    set low $x
+                    set high $x
+                    if {[dict exists $trunk $net]} {
+                        set low [expr {min($x, [dict get $trunk $net])}]
+                        set high [expr {max($x, [dict get $trunk $net])}]
+                    }
                     if {[dict exists $spans $net]} {
                         lassign [dict get $spans $net] old_low old_high
-                        dict set spans $net [list [expr {min($old_low, $low)}] [expr {max($old_high, $x)}]]
+                        dict set spans $net [list [expr {min($old_low, $low)}] [expr {max($old_high, $high)}]]
                     } else {
-                        dict set spans $net [list $low $x]
+                        dict set spans $net [list $low $high]
                     }
                 }
             }
-            lassign [tracks $spans $quiet] count assigned
-            dict set group_tracks $where [list $assigned $spans]
+            set skip 0
+            if {$group eq "upper" && [dict get $band over] ne ""} {
+                set skip [expr {int(ceil(([dict get $band over overhang] - 0.75) / $pitch))}]
+            }
+            lassign [tracks $spans $quiet $skip] count assigned
+            dict set group_tracks $group [list $assigned $spans]
             lappend counts $count
         }
         lassign $counts upper lower
+
+        # The islands over the row above stand in the upper group, which
+        # then reaches below their bottom edge.
+        set over [dict get $band over]
+        set overhang 0
+        if {$over ne ""} {
+            set overhang [dict get $over overhang]
+            set upper [expr {max($upper, int(ceil(($overhang + 0.3) / $pitch)))}]
+        }
         set channel [expr {1.8 + max(0, $upper + $lower - 1) * $pitch}]
 
         set below [dict get $band below]
         set channel_bottom [expr {$y + ($below eq "" ? 0 : [dict get $below height])}]
         set channel_top [expr {$channel_bottom + $channel}]
-        set rows [dict create below $y above $channel_top]
-        set offsets [dict create above 0 below $upper]
+        set rows [dict create below $y above $channel_top over [expr {$channel_top - $overhang}]]
+        if {$over ne ""} {
+            set cover [expr {$channel_top - $overhang + [dict get $over height]}]
+        }
+        set track_y [dict create upper [dict create] lower [dict create]]
+        dict for {net track} [lindex [dict get $group_tracks upper] 0] {
+            dict set track_y upper $net [snap [expr {$channel_top - 0.9 - $track * $pitch}]]
+        }
+        dict for {net track} [lindex [dict get $group_tracks lower] 0] {
+            dict set track_y lower $net [snap [expr {$channel_bottom + 0.9 + $track * $pitch}]]
+        }
 
-        foreach where {above below} {
+        foreach where {below above over} {
             set row [dict get $band $where]
             if {$row eq ""} continue
+            set group [expr {$where eq "below" ? "lower" : "upper"}]
             set row_y [dict get $rows $where]
+            if {$where ne "over"} {
+                lappend row_spans [list $row_y [expr {$row_y + [dict get $row height]}]]
+            }
             foreach use [dict get $row uses] {
                 lassign $use leaf name x use_y orientation
                 lappend uses [list $leaf $name $x [snap [expr {$use_y + $row_y}]] $orientation]
             }
             lappend shapes {*}[shift [dict get $row shapes] 0 $row_y]
-            lassign [dict get $group_tracks $where] assigned spans
-            set track_y [dict create]
-            dict for {net track} $assigned {
-                dict set track_y $net [snap [expr {$channel_top - 0.9 - ($track + [dict get $offsets $where]) * $pitch}]]
+            foreach island [dict get $row islands] {
+                lassign $island box bottom_net top_net pattern plate
+                lappend islands [list {*}[shift [list $box] 0 $row_y] $bottom_net $top_net $pattern {*}[shift [list $plate] 0 $row_y]]
             }
-            set plane_edge [expr {$where eq "above" ? $channel_top - $plane_margin : $channel_bottom + $plane_margin}]
             foreach terminal [dict get $row terminals] {
-                lassign $terminal net x terminal_y wires
+                lassign $terminal net x terminal_y wires pin
                 set terminal_y [expr {$terminal_y + $row_y}]
-                lappend shapes {*}[shift $wires 0 $row_y]
-                set ty [dict get $track_y $net]
-                lappend shapes [segment metal4 $x $terminal_y $x $ty] [square via3 $x $ty]
-
-                # Unshielded length
-                # The stub up to the plane's edge and the Metal3 of the
-                # escape lie over no plane.
-                set length [expr {abs($terminal_y - $plane_edge)}]
-                foreach shape $wires {
-                    lassign $shape layer x0 y0 x1 y1
-                    if {$layer eq "metal3"} {
-                        set length [expr {$length + max($x1 - $x0, $y1 - $y0) - $wire}]
+                set wires [shift $wires 0 $row_y]
+                lappend shapes {*}$wires
+                set ty [dict get $track_y $group $net]
+                # A stub on its own track's height is drawn 0.3 um long, past
+                # the 0.144 um2 that Metal4 needs
+                set end $ty
+                if {abs($ty - $terminal_y) < 0.3} {
+                    set end [expr {$terminal_y + ($ty < $terminal_y ? -0.3 : 0.3)}]
+                }
+                set stub [segment metal4 $x $terminal_y $x $end]
+                lappend shapes $stub [square via3 $x $ty]
+                if {$net in $quiet} {
+                    set pin [lindex [shift [list $pin] 0 $row_y] 0]
+                    lappend quiet_stubs [list $net $x $terminal_y $ty $wires $pin]
+                    foreach shape [list {*}$wires $stub] {
+                        if {[lindex $shape 0] in {metal3 metal4 metal6}} {
+                            lappend quiet_wires [list $net $shape $pin]
+                        }
                     }
                 }
-                dict set unshielded $net [expr {([dict exists $unshielded $net] ? [dict get $unshielded $net] : 0) + $length}]
             }
+        }
+        foreach group {upper lower} {
+            lassign [dict get $group_tracks $group] assigned spans
             dict for {net span} $spans {
-                set ty [dict get $track_y $net]
+                set ty [dict get $track_y $group $net]
                 lassign $span low high
-                lappend shapes [segment metal3 $low $ty $high $ty]
+                set track [segment metal3 $low $ty $high $ty]
+                lappend shapes $track
+                if {$net in $quiet} {
+                    lappend quiet_wires [list $net $track {}]
+                }
                 if {[dict exists $trunk $net]} {
                     set tx [dict get $trunk $net]
                     lappend shapes [square via3 $tx $ty]
@@ -756,9 +1025,11 @@ proc cocap::tile::route {} {
         lappend planes {*}[plane $spine_left [expr {$channel_bottom + $plane_margin}] \
             [expr {$width + 1.0}] [expr {$channel_top - $plane_margin}] y]
         set above [dict get $band above]
-        set y [expr {$channel_top + ($above eq "" ? 0 : [dict get $above height]) + 2.0}]
+        set band_top [expr {$channel_top + ($above eq "" ? 0 : [dict get $above height])}]
+        lappend band_spans [list $y $band_top]
+        set y [expr {$band_top + 2.0}]
     }
-    set top [expr {$y - 2.0}]
+    set top [expr {max($y - 2.0, $cover)}]
 
     # Spine
     # Each port is labelled at the upper end of its trunk, and the Metal2
@@ -767,14 +1038,40 @@ proc cocap::tile::route {} {
     foreach net $global {
         set tx [dict get $trunk $net]
         set ys [lsort -real [dict get $trunk_ys $net]]
-        set high [expr {$net in $ports ? max([lindex $ys end], [lindex $ys 0] + 1.0) : [lindex $ys end]}]
-        lappend shapes [segment metal4 $tx [lindex $ys 0] $tx $high]
+        set high [expr {max([lindex $ys end], [lindex $ys 0] + ($net in $ports ? 1.0 : 0.3))}]
+        set trunk_shape [segment metal4 $tx [lindex $ys 0] $tx $high]
+        lappend shapes $trunk_shape
+        if {$net in $quiet} {
+            lappend quiet_wires [list $net $trunk_shape {}]
+        }
         if {$net in $ports} {
             lappend labels [list $net [rect metal4 [expr {$tx - 0.15}] [expr {$high - 0.75}] [expr {$tx + 0.15}] [expr {$high + 0.15}]] [expr {[lsearch $ports $net] + 1}]]
         }
     }
+    # Shield lines
+    # Each runs the quiet trunks' height and is tied to the spine's plane
+    # once, in the middle of the lowest row beside it, where no track
+    # crosses the spine. A tie at every row would make the extracted vss a
+    # mesh again, as the plane's note says.
+    set ys [concat {*}[lmap net $quiet {expr {[dict exists $trunk_ys $net] ? [dict get $trunk_ys $net] : [continue]}}]]
+    if {[llength $ys]} {
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+    }
+    foreach x $shield_lines {
+        lappend shapes [segment metal4 $x $low $x $high]
+        foreach span $row_spans {
+            set middle [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+            if {$middle > $low && $middle < $high} {
+                lappend shapes {*}[vias metal2 metal4 $x $middle]
+                break
+            }
+        }
+    }
+
     lappend planes {*}[plane $spine_left 0 -$plane_margin $top x]
-    lappend shapes {*}$planes
+    set shields [shields $quiet_stubs $uses $shapes]
+    lappend shapes {*}$planes {*}$shields
 
     # Each piece of the plane is tied to vss by one via2, the first in the
     # order of the vss tracks at their trunk end and every 20 um along them
@@ -805,11 +1102,235 @@ proc cocap::tile::route {} {
             }
         }
     }
+
+    check_islands $islands $quiet_wires
+    set unshielded [dict create]
+    foreach net $quiet {
+        dict set unshielded $net 0.0
+    }
+    foreach entry $quiet_wires {
+        lassign $entry net shape pin
+        dict set unshielded $net [expr {[dict get $unshielded $net] + [unshielded $shape [list {*}$planes {*}$shields] $pin]}]
+    }
+    dict for {net length} $unshielded {
+        dict set unshielded $net [snap $length]
+    }
+
     dict set state uses $uses
     dict set state shapes $shapes
     dict set state labels $labels
     dict set state unshielded $unshielded
+    dict set state band_spans $band_spans
     dict set state outline [list [snap $spine_left] 0 [snap [expr {$width + 1.0}]] [snap $top]]
+}
+
+proc cocap::tile::trunk_free {x first last forbidden inner} {
+    variable pitch
+    for {set band $first} {$band <= $last} {incr band} {
+        foreach range [lindex $forbidden $band] {
+            lassign $range low high
+            if {$x > $low && $x < $high} {
+                return 0
+            }
+        }
+    }
+    foreach other $inner {
+        lassign $other place other_first other_last
+        if {$other_first <= $last && $first <= $other_last && abs($x - $place) < $pitch} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# CAPACITOR ISLANDS
+# Islands keep 1 um apart, whichever rows they stand in. A bottom plate
+# that is neither vss nor a quiet net carries the drive or the outputs,
+# and lies over no wiring of a quiet net.
+proc cocap::tile::check_islands {islands quiet_wires} {
+    variable quiet
+    foreach island $islands {
+        lassign $island box bottom_net top_net pattern plate
+        lassign $box - x0 y0 x1 y1
+        foreach other $islands {
+            lassign $other other_box - - other_pattern
+            if {$other_pattern eq $pattern} continue
+            lassign $other_box - u0 v0 u1 v1
+            if {$u0 < $x1 + 1.0 && $u1 > $x0 - 1.0 && $v0 < $y1 + 1.0 && $v1 > $y0 - 1.0} {
+                error "cocap::tile: islands $pattern and $other_pattern stand less than 1 um apart" {} {COCAP TILE}
+            }
+        }
+        if {$bottom_net eq "vss" || $bottom_net in $quiet} continue
+        lassign $plate - x0 y0 x1 y1
+        foreach entry $quiet_wires {
+            lassign $entry net shape
+            lassign $shape layer u0 v0 u1 v1
+            # The island's own top plate reaches its landing on TopMetal1
+            if {$net eq $top_net && $layer eq "metal6"} continue
+            if {$u0 < $x1 && $u1 > $x0 && $v0 < $y1 && $v1 > $y0} {
+                error "cocap::tile: island $pattern, whose bottom plate is $bottom_net, lies over $net at ([format %.2f $u0], [format %.2f $v0])" {} {COCAP TILE}
+            }
+        }
+    }
+}
+
+# SHIELDS
+# Each quiet stub and escape gets a vss Metal2 strip under it, which joins
+# the channel's plane. A strip stops short of any other Metal2 by the
+# clearance, at the side away from the stub, so it may end before the pin.
+proc cocap::tile::shields {quiet_stubs uses shapes} {
+    variable shield_clearance
+    set obstacles {}
+    foreach use $uses {
+        lassign $use leaf name x y orientation
+        lassign [dict get [leaf $leaf] outline] left bottom right top
+        foreach box [dict get [leaf $leaf] metal2] {
+            lassign $box x0 y0 x1 y1
+            if {$orientation eq "flipped"} {
+                lassign [list [expr {$top - $y1 + $bottom}] [expr {$top - $y0 + $bottom}]] y0 y1
+            }
+            lappend obstacles [list [expr {$x0 - $left + $x}] [expr {$y0 - $bottom + $y}] \
+                [expr {$x1 - $left + $x}] [expr {$y1 - $bottom + $y}]]
+        }
+    }
+    foreach shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        if {$layer eq "metal2"} {
+            lappend obstacles [list $x0 $y0 $x1 $y1]
+        }
+    }
+    set grown [lmap box $obstacles {
+        lassign $box x0 y0 x1 y1
+        list [expr {$x0 - $shield_clearance}] [expr {$y0 - $shield_clearance}] \
+            [expr {$x1 + $shield_clearance}] [expr {$y1 + $shield_clearance}]
+    }]
+
+    set strips {}
+    foreach entry $quiet_stubs {
+        lassign $entry net x terminal_y ty wires
+        # Along the stub, kept from the track's end
+        set reach [expr {2 * $shield_clearance}]
+        set up [expr {$terminal_y > $ty}]
+        set strip [list [expr {$x - $reach}] [expr {min($terminal_y, $ty) - $reach}] \
+            [expr {$x + $reach}] [expr {max($terminal_y, $ty) + $reach}]]
+        lappend strips [trim $strip $grown [expr {$up ? "bottom" : "top"}]]
+
+        # Along the escape, kept from the stub's end
+        foreach shape $wires {
+            lassign $shape layer x0 y0 x1 y1
+            if {$layer ni {metal3 metal6}} continue
+            set strip [list [expr {$x0 - $shield_clearance}] [expr {$y0 - $shield_clearance}] \
+                [expr {$x1 + $shield_clearance}] [expr {$y1 + $shield_clearance}]]
+            if {$x1 - $x0 >= $y1 - $y0} {
+                set anchor [expr {abs($x0 - $x) < abs($x1 - $x) ? "left" : "right"}]
+            } else {
+                set anchor [expr {abs($y0 - $terminal_y) < abs($y1 - $terminal_y) ? "bottom" : "top"}]
+            }
+            lappend strips [trim $strip $grown $anchor]
+        }
+    }
+    set strips [lmap strip $strips {
+        lassign $strip x0 y0 x1 y1
+        expr {$x1 - $x0 > 0.3 && $y1 - $y0 > 0.3 ? $strip : [continue]}
+    }]
+
+    # Two strips side by side closer than the space that Metal2 needs are
+    # joined across the gap, which would otherwise be a notch of one vss
+    # shape.
+    set fills {}
+    foreach a $strips {
+        lassign $a ax0 ay0 ax1 ay1
+        foreach b $strips {
+            lassign $b bx0 by0 bx1 by1
+            set low_x [expr {max($ax0, $bx0)}]
+            set high_x [expr {min($ax1, $bx1)}]
+            set low_y [expr {max($ay0, $by0)}]
+            set high_y [expr {min($ay1, $by1)}]
+            if {$high_x > $low_x && $by0 > $ay1 && $by0 - $ay1 < $shield_clearance} {
+                lappend fills [list $low_x $ay1 $high_x $by0]
+            }
+            if {$high_y > $low_y && $bx0 > $ax1 && $bx0 - $ax1 < $shield_clearance} {
+                lappend fills [list $ax1 $low_y $bx0 $high_y]
+            }
+        }
+    }
+    lmap strip [list {*}$strips {*}$fills] {rect metal2 {*}$strip}
+}
+
+# Cuts a strip where it meets an obstacle, keeping the part on the side
+# of its anchor
+proc cocap::tile::trim {strip obstacles anchor} {
+    lassign $strip x0 y0 x1 y1
+    foreach box $obstacles {
+        lassign $box u0 v0 u1 v1
+        if {!($u0 < $x1 && $u1 > $x0 && $v0 < $y1 && $v1 > $y0)} continue
+        switch -- $anchor {
+            bottom { set y1 [expr {max($y0, $v0)}] }
+            top { set y0 [expr {min($y1, $v1)}] }
+            left { set x1 [expr {max($x0, $u0)}] }
+            right { set x0 [expr {min($x1, $u1)}] }
+        }
+    }
+    list $x0 $y0 $x1 $y1
+}
+
+# UNSHIELDED LENGTH
+# The length of a wire's centre line that lies neither over a vss strip
+# reaching the shield margin past both its sides, nor within the metal
+# space around the pin that it leaves, which no shield may enter.
+proc cocap::tile::unshielded {shape shields pin} {
+    variable wire
+    variable shield_margin
+    variable shield_clearance
+    lassign $shape - x0 y0 x1 y1
+    set along_x [expr {$x1 - $x0 >= $y1 - $y0}]
+    set half [expr {$wire / 2.0}]
+    if {$along_x} {
+        lassign [list [expr {$x0 + $half}] [expr {$x1 - $half}] $y0 $y1] low high side0 side1
+    } else {
+        lassign [list [expr {$y0 + $half}] [expr {$y1 - $half}] $x0 $x1] low high side0 side1
+    }
+    if {$high <= $low} {
+        return 0.0
+    }
+    set covered {}
+    foreach box $shields {
+        lassign $box - u0 v0 u1 v1
+        if {$along_x} {
+            lassign [list $u0 $u1 $v0 $v1] a b c d
+        } else {
+            lassign [list $v0 $v1 $u0 $u1] a b c d
+        }
+        if {$c <= $side0 - $shield_margin + 1e-6 && $d >= $side1 + $shield_margin - 1e-6} {
+            lappend covered [list $a $b]
+        }
+    }
+    if {$pin ne ""} {
+        lassign $pin - u0 v0 u1 v1
+        set u0 [expr {$u0 - $shield_clearance}]
+        set v0 [expr {$v0 - $shield_clearance}]
+        set u1 [expr {$u1 + $shield_clearance}]
+        set v1 [expr {$v1 + $shield_clearance}]
+        if {$along_x && $v0 < $side1 && $v1 > $side0} {
+            lappend covered [list $u0 $u1]
+        } elseif {!$along_x && $u0 < $side1 && $u1 > $side0} {
+            lappend covered [list $v0 $v1]
+        }
+    }
+    set length 0.0
+    set position $low
+    foreach span [lsort -real -index 0 $covered] {
+        lassign $span a b
+        if {$a > $position} {
+            set length [expr {$length + min($a, $high) - $position}]
+        }
+        set position [expr {max($position, $b)}]
+        if {$position >= $high} break
+    }
+    if {$position < $high} {
+        set length [expr {$length + $high - $position}]
+    }
+    expr {max(0.0, $length)}
 }
 
 # GROUND PLANE
@@ -887,4 +1408,47 @@ proc cocap::tile::relative {from to} {
     }
     set path [lrepeat [expr {[llength $from] - $common}] ..]
     file join {*}$path {*}[lrange $to $common end]
+}
+
+# COUPLING
+# The extracted netlist names each node NET or NET__PIECE. The coupling of
+# a net to another is the sum of the capacitors between their nodes, and
+# capacitors inside one net are left out.
+proc cocap::tile::coupling {path nets} {
+    if {![file exists $path]} {
+        error "cocap::tile: no extracted netlist $path" {} {COCAP TILE}
+    }
+    set sums [dict create]
+    foreach net $nets {
+        dict set sums $net [dict create]
+    }
+    set found 0
+    set number 0
+    foreach line [split [cocap::read_text $path] \n] {
+        incr number
+        if {![string match {[Cc]*} $line]} continue
+        if {[llength $line] != 4} {
+            error "cocap::tile: $path:$number is not a capacitor of two nodes and a value: $line" {} {COCAP TILE}
+        }
+        lassign $line name a b value
+        if {[catch {cocap::value $value F} farad] || $farad < 0} {
+            error "cocap::tile: $path:$number has no capacitance in '$value'" {} {COCAP TILE}
+        }
+        incr found
+        set a [lindex [split [string map {__ \x01} $a] \x01] 0]
+        set b [lindex [split [string map {__ \x01} $b] \x01] 0]
+        if {$a eq $b} continue
+        foreach {here there} [list $a $b $b $a] {
+            if {[dict exists $sums $here]} {
+                set old [expr {[dict exists $sums $here $there] ? [dict get $sums $here $there] : 0.0}]
+                dict set sums $here $there [expr {$old + $farad}]
+            }
+        }
+    }
+    if {$found == 0} {
+        error "cocap::tile: $path holds no capacitor" {} {COCAP TILE}
+    }
+    dict map {net others} $sums {
+        lsort -real -decreasing -index 1 [lmap {other value} $others {list $other $value}]
+    }
 }

@@ -1,0 +1,1 @@
+band below {leaves xm1 xm2} above {caps {xc* 1}}

@@ -28,6 +28,7 @@ The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rp
     make netlist  # copies the netlists that make size wrote into cells/, for committing
     make tile     # cocap::tile frontend in Magic, into build/tile
     make gds      # the GDS of every leaf and of the tiled front end, into build/gds
+    make picture  # a PNG of the tiled front end, into doc/cocap_frontend.png
     make test     # builds the tables and runs the tests
 
 `make draw` draws the leaf .mag files again from their scripts. The .mag files are the committed sources, so the build does not need it.
