@@ -14,30 +14,33 @@ escape cocap_switch vss at {3.0 0.35} side right
 
 # BANDS
 # From the bottom up. Each band is a row below its channel and a row above
-# it, and some have capacitor islands laid over the row above. Every
+# it, and four bands carry capacitor islands laid over the row above. Every
 # island stands over transistor and resistor rows, none beside them.
+#
+# The rppd chains face each other and the switches, and the mirror stacks
+# face mirror rows. With the chains facing the mirror stacks the extracted
+# vss network held 13,676 resistors in place of 9,834, and a transient of
+# the extracted block took 1.8 times as long (tiled front-end note, Area).
 
-# Input switches and OTA pairs
-# Cl, whose bottom plate is vss, lies over the rows that carry the inputs,
-# the pairs, the sinks and the Rf ends, where a plate on another net would
-# couple into them. Its 13 units stand as columns, as a block of large
-# units would join their top plates into one TopMetal1 plate wider than
-# 30 um, which needs slits.
-band below {leaves xcr_half_reset xreset_* xpreset_* xfollower xfollower_diode xfollower_bias* xreference1 xreference2} \
-    above {leaves xpair* xcmfb_p xcmfb_m xloop_sense xloop_reference} \
+# Rf, Rb and the reference chain
+# Cl, whose bottom plate is vss, lies over the Rf ends, the input switches
+# and the pairs, where a plate on another net would couple into the
+# inputs. Its 13 units stand as columns, as a block of large units would
+# join their top plates into one TopMetal1 plate wider than 30 um, which
+# needs slits.
+band below {chain xrf_p} above {chain xrf_m} \
     over {caps {{xcl[123]} 3} {{xcl[456]} 3} {{xcl[789]} 3} {{xcl1[01]} 2} {{xcl1[23]} 2}}
+band below {chain xrb xrref} \
+    above {leaves xcr_half_reset xreset_* xpreset_* xfollower xfollower_diode xfollower_bias* xreference1 xreference2}
 
-# Input sinks and Rf
-# Each Rf chain stands above its channel, so that its input end, the
-# last segment's lower pin, faces the channel over a short shielded stub.
-band below {leaves xsink_sense_*} above {chain xrf_p}
-band below {leaves xsink_reference_*} above {chain xrf_m}
+# OTA and bias
+band below {leaves xpair* xcmfb_p xcmfb_m xloop_sense xloop_reference} \
+    above {leaves xcore_* xnbias* xloop_bleed} over {caps {xcc_p* 4} {xcc_m* 4}}
+band below {leaves {xsource[1-8]}} above {leaves xsource9 xcascode* xload* xcmfb_diode* xreference3}
+band below {leaves xdriver*} above {leaves xloop_diode_*} over {caps {xcd_p* 2} {xcd_m* 2}}
 
-# Bias and OTA mirrors
-band below {chain xrb xrref} above {leaves xloop_diode_*} over {caps {xcc_p* 4} {xcc_m* 4}}
-band below {leaves xcore_* xnbias* xloop_bleed} above {leaves {xsource[1-8]}}
-band below {leaves xsource9 xcascode* xload* xcmfb_diode* xreference3} above {leaves xdriver*} \
-    over {caps {xcd_p* 2} {xcd_m* 2}}
+# Input sinks
+band below {leaves xsink_sense_*} above {leaves xsink_reference_*}
 
 # Trim bank
 # The bank's switches and the inverters that drive them share a band with

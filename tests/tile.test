@@ -162,32 +162,45 @@ test tile-tracks-skip "the quiet block starts after the places that it skips, an
     list $count [dict get $assigned sense] [dict get $assigned a] [dict get $assigned b] [dict get $assigned c] [dict get $assigned d]
 } -result {7 3 0 1 5 6}
 
+test tile-chain-ends "each Rf chain's last segment turns its output end towards its channel, below it and above it" -body {
+    set plan [cocap::tile::plan $sizes $floorplan $layout]
+    set result {}
+    foreach use [dict get $plan uses] {
+        lassign $use leaf name x y orientation
+        if {$name in {xrf_p53 xrf_p52 xrf_m53 xrf_m52}} {
+            lappend result $name $orientation
+        }
+    }
+    list [dict get [dict create {*}$result] xrf_p53] [dict get [dict create {*}$result] xrf_p52] \
+        [dict get [dict create {*}$result] xrf_m53] [dict get [dict create {*}$result] xrf_m52]
+} -result {flipped normal normal flipped}
+
 # QUIET NETS
 test tile-plan-unshielded "the committed floorplan leaves none of a quiet net's wiring over no vss Metal2" -body {
     dict map {net length} [dict get [cocap::tile::plan $sizes $floorplan $layout] unshielded] {format %.2f $length}
 } -result {sense 0.00 reference_input 0.00 cr_half 0.00}
 
-# Below its channel, the Rf chain's input end lies at the far side of
-# its last segment, so the stub crosses the resistor body.
+# With its via moved over the pair's own Metal2, the pair's sense escape
+# runs over no shield for about 2.5 um in each of the three pairs.
 test tile-unshielded-refused "a floorplan that leaves an input unshielded is refused and leaves no .mag" -body {
-    set path [floorplan_with rf_below {band below {leaves xsink_sense_*} above {chain xrf_p}} \
-        {band below {chain xrf_p} above {leaves xsink_sense_*}}]
+    set path [floorplan_with pair_escape {escape cocap_hv_pair s at} "escape cocap_hv_pair inp at {10 8.62}\nescape cocap_hv_pair s at"]
     set length [dict get [cocap::tile::plan $sizes $path $layout] unshielded sense]
-    list [expr {$length > 15}] {*}[tile_result -size $sizes -floorplan $path]
+    list [expr {$length > 5}] {*}[tile_result -size $sizes -floorplan $path]
 } -match glob -result {1 1 {cocap::tile: the floorplan leaves * um of sense over no vss Metal2} 0}
 
 set cl {over {caps {{xcl[123]} 3} {{xcl[456]} 3} {{xcl[789]} 3} {{xcl1[01]} 2} {{xcl1[23]} 2}}}
-set cc {over {caps {xcc_p* 4} {xcc_m* 4}}}
+set cd {over {caps {xcd_p* 2} {xcd_m* 2}}}
 
 test tile-island-noisy "an island whose bottom plate is an output over an input's wiring is refused" -body {
-    set path [floorplan_with cc_over_pairs $cl $cc]
-    set path [floorplan_with cc_over_pairs_2 "above {leaves xloop_diode_*} $cc" "above {leaves xloop_diode_*} $cl" $path]
+    set path [floorplan_with cd_over_rf $cl CD]
+    set path [floorplan_with cd_over_rf_2 $cd $cl $path]
+    set path [floorplan_with cd_over_rf_3 CD $cd $path]
     tile_result -size $sizes -floorplan $path
-} -match glob -result {1 {cocap::tile: island xcc_p*, whose bottom plate is outp, lies over * at (*)} 0}
+} -match glob -result {1 {cocap::tile: island xcd_m*, whose bottom plate is outp, lies over reference_input at (*)} 0}
 
 test tile-island-apart "islands of two rows that overlap are refused" -body {
     set path [floorplan_with cl_higher $cl {}]
-    set path [floorplan_with cl_higher_2 {above {chain xrf_p}} "above {chain xrf_p} $cl" $path]
+    set path [floorplan_with cl_higher_2 "xreference1 xreference2\}" "xreference1 xreference2\} $cl" $path]
     tile_result -size $sizes -floorplan $path
 } -match glob -result {1 {cocap::tile: islands xc* and xc* stand less than 1 um apart} 0}
 
@@ -336,11 +349,11 @@ test tile-no-counts "a size.tcl without leaf counts fails" -body {
 } -match glob -result {1 {cocap::tile: */no_counts.tcl gives no leaf counts} 0}
 
 test tile-unplaced "an instance that no band places fails" -body {
-    tile_result -size $sizes -floorplan [floorplan_with unplaced {above {leaves xdriver*}} {}]
+    tile_result -size $sizes -floorplan [floorplan_with unplaced {band below {leaves xdriver*} above} {band above}]
 } -result {1 {cocap::tile: the floorplan places no xdriver_p1, xdriver_m1, xdriver_p2, xdriver_m2, xdriver_p3 and 3 more} 0}
 
 test tile-twice "an instance placed twice fails" -body {
-    tile_result -size $sizes -floorplan [floorplan_with twice {above {leaves xdriver*}} {above {leaves xdriver* xsource1}}]
+    tile_result -size $sizes -floorplan [floorplan_with twice {{leaves xdriver*}} {{leaves xdriver* xsource1}}]
 } -result {1 {cocap::tile: xsource1 is placed twice by the floorplan} 0}
 
 test tile-no-match "a pattern that matches nothing fails" -body {
@@ -348,7 +361,7 @@ test tile-no-match "a pattern that matches nothing fails" -body {
 } -result {1 {cocap::tile: the floorplan's 'xnothing*' matches no instance} 0}
 
 test tile-bad-row "a row of an unknown kind fails" -body {
-    tile_result -size $sizes -floorplan [floorplan_with bad_row {above {leaves xdriver*}} {above {stack xdriver*}}]
+    tile_result -size $sizes -floorplan [floorplan_with bad_row {{leaves xdriver*}} {{stack xdriver*}}]
 } -result {1 {cocap::tile: the floorplan has a row of 'stack', not leaves, chain or caps} 0}
 
 test tile-garbled-floorplan "a floorplan that does not read fails" -body {

@@ -488,13 +488,18 @@ proc cocap::tile::chain_row {patterns toward} {
         set width [expr {$right - $left}]
         set height [expr {max($height, $top - $bottom)}]
         set start $cursor
+
+        # Every second segment is upside down, so that the last segment's
+        # far end, the chain's output, lies next to the channel
+        set count [llength $names]
+        set flips [lmap name $names {expr {(($toward eq "up") + $count - 1 - [lsearch $names $name]) % 2}}]
         set index 0
         foreach name $names {
             if {[dict get [instance $name] leaf] ne $leaf} {
                 error "cocap::tile: chain $pattern mixes leaves" {} {COCAP TILE}
             }
             set x [expr {$cursor + $index * $width}]
-            lappend uses [list $leaf $name [snap $x] 0 [expr {$index % 2 ? "flipped" : "normal"}]]
+            lappend uses [list $leaf $name [snap $x] 0 [expr {[lindex $flips $index] ? "flipped" : "normal"}]]
             incr index
         }
         set end [expr {$start + $index * $width}]
@@ -506,8 +511,8 @@ proc cocap::tile::chain_row {patterns toward} {
             if {[dict get [instance $here] nets b] ne [dict get [instance $next] nets a]} {
                 error "cocap::tile: $here and $next of chain $pattern do not share a net" {} {COCAP TILE}
             }
-            lassign [pin $leaf b [expr {$start + $index * $width}] [expr {$index % 2}] $top] - bx0 by0 bx1 by1
-            lassign [pin $leaf a [expr {$start + ($index + 1) * $width}] [expr {($index + 1) % 2}] $top] - ax0 ay0 ax1 ay1
+            lassign [pin $leaf b [expr {$start + $index * $width}] [lindex $flips $index] $top] - bx0 by0 bx1 by1
+            lassign [pin $leaf a [expr {$start + ($index + 1) * $width}] [lindex $flips $index+1] $top] - ax0 ay0 ax1 ay1
             lappend shapes [rect metal2 $bx0 $by0 $ax1 $ay1]
         }
 
@@ -522,7 +527,7 @@ proc cocap::tile::chain_row {patterns toward} {
         # Ends
         set last [expr {[llength $names] - 1}]
         foreach {name port index} [list $first a 0 [lindex $names end] b $last] {
-            lassign [pin $leaf $port [expr {$start + $index * $width}] [expr {$index % 2}] $top] metal x0 y0 x1 y1
+            lassign [pin $leaf $port [expr {$start + $index * $width}] [lindex $flips $index] $top] metal x0 y0 x1 y1
             set x [expr {($x0 + $x1) / 2.0}]
             set y [expr {($y0 + $y1) / 2.0}]
             lappend terminals [list [dict get [instance $name] nets $port] [snap $x] [snap $y] [vias $metal metal4 $x $y] \
