@@ -59,7 +59,7 @@ First review
      - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
      - medium
      - The trim walk starts at the tool's predicted code and stops at the first sign change, about two transients per Cm, and one extracted transient is timed at the first block run.
-     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). On the tiled block each extracted transient starts its operating point from nodesets of the named nets, the codes are set by alter and every front-end bench runs at a print step of 40 ns. .ci/run at 91b18f5 took 35 min 23 s on two cores of an otherwise idle machine, at 4.2 s a trim transient. The CI time section below has the figures.
+     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). On the tiled block each extracted transient starts its operating point from nodesets of the named nets, the codes are set by alter and every front-end bench runs at a print step of 40 ns. .ci/run at 91b18f5 took 35 min 23 s on two cores of an otherwise idle machine, at 4.2 s a trim transient, and .ci/run at b502c6c, on the block of 45,340 um2, 45 min 36 s. The CI time section below has the figures.
 
 The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs with a Cm of 0.8 pF), the trim range at both capacitor corners, the supply current (about 150 uA at the worst crossing), the area (25,000 to 33,000 um2), the noise (about 0.4 fF) and the damping of the differential loop.
 
@@ -87,7 +87,7 @@ Each case holds for the plan as written, and keeps the review's number. Its rule
    * - 12
      - Layout stray can make the MSB of the bank larger than 16 LSB, so the gap between codes 15 and 16 cannot be trimmed closed. A Cm in that gap misses the 2 % row, while the five tested values of Cm all fall elsewhere.
      - In every corner and sample the trim bench also measures the output at codes 7, 8, 15, 16, 23 and 24 at a fixed Cm, and half of the largest adjacent step counts in trim.residual_pct.
-     - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV, and one LSB from Rf Ib / a is 4.97 mV (trim note, Results). On the first extraction of the tiled block the carry from 15 to 16 was 1.24 LSB at mos_tt, as cr_half, the floating middle of Cr0's half unit, ran beside the MSB's plate net. With cr_half kept clear of other nets the trim residual is 1.60 % at mos_tt and at most 1.87 % over the 30 mismatch samples (tiled front-end note, Results).
+     - The trim bench measures the carries at 1 pF in every corner and sample, and they set the figure in every run on the schematic. At mos_tt the three steps are 4.98, 4.92 and 4.88 mV, and one LSB from Rf Ib / a is 4.97 mV (trim note, Results). On the first extraction of the tiled block the carry from 15 to 16 was 1.24 LSB at mos_tt, as cr_half, the floating middle of Cr0's half unit, ran beside the MSB's plate net. With cr_half kept clear of other nets the trim residual was 1.60 % at mos_tt and at most 1.87 % over the 30 mismatch samples. On the block of 45,340 um2 at b502c6c it is 1.40 % at mos_tt and at most 1.993 % over the samples, at mos_ss sample 5 (tiled front-end note, Results).
    * - 13
      - The crossings (highest V1 at ss, 85 C, passives bcs, lowest full scale at ff, 85 C, wcs, start-up at slow and cold) were to be run with the shortest bench, the supply bench, which cannot see a cascode leaving saturation or a low full scale.
      - The crossings study runs the sweep, trim and start-up benches besides supply, judges every binding row, and is repeated on the final extracted layout before release.
@@ -152,24 +152,26 @@ CI must end within 60 minutes on a two-core machine (finding 9 and third-review 
      - Measured
    * - tables, sizing, netlists, tiling, GDS
      - 5 min
-     - 4 min 0 s: the tables 3 min 4 s, the tests 44 s, the sizing of the front end and the pump 7 s, and the leaf GDS and the tiled block 5 s.
+     - 4 min 33 s at b502c6c, the tables, the tests, the sizing of the front end and the pump and the GDS of the leaves and the tiled block, by the times of their files.
    * - DRC, LVS, RC extraction of leaves and block
      - 10 min
-     - 76 s for the front end's block and seven leaves (drc 18.6 s, lvs 7.0 s, pex 50.5 s), and 27 s for the pump's one leaf.
+     - 80 s for the front end's block and seven leaves (drc 21 s, lvs 14 s, pex 45 s), and 29 s for the pump's one leaf.
    * - front-end benches at 3 corners and 10 samples at each
      - 25 min
-     - 29 min 48 s on the extracted block, two runs at a time, by signoff's report of the spec check. Summed over the runs, the trim bench took 2,444 s for 577 transients in 33 runs, 4.2 s a transient against 11.6 s at fa6f4f8, the start-up 464 s, the sweep 261 s, the noise 134 s and the supply 30 s, 3,333 s in all.
+     - 39 min 26 s on the extracted block at b502c6c, two runs at a time, by signoff's report of the spec check. Summed over the runs, the trim bench took 3,268 s in 33 runs, 99 s a run against 74 s at 91b18f5, the start-up 781 s, the sweep 339 s, the noise 183 s and the supply 43 s, 4,614 s in all.
    * - pump benches at 3 corners
      - 5 min
-     - 59 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
+     - 63 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
    * - faults
      - 10 min
      - 32 s, the droop_term fault's three runs of the load bench.
    * - free
      - 5 min
-     - 24 min 37 s under 60 minutes, and 9 min 37 s under our target of 45
+     - 14 min 24 s under 60 minutes, and 36 s past our target of 45
 
 A run's summed time is the time from its header to its last file. With two runs at a time on two cores it is close to the run's processor time.
+
+.ci/run at b502c6c took 45 min 36 s on two cores of an otherwise idle machine, with 87 min 17 s of user time, on a clean clone with an empty HOME. Its extracted block holds 13,665 resistors, 9,834 of them on vss, where the block of 91b18f5 held 11,842 and 8,134, and a trim run took 1.34 times as long. The floorplan's band order comes from the probes in the tiled front-end note's section on the extracted vss network. With the first floorplan of the smaller block a trim run took about 1.8 times as long as at 91b18f5. The run at 91b18f5 took 35 min 23 s.
 
 The run before, .ci/run at fa6f4f8, took 87 min 42 s on two cores while probes ran on the other six, with 170 min 16 s of processor time. Summed over its runs, the trim bench took 6,669 s for 576 transients in 33 runs, 11.6 s a transient, the start-up 1,037 s, the sweep 802 s, the noise 718 s and the supply 191 s, 9,417 s in all. The run at 58d1ff9, on the schematic before the block was tiled, took 57 min 7 s on two cores. The .ci/run at e0c8070, the tiled block's first, took on eight cores 42 min 52 s with 308 min 40 s of processor time.
 

@@ -109,7 +109,7 @@ The tool tries every sink stack of 1, 2, 4, 8, 12 and 16 units, every count of 1
 
 The pole ratio of one half comes from sweeps of the block on the schematic at mos_tt, in probes made for this note and not kept as benches. With the same sizes otherwise, stacks of 1, 8, 12 and 16 units gave 0.591, 0.619, 0.631 and 0.714 % of nonlinearity. A stack of 8 units gave 0.504 and 0.623 % at mos_ss and mos_ff, where a single unit gave 0.530 and 0.634 %.
 
-report.txt prints the OFFSET table, each contributor at both ends of the sensor range at the three locked corners and its share at the case and end of least room, and the ROOM table, the sigmas, the rooms in fF and in codes, and the pole and loop frequencies at every case.
+report.txt prints the OFFSET table, each contributor at both ends of the sensor range at the three locked corners and its share at the case and end of least room, and the ROOM table, the sigmas, the rooms in fF and in codes, and the pole and loop frequencies at every case. The OUTLINE table, from the tiler's plan of the size.tcl just written and layout/floorplan.tcl, gives the tiled block's width, height and area beside the leaf area, each band's height and area, and the length of each quiet net's wiring over no vss Metal2. It warns when the area passes the specification's 50,000 um2, and where the floorplan does not place the design it says so in place of the table.
 
 ## Results
 
@@ -216,4 +216,4 @@ tests/netlist.test holds the stacks to their height from each input to vss, the 
 - The budget takes the OTA pair's offset to the output at one volt per volt and the loads' through 1 / gm1. The offset study on this design finds both within 10 % at mos_tt and mos_ff, but about a third higher at mos_ss, 1.29 V/V and 40.7 kOhm, which puts the sigma there at 15.8 fF at 0.8 pF where the tool has 12.65 fF. By the study's figure the bottom room at mos_ss would be about -0.4 fF, not the 9.0 fF that the tool prints. We have not found the cause.
 - The sink mirror's pole enters only as the rule of one half of the loop's unity gain. Its effect on the nonlinearity is not predicted.
 - M1 is not at its zero-temperature-coefficient point. Full scale follows Vgs / Rb times Rf and so tracks Vgs, which falls 69 mV from -40 to 85 C at mos_tt.
-- Noise and area after wiring are not predicted.
+- Noise after wiring is not predicted. The area after wiring is the outline of the tiler's plan, which the report prints in its OUTLINE section (tiled front-end note, Area).

@@ -1,56 +1,170 @@
 # Tiled front end
 
-`cocap::tile frontend` lays the block out from whole leaf cells. It runs inside Magic, reads build/frontend/size.tcl, takes the block's instances and nets from the same list that `cocap::size frontend` writes as the netlist, places each instance by the floorplan in layout/floorplan.tcl and draws the wiring. `make tile` writes build/tile/cocap_frontend.mag, and `make gds` writes build/gds/cocap_frontend.gds through the same EXTBlock step as the leaves. Neither file is committed.
+`cocap::tile frontend` lays the block out from whole leaf cells. It runs inside Magic, reads build/frontend/size.tcl, takes the block's instances and nets from the same list that `cocap::size frontend` writes as the netlist, places each instance by the floorplan in layout/floorplan.tcl and draws the wiring. `make tile` writes build/tile/cocap_frontend.mag, and `make gds` writes build/gds/cocap_frontend.gds through the same EXTBlock step as the leaves. Neither file is committed. The block takes 45,340 um2 against the specification's 50,000 um2, with every capacitor island laid over the transistor and resistor rows.
 
-The layout and the netlist come from one list of instances, so they cannot disagree on a connection. A change to the tool's connectivity moves both. The tiler stops with an error and leaves no .mag when size.tcl is missing or garbled, when it asks for a leaf that has no .mag under layout/, when a count is not above zero, when its counts differ from the list of instances, and when the floorplan places an instance twice or leaves one out. tests/tile.test holds each of these and counts the leaves in a tiled .mag against size.tcl.
+The layout and the netlist come from one list of instances, so they cannot disagree on a connection. A change to the tool's connectivity moves both. The tiler stops with an error and leaves no .mag when size.tcl is missing or garbled, when it asks for a leaf that has no .mag under layout/, when a count is not above zero, when its counts differ from the list of instances, when the floorplan places an instance twice or leaves one out, when two capacitor islands stand less than 1 um apart, when an island whose bottom plate is neither vss nor a quiet net lies over a quiet net's wiring, and when any quiet net's wiring lies over no vss Metal2. tests/tile.test holds each of these and counts the leaves in a tiled .mag against size.tcl.
 
 ## Floorplan
 
-The floorplan is a list of bands from the bottom up. A band is a row below a routing channel and a row above it. A row is one of three kinds.
+The floorplan is a list of bands from the bottom up. A band is a row below a routing channel, a row above it, and capacitor islands that may lie over the row above. A row is one of three kinds.
 
 | Kind | Leaves | Placement |
 |---|---|---|
 | leaves | mirror units, pair leaves, switches | side by side, each gap wide enough for the stubs of the pins on either side of it and at least 2 um |
-| chain | rppd segments of one resistor | abutted, every second segment upside down |
+| chain | rppd segments of one resistor | abutted, every second segment upside down, the output end next to the channel |
 | caps | unit and large capacitors | islands of abutting units, one island per capacitor or trim bit |
 
-| Band | Row below the channel | Row above the channel |
+Islands over a row stand 3.3 um into the channel below it, or 3.65 um where a top plate is a quiet net, so that their bottom plate's via and their landing lie over the channel's ground plane. They cover the row above, the gap and often the next band's lower row, which the capacitor leaves allow, as they use Metal5 and TopMetal1 only and the transistor and resistor leaves Metal1 to Metal3. The kit's deck passes the block with cap_cmim over active devices, over rppd bodies and over Metal4 wiring.
+
+| Band | Row below the channel | Row above the channel | Islands over the row above |
+|---|---|---|---|
+| 1 | Rf, Cm side (xrf_p) | Rf, Cr side (xrf_m) | Cl, 13 large units in five columns |
+| 2 | Rb and the reference chain | input and reset switches, the preset follower, two reference units | |
+| 3 | pair leaves | bias core, nmos bias, loop bleed | Cc, one island per side |
+| 4 | pmos sources 1 to 8 | source 9, cascodes, loads, CMFB diode, one reference unit | |
+| 5 | second-stage drivers | loop diode stack | Cd, one island per side |
+| 6 | sense sink stack | reference sink stack | |
+| 7 | nmos inverters, switches of bits 0 to 2 | pmos inverters, switches of bits 2 to 4 | Cr0, the half unit and the bank, one island per bit |
+
+Cl, whose bottom plate is vss, lies over the rows that carry the inputs' wiring in bands 1 to 3. The islands with a bottom plate on outp, outm, drive or a bank net lie over bands whose wiring carries no quiet net under them. The bank's switches share band 7 with the inverters that drive them and with the bank itself, so that the bank's bottom plates and the inverted trim bits stay inside that band.
+
+### Area
+
+`cocap::size frontend` prints the block's outline in the OUTLINE section of its report. It runs the tiler's plan on the size.tcl that it has just written and on the floorplan, so the prediction follows the same rules as the drawing, and it warns when the area passes the specification's 50,000 um2. For the nominal sizes at b502c6c it predicts 193.0 um by 235.0 um, 45,340 um2, beside 36,221 um2 of leaves. `signoff run` measures 45,340 um2 at the GDS's bounding box, the same figure, as the channels' ground plane and the spine form the block's edges. The test tile-outline-hand compares the outline of a stand-in block of two mirror units and two unit caps with a hand count of the same rules, 47.64 um by 13.38 um.
+
+The tables give each band's height, from the bottom of its lower row to the top of its upper row without the 2 um gap above it, and that height times the block's width. The first table comes from the tiler's plan at e55b896, the second from the report of `cocap::size frontend` at b502c6c.
+
+| Band at e55b896 | Rows | Height (um) | Channel (um) | Area (um2) |
+|---|---|---|---|---|
+| 1 | Rf, Rf | 53.0 | 7.2 | 13,887 |
+| 2 | Rb and reference, Cl | 58.9 | 4.8 | 15,432 |
+| 3 | Cl, Cc | 51.1 | 4.8 | 13,378 |
+| 4 | Cd, Cr0 and bank | 33.3 | 13.2 | 8,720 |
+| 5 | switches, pairs | 55.6 | 33.0 | 14,560 |
+| 6 | bias core, sources | 20.8 | 11.4 | 5,460 |
+| 7 | cascodes and loads, drivers | 19.4 | 10.2 | 5,083 |
+| 8 | loop diodes, sense sinks | 16.8 | 7.8 | 4,391 |
+| 9 | reference sinks, nmos inverters | 22.2 | 13.2 | 5,806 |
+| 10 | pmos inverters | 13.7 | 9.0 | 3,595 |
+| | 262.0 um by 362.7 um, spine 32.4 um | | | 95,028 |
+
+| Band at b502c6c | Rows | Height (um) | Area (um2) |
+|---|---|---|---|
+| 1 | Rf, Rf, under Cl | 53.8 | 10,389 |
+| 2 | Rb and reference, switches | 44.7 | 8,620 |
+| 3 | pairs, bias core, under Cc | 27.8 | 5,372 |
+| 4 | sources, cascodes and loads | 19.0 | 3,674 |
+| 5 | drivers, loop diodes, under Cd | 19.1 | 3,682 |
+| 6 | sense sinks, reference sinks | 17.5 | 3,381 |
+| 7 | inverters and bank switches, under Cr0 and the bank | 40.7 | 7,853 |
+| | 193.0 um by 235.0 um, spine 10.6 um | | 45,340 |
+
+We took the steps below in the order of the issue, each checked with the kit's deck before the next. The areas are the outlines of the tiler's plan in probes between e55b896 and 543bb7e, not of committed states.
+
+- Cl and Cc as islands over the rows, Cd and Cr0 in a band of their own, and rows of about 183 um, to 68,016 um2.
+- Trunks over the leaves in place of the spine, which then keeps only the quiet nets and the nets that find no place over the rows, to 58,017 um2.
+- Cd, Cr0 and the bank over the rows as well, to 55,133 um2.
+- The bank's switches and the inverters in the bank's band, which took the bank nets and the inverted trim bits out of the switches' channel, to 48,397 um2.
+- Tracks, stubs and trunks on a pitch of 0.52 um in place of 0.6 um, to 45,732 um2.
+- A landing of 2 um of TopMetal1 in place of one unit's top plate, 3.42 um, which let the islands over a row stand less deep in the channel, to 45,483 um2.
+- vss shield lines beside the quiet trunks in the spine in place of their empty places, to 45,239 um2.
+- The rppd chains facing each other and the switches in place of the sink stacks, as the next section gives, to 45,340 um2.
+
+Rows of equal length did not pay further, as the rows already end within 20 um of each other. Cc and Cd from fewer, larger units would have changed the tool's sizing and every figure with it, and we left them as they are.
+
+### The extracted vss network
+
+The floorplan of 543bb7e had each chain face a sink stack or the loop diode stack. Its extracted netlist held 13,676 resistors on vss after signoff's reduction, against 8,109 at e55b896, and the trim bench's runs took about 1.8 times as long in a paired `signoff sim` of the trim bench at mos_tt and its samples on both netlists. With the chains facing each other and the switches, at b502c6c, the vss network holds 9,834 resistors. The two floorplans place the same rows in another order and pairing, and b502c6c also turns each chain's output end towards its channel.
+
+We timed an operating point and three 2 us transients of the trim deck at mos_tt on one core, on each extracted netlist with the same header and nodesets, two to four times each.
+
+| Extracted netlist | vss resistors | Time (s) |
 |---|---|---|
-| 1 | Rf, Cm side (xrf_p) | Rf, Cr side (xrf_m) |
-| 2 | Rb and the reference chain | Cl, first 7 large units |
-| 3 | Cl, last 6 large units | Cc, one island per side |
-| 4 | Cd, one island per side | Cr0, the half unit and the bank, one island per bit |
-| 5 | switches and the preset follower | pair leaves |
-| 6 | bias core, nmos bias and reference diodes | pmos sources |
-| 7 | cascodes, loads, CMFB diode and bleed | second-stage drivers |
-| 8 | loop diode stack | sense sink stack |
-| 9 | reference sink stack | nmos inverters |
-| 10 | pmos inverters | |
+| e55b896 | 8,109 | 10.7 to 14.0 |
+| 543bb7e, chains facing the stacks | 13,676 | 19.6 to 21.9 |
+| 543bb7e with the islands in bands of their own | 13,626 | 19.4 |
+| e55b896's floorplan drawn by the tiler of 543bb7e, its refusal of unshielded wiring switched off | 8,730 | 12.7 to 13.9 |
+| b502c6c | 9,834 | 13.6 to 16.9 |
+| 543bb7e with every vss node joined | | 6.7 |
+
+So the cost lies in the vss network, and it follows the order of the bands, not the islands over the rows or the tiler's new wiring. In the probes the extra nodes sat at the mirror and rppd leaves, and in the reference sink stack each device's bulk terminal extracted as a node of its own, where at e55b896 the devices shared the ring's nodes. We did not find why, and the band order that we kept is the one that measured cheapest among those we tried.
 
 ## Wiring
 
-Every pin leaves its leaf on a vertical Metal4 stub towards the channel of its band. Metal3 tracks run along the channel, one group for the row above and one for the row below, and each stub ends on its net's track with a via. A net that appears in more than one row, and every port, has a vertical Metal4 trunk in the spine at the left of the block, which each of its tracks reaches. Tracks of nets that stay in one row share a track where they do not overlap.
+Wires, stubs, tracks and trunks are 0.3 um wide on a 0.52 um pitch. Every pin leaves its leaf on a vertical Metal4 stub towards the channel of its band. Metal3 tracks run along the channel, one group for the row above and its islands, from the channel's top down, and one for the row below, from the channel's bottom up. Each stub ends on its net's track with a via. Tracks of nets that stay in one group share a track where they do not overlap.
 
 - Transistor leaves. A pin is brought up to Metal3 at its centre and runs on Metal3 to its stub in the gap beside the leaf. The floorplan names the few pins that leave elsewhere. The pair's rings are reached on their plain Metal1 corners, away from the diffusion contacts, and its source on the Metal3 bar that the leaf already draws. The switch's rails leave from opposite ends, clear of its gate pins.
-- Chains. Neighbouring segments are joined by a Metal2 bridge between their pins, and a Metal1 bar along the rings' lower side ties every ring to vss. Only the two ends and the vss bar leave the row.
-- Capacitor islands. Abutting units share their Metal5 bottom plate, and one TopMetal1 plate covers the island's tops. The bottom plate leaves through a via on the margin that faces the channel. The top plate reaches a landing left of the island, where a TopVia1 and a Via4 bring it down to its stub. Islands stand 4.4 um apart, so that two top plates keep their 1.64 um space.
-- Ground plane. A Metal2 plane tied to vss lies under every channel and under the spine, 0.7 um clear of every leaf. It shields every track and trunk. Metal2 wider than 30 um needs slits, so the plane is cut into strips of at most 25 um, 0.6 um apart. The channels' strips overlap the spine's, and each strip has one via2 to a vss track above it, the first of the places at the vss tracks' trunk ends and every 20 um along them. With a via at every such place, the extraction turned the plane and the vss tracks into a mesh of 9,889 vss resistors, against 8,134 with one via per strip. In two probes of one period at mos_ss, code 10 and 1 pF, run side by side on this machine, the transient's KLU factorisations took 6.4 s with the mesh and 2.8 s without it, and the output moved by 15 uV between the two.
-- Quiet nets. The two OTA inputs and cr_half, the floating middle of Cr0's half unit, keep two empty trunk places and one empty track on either side. Without that, the sense trunk ran beside the outp and drive trunks, with 77 fF to outp and 57 fF to drive in the extraction, and cr_half ran beside the MSB's plate net with 17 fF. The MSB's carry from code 15 to 16 was then 1.24 LSB at mos_tt and the trim residual 1.97 %. With the quiet places the extraction gives 9.7 fF from sense to outp, 7.1 fF to drive and 4.6 fF from cr_half to bank4.
+- Chains. Neighbouring segments are joined by a Metal2 bridge between their pins, and a Metal1 bar along the rings' lower side ties every ring to vss. Only the two ends and the vss bar leave the row. The segments alternate so that the last segment's far pin, the chain's output, lies next to the channel, below it or above it.
+- Capacitor islands. Abutting units share their Metal5 bottom plate, and one TopMetal1 plate covers the island's tops. The bottom plate leaves through a via on the margin that faces the channel, and the top plate through a landing of 2 um of TopMetal1 left of the island, where a TopVia1 and a Via4 bring it down to its stub. Islands stand 4.4 um apart in a row, so that two top plates keep their 1.64 um space. Over a row, an island moves right until its landing and a place on its margin both keep a pitch from the row's own stubs.
+- Trunks. A net that reaches more than one group of tracks, and every port, has a vertical Metal4 trunk that each of its tracks reaches. It runs over the leaves, at the place nearest the middle of its terminals that keeps a pitch from every stub of the bands that it crosses, from every leaf with a quiet pin and from every other trunk there. The quiet nets, and the nets that find no such place, run in the spine left of the rows.
+- Ground plane. A Metal2 plane tied to vss lies under every channel and under the spine, 0.7 um clear of every leaf. Metal2 wider than 30 um needs slits, so the plane is cut into strips of at most 25 um, 0.6 um apart. Each piece has one via2 to a vss track above it, as a via at each track end made the extracted vss a mesh that took a KLU factorisation 2.3 times as long.
 
-Each pin's via stack has a Metal2 or Metal3 pad of 0.4 um by 0.4 um, above the 0.144 um2 that Metal2 and Metal3 need.
+Each pin's via stack has a Metal2 or Metal3 pad of 0.4 um by 0.4 um, above the 0.144 um2 that Metal2 and Metal3 need, and a stub on its own track's height is drawn 0.3 um long for Metal4's area.
+
+### Quiet nets
+
+The two OTA inputs and cr_half, the floating middle of Cr0's half unit, are quiet nets.
+
+- Each quiet track has an empty track on either side. Where islands stand over the row above, the upper group's quiet tracks lie beyond the islands' lower edge, so that no plate covers them.
+- Each quiet stub leaves the place next to its leaf empty, so that its shield keeps clear of the leaf's Metal2.
+- In the spine the quiet trunks stand next to the rows, each two places from a vss shield line on either side, and the other spine trunks beyond them. Each shield line runs the quiet trunks' height and is tied to the spine's plane once. With empty places alone the sense trunk ran 1.56 um from rst over the spine's height, 9.6 fF in a probe's extraction, and reference_input beside rst_b.
+- Each quiet stub and escape has a vss Metal2 strip under it, reaching 0.6 um past the stub and 0.3 um past the escape on either side and joined to the channel's plane. A strip stops 0.3 um short of any other Metal2, and strips closer than that are joined across the gap, which would otherwise be a Metal2 notch.
+
+Without the empty track beside a quiet net, the sense trunk ran beside outp and drive in the first tiled block, with 77 fF and 57 fF, and cr_half beside the MSB's plate net made the carry from code 15 to 16 1.24 LSB at mos_tt.
 
 ## Layout rules of the plan
 
-- Sense and reference inputs. Both nets run on Metal3 and Metal4 from the pins to the pair leaves, over the ground plane wherever they lie in a channel or the spine. The stubs in the gaps between leaves and the Metal3 from each pin to its stub are not shielded. The plan gives 71.7 um of sense and 58.1 um of reference_input that way, counted by `cocap::tile::plan` from its own shapes. Both nets reach pair leaves, Cd, Rf, the sinks and a preset switch, and Cr and the bank on the reference side only, so their lengths are not equal.
-- Trim bank. The bank's top plates are the reference input, the OTA's Cr side. Each bit is an island of its own, 1, 2, 4, 8 and 16 units, whose bottom plate reaches its two switches in the band above.
+- Sense and reference inputs. Both nets run on Metal3 and Metal4, over vss Metal2 along their whole length, stubs and escapes included. `cocap::tile::plan` counts the length of each quiet net's wiring, Metal3 and Metal4 and the landings' TopMetal1, that lies over no vss Metal2 reaching 0.15 um past both sides of the wire. The metal space around the pin that a wire leaves counts as covered, as no shield may enter it. The plan gives 0.0 um for sense, reference_input and cr_half, `cocap::tile` prints the three lengths, and it refuses a floorplan that leaves any. The sizing report prints them beside the outline.
+- Plates over the inputs. No island whose bottom plate is drive, outp, outm or a bank net lies over a quiet net's wiring, and the tiler refuses a floorplan where one does.
+- Trim bank. The bank's top plates are the reference input, the OTA's Cr side. Each bit is an island of its own, 1, 2, 4, 8 and 16 units, whose bottom plate reaches its two switches in the same band.
 - Thick oxide. Leaves stand at least 2 um apart, so the pair and the switch, which do not fill their outline with thick oxide, keep TGO.e to every neighbour.
-- Ports. Every port of the Ports table is labelled on its Metal4 trunk at the top of the spine. The substrate is vss, which every leaf ties through its rings.
+- Ports. Every port of the Ports table is labelled on its Metal4 trunk at the trunk's upper end. The substrate is vss, which every leaf ties through its rings.
+
+## Coupling of the quiet nets
+
+`tclsh scripts/coupling.tcl NETLIST` sums the extracted capacitors between each quiet net and every other net. The table gives the largest six of each quiet net in either netlist, and the sum over all nets. The first column comes from `signoff extract` at e55b896, the second from the pex step of `signoff run` at b502c6c. An awk sum of the capacitors between sense and outm at e55b896, written apart from the script, gives the same 14.26 fF.
+
+| Net | Other net | e55b896 (fF) | b502c6c (fF) |
+|---|---|---|---|
+| sense | vss | 64.42 | 82.33 |
+| sense | outm | 14.26 | 13.59 |
+| sense | vdd | 14.10 | 13.56 |
+| sense | reference_input | 11.57 | 10.18 |
+| sense | sink_sense_1 | 8.05 | 8.37 |
+| sense | loop_gate | 6.07 | 6.12 |
+| sense | outp | 9.77 | 0.27 |
+| sense | all nets | 161.3 | 147.3 |
+| reference_input | vss | 127.79 | 117.24 |
+| reference_input | vdd | 19.19 | 18.97 |
+| reference_input | outp | 15.07 | 16.77 |
+| reference_input | drive | 18.02 | 14.18 |
+| reference_input | sense | 11.57 | 10.18 |
+| reference_input | outm | 0.74 | 9.23 |
+| reference_input | sink_reference_1 | 8.16 | 8.22 |
+| reference_input | all nets | 258.1 | 246.7 |
+| cr_half | vss | 17.19 | 31.68 |
+| cr_half | reference_input | 4.67 | 3.23 |
+| cr_half | vdd | 1.09 | 2.77 |
+| cr_half | drive | 0.83 | 1.22 |
+| cr_half | rst | 2.14 | 0.75 |
+| cr_half | trim2_b | 0.07 | 0.46 |
+| cr_half | first_m | 1.49 | 0.13 |
+| cr_half | bank4 | 4.64 | 0.00 |
+| cr_half | all nets | 35.1 | 41.7 |
+
+Of sense's coupling to outm and of reference_input's to outp, 7.9 fF is Cd's own fringe between its plates, 0.25 fF in each of its 32 units on a side by the unit leaf's extraction, as Cd joins sense to outm and reference_input to outp. Sense's coupling to outp fell from 9.77 to 0.27 fF, and reference_input's to outm rose from 0.74 to 9.23 fF, where reference_input's tracks run one empty place from outm's for 87 um in band 1's channel and 64 um in band 5's. cr_half's coupling to bank4 fell from 4.64 fF to none in the extraction. The shield lines and strips raised the couplings of sense and cr_half to vss.
+
+## Picture
+
+![The tiled front end](cocap_frontend.png)
+
+doc/cocap_frontend.png is written by `make picture`, which runs scripts/picture.py on build/gds/cocap_frontend.gds, here at b502c6c. It shows the active, poly, well, metal, MIM and TopMetal1 layers of the kit's layer properties. The five columns of Cl stand over the Rf chains, the switches and the pairs in the lower half, and the Cc, Cd and bank islands over the mirror rows above them.
 
 ## Sign-off
 
-`signoff run signoff/frontend.toml` judges the tiled block's GDS with parasitics = "rc". drc, lvs and pex pass for the block and the seven leaves. The block's area is 95,028 um2 at its bounding box, against the specification's 50,000 um2, and the row stays open. The leaves alone take about 36,200 um2 at their GDS areas, more than the plan's whole budget of 27,000 um2, as the tool sizes 114 Cc units, 46 segments for Rb and the reference and 74 mirror units. The channels, the spine and the gaps between leaves take the rest. Meeting the limit needs the capacitor islands over the resistor and transistor rows, which Metal5 and TopMetal1 allow, as the transistor leaves use Metal1 to Metal3 only.
+`signoff run signoff/frontend.toml` judges the tiled block's GDS with parasitics = "rc". drc, lvs and pex pass for the block and the seven leaves, and the area row passes at 45,340 um2, so it has left signoff/pending. The leaves alone take 36,221 um2 at their GDS outlines. The channels, the spine, the gaps between leaves and the rows' unequal ends take the other 9,100 um2 of the block, as every island lies over a row.
 
-The extracted netlist holds about 11,800 resistors, 8,134 of them on vss. A 2 us transient of the sweep bench with its operating point took more than 4 minutes with ngspice's default sparse solver and 25.6 s with KLU, against 3.9 s on the schematic, in probes on this machine before the plane's vias were cut to one per strip. The configuration therefore selects KLU. The bench commands start each operating point from nodesets, as the trim note describes. The noise bench switches back to the sparse solver for its .noise analysis, which KLU does not have, and seeds that analysis's operating point with nodesets of its own held state.
+At e55b896 the extracted netlist held about 11,800 resistors, 8,134 of them on vss, and at b502c6c it holds 13,665, 9,834 of them on vss. A 2 us transient of the sweep bench with its operating point took more than 4 minutes with ngspice's default sparse solver and 25.6 s with KLU, against 3.9 s on the schematic, in probes on this machine before the plane's vias were cut to one per strip. The configuration therefore selects KLU. The bench commands start each operating point from nodesets, as the trim note describes. The noise bench switches back to the sparse solver for its .noise analysis, which KLU does not have, and seeds that analysis's operating point with nodesets of its own held state.
 
 Every extracted bench costs less since the steps of the trim note's section on cheaper extracted benches. Each step's saving, in one trim run at mos_tt on the extracted block, runs held to a core each:
 
@@ -65,38 +179,44 @@ The carries as one 12 us transient would have saved about 10 s a trim run. They 
 
 ## Results
 
-The extracted figures come from .ci/run at commit fa6f4f8 on a clean clone, held to two cores of this machine (design review, CI time). The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f, whose netlist and benches are those of fa6f4f8 apart from the nodes that the nodesets leave out. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale. The column for 91b18f5 comes from the two-core .ci/run of the cheaper benches (design review, CI time), on the same layout with the benches' codes set by alter, nodesets of the named nets and a print step of 40 ns. Every figure of it lies within 0.01 uA, 0.03 mV, 0.005 % FS, 0.02 % and 0.001 fF of the column before, except the worst mismatch sample at mos_ss, 1.878 against 1.870 % FS, which the paired runs of the print step bound (trim note, Paired runs).
+The column for b502c6c comes from .ci/run at b502c6c on a clean clone with an empty HOME, held to two cores of this machine (design review, CI time), which ended with SIGNOFF PASS for the front end. The column for 91b18f5 comes from the two-core .ci/run of the cheaper benches, on the layout of 95,028 um2. The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
 
-| Row | Limit | Corner | Schematic | Extracted | Extracted, 91b18f5 | Predicted |
+| Row | Limit | Corner | Schematic | Extracted, 91b18f5 | Extracted, b502c6c | Predicted |
 |---|---|---|---|---|---|---|
-| supply current (uA) | at most 200 | mos_tt | 88.38 | 87.56 | 87.56 |  |
-|  |  | mos_ss | 79.62 | 78.99 | 79.00 |  |
-|  |  | mos_ff | 98.24 | 97.14 | 97.14 |  |
-| full scale (mV) | at least 100 | mos_tt | 158.49 | 155.84 | 155.84 | 158.48 |
-|  |  | mos_ss | 146.19 | 144.79 | 144.76 | 145.20 |
-|  |  | mos_ff | 171.15 | 166.19 | 166.19 | 171.64 |
-| nonlinearity (% FS) | at most 1 | mos_tt | 0.576 | 0.621 | 0.624 |  |
-|  |  | mos_ss | 0.577 | 0.654 | 0.655 |  |
-|  |  | mos_ff | 0.634 | 0.600 | 0.598 |  |
-| trim residual (% FS) | at most 2 | mos_tt | 1.573 | 1.602 | 1.602 |  |
-|  |  | mos_ss | 1.702 | 1.719 | 1.724 |  |
-|  |  | mos_ff | 1.428 | 1.490 | 1.490 |  |
-| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.610 | 1.639 | 1.639 |  |
-|  |  | mos_ss | 1.764 | 1.870 | 1.878 |  |
-|  |  | mos_ff | 1.462 | 1.541 | 1.540 |  |
-| prediction (%) | within 15 | mos_tt | 0.01 | -1.67 | -1.67 |  |
-|  |  | mos_ss | 0.68 | -0.28 | -0.30 |  |
-|  |  | mos_ff | -0.29 | -3.18 | -3.17 |  |
+| supply current (uA) | at most 200 | mos_tt | 88.38 | 87.56 | 88.11 |  |
+|  |  | mos_ss | 79.62 | 79.00 | 79.43 |  |
+|  |  | mos_ff | 98.24 | 97.14 | 97.86 |  |
+| full scale (mV) | at least 100 | mos_tt | 158.49 | 155.84 | 154.94 | 158.48 |
+|  |  | mos_ss | 146.19 | 144.76 | 144.18 | 145.20 |
+|  |  | mos_ff | 171.15 | 166.19 | 166.99 | 171.64 |
+| nonlinearity (% FS) | at most 1 | mos_tt | 0.576 | 0.624 | 0.593 |  |
+|  |  | mos_ss | 0.577 | 0.655 | 0.630 |  |
+|  |  | mos_ff | 0.634 | 0.598 | 0.609 |  |
+| trim residual (% FS) | at most 2 | mos_tt | 1.573 | 1.602 | 1.403 |  |
+|  |  | mos_ss | 1.702 | 1.724 | 1.535 |  |
+|  |  | mos_ff | 1.428 | 1.490 | 1.263 |  |
+| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.610 | 1.639 | 1.761 |  |
+|  |  | mos_ss | 1.764 | 1.878 | 1.993 |  |
+|  |  | mos_ff | 1.462 | 1.540 | 1.591 |  |
+| prediction (%) | within 15 | mos_tt | 0.01 | -1.67 | -2.24 |  |
+|  |  | mos_ss | 0.68 | -0.30 | -0.70 |  |
+|  |  | mos_ff | -0.29 | -3.17 | -2.71 |  |
 | start-up (us) | at most 20 | mos_tt | 3.098 | 3.098 | 3.098 |  |
 |  |  | mos_ss | 3.098 | 3.098 | 3.098 |  |
 |  |  | mos_ff | 3.098 | 3.098 | 3.098 |  |
-| noise, stretch (fF rms) | at most 3 | mos_tt | 0.672 | 0.716 | 0.716 |  |
-|  |  | mos_ss | 0.876 | 0.926 | 0.926 |  |
-|  |  | mos_ff | 0.485 | 0.525 | 0.525 |  |
+| noise, stretch (fF rms) | at most 3 | mos_tt | 0.672 | 0.716 | 0.719 |  |
+|  |  | mos_ss | 0.876 | 0.926 | 0.924 |  |
+|  |  | mos_ff | 0.485 | 0.525 | 0.527 |  |
+| area (um2) | at most 50,000 | | | 95,028 | 45,340 | 45,340 |
 
-Every row but the area holds on the extracted block at the three corners and in the 30 samples. The extracted full scale lies 1.7 % below the prediction at mos_tt and 3.2 % at mos_ff, as the tool's strays on V1 and on the inputs are the plan's estimates and not the layout's. The nonlinearity moves by at most 0.08 % of full scale after extraction and stays under 0.66 %.
+Every row holds on the extracted block at the three corners and in the 30 samples, the area row with it. These figures moved.
 
-The null spread of that run is 1.091 of the tool's sigma, within 0.6 to 1.5. By corner the root mean square of z is 0.90 to 1.14 at mos_tt, 1.32 to 1.41 at mos_ss and 0.83 to 0.87 at mos_ff. On the schematic of the same netlist the trim run of the schematic sims above gives 0.976, with 1.14 to 1.24 at mos_ss. The run at 91b18f5 gives 1.095, with 0.90 to 1.15 at mos_tt, 1.33 to 1.42 at mos_ss and 0.83 to 0.87 at mos_ff.
+- The area fell from 95,028 to 45,340 um2, the islands over the rows, as the Area section gives.
+- Full scale moved by at most 0.9 mV, and its prediction error by at most 0.6 %.
+- The trim residual of the runs without mismatch fell by 0.19 to 0.23 % FS. Its worst sample rose, to 1.993 % FS at mos_ss sample 5, 0.007 % FS inside the limit, the least margin of any row.
+- The nulls of the runs without mismatch lie 15.0 to 18.6 fF below Cm at mos_tt, 19.3 to 21.2 fF at mos_ss and 12.1 to 22.9 fF at mos_ff.
+
+The null spread of that run is 1.457 of the tool's sigma, within 0.6 to 1.5, where the layout of 91b18f5 gave 1.095. The root mean square of z is 0.98 to 1.22 at mos_tt, 2.03 to 2.26 at mos_ss and 0.77 to 0.92 at mos_ff. Sample 3 lies 5.6 to 6.5 sigma above its corner's null at mos_ss and 1.6 to 2.8 sigma at the other corners, where sample 1 was the far one on the earlier layout. The seeds are the same, so we read this as the draws falling on other devices of the changed extracted netlist, which lists its devices in another order, more than a change of the block's sensitivity. We have not shown that by a run.
 
 ### Start-up and the input preset
 
@@ -104,6 +224,7 @@ The preset follower comes from this issue. Before it, the start-up row gave no f
 
 ## Not done
 
-- The area row is missed by 45,028 um2.
-- Stubs and escapes of the OTA inputs are not shielded, 71.7 um of sense and 58.1 um of reference_input, as `cocap::tile::plan` counts them.
-- The front end's two layout faults come with the next issue, and our own guard-ring, shield and spacing checks after it.
+- A quiet track keeps an empty place on either side, and reference_input's tracks run one empty place from outm's in two channels, 9.23 fF in all. vss shield tracks in those places, as the spine has, are not tried.
+- Why the bands' order sets the size of the extracted vss network is not found (The extracted vss network).
+- The unshielded length is the tiler's count of its own Metal2 under its own wiring. Our own shield check on the GDS comes with the layout checks' issue, and the front end's two layout faults with the issue before it.
+- Cc and Cd from fewer, larger units are not tried, as they would change the tool's sizing.
