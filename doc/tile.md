@@ -166,7 +166,7 @@ doc/cocap_frontend.png is written by `make picture`, which runs scripts/picture.
 
 At e55b896 the extracted netlist held about 11,800 resistors, 8,134 of them on vss, and at b502c6c it holds 13,665, 9,834 of them on vss. A 2 us transient of the sweep bench with its operating point took more than 4 minutes with ngspice's default sparse solver and 25.6 s with KLU, against 3.9 s on the schematic, in probes on this machine before the plane's vias were cut to one per strip. The configuration therefore selects KLU. The bench commands start each operating point from nodesets, as the trim note describes. The noise bench switches back to the sparse solver for its .noise analysis, which KLU does not have, and seeds that analysis's operating point with nodesets of its own held state.
 
-Every extracted bench costs less since the steps of the trim note's section on cheaper extracted benches. Each step's saving, in one trim run at mos_tt on the extracted block, runs held to a core each:
+Every extracted bench costs less since the steps of the trim note's section on cheaper extracted benches. Each step's saving, in one trim run at mos_tt on the extracted block of 95,028 um2, runs held to a core each:
 
 - Codes and sensor by alter, with no reset between transients: 128.3 s to 115.8 s.
 - Nodesets only on the 53 nets that the deck and the block name, in place of 759: 115.8 s to 95.5 s.
@@ -220,7 +220,7 @@ The null spread of that run is 1.457 of the tool's sigma, within 0.6 to 1.5, whe
 
 ### Start-up and the input preset
 
-The preset follower comes from this issue. Before it, the start-up row gave no figure at mos_ss on the extracted block, as the output settled 1.43 % above the bench's target of one period from the operating point, and the null spread was 1.596 in .ci/run at e0c8070, with 2.16 to 2.34 at mos_ss. A probe of five periods at mos_ss, code 9 and dC = 0.75 pF showed the reason. The inputs hung on the common-mode reference through the preset switches, and the reference's rppd chain returned the charge that the inputs lose when V1 falls too slowly. Every reset after the first ended with both inputs about 0.1 V below the first one, on the schematic as on the extracted block, so every measurement after the first started from another input common mode. The settled output lay 0.6 % from the first period's in the probe of the schematic, and 1.43 % from the bench's target on the extracted block. The front-end schematic note gives the follower and the probes. With it, the start-up runs on the extracted block settle 0.43 % from the target at mos_ss and within 0.03 % at mos_tt and mos_ff, and the row gives 3.098 us at every corner.
+The preset follower came with the tiled block's first issue. Before it, the start-up row gave no figure at mos_ss on the extracted block, as the output settled 1.43 % above the bench's target of one period from the operating point, and the null spread was 1.596 in .ci/run at e0c8070, with 2.16 to 2.34 at mos_ss. A probe of five periods at mos_ss, code 9 and dC = 0.75 pF showed the reason. The inputs hung on the common-mode reference through the preset switches, and the reference's rppd chain returned the charge that the inputs lose when V1 falls too slowly. Every reset after the first ended with both inputs about 0.1 V below the first one, on the schematic as on the extracted block, so every measurement after the first started from another input common mode. The settled output lay 0.6 % from the first period's in the probe of the schematic, and 1.43 % from the bench's target on the extracted block. The front-end schematic note gives the follower and the probes. With it, the start-up runs on the extracted block settle 0.43 % from the target at mos_ss and within 0.03 % at mos_tt and mos_ff, and the row gives 3.098 us at every corner.
 
 ## Not done
 
@@ -228,3 +228,4 @@ The preset follower comes from this issue. Before it, the start-up row gave no f
 - Why the bands' order sets the size of the extracted vss network is not found (The extracted vss network).
 - The unshielded length is the tiler's count of its own Metal2 under its own wiring. Our own shield check on the GDS comes with the layout checks' issue, and the front end's two layout faults with the issue before it.
 - Cc and Cd from fewer, larger units are not tried, as they would change the tool's sizing.
+- The worst trim sample lies 0.007 % FS inside its limit and the null spread 0.043 inside its bound, so a later change of the layout has almost no room on either. The tool's sigma at mos_ss is the verification issue's to mend.
