@@ -89,7 +89,7 @@ test tile-tracks-quiet "a quiet net has its own track between two empty ones" -b
     list $count [dict get $assigned sense] [dict get $assigned a] [dict get $assigned b]
 } -result {4 1 3 3}
 
-test tile-plan-quiet "an OTA input's trunk has a vss shield line two places away on either side and nothing nearer" -body {
+test tile-plan-quiet "within 1.75 um of an OTA input's trunk run only the vss shield lines, two places away on either side" -body {
     set plan [cocap::tile::plan $sizes $floorplan $layout]
     set lines {}
     set tied {}
@@ -109,7 +109,7 @@ test tile-plan-quiet "an OTA input's trunk has a vss shield line two places away
         set x [expr {($x0 + $x1) / 2.0}]
         foreach other $lines {
             set places [expr {round(abs($other - $x) / $cocap::tile::pitch)}]
-            if {$places > 0 && $places < 3} {
+            if {$places > 0 && abs($other - $x) < 1.75} {
                 lappend result [list $places [expr {$other in $tied}]]
             }
         }
@@ -128,16 +128,20 @@ test tile-plane-whole "a plane of 25 um stays whole" -body {
 # Plane pieces are the Metal2 shapes of the plan above 50 um2, as the
 # Metal2 of the pins' via stacks is 0.4 um square. The channels' pieces
 # overlap the spine's, so a via counts for the first piece that holds it.
-# The vias in the spine are the shield lines' ties.
+# The vias left of the rows are the ties of the four shield lines beside
+# the three quiet trunks, one each, and are counted apart.
 test tile-plane-ties "no piece of the ground plane holds more than one via2 to a vss track" -body {
     set plan [cocap::tile::plan $sizes $floorplan $layout]
     set pieces {}
     set vias {}
+    set ties 0
     foreach shape [dict get $plan shapes] {
         lassign $shape layer x0 y0 x1 y1
         if {$layer eq "metal2" && ($x1 - $x0) * ($y1 - $y0) > 50} {
             lappend pieces $shape
-        } elseif {$layer eq "via2" && $x0 >= 0} {
+        } elseif {$layer eq "via2" && $x1 < 0} {
+            incr ties
+        } elseif {$layer eq "via2"} {
             lappend vias $shape
         }
     }
@@ -154,8 +158,9 @@ test tile-plane-ties "no piece of the ground plane holds more than one via2 to a
             incr index
         }
     }
-    list [expr {[llength $pieces] > 5}] [expr {[tcl::mathop::+ {*}$counts] > 5}] [tcl::mathfunc::max {*}$counts]
-} -result {1 1 1}
+    list [expr {[llength $pieces] > [llength [dict get $plan bands]]}] [expr {[tcl::mathop::+ {*}$counts] > 5}] \
+        [tcl::mathfunc::max {*}$counts] $ties
+} -result {1 1 1 4}
 
 test tile-tracks-skip "the quiet block starts after the places that it skips, and the others fill those first" -body {
     lassign [cocap::tile::tracks {a {0 10} sense {20 30} b {5 50} c {6 60} d {7 70}} sense 2] count assigned

@@ -492,7 +492,10 @@ proc cocap::tile::chain_row {patterns toward} {
         # Every second segment is upside down, so that the last segment's
         # far end, the chain's output, lies next to the channel
         set count [llength $names]
-        set flips [lmap name $names {expr {(($toward eq "up") + $count - 1 - [lsearch $names $name]) % 2}}]
+        set flips {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend flips [expr {(($toward eq "up") + $count - 1 - $index) % 2}]
+        }
         set index 0
         foreach name $names {
             if {[dict get [instance $name] leaf] ne $leaf} {
@@ -861,31 +864,28 @@ proc cocap::tile::route {} {
     # whole height, 9.6 fF in the extraction. The empty place between a
     # trunk and its shield keeps the shield from adding much to the
     # input's own capacitance.
-    set index 0
+    # Places count from the rows leftwards. Quiet trunk K takes place
+    # 4 K + 2 between shield lines at 4 K and 4 K + 4, and the others
+    # follow the last shield line.
+    set quiet_spine [lmap net $spine {expr {$net in $quiet ? $net : [continue]}}]
     set shield_lines {}
-    foreach net [list {*}[lmap net $spine {expr {$net in $quiet ? $net : [continue]}}] \
-                     {*}[lmap net $spine {expr {$net in $quiet ? [continue] : $net}}]] {
-        if {$net in $quiet} {
-            if {$index == 0} {
-                lappend shield_lines [snap [expr {-1.2 - $index * $pitch}]]
-                incr index 2
-            }
-            dict set trunk $net [snap [expr {-1.2 - $index * $pitch}]]
-            lappend shield_lines [snap [expr {-1.2 - ($index + 2) * $pitch}]]
-            incr index 4
-            set beside_shield 1
-        } else {
-            # Other trunks may stand next to the last shield line
-            if {[info exists beside_shield]} {
-                incr index -1
-                unset beside_shield
-            }
+    set index 0
+    foreach net $quiet_spine {
+        lappend shield_lines [snap [expr {-1.2 - $index * $pitch}]]
+        dict set trunk $net [snap [expr {-1.2 - ($index + 2) * $pitch}]]
+        incr index 4
+    }
+    if {[llength $quiet_spine]} {
+        lappend shield_lines [snap [expr {-1.2 - $index * $pitch}]]
+        incr index
+    }
+    foreach net $spine {
+        if {$net ni $quiet} {
             dict set trunk $net [snap [expr {-1.2 - $index * $pitch}]]
             incr index
         }
     }
-    incr index -1
-    set spine_left [expr {-1.2 - $index * $pitch - 0.6}]
+    set spine_left [expr {-1.2 - ($index - 1) * $pitch - 0.6}]
 
     set shapes {}
     set uses {}
@@ -953,7 +953,7 @@ proc cocap::tile::route {} {
         set channel_top [expr {$channel_bottom + $channel}]
         set rows [dict create below $y above $channel_top over [expr {$channel_top - $overhang}]]
         if {$over ne ""} {
-            set cover [expr {$channel_top - $overhang + [dict get $over height]}]
+            set cover [expr {max($cover, $channel_top - $overhang + [dict get $over height])}]
         }
         set track_y [dict create upper [dict create] lower [dict create]]
         dict for {net track} [lindex [dict get $group_tracks upper] 0] {
@@ -1156,23 +1156,20 @@ proc cocap::tile::check_islands {islands quiet_wires} {
     variable quiet
     foreach island $islands {
         lassign $island box bottom_net top_net pattern plate
-        lassign $box - x0 y0 x1 y1
         foreach other $islands {
             lassign $other other_box - - other_pattern
             if {$other_pattern eq $pattern} continue
-            lassign $other_box - u0 v0 u1 v1
-            if {$u0 < $x1 + 1.0 && $u1 > $x0 - 1.0 && $v0 < $y1 + 1.0 && $v1 > $y0 - 1.0} {
+            if {[overlap [lrange $box 1 4] [lrange $other_box 1 4] 1.0]} {
                 error "cocap::tile: islands $pattern and $other_pattern stand less than 1 um apart" {} {COCAP TILE}
             }
         }
         if {$bottom_net eq "vss" || $bottom_net in $quiet} continue
-        lassign $plate - x0 y0 x1 y1
         foreach entry $quiet_wires {
             lassign $entry net shape
-            lassign $shape layer u0 v0 u1 v1
+            lassign $shape layer u0 v0
             # The island's own top plate reaches its landing on TopMetal1
             if {$net eq $top_net && $layer eq "metal6"} continue
-            if {$u0 < $x1 && $u1 > $x0 && $v0 < $y1 && $v1 > $y0} {
+            if {[overlap [lrange $plate 1 4] [lrange $shape 1 4]]} {
                 error "cocap::tile: island $pattern, whose bottom plate is $bottom_net, lies over $net at ([format %.2f $u0], [format %.2f $v0])" {} {COCAP TILE}
             }
         }
@@ -1262,13 +1259,20 @@ proc cocap::tile::shields {quiet_stubs uses shapes} {
     lmap strip [list {*}$strips {*}$fills] {rect metal2 {*}$strip}
 }
 
+# Whether two boxes overlap, or come closer than GAP
+proc cocap::tile::overlap {box other {gap 0}} {
+    lassign $box x0 y0 x1 y1
+    lassign $other u0 v0 u1 v1
+    expr {$u0 < $x1 + $gap && $u1 > $x0 - $gap && $v0 < $y1 + $gap && $v1 > $y0 - $gap}
+}
+
 # Cuts a strip where it meets an obstacle, keeping the part on the side
 # of its anchor
 proc cocap::tile::trim {strip obstacles anchor} {
     lassign $strip x0 y0 x1 y1
     foreach box $obstacles {
+        if {![overlap [list $x0 $y0 $x1 $y1] $box]} continue
         lassign $box u0 v0 u1 v1
-        if {!($u0 < $x1 && $u1 > $x0 && $v0 < $y1 && $v1 > $y0)} continue
         switch -- $anchor {
             bottom { set y1 [expr {max($y0, $v0)}] }
             top { set y0 [expr {min($y1, $v1)}] }
