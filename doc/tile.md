@@ -59,7 +59,7 @@ The tables give each band's height, from the bottom of its lower row to the top 
 | 7 | inverters and bank switches, under Cr0 and the bank | 40.7 | 7,853 |
 | | 193.0 um by 235.0 um, spine 10.6 um | | 45,340 |
 
-We took the steps below in the order of the issue, each checked with the kit's deck before the next. The areas are the outlines of the tiler's plan in probes between e55b896 and 543bb7e, not of committed states.
+We took the steps below in the order of the issue. The areas are the outlines of the tiler's plan in probes between e55b896 and 543bb7e, not of committed states. The first three steps were plans only. The kit's deck passed the drawn block from the fourth step on, at 48,397 um2, after the pitch and the landing, after the shield lines and at b502c6c.
 
 - Cl and Cc as islands over the rows, Cd and Cr0 in a band of their own, and rows of about 183 um, to 68,016 um2.
 - Trunks over the leaves in place of the spine, which then keeps only the quiet nets and the nets that find no place over the rows, to 58,017 um2.
