@@ -224,7 +224,7 @@ test sweep-grid "dC 2e-18 F off the grid fails, 0.5e-18 F passes, and swapped ro
     lappend results [outcome $folder {cocap::measure::sweep $folder mos_tt $predictions}]
 } -result {{sweep.dat row 8: dc is 3.50002e-13 F where the sweep steps to 3.5e-13 F} sweep.fs_mv {sweep.dat row 3: dc is 1.5e-13 F where the sweep steps to 1e-13 F}}
 
-test sweep-full-scale "a full scale of zero or below fails, 1 uV passes" -body {
+test sweep-full-scale "a full scale of zero or below is given with its sign" -body {
     set results {}
     foreach last {0 -0.01 1e-6} {
         set vouts [straight 16]
@@ -233,7 +233,22 @@ test sweep-full-scale "a full scale of zero or below fails, 1 uV passes" -body {
         lappend results [outcome $folder {format %.4f [lindex [cocap::measure::sweep $folder mos_tt $predictions] 1]}]
     }
     set results
-} -result {{sweep.dat: the full scale is 0.0 mV, and the output must be above zero for Cm above Cr} {sweep.dat: the full scale is -10.0 mV, and the output must be above zero for Cm above Cr} 0.0010}
+} -result {0.0000 -10.0000 0.0010}
+
+# An output that falls as Cm rises is the straight line upside down. Its
+# full scale is -200 mV, 225 % below the prediction of 160 mV, and its
+# nonlinearity that of the rising line.
+test sweep-negative-sense "a falling output gives a negative full scale and the rising line's nonlinearity" -body {
+    set vouts [straight 16]
+    lset vouts 5 [expr {[lindex $vouts 5] + 0.002}]
+    put_sweep $folder $vouts
+    set rising [cocap::measure::sweep $folder mos_tt $predictions]
+    put_sweep $folder [lmap vout $vouts {expr {-$vout}}]
+    set falling [cocap::measure::sweep $folder mos_tt $predictions]
+    list [format %.1f [dict get $falling sweep.fs_mv]] [format %.1f [dict get $falling sweep.fs_error_pct]] \
+        [expr {[dict get $falling sweep.inl_pct] == [dict get $rising sweep.inl_pct]}] \
+        [expr {[dict get $rising sweep.inl_pct] > 0}]
+} -result {-200.0 -225.0 1 1}
 
 test prediction-garbled "a missing file, a stray word, no full_scale or a full scale of zero fail" -body {
     set other [scratch measure_prediction_garbled]

@@ -60,10 +60,50 @@ test tile-plan-counts "the plan places each leaf as often as size.tcl asks" -bod
     expr {[lsort -stride 2 $wanted] eq [lsort -stride 2 $placed]}
 } -result 1
 
-test tile-plan-labels "every port of the block is labelled once" -body {
+test tile-plan-labels "every port of the block is labelled once, as its port" -body {
     set plan [cocap::tile::plan $sizes $floorplan $layout]
-    lsort [lmap label [dict get $plan labels] {lindex $label 0}]
-} -result [lsort $cocap::frontend::ports]
+    set ports {}
+    foreach label [dict get $plan labels] {
+        lassign $label name - index
+        if {$index ne ""} {
+            lappend ports [list $index $name]
+        }
+    }
+    lmap port [lsort -integer -index 0 $ports] {lindex $port 1}
+} -result $cocap::frontend::ports
+
+# The nets of the trim code and the probed reference input must keep their
+# names in a layout that fails lvs, for the benches' nodesets and probes.
+test tile-plan-net-labels "inner nets are labelled once each, on a Metal3 track, and not as ports" -body {
+    set plan [cocap::tile::plan $sizes $floorplan $layout]
+    set tracks [lmap shape [dict get $plan shapes] {
+        if {[lindex $shape 0] ne "metal3"} continue
+        lrange $shape 1 end
+    }]
+    set names {}
+    set off {}
+    foreach label [dict get $plan labels] {
+        lassign $label name shape index
+        if {$index ne ""} continue
+        lappend names $name
+        lassign $shape layer x0 y0 x1 y1
+        set inside 0
+        foreach track $tracks {
+            lassign $track tx0 ty0 tx1 ty1
+            if {$x0 >= $tx0 - 1e-6 && $x1 <= $tx1 + 1e-6 && $y0 >= $ty0 - 1e-6 && $y1 <= $ty1 + 1e-6} {
+                set inside 1
+                break
+            }
+        }
+        if {$layer ne "metal3" || !$inside} {
+            lappend off $name
+        }
+    }
+    set wanted {reference_input cr_half bank0 bank4 trim0_b trim4_b rst_b first_p first_m}
+    list [expr {[llength $names] == [llength [lsort -unique $names]]}] \
+        [lmap net $wanted {if {$net in $names} continue; set net}] $off \
+        [lmap name $names {if {$name ni $cocap::frontend::ports} continue; set name}]
+} -result {1 {} {} {}}
 
 test tile-plan-names "every instance keeps its name from the netlist" -body {
     set plan [cocap::tile::plan $sizes $floorplan $layout]

@@ -568,9 +568,19 @@ test trim-bench-offset-once "a sample's offset is walked at the first sensor onl
     list [dict get $figures code_error_lsb] $codes $count
 } -result {2 {{8E-13 5 7} 8 {9E-13 11 11} 12 {1E-12 15 15} 16 {1.1E-12 20 19} 20 {1.2E-12 24 23} 24} 19}
 
-test trim-bench-two-codes "a code two LSB from the tool's at mos_tt fails" -body {
-    bench_run 2
-} -result {{COCAP BENCH} {trim bench: the tool's predicted code is 2 LSB from the bench's at mos_tt, more than 1}}
+# With SHIFT 2 the walks find 7, 11, 15, 19 and 23 where the tool predicts
+# 5, 9, 13, 18 and 22.
+test trim-bench-two-codes "a code two LSB from the tool's at mos_tt gives the figures, and the code check fails" -body {
+    set figures [bench_run 2]
+    set folder [file join $root build tests trim_bench]
+    list [dict get $figures code_error_lsb] [dict get $figures residual_pct] \
+        [read_binary [file join $folder codes.txt]] [cocap::trim::code_text [cocap::trim::code_check $folder]]
+} -result {2 1.66667 {code 0.8p 7 5
+code 0.9p 11 9
+code 1p 15 13
+code 1.1p 19 18
+code 1.2p 23 22
+} {trim code: the tool's code is 2 LSB from the bench's at mos_tt, at Cm = 0.8p (bench 7, tool 5), more than 1}}
 
 # With SHIFT -8 the null of 0.8 pF lies at code -3. The walk ends at code 0
 # with 0.005 (-3 - 0) = -15 mV, 10 % of the full scale of 0.005 (70 - 27 -
@@ -593,6 +603,71 @@ test trim-bench-no-block "a netlist without the block gives an ngspice error, wh
     list [lindex [bench_run 0 SIGNOFF_NETLIST [file join $folder empty.spice]] 0] \
         [file exists [file join $root build tests trim_bench nulls.txt]]
 } -result {{COCAP BENCH} 0}
+
+# CODE CHECK
+# A codes.txt of the sensors' bench and tool codes, given as pairs
+proc put_codes {name pairs} {
+    set folder [scratch code_check_$name]
+    set lines {}
+    foreach sensor $cocap::trim::sensors pair $pairs {
+        lappend lines "code $sensor [join $pair { }]"
+    }
+    write_lines [file join $folder codes.txt] $lines
+    return $folder
+}
+
+test code-check-limit "one LSB passes and two fail, above and below the tool's code" -body {
+    set results {}
+    foreach pairs {
+        {{5 5} {9 9} {13 14} {17 17} {21 21}}
+        {{5 5} {9 9} {13 15} {17 17} {21 21}}
+        {{5 5} {9 9} {13 11} {17 17} {21 21}}
+    } {
+        set result [cocap::trim::code_check [put_codes limit $pairs]]
+        lappend results [dict get $result error] [dict get $result within]
+    }
+    set results
+} -result {1 1 2 0 2 0}
+
+test code-check-worst "the largest error is found first or last, in both orders" -body {
+    set results {}
+    foreach pairs {
+        {{5 8} {9 9} {13 13} {17 17} {21 23}}
+        {{5 7} {9 9} {13 13} {17 17} {21 24}}
+    } {
+        set result [cocap::trim::code_check [put_codes worst $pairs]]
+        lappend results [dict get $result sensor] [dict get $result error]
+    }
+    set results
+} -result {0.8p 3 1.2p 3}
+
+# The message of the code check on FOLDER, without the folder
+proc code_message {folder} {
+    catch {cocap::trim::code_check $folder} message
+    string map [list $folder/ ""] $message
+}
+
+test code-check-garbled "a missing file, a word, a negative code, a sensor twice or missing fail" -body {
+    set folder [scratch code_check_garbled]
+    set messages [list [code_message $folder]]
+    foreach lines {
+        {"code 0.8p 5 five"}
+        {"code 0.8p -1 5"}
+        {"code 0.8p 5 5" "code 0.8p 5 5"}
+        {"code 0.8p 5 5" "code 0.9p 9 9" "code 1p 13 13" "code 1.1p 17 17"}
+    } {
+        write_lines [file join $folder codes.txt] $lines
+        lappend messages [code_message $folder]
+    }
+    set messages
+} -result {{code check: codes.txt is missing} {code check: codes.txt line 1 is not 'code SENSOR BENCH TOOL' with a sensor of 0.8p, 0.9p, 1p, 1.1p, 1.2p: 'code 0.8p 5 five'} {code check: codes.txt line 1 is not 'code SENSOR BENCH TOOL' with a sensor of 0.8p, 0.9p, 1p, 1.1p, 1.2p: 'code 0.8p -1 5'} {code check: codes.txt line 2 gives the sensor 0.8p twice} {code check: codes.txt has no code for the sensor 1.2p}}
+
+test code-check-script "the script prints its line and exits 1 past one LSB" -body {
+    set script [file join $root scripts trim_code.tcl]
+    list [run [info nameofexecutable] $script -run [put_codes script_pass {{5 5} {9 9} {13 14} {17 17} {21 21}}]] \
+        [run [info nameofexecutable] $script -run [put_codes script_fail {{5 5} {9 9} {13 15} {17 17} {21 21}}]] \
+        [lindex [run [info nameofexecutable] $script -run [scratch code_check_none]] 0]
+} -result {{0 {trim code: the tool's code is 1 LSB from the bench's at mos_tt, at Cm = 1p (bench 13, tool 14)}} {1 {trim code: the tool's code is 2 LSB from the bench's at mos_tt, at Cm = 1p (bench 13, tool 15), more than 1}} 1}
 
 # NULL SPREAD
 # tests/cases/null_spread holds stand-in runs at mos_tt and mos_ss, each

@@ -164,11 +164,11 @@ proc cocap::measure::sweep {folder corner prediction} {
     }
 
     # Full scale
+    # The output at the last point is given with its sign. An output that
+    # falls as Cm rises is a block with its inputs swapped, and the full
+    # scale row's minimum is what must refuse it.
     set vouts [dict get $table vout]
     set full_scale [expr {1e3 * [lindex $vouts end]}]
-    if {$full_scale <= 0} {
-        fail "$path: the full scale is $full_scale mV, and the output must be above zero for Cm above Cr"
-    }
     set predicted [predicted_full_scale $prediction $corner]
 
     # Line

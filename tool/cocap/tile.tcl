@@ -893,6 +893,7 @@ proc cocap::tile::route {} {
     set vss_tracks {}
     set planes {}
     set islands {}
+    set named [dict create]
     set quiet_wires {}
     set quiet_stubs {}
     set row_spans {}
@@ -1012,6 +1013,14 @@ proc cocap::tile::route {} {
                 lassign $span low high
                 set track [segment metal3 $low $ty $high $ty]
                 lappend shapes $track
+                # Every other net is labelled on its first track, so that
+                # its extracted name does not rest on the match with the
+                # schematic. A layout that fails lvs then still gives the
+                # benches the nets that their nodesets and probes name.
+                if {$net ni $ports && ![dict exists $named $net]} {
+                    set middle [expr {($low + $high) / 2.0}]
+                    dict set named $net [list $net [rect metal3 [expr {$middle - 0.15}] [expr {$ty - 0.15}] [expr {$middle + 0.15}] [expr {$ty + 0.15}]] {}]
+                }
                 if {$net in $quiet} {
                     lappend quiet_wires [list $net $track {}]
                 }
@@ -1123,7 +1132,7 @@ proc cocap::tile::route {} {
 
     dict set state uses $uses
     dict set state shapes $shapes
-    dict set state labels $labels
+    dict set state labels [list {*}$labels {*}[dict values $named]]
     dict set state unshielded $unshielded
     dict set state band_spans $band_spans
     dict set state outline [list [snap $spine_left] 0 [snap [expr {$width + 1.0}]] [snap $top]]
@@ -1401,7 +1410,9 @@ proc cocap::tile::draw {plan layout out} {
         lassign $shape layer x0 y0 x1 y1
         box ${x0}um ${y0}um ${x1}um ${y1}um
         label $name c $layer
-        port make $index
+        if {$index ne ""} {
+            port make $index
+        }
     }
     box 0 0 0 0
     save $cell

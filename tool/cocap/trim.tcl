@@ -293,15 +293,11 @@ namespace eval cocap::trim {
     # The plan's sensor baselines, of which the third is the nominal
     variable sensors {0.8p 0.9p 1p 1.1p 1.2p}
     variable nominal 3
-
-    # The tool's code must be within one LSB of the bench's at mos_tt
-    variable code_tolerance 1
 }
 
 proc cocap::trim::bench {environment args} {
     variable sensors
     variable nominal
-    variable code_tolerance
     set options [cocap::options "cocap::trim::bench" $args [list \
         deck   [list "" [file join $cocap::root benches trim.sp]] \
         size   [list "" [file join $cocap::root build frontend size.tcl]] \
@@ -310,7 +306,6 @@ proc cocap::trim::bench {environment args} {
     cocap::bench_inputs trim $environment {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} [list $deck]
     set folder [dict get $environment SIGNOFF_DIR]
     set corner [dict get $environment SIGNOFF_CORNER]
-    set seed [expr {[dict exists $environment SIGNOFF_SEED] ? [dict get $environment SIGNOFF_SEED] : ""}]
     if {![dict exists $cocap::frontend::cases $corner]} {
         error "trim bench: the tool has no case '$corner'" {} {COCAP BENCH}
     }
@@ -343,24 +338,102 @@ proc cocap::trim::bench {environment args} {
     }
     set figures [cocap::measure::trim_figures [cocap::measure::trim_log $log] $values $predicted $model]
 
-    # The tool's code at the nominal corner
-    if {$corner eq "mos_tt" && $seed eq "" && [dict get $figures code_error_lsb] > $code_tolerance} {
-        error "trim bench: the tool's predicted code is [dict get $figures code_error_lsb] LSB from the bench's at mos_tt, more than $code_tolerance" {} {COCAP BENCH}
-    }
-
-    # Nulls, for the spread check
+    # Nulls and codes, for the spread and code checks
+    # The code check runs after signoff, so that a run whose code strays
+    # still gives the trim rows their figures.
     set text ""
-    foreach sensor $sensors value $values {
-        set null [dict get $figures null_[cocap::measure::sensor_name $value]_ff]
-        append text "null $sensor [format %.6g $null]\n"
+    set codes ""
+    foreach sensor $sensors value $values tool $predicted {
+        set name [cocap::measure::sensor_name $value]
+        append text "null $sensor [format %.6g [dict get $figures null_${name}_ff]]\n"
+        append codes "code $sensor [dict get $figures code_$name] $tool\n"
     }
     cocap::write_text [file join $folder nulls.txt] $text
+    cocap::write_text [file join $folder codes.txt] $codes
 
     set printed {}
     dict for {name value} $figures {
         lappend printed "$name = [format %.6g $value]"
     }
     return [join $printed \n]
+}
+
+# CODE CHECK
+# The tool's code must be within one LSB of the bench's at mos_tt, in the
+# run without mismatch. Each trim run writes the code that its walk found
+# and the tool's for each sensor to codes.txt in its run folder.
+namespace eval cocap::trim {
+    variable code_tolerance 1
+}
+
+# The codes of one run folder, as a dict of sensor and the pair of the
+# bench's code and the tool's
+proc cocap::trim::read_codes {folder} {
+    variable sensors
+    set path [file join $folder codes.txt]
+    if {[catch {cocap::measure::lines $path} lines]} {
+        error "code check: $path is missing" {} {COCAP INPUT}
+    }
+    set codes [dict create]
+    foreach {number line} $lines {
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words kind sensor bench tool
+        if {[llength $words] != 4 || $kind ne "code" || $sensor ni $sensors
+            || ![string is digit -strict $bench] || ![string is digit -strict $tool]} {
+            error "code check: $path line $number is not 'code SENSOR BENCH TOOL' with a sensor of [join $sensors {, }]: '$line'" {} {COCAP INPUT}
+        }
+        if {[dict exists $codes $sensor]} {
+            error "code check: $path line $number gives the sensor $sensor twice" {} {COCAP INPUT}
+        }
+        dict set codes $sensor [list [scan $bench %d] [scan $tool %d]]
+    }
+    foreach sensor $sensors {
+        if {![dict exists $codes $sensor]} {
+            error "code check: $path has no code for the sensor $sensor" {} {COCAP INPUT}
+        }
+    }
+    return $codes
+}
+
+# The largest difference between the bench's code and the tool's in the
+# run folder FOLDER. Gives a dict of sensor, bench, tool, error and within.
+proc cocap::trim::code_check {folder} {
+    variable sensors
+    variable code_tolerance
+    set codes [read_codes $folder]
+    set worst {}
+    foreach sensor $sensors {
+        lassign [dict get $codes $sensor] bench tool
+        set error [expr {abs($bench - $tool)}]
+        if {$worst eq "" || $error > [dict get $worst error]} {
+            set worst [dict create sensor $sensor bench $bench tool $tool error $error]
+        }
+    }
+    dict set worst within [expr {[dict get $worst error] <= $code_tolerance}]
+    return $worst
+}
+
+# The line of a result of code_check
+proc cocap::trim::code_text {result} {
+    variable code_tolerance
+    dict with result {}
+    set text "trim code: the tool's code is $error LSB from the bench's at mos_tt, at Cm = $sensor (bench $bench, tool $tool)"
+    if {!$within} {
+        append text ", more than $code_tolerance"
+    }
+    return $text
+}
+
+# The command of scripts/trim_code.tcl
+proc cocap::trim::trim_code {args} {
+    set options [cocap::options "trim_code" $args {
+        run {"" ""}
+    }]
+    dict with options {}
+    if {$run eq ""} {
+        set run [file join $cocap::root build signoff frontend spec trim mos_tt]
+    }
+    return [code_check $run]
 }
 
 # NULL SPREAD

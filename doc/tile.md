@@ -119,6 +119,7 @@ Without the empty track beside a quiet net, the sense trunk ran beside outp and 
 - Trim bank. The bank's top plates are the reference input, the OTA's Cr side. Each bit is an island of its own, 1, 2, 4, 8 and 16 units, whose bottom plate reaches its two switches in the same band.
 - Thick oxide. Leaves stand at least 2 um apart, so the pair and the switch, which do not fill their outline with thick oxide, keep TGO.e to every neighbour.
 - Ports. Every port of the Ports table is labelled on its Metal4 trunk at the trunk's upper end. The substrate is vss, which every leaf ties through its rings.
+- Inner nets. Every other net with a track carries a plain label, not a port, in the middle of its first Metal3 track, 52 in the block. Magic then names the extracted nets from the layout itself, so a layout that fails lvs still gives the benches the nets that their nodesets and probes name (Faults).
 
 ## Coupling of the quiet nets
 

@@ -64,7 +64,7 @@ The bench places each Cm's null on the line through the two outputs of its walk 
 | code_error_lsb | the largest difference between the two |
 | null_0p8_ff to null_1p2_ff | each walk's null, as the offset of Cr at the null from Cm, in fF |
 
-At mos_tt, outside the mismatch samples, a code_error_lsb above one fails the run, as the plan requires the tool's code to be within one LSB of the bench's there. A null outside the bank does not fail the run: its end code's output enters walk_residual_pct, and the row judges it. A walk that does not stop, an ngspice error, a missing or garbled line, a walk that did not start by the start rule, a walk line whose two codes are not adjacent or whose code is not the one the walk's rules give, two adjacent codes with the same output, or a full scale that is not above zero fails the run. The bench has no may_fail list. Each measure finds the output at a fixed instant, so none is expected to fail.
+The bench also writes each walk's code and the tool's to codes.txt in the run folder, one line `code SENSOR BENCH TOOL` for each Cm, and the code check after signoff reads them (see Code check below). A null outside the bank does not fail the run: its end code's output enters walk_residual_pct, and the row judges it. A walk that does not stop, an ngspice error, a missing or garbled line, a walk that did not start by the start rule, a walk line whose two codes are not adjacent or whose code is not the one the walk's rules give, two adjacent codes with the same output, or a full scale that is not above zero fails the run. The bench has no may_fail list. Each measure finds the output at a fixed instant, so none is expected to fail.
 
 The plan runs the six carry codes as one transient of 12 us that changes the code at each reset. We run them as six short transients through the same point script as the walk, each from the operating point. On the schematic at mos_tt a probe ran both ways, and the six outputs agreed within 1.5 uV. On the extracted block at mos_ss they do not. We built the long transient with a pwl on each trim source that sets the next code 0.1 us into each reset, and ran the paired runs of the cheaper benches (see Cost). Every period after the first one of the long transient reads higher than a period from the operating point, by 0.89 mV at code 8, so the step from 7 to 8 shrank from 4.81 to 3.92 mV and the step from 15 to 16 grew from 4.98 to 5.11 mV. residual_pct moved from 1.721 to 1.763 % FS at mos_ss and from 1.870 to 1.899 % FS in sample 1 there, more than a tenth of the margin to 2 % at both. We left this step out. It would have saved five operating points a run, about 10 s.
 
@@ -88,6 +88,15 @@ The plan holds the spread of the sample nulls to the tool's predicted offset sig
     tclsh scripts/null_spread.tcl -spec build/signoff/frontend.sim.trim/spec/trim -offset build/frontend/offset.tcl
 
 A folder CORNER_sample_N is a mismatch sample at CORNER, and the folder CORNER the run there without mismatch. For each sample and each Cm, z is the sample's null less the null of its corner's run, over sigma(CORNER,SENSOR). The spread is the root mean square of every z of every sample at every corner, 30 samples of 5 Cm each in CI. The script prints a table of corner, sensor, rms of z and count, then `null spread = X of the prediction (N samples)` with N the number of sample runs. It exits 1 when X lies outside 0.6 to 1.5, which catches a prediction wrong by a factor of 2 either way, and when the spec folder, a nulls.txt, the offset file or a sigma that a sample needs is missing or garbled, a sample's corner has no run without mismatch, or there is no sample at all. tests/trim.test runs it on the stand-in runs under tests/cases/null_spread, whose spread is 1 by hand, and on copies changed for each case.
+
+## Code check
+
+The plan requires the tool's code to be within one LSB of the bench's at mos_tt. scripts/trim_code.tcl reads codes.txt of the run at mos_tt without mismatch, by default under build/signoff/frontend/spec/trim, and prints the largest difference with its Cm and both codes. It exits 1 when that difference is above one LSB, and when codes.txt is missing, holds a line other than `code SENSOR BENCH TOOL` with two codes of digits, gives a sensor twice or leaves one out. .ci/run calls it after the null spread. The logic is cocap::trim::code_check.
+
+    tclsh scripts/trim_code.tcl
+    tclsh scripts/trim_code.tcl -run build/signoff/frontend.sim.trim/spec/trim/mos_tt
+
+The check used to be part of the bench, which then stopped without figures. A layout with the MSB cut off then gave signoff no residual at mos_tt, and a run without a value is an error and no failed row, so the msb_open fault counted as not caught. Since the check moved, the bench gives its figures at every code, and the same runs still fail CI when the code strays. tests/trim.test steps the check from one LSB to two, above and below the tool's code, finds the largest difference first or last, and fails a missing file, a garbled line, a negative code, a sensor given twice and one left out.
 
 ## Results
 
