@@ -67,6 +67,8 @@ Each bench is a plain ngspice deck under benches/, and signoff runs every one th
 
 The trim search in benches/trim_search.ngspice is a successive approximation from the MSB on the sign of the output at dC = 0. It then runs the code found and the next one up and keeps the one nearer to zero. The sweep and the start-up bench both source it, so the start-up target is the sweep's output at 0.75 pF for the same corner and code. It measures each code through benches/trim_point.ngspice, the same script as the trim bench's walk. tests/trim_search.test runs the search on a stand-in deck whose output crosses zero at a chosen code.
 
+The sweep's fs_mv is the output at 0.75 pF with its sign. A block whose output falls as Cm rises gives a negative full scale, and the row's minimum of 100 mV refuses it (test sweep-negative-sense). The sweep used to refuse such an output without a figure, and signoff counts a run without a value as an error, not as a failed row.
+
 The start-up figure is the time from vdd at 90 % to the first sample after which every sample stays within 1 % of the target. A run whose last sample lies outside 1 % gives no figure, which fails the row. The noise bench holds the drive node through an ideal switch to a testbench source, as .noise needs a DC operating point, and its title line says so. With V1 held no signal current flows, so the slope comes from the two transients in the same deck.
 
 ## Results

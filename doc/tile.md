@@ -178,6 +178,24 @@ Every extracted bench costs less since the steps of the trim note's section on c
 
 The carries as one 12 us transient would have saved about 10 s a trim run. They moved the trim residual at mos_ss by more than a tenth of its margin, so we left them out (trim note, Testbench). The start-up bench drives rst from one repeating pwl source in place of a pulse and a pwl in series, which kept KLU from finishing one transient in 5 minutes. A simulation of both forms on their own gives the same waveform within 16 pV over 40 us for each ramp and hold setting.
 
+## Faults
+
+The specification names two faults of the front end that its sign-off must catch. Each is a [[fault]] of signoff/frontend.toml with a patch under tests/faults. signoff applies the patch to a copy of the project and its build, runs the fault's build there and simulates the one row that must fail. The row must pass on the project and fail on the copy with a figure, as a run that gives no value is an error and not a catch.
+
+| Fault | Patch | Build | Row | Figure with the fault at mos_tt, mos_ss, mos_ff |
+|---|---|---|---|---|
+| msb_open | cocap::tile draws no via and no stub from the bottom plate of the bank's 16-unit island, which leaves the island cut from its two switches | make gds | trim_residual | FIGURES_MSB |
+| ports_swapped | the tool's connectivity moves every pin on sense to reference_input and every pin on reference_input to sense, except those of Cr, its half unit and the bank, so that Cm feeds the OTA's reference side | make netlist gds | full_scale | FIGURES_SWAP |
+
+The figures come from the faults check of RUN_NAME.
+
+- msb_open. The cut layout has one net more than its schematic, so lvs fails on it, and signoff extracts the block and runs the row all the same. Codes 16 to 31 then give the capacitance of codes 0 to 15. The walks at 1.1 and 1.2 pF step up to code 31 without a sign change, except the one at 1.1 pF at mos_ss, which still finds code 13, and a run takes about 38 transients in place of 17.
+- Net labels. In the first run of msb_open the tiler labelled only the ports. The extraction of the cut layout then kept Magic's own names for the inner nets, the trim bench's operating point gave nodesets to 7 nets in place of 53, every operating point went through gmin stepping, and a run took 10 to 14 minutes with three runs at once on eight cores. The tiler now labels every inner net (Layout rules of the plan), and with six runs at once on eight cores a run of the fault took under 4 minutes.
+- Code check. In that first run the bench at mos_tt stopped at its own check that the tool's code lies within one LSB of the walk's, so mos_tt gave no value and signoff counted the fault as not caught. The check now runs after signoff (trim note, Code check).
+- ports_swapped. The netlist and the layout are both remade from the patched connectivity, so lvs passes. The output falls as Cm rises. The sweep's trim search keeps a bit while the output at dC = 0 stays positive, and it ends at code 31 at mos_tt and mos_ss and at code 1 at mos_ff. The output at 0.75 pF lies below zero at every corner, and the sweep gives it with its sign (front-end schematic note, Testbenches).
+
+The faults' time in CI is in the design review's CI time table.
+
 ## Results
 
 The column for b502c6c comes from .ci/run at b502c6c on a clean clone with an empty HOME, held to two cores of this machine (design review, CI time), which ended with SIGNOFF PASS for the front end. The column for 91b18f5 comes from the two-core .ci/run of the cheaper benches, on the layout of 95,028 um2. The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
@@ -227,6 +245,6 @@ The preset follower came with the tiled block's first issue. Before it, the star
 
 - A quiet track keeps an empty place on either side, and reference_input's tracks run one empty place from outm's in two channels, 9.23 fF in all. vss shield tracks in those places, as the spine has, are not tried.
 - Why the bands' order sets the size of the extracted vss network is not found (The extracted vss network).
-- The unshielded length is the tiler's count of its own Metal2 under its own wiring. Our own shield check on the GDS comes with the layout checks' issue, and the front end's two layout faults with the issue before it.
+- The unshielded length is the tiler's count of its own Metal2 under its own wiring. Our own shield check on the GDS comes with the layout checks' issue.
 - Cc and Cd from fewer, larger units are not tried, as they would change the tool's sizing.
 - The worst trim sample lies 0.007 % FS inside its limit and the null spread 0.043 inside its bound, so a later change of the layout has almost no room on either. The tool's sigma at mos_ss is the verification issue's to mend.
