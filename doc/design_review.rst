@@ -59,7 +59,7 @@ First review
      - The CI time was not budgeted. A full binary trim search on extracted netlists is about 455 transients, which does not fit in 60 minutes.
      - medium
      - The trim walk starts at the tool's predicted code and stops at the first sign change, about two transients per Cm, and one extracted transient is timed at the first block run.
-     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). On the tiled block each extracted transient starts its operating point from nodesets of the named nets, the codes are set by alter and every front-end bench runs at a print step of 40 ns. .ci/run at 91b18f5 took 35 min 23 s on two cores of an otherwise idle machine, at 4.2 s a trim transient, and .ci/run at b502c6c, on the block of 45,340 um2, 45 min 36 s. The CI time section below has the figures.
+     - CI duration recorded in the CI time table below at each landing that changes the benches. The trim bench walks to the first sign change from the tool's code, and each later Cm of a run from the first Cm's code plus the tool's step. It took 17 or 18 transients a run on the schematic, 567 for the three corners and 30 samples (trim note, Results, and third-review case 15). On the tiled block each extracted transient starts its operating point from nodesets of the named nets, the codes are set by alter and every front-end bench runs at a print step of 40 ns. .ci/run at 91b18f5 took 35 min 23 s on two cores of an otherwise idle machine, at 4.2 s a trim transient, and .ci/run at b502c6c, on the block of 45,340 um2, 45 min 36 s. The front end's faults msb_open and ports_swapped re-run the trim and full-scale rows on a patched copy. With them .ci/run at edbbe94 took 49 min 45 s, 8 min 41 s of it in the faults check. The CI time section below has the figures.
 
 The first review also found these to hold: the Cl bend (0.57 %, 0.65 % at bcs with a Cm of 0.8 pF), the trim range at both capacitor corners, the supply current (about 150 uA at the worst crossing), the area (25,000 to 33,000 um2), the noise (about 0.4 fF) and the damping of the differential loop.
 
@@ -141,7 +141,7 @@ A sign-off run on the schematic with the trim row's mismatch at all three locked
 CI time
 -------
 
-CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15), and our target is 45 minutes, which leaves room for the layout faults, the pump's extracted bench and our own layout checks. The estimates are the plan's. The measured column comes from one run of .ci/run at commit 91b18f5 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset, while no other simulation ran on the machine. The whole run took 35 min 23 s with 66 min 34 s of user time and passed, with both configurations SIGNOFF OPEN and a null spread of 1.095. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
+CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). Our own target was 45 minutes, to leave room for the layout faults, the pump's extracted bench and our own layout checks. The front end's two layout faults take 8 min 41 s, and CI now ends in 49 min 45 s, 4 min 45 s past that target. The estimates are the plan's. The measured column comes from one run of .ci/run at commit edbbe94 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset, while no other simulation ran on the machine. It passed, with SIGNOFF PASS for the front end, SIGNOFF OPEN for the pump on its unbuilt layout rows and a null spread of 1.458. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
 
 .. list-table::
    :header-rows: 1
@@ -152,24 +152,26 @@ CI must end within 60 minutes on a two-core machine (finding 9 and third-review 
      - Measured
    * - tables, sizing, netlists, tiling, GDS
      - 5 min
-     - 4 min 33 s at b502c6c, the tables, the tests, the sizing of the front end and the pump and the GDS of the leaves and the tiled block, by the times of their files.
+     - 3 min 57 s, the tables, the tests, the sizing of the front end and the pump and the GDS of the leaves and the tiled block, by the times of their files.
    * - DRC, LVS, RC extraction of leaves and block
      - 10 min
-     - 80 s for the front end's block and seven leaves (drc 21 s, lvs 14 s, pex 45 s), and 29 s for the pump's one leaf.
+     - 65 s for the front end's block and seven leaves (drc 20 s, lvs 8 s, pex 37 s), and 26 s for the pump's one leaf.
    * - front-end benches at 3 corners and 10 samples at each
      - 25 min
-     - 39 min 26 s on the extracted block at b502c6c, two runs at a time, by signoff's report of the spec check. Summed over the runs, the trim bench took 3,268 s in 33 runs, 99 s a run against 74 s at 91b18f5, the start-up 781 s, the sweep 339 s, the noise 183 s and the supply 43 s, 4,614 s in all.
+     - 35 min 44 s on the extracted block, two runs at a time, by signoff's report of the spec check. Summed over the runs, the trim bench took 2,966 s in 33 runs, 90 s a run, the start-up 734 s, the sweep 296 s, the noise 156 s and the supply 33 s, 4,185 s in all.
    * - pump benches at 3 corners
      - 5 min
-     - 63 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
+     - 54 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
    * - faults
      - 10 min
-     - 32 s, the droop_term fault's three runs of the load bench.
+     - 8 min 41 s for the front end's msb_open and ports_swapped, run side by side, and 28 s for the pump's droop_term. msb_open's three trim runs ended 2 min 43 s, 5 min 44 s and 8 min 41 s after the faults check began, and ports_swapped's three sweep runs after 2 min 12 s, 4 min 4 s and 5 min 56 s. The two builds took 3 s and 9 s (tiled front-end note, Faults).
    * - free
      - 5 min
-     - 14 min 24 s under 60 minutes, and 36 s past our target of 45
+     - 10 min 15 s under 60 minutes
 
 A run's summed time is the time from its header to its last file. With two runs at a time on two cores it is close to the run's processor time.
+
+.ci/run at edbbe94 took 49 min 45 s. Its front-end benches took 35 min 44 s, where those of b502c6c took 39 min 26 s, and its extracted block holds 13,712 resistors, 9,880 of them on vss. The two layouts differ only in the labels of the inner nets, and the benches only in where the trim code check runs. We did not find why the benches took less time, and the two-core run before it, at 6e1c23e, gave 32 min 48 s for the same step.
 
 .ci/run at b502c6c took 45 min 36 s on two cores of an otherwise idle machine, with 87 min 17 s of user time, on a clean clone with an empty HOME. Its extracted block holds 13,665 resistors, 9,834 of them on vss, where the block of 91b18f5 held 11,842 and 8,134, and a trim run took 1.34 times as long. The floorplan's band order comes from the probes in the tiled front-end note's section on the extracted vss network. With the first floorplan of the smaller block a trim run took about 1.8 times as long as at 91b18f5. The run at 91b18f5 took 35 min 23 s.
 

@@ -184,15 +184,17 @@ The specification names two faults of the front end that its sign-off must catch
 
 | Fault | Patch | Build | Row | Figure with the fault at mos_tt, mos_ss, mos_ff |
 |---|---|---|---|---|
-| msb_open | cocap::tile draws no via and no stub from the bottom plate of the bank's 16-unit island, which leaves the island cut from its two switches | make gds | trim_residual | FIGURES_MSB |
-| ports_swapped | the tool's connectivity moves every pin on sense to reference_input and every pin on reference_input to sense, except those of Cr, its half unit and the bank, so that Cm feeds the OTA's reference side | make netlist gds | full_scale | FIGURES_SWAP |
+| msb_open | cocap::tile draws no via and no stub from the bottom plate of the bank's 16-unit island, which leaves the island cut from its two switches | make gds | trim_residual | 24.60, 26.13 and 32.42 % FS |
+| ports_swapped | the tool's connectivity moves every pin on sense to reference_input and every pin on reference_input to sense, except those of Cr, its half unit and the bank, so that Cm feeds the OTA's reference side | make netlist gds | full_scale | -68.1, -37.6 and -250.0 mV |
 
-The figures come from the faults check of RUN_NAME.
+The figures come from the faults check of the two-core .ci/run at edbbe94 (design review, CI time), where the same rows pass on the block itself.
 
-- msb_open. The cut layout has one net more than its schematic, so lvs fails on it, and signoff extracts the block and runs the row all the same. Codes 16 to 31 then give the capacitance of codes 0 to 15. The walks at 1.1 and 1.2 pF step up to code 31 without a sign change, except the one at 1.1 pF at mos_ss, which still finds code 13, and a run takes about 38 transients in place of 17.
+- msb_open. The cut layout has one net more than its schematic. `signoff extract` on it reports 65 nets against 64 and writes no netlist, and the faults check extracts the block and runs the row all the same. Codes 16 to 31 then give the capacitance of codes 0 to 15. The walks at 1.1 and 1.2 pF step up to code 31 without a sign change, except the one at 1.1 pF at mos_ss, which still finds code 13, and a run takes 30 to 38 transients in place of 17.
 - Net labels. In the first run of msb_open the tiler labelled only the ports. The extraction of the cut layout then kept Magic's own names for the inner nets, the trim bench's operating point gave nodesets to 7 nets in place of 53, every operating point went through gmin stepping, and a run took 10 to 14 minutes with three runs at once on eight cores. The tiler now labels every inner net (Layout rules of the plan), and with six runs at once on eight cores a run of the fault took under 4 minutes.
 - Code check. In that first run the bench at mos_tt stopped at its own check that the tool's code lies within one LSB of the walk's, so mos_tt gave no value and signoff counted the fault as not caught. The check now runs after signoff (trim note, Code check).
 - ports_swapped. The netlist and the layout are both remade from the patched connectivity, so lvs passes. The output falls as Cm rises. The sweep's trim search keeps a bit while the output at dC = 0 stays positive, and it ends at code 31 at mos_tt and mos_ss and at code 1 at mos_ff. The output at 0.75 pF lies below zero at every corner, and the sweep gives it with its sign (front-end schematic note, Testbenches).
+
+tests/faults.test holds every patch under tests/faults to a fault of a configuration and to its first line, and applies it to the project in a dry run without fuzz or offset, so that a patch which no longer fits its source fails make test. At 6e1c23e the msb_open patch also held the label hunks of that commit, the faults check of the two-core run could not apply it, and that run's front end ended in SIGNOFF FAIL.
 
 The faults' time in CI is in the design review's CI time table.
 
@@ -236,6 +238,8 @@ Every row holds on the extracted block at the three corners and in the 30 sample
 - The nulls of the runs without mismatch lie 15.0 to 18.6 fF below Cm at mos_tt, 19.3 to 21.2 fF at mos_ss and 12.1 to 22.9 fF at mos_ff.
 
 The null spread of that run is 1.457 of the tool's sigma, within 0.6 to 1.5, where the layout of 91b18f5 gave 1.095. The root mean square of z is 0.98 to 1.22 at mos_tt, 2.03 to 2.26 at mos_ss and 0.77 to 0.92 at mos_ff. Sample 3 lies 5.6 to 6.5 sigma above its corner's null at mos_ss and 1.6 to 2.8 sigma at the other corners, where sample 1 was the far one on the earlier layout. The seeds are the same, so we read this as the draws falling on other devices of the changed extracted netlist, which lists its devices in another order, more than a change of the block's sensitivity. We have not shown that by a run.
+
+The two-core .ci/run at edbbe94, whose block differs from that of b502c6c only in the labels of its inner nets, gives every figure of the b502c6c column to within one unit of its last digit. Its worst sample is 1.994 % FS at mos_ss sample 5, and its null spread 1.458.
 
 ### Start-up and the input preset
 
