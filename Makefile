@@ -36,7 +36,7 @@ $(GDSDIR)/%.gds: $(GDSDIR)/%.magic.gds scripts/extblock.py
 # block's .mag under build/tile, where its leaves are found by a relative
 # path. The GDS then takes the same EXTBlock step as the leaves.
 $(TILEDIR)/cocap_frontend.mag: build/frontend/size.tcl layout/floorplan.tcl $(LEAVES:%=layout/%.mag) \
-  scripts/tile.tcl tool/cocap/tile.tcl tool/cocap/netlist.tcl
+  scripts/tile.tcl tool/cocap/tile.tcl tool/cocap/route.tcl tool/cocap/netlist.tcl
 	@mkdir -p $(TILEDIR)
 	@TILE_OPTIONS="-out $(TILEDIR)/cocap_frontend.mag" $(MAGIC) scripts/tile.tcl > $(TILEDIR)/tile.log 2>&1 \
 	  || { tail -n 3 $(TILEDIR)/tile.log; exit 1; }

@@ -126,7 +126,7 @@ A sign-off run on the schematic with the trim row's mismatch at all three locked
      - Nothing checked the tool's sigma. A bench that judges the residual alone passes with a true sigma twice the prediction.
      - medium
      - The bench writes each sample's null in fF, and the spread of the 30 samples' nulls over the tool's sigma must lie within 0.6 to 1.5.
-     - The bench writes each null to nulls.txt, and scripts/null_spread.tcl, run by .ci/run, gives a spread of 1.364 on the run at commit a3d36c6 (trim note, Results). Its tests step just inside and outside each bound (tests null-spread-*). The offset study note compares each pair's share with a forced imbalance in the block.
+     - The bench writes each null to nulls.txt, and scripts/null_spread.tcl, run by .ci/run, gives a spread of 1.364 on the run at commit a3d36c6 (trim note, Results). Its tests step just inside and outside each bound (tests ``null-spread-*``). The offset study note compares each pair's share with a forced imbalance in the block.
    * - 18
      - A null up to about 0.6 LSB outside the bank still trims within 2 % at the end code, which the bench passed and `cocap::trim` refused. A sizing tool that refuses a design whose sigma misses the room by a little leaves nothing built.
      - medium
@@ -138,10 +138,30 @@ A sign-off run on the schematic with the trim row's mismatch at all three locked
      - The loop's 10 uS per input stays a constraint at every case, and the cut comes from device area.
      - In our loop the sinks mirror a diode of the same stack one to one, so the stack leaves the loop's 20.1 uS per input as it was (test size-loop). What a longer stack costs is the mirror pole, which the tool holds at half the loop's unity gain or more. The sweep on the schematic gives 0.621, 0.496 and 0.620 % of nonlinearity at mos_tt, mos_ss and mos_ff (front-end schematic note, Results).
 
+Fifth review: the bank's bit weights after extraction
+-----------------------------------------------------
+
+The first block within the area limit passed every row, its trim row with 0.005 % FS to spare. Case 20 comes from the walk lines and carries of the 33 trim runs of a clean-clone CI run beside the extracted couplings of the reference input (Design review of the architecture, Fifth review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 20
+     - Every step that only adds bit 0 was 1.28 to 1.35 times any other step in all 33 runs. The reference input coupled 3.32 fF to bit 0's net, 14.8 % of its unit, and 2.0 to 2.3 % of their units to the other bits' nets. The carries never see it, and mismatch sample 5 at mos_ss read 1.995 % FS.
+     - high
+     - vss shield tracks two places from every quiet channel track on either side, which took bank0's track off the reference input's. A bit-weight bench on the extracted block at the locked corners with our rows code_step_max and code_step_min at 1.05 and 0.95, and a check of every walk step and carry of every trim run within 0.92 to 1.08 of its run's mean.
+     - The run is .ci/run at 080dab9. The reference input couples 0.70 fF to bank0, from 3.32 (tiled front-end note, Coupling to the trim bank). The bench gives the five kinds of step within 0.967 to 1.022 mean steps at the three corners, and bit 0 at 1.0200 against 1.0096 from the couplings (trim note, Results of the bit weights). Every walk step and carry lies within 0.933 to 1.053 of its run's mean (scripts/trim_steps.tcl). The tests weights-bench-heavy, weights-curved, weights-worst-order, weights-garbled, weights-sensor, ``hand-weight-*``, ``walk-steps-*``, tile-plan-reference-shields and tile-shield-tracks-tie hold the checks and the rule. The worst of the 30 samples is 1.925 % FS at mos_ss sample 2, past the issue's aim of 1.8 %, as the carry residual is now half a full step. Pending: cocap:trim:residual_margin
+
 CI time
 -------
 
-CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). Our own target was 45 minutes, to leave room for the layout faults, the pump's extracted bench and our own layout checks. The front end's two layout faults take 8 min 41 s, and CI now ends in 49 min 45 s, 4 min 45 s past that target. The estimates are the plan's. The measured column comes from one run of .ci/run at commit edbbe94 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset, while no other simulation ran on the machine. It passed, with SIGNOFF PASS for the front end, SIGNOFF OPEN for the pump on its unbuilt layout rows and a null spread of 1.458. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
+CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). Our own target was 45 minutes, to leave room for the layout faults, the pump's extracted bench and our own layout checks, and the trim bank repair asked for 50 minutes at most. CI now ends in 46 min 33 s. The estimates are the plan's. The measured column comes from one run of .ci/run at commit 080dab9 on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset, while no other simulation ran on the machine. It passed, with SIGNOFF PASS for the front end, SIGNOFF OPEN for the pump on its unbuilt layout rows, a null spread of 1.351 and every walk step within 0.933 to 1.053 of its run's mean. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
 
 .. list-table::
    :header-rows: 1
@@ -152,24 +172,26 @@ CI must end within 60 minutes on a two-core machine (finding 9 and third-review 
      - Measured
    * - tables, sizing, netlists, tiling, GDS
      - 5 min
-     - 3 min 57 s, the tables, the tests, the sizing of the front end and the pump and the GDS of the leaves and the tiled block, by the times of their files.
+     - 3 min 50 s, the tables, the tests, the sizing of the front end and the pump and the GDS of the leaves and the tiled block, by the times of their files.
    * - DRC, LVS, RC extraction of leaves and block
      - 10 min
-     - 65 s for the front end's block and seven leaves (drc 20 s, lvs 8 s, pex 37 s), and 26 s for the pump's one leaf.
+     - 63 s for the front end's block and seven leaves (drc 17 s, lvs 7 s, pex 39 s), and 22 s for the pump's one leaf.
    * - front-end benches at 3 corners and 10 samples at each
      - 25 min
-     - 35 min 44 s on the extracted block, two runs at a time, by signoff's report of the spec check. Summed over the runs, the trim bench took 2,966 s in 33 runs, 90 s a run, the start-up 734 s, the sweep 296 s, the noise 156 s and the supply 33 s, 4,185 s in all.
+     - 33 min 18 s on the extracted block, two runs at a time, by signoff's report of the spec check. Summed over the runs, the trim bench took 2,568 s in 33 runs, 78 s a run, the start-up 612 s, the sweep 271 s, the bit weights 248 s in three runs, the noise 136 s and the supply 33 s, 3,868 s in all.
    * - pump benches at 3 corners
      - 5 min
-     - 54 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
+     - 52 s on the schematic, six runs of the load bench: the three corners and each at 1.8 V for the stretch rows.
    * - faults
      - 10 min
-     - 8 min 41 s for the front end's msb_open and ports_swapped, run side by side, and 28 s for the pump's droop_term. msb_open's three trim runs ended 2 min 43 s, 5 min 44 s and 8 min 41 s after the faults check began, and ports_swapped's three sweep runs after 2 min 12 s, 4 min 4 s and 5 min 56 s. The two builds took 3 s and 9 s (tiled front-end note, Faults).
+     - 7 min 59 s for the front end's msb_open and ports_swapped, run side by side, and 27 s for the pump's droop_term.
    * - free
      - 5 min
-     - 10 min 15 s under 60 minutes
+     - 13 min 27 s under 60 minutes
 
 A run's summed time is the time from its header to its last file. With two runs at a time on two cores it is close to the run's processor time.
+
+.ci/run at 080dab9 took 46 min 33 s, with the bit-weight bench's 248 s in it. Its extracted block holds 13,733 resistors, 9,910 of them on vss, and its trim runs took 78 s each against 90 s at edbbe94. We did not find why the trim runs took less time.
 
 .ci/run at edbbe94 took 49 min 45 s. Its front-end benches took 35 min 44 s, where those of b502c6c took 39 min 26 s, and its extracted block holds 13,712 resistors, 9,880 of them on vss. The two layouts differ only in the labels of the inner nets, and the benches only in where the trim code check runs. We did not find why the benches took less time, and the two-core run before it, at 6e1c23e, gave 32 min 48 s for the same step.
 

@@ -48,7 +48,7 @@ test faults-apply "each fault's patch says what it is and applies cleanly to the
 } -result {{} {} {}}
 
 # Copies of msb_open whose context line no longer matches the tiler, whose
-# hunk is given 43 lines too early, and without its first lines, and one
+# hunk is given 28 lines too early, and without its first lines, and one
 # that is not there
 test faults-stale "a stale patch, a moved one, one without its statement and a missing one are refused" -body {
     set folder [scratch faults]

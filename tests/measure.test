@@ -489,7 +489,7 @@ test deck-command-no-corner "a run without its corner fails before any simulatio
 
 test deck-command-other "a bench that is not run as a deck command fails" -body {
     list [catch {cocap::measure::bench {} trim} message] $message
-} -result {1 {no deck bench 'trim', only supply, sweep, startup, noise}}
+} -result {1 {no deck bench 'trim', only supply, sweep, startup, noise, weights}}
 
 # BENCH SCRIPT
 # The command that signoff runs, with only the variables given. Gives its
@@ -508,10 +508,201 @@ proc bench_script {variables args} {
 
 test bench-script-name "an unknown bench exits 1 and names the benches" -body {
     bench_script {} nothing
-} -result {1 {} {bench: give trim, pump, supply, sweep, startup, noise, not 'nothing'}}
+} -result {1 {} {bench: give trim, pump, supply, sweep, startup, noise, weights, not 'nothing'}}
 
 test bench-script-supply "the supply bench without its variables exits 1 with no figure" -body {
     bench_script {} supply
 } -result {1 {} {supply bench: SIGNOFF_DIR is not set}}
+
+# BIT WEIGHTS
+# The bench on a stand-in bank whose bit 0 holds WEIGHT units and the
+# others 2, 4, 8 and 16. The mean step is (30 + WEIGHT) / 31 units, so bit
+# 0's step is 31 WEIGHT / (30 + WEIGHT) mean steps and bit 1's is 31 (2 -
+# WEIGHT) / (30 + WEIGHT). At 1.04 units those are 1.03866 and 0.958763,
+# inside 0.95 to 1.05, and at 1.06 units 1.05795 and 0.938184, outside.
+# Bits 2 to 4 step as bit 1 does, as each drops the heavy bit 0, and bit K
+# weighs 31 x 2^K / 31.04 mean steps at 1.04 units. At 1 pF code 15 holds
+# 15.04 units and gives -10.2 mV, code 16 gives -15 mV, and 10 fF more
+# raise the output by 2 mV, so the bench centres the null at 1 pF + 12.6
+# mV / 0.2 mV/fF = 1063.0 fF.
+proc weights_bench {weight} {
+    set folder [scratch measure_weights]
+    set text [read_binary [file join $::root tests cases weights_block_stand_in.spice]]
+    write_lines [file join $folder cells.spice] [list [string map [list WEIGHT $weight] $text]]
+    set environment [dict create SIGNOFF_DIR $folder SIGNOFF_CORNER mos_tt \
+        SIGNOFF_HEADER [file join $::root tests cases trim_header.spice] SIGNOFF_NETLIST [file join $folder cells.spice]]
+    set figures [dict create]
+    foreach line [split [cocap::measure::bench $environment weights] \n] {
+        lassign [split $line =] name value
+        dict set figures [string trim $name] [string trim $value]
+    }
+    return $figures
+}
+
+test weights-bench-heavy "bit 0 at 1.04 units keeps every step within 0.95 to 1.05 and at 1.06 units does not" -body {
+    set results {}
+    foreach weight {1.04 1.06} {
+        set figures [weights_bench $weight]
+        lappend results [dict get $figures step_bit0] [dict get $figures step_bit1] \
+            [dict get $figures step_max] [dict get $figures step_min]
+    }
+    set results
+} -result {1.03866 0.958763 1.03866 0.958763 1.05795 0.938184 1.05795 0.938184}
+
+test weights-bench-figures "weights and steps of the stand-in against the hand calculation" -body {
+    set figures [weights_bench 1.04]
+    rounded [dict filter $figures key sensor_ff mean_step_mv weight_bit* step_bit2 step_bit3 step_bit4]
+} -result {sensor_ff 1063.0000 mean_step_mv 5.0065 weight_bit0 1.0387 weight_bit1 1.9974 step_bit2 0.9588 weight_bit2 3.9949 step_bit3 0.9588 weight_bit3 7.9897 step_bit4 0.9588 weight_bit4 15.9794}
+
+# A run log of a centring point, the sensor line and point lines for the
+# codes and outputs in POINTS
+proc put_points {folder points} {
+    set lines {"point 15 -0.0102" "sensor 1.063e-12"}
+    foreach {code output} $points {
+        lappend lines "point $code $output"
+    }
+    write_lines [file join $folder run.log] $lines
+}
+
+# Outputs from 65 mV at code 0 with bit K holding UNITS, falling 5 mV a
+# unit and CURVE less per unit already held
+proc bank_points {units {curve 0}} {
+    set points {}
+    foreach code [cocap::measure::weight_codes] {
+        set held 0.0
+        foreach bit {0 1 2 3 4} size $units {
+            if {$code & (1 << $bit)} {
+                set held [expr {$held + $size}]
+            }
+        }
+        lappend points $code [expr {0.065 - 0.005 * $held * (1 - $curve * $held)}]
+    }
+    return $points
+}
+
+# A step that shrinks 9 % from one end of the bank to the other, as on the
+# extracted block, with every bit exact. Taken from code 0 alone, bit 4
+# would step about 0.78 mean steps.
+test weights-curved "a step that shrinks linearly along the bank leaves every kind at one mean step" -body {
+    set folder [scratch measure_weights_curved]
+    put_points $folder [bank_points {1 2 4 8 16} 0.0015]
+    set figures [cocap::measure::weights [file join $folder run.log]]
+    set steps {}
+    foreach {name value} $figures {
+        if {[string match *step_bit* $name]} {
+            lappend steps [format %.6f $value]
+        }
+    }
+    set steps
+} -result {1.000000 1.000000 1.000000 1.000000 1.000000}
+
+# Units for steps of 1.06 and 0.94 at bit 0 and bit 4 and 1 between, in
+# both orders. A heavier bit shortens every step above it, so the units
+# follow from the steps: each bit holds its step plus the bits below it.
+test weights-worst-order "the largest and smallest step are found first or last" -body {
+    set folder [scratch measure_weights_order]
+    set results {}
+    foreach units {{1.06 2.06 4.12 8.24 16.42} {0.94 1.94 3.88 7.76 15.58}} {
+        put_points $folder [bank_points $units]
+        set figures [dict create {*}[cocap::measure::weights [file join $folder run.log]]]
+        set max [dict get $figures weights.step_max]
+        set min [dict get $figures weights.step_min]
+        lappend results [lsearch -exact [lmap bit {0 1 2 3 4} {dict get $figures weights.step_bit$bit}] $max] \
+            [lsearch -exact [lmap bit {0 1 2 3 4} {dict get $figures weights.step_bit$bit}] $min]
+    }
+    set results
+} -result {0 4 4 0}
+
+test weights-garbled "a missing log, a word, a code twice, a code the bench does not set, a missing code or a rising output fail" -body {
+    set folder [scratch measure_weights_garbled]
+    set log [file join $folder run.log]
+    set results [list [outcome $folder {cocap::measure::weights $log}]]
+    set good [bank_points {1 2 4 8 16}]
+    foreach points [list \
+        [lreplace $good 1 1 five] \
+        [list {*}$good 4 0.045] \
+        [list {*}$good 5 0.040] \
+        [lrange $good 0 end-2] \
+        [lmap value $good {expr {[string is double $value] && $value < 1 ? -$value : $value}}]] {
+        put_points $folder $points
+        lappend results [outcome $folder {cocap::measure::weights $log}]
+    }
+    set results
+} -result {{run.log is missing} {run.log:3: 'five' is not a number} {run.log:19: code 4 is not one of the codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 27, 28, 29, 30, 31 or comes twice} {run.log:19: code 5 is not one of the codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 27, 28, 29, 30, 31 or comes twice} {run.log: no point line for code 31} {run.log: the output does not fall from code 0 to code 31, so the bank has no mean step}}
+
+test weights-sensor "a log without its sensor line, with two, or with a sensor that is no number fails" -body {
+    set folder [scratch measure_weights_sensor]
+    set log [file join $folder run.log]
+    set points {}
+    foreach {code output} [bank_points {1 2 4 8 16}] {
+        lappend points "point $code $output"
+    }
+    set results {}
+    foreach first {{} {"sensor 1e-12" "sensor 1e-12"} {"sensor one"}} {
+        write_lines $log [list {*}$first {*}$points]
+        lappend results [outcome $folder {cocap::measure::weights $log}]
+    }
+    set results
+} -result {{run.log: no sensor line, so the bench did not centre the null} {run.log:2: one sensor line with the Cm of the codes, not 'sensor 1e-12'} {run.log:1: 'one' is not a number}}
+
+# BIT 0 FROM THE COUPLINGS
+# A stand-in extraction with the reference input's couplings COUPLINGS in
+# fF to bank0 to bank4, a size.tcl with a unit of 22.5 fF, and a bench log
+# of an exact bank, whose bit 0 weighs one mean step. With bank0 alone
+# coupled by c, the hand weight is 31 (22.5 + c) / (697.5 + c), which is
+# 1.019 at c = 0.44203 fF and 1.021 at 0.48889 fF. With bank1 alone
+# coupled by c it is 697.5 / (697.5 + c), 0.981 at 13.509 fF and 0.979 at
+# 14.962 fF.
+proc hand_weight {couplings args} {
+    set folder [scratch measure_hand_weight]
+    put_points $folder [bank_points {1 2 4 8 16}]
+    set lines {"* stand-in extraction"}
+    set index 0
+    foreach value $couplings {
+        lappend lines "C$index reference_input bank$index ${value}f"
+        incr index
+    }
+    lappend lines "C9 reference_input__1 vss 100f"
+    write_lines [file join $folder netlist.spice] $lines
+    write_lines [file join $folder size.tcl] {"set size(unit) 2.25E-14"}
+    set options [dict create -log [file join $folder run.log] -netlist [file join $folder netlist.spice] \
+        -size [file join $folder size.tcl]]
+    outcome $folder {cocap::measure::weight_check {*}[dict merge $options $args]}
+}
+
+test hand-weight-limit "the bench within 0.02 of the hand weight passes and past it fails, above and below" -body {
+    set results {}
+    foreach couplings {{0.44203 0 0 0 0} {0.48889 0 0 0 0} {0 13.509 0 0 0} {0 14.962 0 0 0}} {
+        set result [hand_weight $couplings]
+        lappend results [format %.4f [dict get $result hand]] [dict get $result within]
+    }
+    set results
+} -result {1.0190 1 1.0210 0 0.9810 1 0.9790 0}
+
+test hand-weight-missing "a missing log, netlist or size file, a bank net without coupling, a size without its unit and a garbled size fail" -body {
+    set folder [file join $root build tests measure_hand_weight]
+    set results [list [hand_weight {0.7 1 2 4 7} -log [file join $folder none.log]]]
+    lappend results [hand_weight {0.7 1 2 4 7} -netlist [file join $folder none.spice]]
+    lappend results [hand_weight {0.7 1 2 4 7} -size [file join $folder none.tcl]]
+    lappend results [hand_weight {0.7 1 2 4}]
+    set size [file join $root build tests measure_hand_weight_size size.tcl]
+    write_lines $size {"set size(unit) none"}
+    lappend results [string map [list [file dirname $size]/ ""] [hand_weight {0.7 1 2 4 7} -size $size]]
+    write_lines $size {"set size(unit"}
+    lappend results [string match "bit weight: cocap::trim: *size.tcl cannot be read: *" [hand_weight {0.7 1 2 4 7} -size $size]]
+} -result {{bit weight: none.log is missing} {bit weight: cocap::tile: no extracted netlist none.spice} {bit weight: no size file none.tcl} {bit weight: netlist.spice has no capacitor between reference_input and bank4} {bit weight: size.tcl gives no unit above zero} 1}
+
+test hand-weight-script "the script prints its line and exits 1 past 0.02" -body {
+    set folder [file join $root build tests measure_hand_weight]
+    set script [file join $root scripts bit_weight.tcl]
+    set results {}
+    foreach couplings {{0.44203 0 0 0 0} {0.48889 0 0 0 0}} {
+        hand_weight $couplings
+        lassign [run [info nameofexecutable] $script -log [file join $folder run.log] \
+            -netlist [file join $folder netlist.spice] -size [file join $folder size.tcl]] code line
+        lappend results $code $line
+    }
+    set results
+} -result {0 {bit weight: bit 0 weighs 1.0000 mean steps on the bench at mos_tt and 1.0190 from couplings of 0.44, 0.00, 0.00, 0.00, 0.00 fF to the reference input and a unit of 22.500 fF, -0.0190 apart} 1 {bit weight: bit 0 weighs 1.0000 mean steps on the bench at mos_tt and 1.0210 from couplings of 0.49, 0.00, 0.00, 0.00, 0.00 fF to the reference input and a unit of 22.500 fF, -0.0210 apart, more than 0.02}}
 
 cleanupTests

@@ -124,10 +124,15 @@ test tile-tracks-order "the packing does not depend on the order of the spans" -
     list $count [dict get $assigned a] [dict get $assigned b] [dict get $assigned c]
 } -result {2 0 0 1}
 
-test tile-tracks-quiet "a quiet net has its own track between two empty ones" -body {
-    lassign [cocap::tile::tracks {a {0 10} sense {20 30} b {40 50}} sense] count assigned
-    list $count [dict get $assigned sense] [dict get $assigned a] [dict get $assigned b]
-} -result {4 1 3 3}
+test tile-tracks-quiet "a quiet net lies between vss shield tracks two places away, with empty places between" -body {
+    lassign [cocap::tile::tracks {a {0 10} sense {20 30} b {40 50}} sense] count assigned shields
+    list $count [dict get $assigned sense] [dict get $assigned a] [dict get $assigned b] $shields
+} -result {6 2 5 5 {0 4}}
+
+test tile-tracks-two-quiet "two quiet nets share the shield track between them" -body {
+    lassign [cocap::tile::tracks {reference_input {20 30} a {5 8} sense {0 10}} {sense reference_input}] count assigned shields
+    list $count [dict get $assigned sense] [dict get $assigned reference_input] [dict get $assigned a] $shields
+} -result {10 2 6 9 {0 4 8}}
 
 test tile-plan-quiet "within 1.75 um of an OTA input's trunk run only the vss shield lines, two places away on either side" -body {
     set plan [cocap::tile::plan $sizes $floorplan $layout]
@@ -169,16 +174,24 @@ test tile-plane-whole "a plane of 25 um stays whole" -body {
 # Metal2 of the pins' via stacks is 0.4 um square. The channels' pieces
 # overlap the spine's, so a via counts for the first piece that holds it.
 # The vias left of the rows are the ties of the four shield lines beside
-# the three quiet trunks, one each, and are counted apart.
+# the three quiet trunks, one each, and are counted apart, as are the ties
+# of the shield tracks in the channels, at each one's right end.
 test tile-plane-ties "no piece of the ground plane holds more than one via2 to a vss track" -body {
     set plan [cocap::tile::plan $sizes $floorplan $layout]
     set pieces {}
     set vias {}
     set ties 0
+    set ends [lmap line [dict get $plan shield_tracks] {
+        lassign $line y low high
+        format "%.3f %.3f" $high $y
+    }]
+    set shield_ties 0
     foreach shape [dict get $plan shapes] {
         lassign $shape layer x0 y0 x1 y1
         if {$layer eq "metal2" && ($x1 - $x0) * ($y1 - $y0) > 50} {
             lappend pieces $shape
+        } elseif {$layer eq "via2" && [format "%.3f %.3f" [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]] in $ends} {
+            incr shield_ties
         } elseif {$layer eq "via2" && $x1 < 0} {
             incr ties
         } elseif {$layer eq "via2"} {
@@ -199,13 +212,62 @@ test tile-plane-ties "no piece of the ground plane holds more than one via2 to a
         }
     }
     list [expr {[llength $pieces] > [llength [dict get $plan bands]]}] [expr {[tcl::mathop::+ {*}$counts] > 5}] \
-        [tcl::mathfunc::max {*}$counts] $ties
-} -result {1 1 1 4}
+        [tcl::mathfunc::max {*}$counts] $ties [expr {$shield_ties == [llength $ends]}]
+} -result {1 1 1 4 1}
+
+# The reference input's channel track is the Metal3 track under its label.
+# A stray from it to a trim bank net adds to that bit's weight, and on
+# the first block within the area limit the bank0 track ran 0.74 um from
+# it over 52 um (plan, Trim, Bit weights).
+test tile-plan-reference-shields "within 1.5 um of the reference input's channel track run only vss shield tracks, two places away and over its whole length" -body {
+    set plan [cocap::tile::plan $sizes $floorplan $layout]
+    set label [lindex [lsearch -inline -index 0 [dict get $plan labels] reference_input] 1]
+    lassign $label - lx0 ly0 lx1 ly1
+    set y [expr {($ly0 + $ly1) / 2.0}]
+    set near {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer x0 y0 x1 y1
+        if {$layer ne "metal3" || $x1 - $x0 < $y1 - $y0} continue
+        set middle [expr {($y0 + $y1) / 2.0}]
+        if {abs($middle - $y) < 0.01 && $x0 <= $lx0 && $x1 >= $lx1} {
+            set track [list $x0 $x1]
+        } elseif {abs($middle - $y) < 1.5 && $x1 - $x0 > 2} {
+            lappend near [list [format %.2f [expr {$middle - $y}]] $x0 $x1]
+        }
+    }
+    lassign $track tx0 tx1
+    set result {}
+    foreach entry [lsort -real -index 0 $near] {
+        lassign $entry offset x0 x1
+        set shield [llength [lmap line [dict get $plan shield_tracks] {
+            expr {abs([lindex $line 0] - $y - $offset) < 0.01 ? 1 : [continue]}
+        }]]
+        lappend result $offset $shield [expr {$x0 <= $tx0 && $x1 >= $tx1}]
+    }
+    set result
+} -result {-1.04 1 1 1.04 1 1}
+
+# A quiet span from 0 to 10 um gives a shield track from -0.6 to 10.6 um,
+# tied at its right end. A plane piece from 0 to 11 um holds that via, one
+# that ends at 10.7 um does not, and one over a slit holds nothing.
+test tile-shield-tracks-tie "a shield track is tied at its right end to the plane, and one that ends over no plane piece is refused" -body {
+    set results {}
+    foreach pieces {{{metal2 0 0 11 5}} {{metal2 0 0 10.7 5}} {{metal2 0 0 4 5} {metal2 4.6 0 8 5}}} {
+        if {[catch {cocap::tile::shield_tracks {2.5} {sense {0 10} a {0 30}} $pieces -5 40} result]} {
+            lappend results $result
+        } else {
+            lassign $result shapes lines
+            lassign [lindex $shapes end] layer x0 y0 x1 y1
+            lappend results [list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.2f $value}]] $lines
+        }
+    }
+    set results
+} -result {{via2 10.45 2.35 10.75 2.65} {{2.5 -0.6 10.6}} {cocap::tile: the shield track at y = 2.50 ends over no piece of its channel's plane} {cocap::tile: the shield track at y = 2.50 ends over no piece of its channel's plane}}
 
 test tile-tracks-skip "the quiet block starts after the places that it skips, and the others fill those first" -body {
-    lassign [cocap::tile::tracks {a {0 10} sense {20 30} b {5 50} c {6 60} d {7 70}} sense 2] count assigned
-    list $count [dict get $assigned sense] [dict get $assigned a] [dict get $assigned b] [dict get $assigned c] [dict get $assigned d]
-} -result {7 3 0 1 5 6}
+    lassign [cocap::tile::tracks {a {0 10} sense {20 30} b {5 50} c {6 60} d {7 70}} sense 2] count assigned shields
+    list $count [dict get $assigned sense] [dict get $assigned a] [dict get $assigned b] [dict get $assigned c] [dict get $assigned d] $shields
+} -result {9 4 0 1 7 8 {2 6}}
 
 test tile-chain-ends "each Rf chain's last segment turns its output end towards its channel, below it and above it" -body {
     set plan [cocap::tile::plan $sizes $floorplan $layout]

@@ -17,6 +17,7 @@ source [file join [file dirname [info script]] trim.tcl]
 source [file join [file dirname [info script]] offset.tcl]
 source [file join [file dirname [info script]] stress.tcl]
 source [file join [file dirname [info script]] tile.tcl]
+source [file join [file dirname [info script]] route.tcl]
 
 # OPTIONS
 # Each option is given as a dict of name {unit default}. Units are those of

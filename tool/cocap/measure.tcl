@@ -1,6 +1,6 @@
 namespace eval cocap::measure {
     # The benches that run as deck commands
-    variable benches {supply sweep startup noise}
+    variable benches {supply sweep startup noise weights}
 
     # SWEEP GRID
     # The sweep deck steps dC from 0 to 0.75 pF in 16 points. Its echo
@@ -11,6 +11,9 @@ namespace eval cocap::measure {
 
     # Start-up settles within 1 % of the sweep's full-scale output
     variable band 0.01
+
+    # Bits of the trim bank, for the bit-weight bench
+    variable bits 5
 }
 
 proc cocap::measure::fail {message} {
@@ -301,6 +304,9 @@ proc cocap::measure::figures {bench folder corner prediction} {
         supply {
             set figures [supply $folder]
         }
+        weights {
+            set figures [weights [file join $folder run.log]]
+        }
     }
 
     # signoff reads a bench's figures without the bench's name
@@ -312,6 +318,160 @@ proc cocap::measure::figures {bench folder corner prediction} {
         lappend lines "[string range $name [string length $bench.] end] = [format %.6g $value]"
     }
     return [join $lines \n]
+}
+
+# BIT WEIGHTS
+# The bench's log holds the point lines of its centring, the sensor line
+# with the Cm that puts the null in the middle of the bank, and then a
+# point line for each code that it sets at that Cm. The mean step is the
+# output from code 0 to the top code over the top code. The step of kind
+# K adds bit K and drops the bits below it, from code 2^K - 1 to 2^K, and
+# again from its mirror code top - 2^K to top + 1 - 2^K. Each set unit
+# adds to the drive node's capacitance, so the output's step shrinks by
+# about 9 % from one end of the bank to the other. Each kind is the mean
+# of its two steps, which cancels a change that is linear in the code.
+# Bit K's weight is its step plus the weights of the bits below it. The
+# output falls as the code rises, so a working bank gives steps above zero.
+proc cocap::measure::weight_codes {} {
+    variable bits
+    set top [expr {(1 << $bits) - 1}]
+    set codes [list 0 $top]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend codes [expr {(1 << $bit) - 1}] [expr {1 << $bit}] \
+            [expr {$top - (1 << $bit)}] [expr {$top + 1 - (1 << $bit)}]
+    }
+    lsort -integer -unique $codes
+}
+
+proc cocap::measure::weights {path} {
+    variable bits
+    set top [expr {(1 << $bits) - 1}]
+    set codes [weight_codes]
+    set outputs [dict create]
+    set sensor ""
+    foreach {number line} [lines $path] {
+        set where "$path:$number"
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp {^(Error|ERROR)\M} $line]} {
+            fail "$where: ngspice: $line"
+        }
+        if {[regexp {^sensor } $line]} {
+            if {[llength $words] != 2 || $sensor ne ""} {
+                fail "$where: one sensor line with the Cm of the codes, not '$line'"
+            }
+            set sensor [number [lindex $words 1] $where]
+            continue
+        }
+        if {![regexp {^point } $line] || $sensor eq ""} continue
+        lassign [code_output $line $where point $codes codes $outputs] code value
+        dict set outputs $code $value
+    }
+    if {$sensor eq ""} {
+        fail "$path: no sensor line, so the bench did not centre the null"
+    }
+    foreach code $codes {
+        if {![dict exists $outputs $code]} {
+            fail "$path: no point line for code $code"
+        }
+    }
+
+    # Mean step
+    set mean [expr {([dict get $outputs 0] - [dict get $outputs $top]) / $top}]
+    if {$mean <= 0} {
+        fail "$path: the output does not fall from code 0 to code $top, so the bank has no mean step"
+    }
+
+    # Steps and weights
+    set figures [list weights.sensor_ff [expr {1e15 * $sensor}] weights.mean_step_mv [expr {1e3 * $mean}]]
+    set below 0.0
+    set steps {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set low [expr {(1 << $bit) - 1}]
+        set high [expr {$top - (1 << $bit)}]
+        set step [expr {([dict get $outputs $low] - [dict get $outputs [expr {$low + 1}]]
+            + [dict get $outputs $high] - [dict get $outputs [expr {$high + 1}]]) / 2.0 / $mean}]
+        set weight [expr {$step + $below}]
+        set below [expr {$below + $weight}]
+        lappend steps $step
+        lappend figures weights.step_bit$bit $step weights.weight_bit$bit $weight
+    }
+    lappend figures weights.step_max [tcl::mathfunc::max {*}$steps] weights.step_min [tcl::mathfunc::min {*}$steps]
+    return $figures
+}
+
+# BIT 0 FROM THE COUPLINGS
+# Bit K's weight is its 2^K units plus the coupling of its net to the
+# reference input, which switches with the bit, over the mean of all the
+# bits' (plan, Trim, Bit weights). The bench's weight of bit 0 at mos_tt,
+# where the unit is size.tcl's at cap_typ, must agree within 0.02.
+namespace eval cocap::measure {
+    variable weight_tolerance 0.02
+}
+
+proc cocap::measure::weight_check {args} {
+    variable bits
+    variable weight_tolerance
+    set options [cocap::options "weight_check" $args {
+        log     {"" ""}
+        netlist {"" ""}
+        size    {"" ""}
+    }]
+    dict with options {}
+    foreach {name default} [list log {build signoff frontend spec weights mos_tt run.log} \
+                                netlist {build signoff frontend netlists cocap_frontend.spice} \
+                                size {build frontend size.tcl}] {
+        if {[set $name] eq ""} {
+            set $name [file join $cocap::root {*}$default]
+        }
+    }
+    if {[catch {weights $log} figures]} {
+        fail "bit weight: $figures"
+    }
+    set bench [dict get $figures weights.weight_bit0]
+    if {[catch {cocap::tile::coupling $netlist reference_input} sums]} {
+        fail "bit weight: $sums"
+    }
+    if {![file isfile $size]} {
+        fail "bit weight: no size file $size"
+    }
+    if {[catch {cocap::trim::read_array $size size} sizes]} {
+        fail "bit weight: $sizes"
+    }
+    set unit [expr {[dict exists $sizes unit] ? [dict get $sizes unit] : ""}]
+    if {![string is double -strict $unit] || $unit <= 0} {
+        fail "bit weight: $size gives no unit above zero"
+    }
+
+    # Couplings of the bank nets
+    set couplings {}
+    set others [dict create {*}[concat {*}[dict get $sums reference_input]]]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {![dict exists $others bank$bit]} {
+            fail "bit weight: $netlist has no capacitor between reference_input and bank$bit"
+        }
+        lappend couplings [dict get $others bank$bit]
+    }
+
+    # Hand weight
+    set top [expr {(1 << $bits) - 1}]
+    set total [expr {$top * $unit + [tcl::mathop::+ {*}$couplings]}]
+    set hand [expr {($unit + [lindex $couplings 0]) * $top / $total}]
+    set difference [expr {$bench - $hand}]
+    return [dict create bench $bench hand $hand difference $difference \
+        couplings [lmap value $couplings {expr {1e15 * $value}}] unit [expr {1e15 * $unit}] \
+        within [expr {abs($difference) <= $weight_tolerance}]]
+}
+
+# The line of a result of weight_check
+proc cocap::measure::weight_text {result} {
+    variable weight_tolerance
+    dict with result {}
+    set text [format "bit weight: bit 0 weighs %.4f mean steps on the bench at mos_tt and %.4f from couplings of %s fF to the reference input and a unit of %.3f fF, %.4f apart" \
+        $bench $hand [join [lmap value $couplings {format %.2f $value}] {, }] $unit $difference]
+    if {!$within} {
+        append text ", more than $weight_tolerance"
+    }
+    return $text
 }
 
 # DECK BENCHES AS COMMANDS
@@ -379,14 +539,8 @@ proc cocap::measure::trim_log {path} {
                 set full_scale [number [lindex $words 1] $where]
             }
             {^carry } {
-                if {[llength $words] != 3} {
-                    fail "$where: a carry line has a code and an output, not '$line'"
-                }
-                set code [code [lindex $words 1] $where]
-                if {$code ni $carries || [dict exists $carry $code]} {
-                    fail "$where: code $code is not one of the carries [join $carries {, }] or comes twice"
-                }
-                dict set carry $code [number [lindex $words 2] $where]
+                lassign [code_output $line $where carry $carries carries $carry] code value
+                dict set carry $code $value
             }
         }
     }
@@ -402,6 +556,20 @@ proc cocap::measure::trim_log {path} {
         }
     }
     return [dict create walks $walks full_scale $full_scale carries $carry]
+}
+
+# The code and output of a line KIND CODE OUTPUT, whose code must be one
+# of CODES, called NAME in the message, and not yet in the dict SEEN
+proc cocap::measure::code_output {line where kind codes name seen} {
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] != 3} {
+        fail "$where: a $kind line has a code and an output, not '$line'"
+    }
+    set code [code [lindex $words 1] $where]
+    if {$code ni $codes || [dict exists $seen $code]} {
+        fail "$where: code $code is not one of the $name [join $codes {, }] or comes twice"
+    }
+    list $code [number [lindex $words 2] $where]
 }
 
 proc cocap::measure::code {text where} {

@@ -584,3 +584,175 @@ proc cocap::trim::null_spread {args} {
     }
     return [spread $spec $offset]
 }
+
+# WALK STEPS
+# A code step is the output at the lower of two adjacent codes less that
+# at the higher, at one Cm. Each walk line of a trim run gives one, and
+# the carries at 1 pF three more. The plan holds every step of a run to
+# the band about the run's mean step, wider than the bench's 0.95 to 1.05
+# for one Cm, as the step also shrinks by about 4 % from 0.8 to 1.2 pF at
+# mos_ss and the cap units' mismatch moves it by a few %.
+namespace eval cocap::trim {
+    variable step_band {0.92 1.08}
+}
+
+# The steps of the run folder FOLDER, whose log the bench's run of its
+# deck writes as run.log. Gives a dict of run, steps (each low code, high
+# code, sensor or carry, and size in volts, the walks in the order of the
+# sensors and then the carries), mean, largest and smallest (each a dict
+# of ratio to the mean and the step) and within.
+proc cocap::trim::run_steps {folder} {
+    variable sensors
+    variable step_band
+    set path [file join $folder run.log]
+    if {![file isfile $path]} {
+        error "walk steps: $path is missing" {} {COCAP INPUT}
+    }
+    if {[catch {cocap::measure::trim_log $path} log]} {
+        error "walk steps: $log" {} {COCAP INPUT}
+    }
+
+    # One walk for each sensor
+    set walks [dict create]
+    foreach walk [dict get $log walks] {
+        lassign $walk value first code output pair other
+        set name ""
+        foreach sensor $sensors {
+            if {abs($value - [cocap::value $sensor F]) <= 1e-6 * $value} {
+                set name $sensor
+            }
+        }
+        if {$name eq ""} {
+            error "walk steps: $path has a walk at Cm = [cocap::spice $value]F, which is none of [join $sensors {, }]" {} {COCAP INPUT}
+        }
+        if {[dict exists $walks $name]} {
+            error "walk steps: $path has two walks at Cm = $name" {} {COCAP INPUT}
+        }
+        if {abs($pair - $code) != 1} {
+            error "walk steps: $path has the walk at Cm = $name end on codes $code and $pair, which are not adjacent" {} {COCAP INPUT}
+        }
+        dict set walks $name [dict create $code $output $pair $other]
+    }
+    foreach sensor $sensors {
+        if {![dict exists $walks $sensor]} {
+            error "walk steps: $path has no walk at Cm = $sensor, too few steps to judge" {} {COCAP INPUT}
+        }
+    }
+
+    # Steps and their mean
+    set steps {}
+    foreach sensor $sensors {
+        set outputs [dict get $walks $sensor]
+        lassign [lsort -integer [dict keys $outputs]] low high
+        lappend steps [list $low $high $sensor [expr {[dict get $outputs $low] - [dict get $outputs $high]}]]
+    }
+    set carries [dict get $log carries]
+    foreach {low high} $cocap::measure::carries {
+        lappend steps [list $low $high carry [expr {[dict get $carries $low] - [dict get $carries $high]}]]
+    }
+    set mean [expr {[tcl::mathop::+ {*}[lmap step $steps {lindex $step 3}]] / [llength $steps]}]
+    if {$mean <= 0} {
+        error "walk steps: $path gives a mean step of [format %.3f [expr {1e3 * $mean}]] mV, not above zero" {} {COCAP INPUT}
+    }
+
+    # Largest and smallest, the first of equal ones
+    set largest ""
+    set smallest ""
+    foreach step $steps {
+        set ratio [expr {[lindex $step 3] / $mean}]
+        if {$largest eq "" || $ratio > [dict get $largest ratio]} {
+            set largest [dict create ratio $ratio step $step]
+        }
+        if {$smallest eq "" || $ratio < [dict get $smallest ratio]} {
+            set smallest [dict create ratio $ratio step $step]
+        }
+    }
+    lassign $step_band low high
+    return [dict create run [file tail $folder] steps $steps mean $mean largest $largest smallest $smallest \
+        within [expr {[dict get $smallest ratio] >= $low && [dict get $largest ratio] <= $high}]]
+}
+
+# The steps of every run folder under SPEC, the trim bench's folder of
+# runs. Gives a dict of runs (each a result of run_steps), largest and
+# smallest over all runs (each with its run), outside (the runs outside
+# the band) and within.
+proc cocap::trim::walk_steps {spec} {
+    if {![file isdirectory $spec]} {
+        error "walk steps: no run folder $spec" {} {COCAP INPUT}
+    }
+    set folders [lsort -dictionary [glob -nocomplain -type d -directory $spec *]]
+    if {![llength $folders]} {
+        error "walk steps: $spec holds no run" {} {COCAP INPUT}
+    }
+    set runs {}
+    set largest ""
+    set smallest ""
+    set outside {}
+    foreach folder $folders {
+        set result [run_steps $folder]
+        lappend runs $result
+        set run [dict get $result run]
+        if {$largest eq "" || [dict get $result largest ratio] > [dict get $largest ratio]} {
+            set largest [dict merge [dict get $result largest] [list run $run]]
+        }
+        if {$smallest eq "" || [dict get $result smallest ratio] < [dict get $smallest ratio]} {
+            set smallest [dict merge [dict get $result smallest] [list run $run]]
+        }
+        if {![dict get $result within]} {
+            lappend outside $run
+        }
+    }
+    return [dict create runs $runs largest $largest smallest $smallest outside $outside \
+        within [expr {![llength $outside]}]]
+}
+
+# A step as its codes and its sensor, or carry
+proc cocap::trim::step_name {step} {
+    lassign $step low high sensor
+    if {$sensor eq "carry"} {
+        return "$low to $high carry"
+    }
+    return "$low to $high at $sensor"
+}
+
+# The table and the last line of a result of walk_steps
+proc cocap::trim::steps_text {result} {
+    variable step_band
+    set lines [list [string trimright [format "%-20s %5s %9s %8s %-16s %8s %-16s" run steps "mean mV" largest step smallest step]]]
+    foreach run [dict get $result runs] {
+        set largest [dict get $run largest]
+        set smallest [dict get $run smallest]
+        set line [format "%-20s %5d %9.3f %8.4f %-16s %8.4f %-16s" [dict get $run run] \
+            [llength [dict get $run steps]] [expr {1e3 * [dict get $run mean]}] \
+            [dict get $largest ratio] [step_name [dict get $largest step]] \
+            [dict get $smallest ratio] [step_name [dict get $smallest step]]]
+        if {![dict get $run within]} {
+            append line " outside"
+        }
+        lappend lines [string trimright $line]
+    }
+    set largest [dict get $result largest]
+    set smallest [dict get $result smallest]
+    set count [llength [dict get $result runs]]
+    set text [format "walk steps: %.4f to %.4f of the run's mean step over %d runs, smallest in %s (%s), largest in %s (%s)" \
+        [dict get $smallest ratio] [dict get $largest ratio] $count \
+        [dict get $smallest run] [step_name [dict get $smallest step]] \
+        [dict get $largest run] [step_name [dict get $largest step]]]
+    if {![dict get $result within]} {
+        append text ", [llength [dict get $result outside]] of $count outside [join $step_band { to }]"
+    }
+    lappend lines $text
+    return [join $lines \n]
+}
+
+# The command of scripts/trim_steps.tcl
+proc cocap::trim::trim_steps {args} {
+    set options [cocap::options "trim_steps" $args {
+        spec {"" ""}
+    }]
+    dict with options {}
+    if {$spec eq ""} {
+        set spec [file join $cocap::root build signoff frontend spec trim]
+    }
+    return [walk_steps $spec]
+}

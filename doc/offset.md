@@ -158,6 +158,39 @@ The same command ran on an export of commit 60d4115, whose netlist is the offset
 - At mos_ss the loads and the pair give about a third more than the budget, 12.3 against 9.27 fF and 6.01 against 4.51 fF at 0.8 pF. Their sensitivities there are 40.7 kOhm and 1.29 V/V, where the budget takes 1 / gm1 and one volt per volt. The sum at mos_ss is 15.8 to 17.3 fF, above the 15 fF of the plan.
 - The 40 whole-block samples at mos_tt and 1 pF have a standard deviation of 15.4 fF, against 13.3 fF from the contributors, a ratio of 1.16. That is within 1.5 standard deviations of the samples' own error of 11 %. The difference in quadrature, 7.7 fF, is that error or the pairs that the study does not force, listed below.
 
+## Samples at mos_ss on the extracted block
+
+`signoff sim signoff/frontend.toml trim --corner mos_ss --samples 40` ran the trim bench on the extracted block of 048a6e9, the layout of 080dab9, with seeds 1 to 40. Seeds 1 to 10 are CI's samples, and their nulls agree with CI's within 0.01 fF. z is each sample's null less the null of the run without mismatch, over the tool's sigma for mos_ss and that Cm.
+
+- The root mean square of z over the 40 samples and five Cm is 1.540.
+- The full scale of the samples lies from 133.5 to 146.4 mV, with a mean of 140.5 mV, against 144.8 mV without mismatch. 22 of the 40 lie more than 2 % below it and none more than 2 % above. At mos_tt and mos_ff CI's ten samples lie within 2 % of their corner's full scale on both sides, 153.0 to 158.3 mV about 155.6 mV and 164.2 to 171.8 mV about 167.2 mV.
+- Where the full scale falls, the null falls with Cm. Over the 40 samples the change of the null from 0.8 to 1.2 pF and the full scale's shortfall correlate with a coefficient of 0.84, 2.55 fF more change for each % of shortfall. A sample whose Cm side alone lost 1 % of its gain would give 4 fF, so most of the shortfall lies on one side of the block.
+- Sample 17 lies 5.6 sigma above at 0.8 pF and 4.9 sigma at 1.2 pF with a full scale of 144.8 mV, a shift that hardly changes with Cm, and sample 32 3.8 and 3.1 sigma. No sample lies more than 3.3 sigma below.
+
+A transient at Cm = 1.75 pF and code 13 with every node saved, for the run without mismatch and for samples 2, 6, 17 and 26, shows no labelled net more than 25 mV from the run without mismatch at the read instant. The drive node ends at 0.93 V, the inputs at 1.21 V, the pair's tail at 2.17 V and the charging node at 2.47 V, where vdd is 2.97 V.
+
+The shortfall is the layout's. `signoff sim signoff/frontend.toml sweep --corner mos_ss --schematic --samples 20` gives the schematic's full scale in 20 samples from 142.0 to 150.6 mV about 146.2 mV without mismatch, 2 more than 2 % below and 7 more than 2 % above. One sample there has a nonlinearity of 1.008 % FS, which no row runs with mismatch.
+
+Probes then ran two transients of the extracted block at code 13, at Cm = 1 and 1.75 pF, each with signoff's header for the run without mismatch and for samples 2 and 6, and took the difference of the two outputs as the full scale. The extracted netlist was changed in one way at a time.
+
+| Extracted netlist | Without mismatch (mV) | Sample 2 (mV) | Sample 6 (mV) | Shortfall of sample 6 (mV) |
+|---|---|---|---|---|
+| as extracted | 143.12 | 134.20 | 135.36 | 7.76 |
+| every vss node joined | 143.14 | 134.24 | 135.39 | 7.74 |
+| wire resistance of the other nets at 1 mOhm | 143.46 | no figure | 135.86 | 7.60 |
+| without the couplings of sense and reference_input | 143.17 | 134.51 | 135.67 | 7.50 |
+| without the couplings of outp and outm | 143.15 | | 135.13 | 8.02 |
+| without the couplings of the drive node | 144.33 | | 136.81 | 7.52 |
+| without the couplings of tail, cmfb, cmfb_tail_p, cmfb_tail_m, pbias, nbias, bias_x, bias_y and charging | 143.16 | | 134.47 | 8.69 |
+| without the couplings of first_p and first_m | 143.28 | | 138.36 | 4.92 |
+| without the coupling of first_p to first_m alone | 143.13 | | 137.22 | 5.91 |
+| without the other couplings of first_p and first_m | 143.27 | | 136.63 | 6.64 |
+| without any coupling between two nets | 144.80 | 139.97 | 140.74 | 4.06 |
+
+With the wire resistance shorted, sample 2 found no operating point, its matrix singular at a node of outp, and the blank cells were not run. So the vss network, the wire resistance and the inputs' couplings do not make the shortfall. The couplings of the first stage's outputs make about a third of it, most of that the coupling of first_p to first_m, and all couplings together about half. The other half stays without any coupling, where the extracted devices still carry their drawn junction areas and the netlist its order of draws.
+
+cocap::tile::coupling, the sum of scripts/coupling.tcl, on that netlist gives first_p and first_m 85.75 fF to each other. first_m also couples 21.52 fF to vdd, 17.64 fF to outp, 12.71 fF to drive and 9.38 fF to rst_b, where first_p couples 4.22, 0.62, 2.10 and 0.14 fF. In the GDS the two nets run side by side 0.22 um apart on Metal3 over 66.2 um and on their Metal4 trunks in the spine over 41.1 um and over the leaves over 2 x 10.9 and 2 x 4.0 um. We have not yet named the devices whose mismatch the couplings turn into a one-sided shortfall, as the issue on the offset at mos_ss asks, nor compared each device's Vds with its Vdsat, nor found the cause of the half that stays without couplings.
+
 ## Tests
 
 tests/offset_study.test holds the study to:

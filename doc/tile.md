@@ -1,8 +1,8 @@
 # Tiled front end
 
-`cocap::tile frontend` lays the block out from whole leaf cells. It runs inside Magic, reads build/frontend/size.tcl, takes the block's instances and nets from the same list that `cocap::size frontend` writes as the netlist, places each instance by the floorplan in layout/floorplan.tcl and draws the wiring. `make tile` writes build/tile/cocap_frontend.mag, and `make gds` writes build/gds/cocap_frontend.gds through the same EXTBlock step as the leaves. Neither file is committed. The block takes 45,340 um2 against the specification's 50,000 um2, with every capacitor island laid over the transistor and resistor rows.
+`cocap::tile frontend` lays the block out from whole leaf cells. It runs inside Magic, reads build/frontend/size.tcl, takes the block's instances and nets from the same list that `cocap::size frontend` writes as the netlist, places each instance by the floorplan in layout/floorplan.tcl and draws the wiring. `make tile` writes build/tile/cocap_frontend.mag, and `make gds` writes build/gds/cocap_frontend.gds through the same EXTBlock step as the leaves. Neither file is committed. The block takes 47,447 um2 against the specification's 50,000 um2, with every capacitor island laid over the transistor and resistor rows.
 
-The layout and the netlist come from one list of instances, so they cannot disagree on a connection. A change to the tool's connectivity moves both. The tiler stops with an error and leaves no .mag when size.tcl is missing or garbled, when it asks for a leaf that has no .mag under layout/, when a count is not above zero, when its counts differ from the list of instances, when the floorplan places an instance twice or leaves one out, when two capacitor islands stand less than 1 um apart, when an island whose bottom plate is neither vss nor a quiet net lies over a quiet net's wiring, and when any quiet net's wiring lies over no vss Metal2. tests/tile.test holds each of these and counts the leaves in a tiled .mag against size.tcl.
+The layout and the netlist come from one list of instances, so they cannot disagree on a connection. A change to the tool's connectivity moves both. The tiler stops with an error and leaves no .mag when size.tcl is missing or garbled, when it asks for a leaf that has no .mag under layout/, when a count is not above zero, when its counts differ from the list of instances, when the floorplan places an instance twice or leaves one out, when two capacitor islands stand less than 1 um apart, when an island whose bottom plate is neither vss nor a quiet net lies over a quiet net's wiring, when any quiet net's wiring lies over no vss Metal2, and when a shield track beside a quiet track ends over no piece of its channel's plane. tests/tile.test holds each of these and counts the leaves in a tiled .mag against size.tcl.
 
 ## Floorplan
 
@@ -70,6 +70,8 @@ We took the steps below in the order of the issue. The areas are the outlines of
 - vss shield lines beside the quiet trunks in the spine in place of their empty places, to 45,239 um2.
 - The rppd chains facing each other and the switches in place of the sink stacks, as the next section gives, to 45,340 um2.
 
+The trim bank repair then put vss shield tracks beside the quiet nets' channel tracks (Quiet nets), two places more for each quiet net of a group and one for the group, 21 shield tracks in all. The plan grew to 193.0 um by 245.9 um, 47,447 um2, and its extracted vss network holds 9,910 resistors, against 9,880 before.
+
 Rows of equal length did not pay further, as the rows already end within 20 um of each other. Cc and Cd from fewer, larger units would have changed the tool's sizing and every figure with it, and we left them as they are.
 
 ### The extracted vss network
@@ -105,12 +107,12 @@ Each pin's via stack has a Metal2 or Metal3 pad of 0.4 um by 0.4 um, above the 0
 
 The two OTA inputs and cr_half, the floating middle of Cr0's half unit, are quiet nets.
 
-- Each quiet track has an empty track on either side. Where islands stand over the row above, the upper group's quiet tracks lie beyond the islands' lower edge, so that no plate covers them.
+- Each quiet track lies two places from a vss shield track on either side, with an empty place between. Two quiet nets of one group share the shield track between them, so quiet net K takes place 4 K + 2 of the group's quiet block, with shield tracks at 4 K and 4 K + 4. A shield track runs the span of its group's quiet tracks and 0.6 um past both ends, and one via2 at its right end ties it to the channel's plane. Where islands stand over the row above, the upper group's quiet block lies beyond the islands' lower edge, so that no plate covers it.
 - Each quiet stub leaves the place next to its leaf empty, so that its shield keeps clear of the leaf's Metal2.
 - In the spine the quiet trunks stand next to the rows, each two places from a vss shield line on either side, and the other spine trunks beyond them. Each shield line runs the quiet trunks' height and is tied to the spine's plane once. With empty places alone the sense trunk ran 1.56 um from rst over the spine's height, 9.6 fF in a probe's extraction, and reference_input beside rst_b.
 - Each quiet stub and escape has a vss Metal2 strip under it, reaching 0.6 um past the stub and 0.3 um past the escape on either side and joined to the channel's plane. A strip stops 0.3 um short of any other Metal2, and strips closer than that are joined across the gap, which would otherwise be a Metal2 notch.
 
-Without the empty track beside a quiet net, the sense trunk ran beside outp and drive in the first tiled block, with 77 fF and 57 fF, and cr_half beside the MSB's plate net made the carry from code 15 to 16 1.24 LSB at mos_tt.
+Without the empty track beside a quiet net, the sense trunk ran beside outp and drive in the first tiled block, with 77 fF and 57 fF, and cr_half beside the MSB's plate net made the carry from code 15 to 16 1.24 LSB at mos_tt. With empty places alone, bank0's track ran 0.74 um from reference_input's in band 7's channel, and every step that adds bit 0 was about 1.3 times the others (Coupling to the trim bank). The shield tracks came with that finding.
 
 ## Layout rules of the plan
 
@@ -123,37 +125,51 @@ Without the empty track beside a quiet net, the sense trunk ran beside outp and 
 
 ## Coupling of the quiet nets
 
-`tclsh scripts/coupling.tcl NETLIST` sums the extracted capacitors between each quiet net and every other net. The table gives the largest six of each quiet net in either netlist, and the sum over all nets. The first column comes from `signoff extract` at e55b896, the second from the pex step of `signoff run` at b502c6c. An awk sum of the capacitors between sense and outm at e55b896, written apart from the script, gives the same 14.26 fF.
+`tclsh scripts/coupling.tcl NETLIST` sums the extracted capacitors between each quiet net and every other net. The table gives the largest six of each quiet net in either netlist, and the sum over all nets. The first column comes from `signoff extract` at e55b896, the second from the pex step of `signoff run` at b502c6c, and the third from the same step at 080dab9, with the shield tracks. An awk sum of the capacitors between sense and outm at e55b896, written apart from the script, gives the same 14.26 fF.
 
-| Net | Other net | e55b896 (fF) | b502c6c (fF) |
-|---|---|---|---|
-| sense | vss | 64.42 | 82.33 |
-| sense | outm | 14.26 | 13.59 |
-| sense | vdd | 14.10 | 13.56 |
-| sense | reference_input | 11.57 | 10.18 |
-| sense | sink_sense_1 | 8.05 | 8.37 |
-| sense | loop_gate | 6.07 | 6.12 |
-| sense | outp | 9.77 | 0.27 |
-| sense | all nets | 161.3 | 147.3 |
-| reference_input | vss | 127.79 | 117.24 |
-| reference_input | vdd | 19.19 | 18.97 |
-| reference_input | outp | 15.07 | 16.77 |
-| reference_input | drive | 18.02 | 14.18 |
-| reference_input | sense | 11.57 | 10.18 |
-| reference_input | outm | 0.74 | 9.23 |
-| reference_input | sink_reference_1 | 8.16 | 8.22 |
-| reference_input | all nets | 258.1 | 246.7 |
-| cr_half | vss | 17.19 | 31.68 |
-| cr_half | reference_input | 4.67 | 3.23 |
-| cr_half | vdd | 1.09 | 2.77 |
-| cr_half | drive | 0.83 | 1.22 |
-| cr_half | rst | 2.14 | 0.75 |
-| cr_half | trim2_b | 0.07 | 0.46 |
-| cr_half | first_m | 1.49 | 0.13 |
-| cr_half | bank4 | 4.64 | 0.00 |
-| cr_half | all nets | 35.1 | 41.7 |
+| Net | Other net | e55b896 (fF) | b502c6c (fF) | 080dab9 (fF) |
+|---|---|---|---|---|
+| sense | vss | 64.42 | 82.33 | 102.34 |
+| sense | outm | 14.26 | 13.59 | 13.48 |
+| sense | vdd | 14.10 | 13.56 | 12.98 |
+| sense | reference_input | 11.57 | 10.18 | 5.74 |
+| sense | sink_sense_1 | 8.05 | 8.37 | 8.37 |
+| sense | loop_gate | 6.07 | 6.12 | 6.20 |
+| sense | outp | 9.77 | 0.27 | 0.16 |
+| sense | all nets | 161.3 | 147.3 | 160.4 |
+| reference_input | vss | 127.79 | 117.24 | 163.79 |
+| reference_input | vdd | 19.19 | 18.97 | 19.92 |
+| reference_input | outp | 15.07 | 16.77 | 14.36 |
+| reference_input | drive | 18.02 | 14.18 | 14.04 |
+| reference_input | sense | 11.57 | 10.18 | 5.74 |
+| reference_input | outm | 0.74 | 9.23 | 0.41 |
+| reference_input | sink_reference_1 | 8.16 | 8.22 | 8.20 |
+| reference_input | all nets | 258.1 | 246.7 | 264.3 |
+| cr_half | vss | 17.19 | 31.68 | 39.99 |
+| cr_half | reference_input | 4.67 | 3.23 | 1.04 |
+| cr_half | vdd | 1.09 | 2.77 | 1.53 |
+| cr_half | drive | 0.83 | 1.22 | 0.81 |
+| cr_half | rst | 2.14 | 0.75 | 0.84 |
+| cr_half | trim2_b | 0.07 | 0.46 | 0.51 |
+| cr_half | first_m | 1.49 | 0.13 | 0.13 |
+| cr_half | bank4 | 4.64 | 0.00 | 0.00 |
+| cr_half | all nets | 35.1 | 41.7 | 45.8 |
 
-Of sense's coupling to outm and of reference_input's to outp, 7.9 fF is Cd's own fringe between its plates, 0.25 fF in each of its 32 units on a side by the unit leaf's extraction, as Cd joins sense to outm and reference_input to outp. Sense's coupling to outp fell from 9.77 to 0.27 fF, and reference_input's to outm rose from 0.74 to 9.23 fF, where reference_input's tracks run one empty place from outm's for 87 um in band 1's channel and 64 um in band 5's. cr_half's coupling to bank4 fell from 4.64 fF to none in the extraction. The shield lines and strips raised the couplings of sense and cr_half to vss.
+Of sense's coupling to outm and of reference_input's to outp, 7.9 fF is Cd's own fringe between its plates, 0.25 fF in each of its 32 units on a side by the unit leaf's extraction, as Cd joins sense to outm and reference_input to outp. Sense's coupling to outp fell from 9.77 to 0.27 fF, and reference_input's to outm rose from 0.74 to 9.23 fF, where reference_input's tracks run one empty place from outm's for 87 um in band 1's channel and 64 um in band 5's. cr_half's coupling to bank4 fell from 4.64 fF to none in the extraction. The shield lines and strips raised the couplings of sense and cr_half to vss. The shield tracks took reference_input's coupling to outm from 9.23 to 0.41 fF and to sense from 10.18 to 5.74 fF, and raised the inputs' couplings to vss by 20.0 fF on sense and 46.6 fF on reference_input.
+
+## Coupling to the trim bank
+
+The reference input couples to each bank net, and that stray switches with its bit (plan, Trim, Bit weights). The table gives the couplings from `tclsh scripts/coupling.tcl` on the extracted netlist of the pex step of `signoff run` at 4e482c0, before the shield tracks, and at 080dab9, with them. The last column gives where they lie, from a probe that listed every shape of the two nets within 2 um of each other in the GDS, on the same layer or on the layers next to it.
+
+| Bank net | Units | 4e482c0 (fF) | 080dab9 (fF) | Where |
+|---|---|---|---|---|
+| bank0 | 1 | 3.32 | 0.70 | its Metal3 track 0.74 um from reference_input's over 52.1 um in band 7's channel, then its island |
+| bank1 | 2 | 1.03 | 0.96 | its island, and its track 1.26 um from reference_input's over 42.4 um, beyond bank0's |
+| bank2 | 4 | 1.90 | 1.90 | its island |
+| bank3 | 8 | 3.94 | 3.92 | its island |
+| bank4 | 16 | 7.32 | 7.32 | its island |
+
+The kit's Magic rule for Metal3 beside Metal3, 37.679 aF/um over the space less 0.045 um, gives 2.82 fF for bank0's parallel run, and the shield tracks took 2.62 fF off its coupling. At each island the coupling is the top plate's TopMetal1 over the margin of the bottom plate's Metal5 around each unit, which grows with the units, and the landing's Metal5 1.5 um and 1.7 um from the bottom plate over 3.7 um and 3.3 um, which is the same for every island, 0.23 fF by the kit's Metal5 sidewall rule of 53.129 aF/um over the space plus 0.021 um. Each bank trunk also crosses reference_input's track once on Metal4. With the shield tracks the couplings are 0.70, 0.48, 0.48, 0.49 and 0.46 fF a unit for bits 0 to 4. A part that is the same for every island adds to each bit alike, so it lengthens the step that adds bit 0 and shortens the steps that drop the lower bits, bit 4's most (trim note, Bit weights).
 
 ## Picture
 
@@ -200,46 +216,51 @@ The faults' time in CI is in the design review's CI time table.
 
 ## Results
 
-The column for b502c6c comes from .ci/run at b502c6c on a clean clone with an empty HOME, held to two cores of this machine (design review, CI time), which ended with SIGNOFF PASS for the front end. The column for 91b18f5 comes from the two-core .ci/run of the cheaper benches, on the layout of 95,028 um2. The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
+The column for 080dab9 comes from .ci/run at 080dab9 on a clean clone with an empty HOME, held to two cores of this machine (design review, CI time), which ended with SIGNOFF PASS for the front end. The column for b502c6c comes from the same kind of run at b502c6c, before the trim bank repair. The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
 
-| Row | Limit | Corner | Schematic | Extracted, 91b18f5 | Extracted, b502c6c | Predicted |
+| Row | Limit | Corner | Schematic | Extracted, b502c6c | Extracted, 080dab9 | Predicted |
 |---|---|---|---|---|---|---|
-| supply current (uA) | at most 200 | mos_tt | 88.38 | 87.56 | 88.11 |  |
-|  |  | mos_ss | 79.62 | 79.00 | 79.43 |  |
-|  |  | mos_ff | 98.24 | 97.14 | 97.86 |  |
-| full scale (mV) | at least 100 | mos_tt | 158.49 | 155.84 | 154.94 | 158.48 |
-|  |  | mos_ss | 146.19 | 144.76 | 144.18 | 145.20 |
-|  |  | mos_ff | 171.15 | 166.19 | 166.99 | 171.64 |
-| nonlinearity (% FS) | at most 1 | mos_tt | 0.576 | 0.624 | 0.593 |  |
-|  |  | mos_ss | 0.577 | 0.655 | 0.630 |  |
-|  |  | mos_ff | 0.634 | 0.598 | 0.609 |  |
-| trim residual (% FS) | at most 2 | mos_tt | 1.573 | 1.602 | 1.403 |  |
-|  |  | mos_ss | 1.702 | 1.724 | 1.535 |  |
-|  |  | mos_ff | 1.428 | 1.490 | 1.263 |  |
-| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.610 | 1.639 | 1.761 |  |
-|  |  | mos_ss | 1.764 | 1.878 | 1.993 |  |
-|  |  | mos_ff | 1.462 | 1.540 | 1.591 |  |
-| prediction (%) | within 15 | mos_tt | 0.01 | -1.67 | -2.24 |  |
-|  |  | mos_ss | 0.68 | -0.30 | -0.70 |  |
-|  |  | mos_ff | -0.29 | -3.17 | -2.71 |  |
+| supply current (uA) | at most 200 | mos_tt | 88.38 | 88.11 | 88.13 |  |
+|  |  | mos_ss | 79.62 | 79.43 | 79.45 |  |
+|  |  | mos_ff | 98.24 | 97.86 | 97.89 |  |
+| full scale (mV) | at least 100 | mos_tt | 158.49 | 154.94 | 155.60 | 158.48 |
+|  |  | mos_ss | 146.19 | 144.18 | 144.81 | 145.20 |
+|  |  | mos_ff | 171.15 | 166.99 | 167.19 | 171.64 |
+| nonlinearity (% FS) | at most 1 | mos_tt | 0.576 | 0.593 | 0.595 |  |
+|  |  | mos_ss | 0.577 | 0.630 | 0.629 |  |
+|  |  | mos_ff | 0.634 | 0.609 | 0.608 |  |
+| trim residual (% FS) | at most 2 | mos_tt | 1.573 | 1.403 | 1.582 |  |
+|  |  | mos_ss | 1.702 | 1.535 | 1.711 |  |
+|  |  | mos_ff | 1.428 | 1.263 | 1.447 |  |
+| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.610 | 1.761 | 1.631 |  |
+|  |  | mos_ss | 1.764 | 1.993 | 1.925 |  |
+|  |  | mos_ff | 1.462 | 1.591 | 1.491 |  |
+| prediction (%) | within 15 | mos_tt | 0.01 | -2.24 | -1.82 |  |
+|  |  | mos_ss | 0.68 | -0.70 | -0.27 |  |
+|  |  | mos_ff | -0.29 | -2.71 | -2.59 |  |
 | start-up (us) | at most 20 | mos_tt | 3.098 | 3.098 | 3.098 |  |
 |  |  | mos_ss | 3.098 | 3.098 | 3.098 |  |
 |  |  | mos_ff | 3.098 | 3.098 | 3.098 |  |
-| noise, stretch (fF rms) | at most 3 | mos_tt | 0.672 | 0.716 | 0.719 |  |
-|  |  | mos_ss | 0.876 | 0.926 | 0.924 |  |
-|  |  | mos_ff | 0.485 | 0.525 | 0.527 |  |
-| area (um2) | at most 50,000 | | | 95,028 | 45,340 | 45,340 |
+| noise, stretch (fF rms) | at most 3 | mos_tt | 0.672 | 0.719 | 0.722 |  |
+|  |  | mos_ss | 0.876 | 0.924 | 0.927 |  |
+|  |  | mos_ff | 0.485 | 0.527 | 0.529 |  |
+| largest kind of code step (mean steps), our row | at most 1.05 | mos_tt |  |  | 1.020 |  |
+|  |  | mos_ss |  |  | 1.019 |  |
+|  |  | mos_ff |  |  | 1.022 |  |
+| smallest kind of code step (mean steps), our row | at least 0.95 | mos_tt |  |  | 0.967 |  |
+|  |  | mos_ss |  |  | 0.969 |  |
+|  |  | mos_ff |  |  | 0.968 |  |
+| area (um2) | at most 50,000 | | | 45,340 | 47,447 | 47,447 |
 
-Every row holds on the extracted block at the three corners and in the 30 samples, the area row with it. These figures moved.
+Every row holds on the extracted block at the three corners and in the 30 samples, the area row with it. The trim bank repair moved these figures.
 
-- The area fell from 95,028 to 45,340 um2, the islands over the rows, as the Area section gives.
-- Full scale moved by at most 0.9 mV, and its prediction error by at most 0.6 %.
-- The trim residual of the runs without mismatch fell by 0.19 to 0.23 % FS. Its worst sample rose, to 1.993 % FS at mos_ss sample 5, 0.007 % FS inside the limit, the least margin of any row.
-- The nulls of the runs without mismatch lie 15.0 to 18.6 fF below Cm at mos_tt, 19.3 to 21.2 fF at mos_ss and 12.1 to 22.9 fF at mos_ff.
+- The area rose from 45,340 to 47,447 um2, the shield tracks beside the quiet channel tracks (Area).
+- The trim residual of the runs without mismatch rose by 0.18 % FS at every corner, and its worst sample fell from 1.993 % FS at mos_ss sample 5 to 1.925 % FS at mos_ss sample 2. In every run without mismatch and in 29 of the 30 samples the residual is now the carry residual, half the largest step at a carry. Before, a carry, which drops bit 0, stepped about 0.90 of a unit where adding bit 0 stepped 1.15, and the worst sample's residual was the walk's. With equal steps a carry step is about one mean step, and at mos_ss without mismatch the largest is 4.96 mV, 3.42 % FS. In a sample whose full scale lies low the same step is a larger part of it. At mos_ss samples 1, 2, 4 and 6 the full scale lies 5.5 to 7.8 % below the corner's and the residual reads 1.86 to 1.93 % FS. The issue's aim of 1.8 % is not met, and the row cocap:trim:residual_margin of signoff/pending holds it.
+- Full scale rose by at most 0.7 mV, and its prediction error moved by at most 0.4 %. Supply current moved by at most 0.03 uA, nonlinearity by at most 0.002 % FS and noise by at most 0.003 fF rms, and start-up not at all.
+- The nulls of the runs without mismatch lie 13.1 to 17.5 fF below Cm at mos_tt, 16.1 to 18.3 fF at mos_ss and 10.4 to 20.5 fF at mos_ff.
+- Every step of every trim run lies within 0.933 to 1.053 of its run's mean step, the smallest at the carry from 15 to 16 of mos_ff sample 9 and the largest from 8 to 9 at 0.8 pF in mos_ff sample 8 (trim note, Walk steps). Bit 0 weighs 1.0200 mean steps on the bench at mos_tt and 1.0096 from the couplings (trim note, Bit 0 against the couplings).
 
-The null spread of that run is 1.457 of the tool's sigma, within 0.6 to 1.5, where the layout of 91b18f5 gave 1.095. The root mean square of z is 0.98 to 1.22 at mos_tt, 2.03 to 2.26 at mos_ss and 0.77 to 0.92 at mos_ff. Sample 3 lies 5.6 to 6.5 sigma above its corner's null at mos_ss and 1.6 to 2.8 sigma at the other corners, where sample 1 was the far one on the earlier layout. The seeds are the same, so we read this as the draws falling on other devices of the changed extracted netlist, which lists its devices in another order, more than a change of the block's sensitivity. We have not shown that by a run.
-
-The two-core .ci/run at edbbe94, whose block differs from that of b502c6c only in the labels of its inner nets, gives every figure of the b502c6c column to within one unit of its last digit. Its worst sample is 1.994 % FS at mos_ss sample 5, and its null spread 1.458.
+The null spread of that run is 1.351 of the tool's sigma, within 0.6 to 1.5, where b502c6c gave 1.457. The root mean square of z is 1.28 to 1.61 at mos_tt, 1.30 to 1.67 at mos_ss and 1.09 to 1.17 at mos_ff, where at b502c6c it was 0.98 to 1.22, 2.03 to 2.26 and 0.77 to 0.92. The seeds are the same, and the extracted netlist lists its devices in another order, so we read the shift between the corners as the draws falling on other devices, as at b502c6c. The offset at mos_ss is the next issue's.
 
 ### Start-up and the input preset
 
@@ -247,8 +268,8 @@ The preset follower came with the tiled block's first issue. Before it, the star
 
 ## Not done
 
-- A quiet track keeps an empty place on either side, and reference_input's tracks run one empty place from outm's in two channels, 9.23 fF in all. vss shield tracks in those places, as the spine has, are not tried.
 - Why the bands' order sets the size of the extracted vss network is not found (The extracted vss network).
 - The unshielded length is the tiler's count of its own Metal2 under its own wiring. Our own shield check on the GDS comes with the layout checks' issue.
 - Cc and Cd from fewer, larger units are not tried, as they would change the tool's sizing.
-- The worst trim sample lies 0.007 % FS inside its limit and the null spread 0.043 inside its bound, so a later change of the layout has almost no room on either. The tool's sigma at mos_ss is the verification issue's to mend.
+- The worst trim sample lies 0.075 % FS inside its limit, and the carry residual's floor of half a mean step leaves the trim row little room in a sample whose full scale lies low. At mos_ss the mean step is 3.36 % of the full scale and at mos_tt 3.12 %, where the bank's mean step of capacitance, 22.98 fF with the couplings, is 3.06 % of the 0.75 pF span. A smaller step against the full scale needs the sizing rather than the layout, a finer bank for one, which was not tried. The spread of the full scale at mos_ss is the offset issue's.
+- Each island's landing couples to its own bottom plate whatever the island's size, 0.23 fF by the kit's sidewall rule and 0.17 fF by a line through the five couplings (trim note, Results of the bit weights). It shortens the step that adds bit 4 to 0.967 mean steps. A vss shield between landing and bottom plate was not tried.

@@ -98,6 +98,68 @@ The plan requires the tool's code to be within one LSB of the bench's at mos_tt.
 
 The check used to be part of the bench, which then stopped without figures. A layout with the MSB cut off then gave signoff no residual at mos_tt, and a run without a value is an error and no failed row, so the msb_open fault counted as not caught. Since the check moved, the bench gives its figures at every code, and the same runs still fail CI when the code strays. tests/trim.test steps the check from one LSB to two, above and below the tool's code, finds the largest difference first or last, and fails a missing file, a garbled line, a negative code, a sensor given twice and one left out.
 
+## Walk steps
+
+The plan holds every code step of a whole trim run to 0.92 to 1.08 of that run's mean step (Trim, Bit weights). A code step is the output at the lower of two adjacent codes less the output at the higher, at one Cm, and it is above zero in a working bank. scripts/trim_steps.tcl reads run.log, the bench's ngspice log, of every run folder under a spec folder, by default build/signoff/frontend/spec/trim, through the same reader as the bench's figures. Each of the five walk lines gives the step between its two codes at its Cm, and the carries at 1 pF give the steps from 7 to 8, 15 to 16 and 23 to 24, so a run has eight steps. The logic is cocap::trim::walk_steps, and the script only calls it.
+
+    tclsh scripts/trim_steps.tcl
+    tclsh scripts/trim_steps.tcl -spec build/signoff/frontend.sim.trim/spec/trim
+
+The plan holds the five kinds of step at one Cm to 0.95 to 1.05 of the bank's mean, on a bench of their own. The steps of one run are taken at five values of Cm, and the step shrinks by about 4 % from 0.8 to 1.2 pF at mos_ss, as the drive node's capacitance grows with Cm. In a mismatch sample the cap units' mismatch moves the steps by a few % more. The band about the run's mean is therefore wider. It still catches a stray on one bit's net, such as the reference input's coupling to bit 0's net that the plan describes.
+
+The script prints one line for each run with its step count, its mean step in mV, and the largest and smallest step over the mean with their codes and Cm, or carry. The last line gives the smallest and largest ratio over all runs with their runs, and how many runs lie outside the band. A step at or below zero is read like any other and lies outside the band. The script exits 1 when a run lies outside the band, and when the spec folder is missing or holds no run folder, a run has no log, a line is garbled, a walk is missing for one of the five Cm or a carry is missing, a Cm has two walks, a walk ends on codes that are not adjacent, or a run's mean step is not above zero. .ci/run calls it after the null spread.
+
+tests/trim.test runs it on copies of the stand-in runs under tests/cases/trim_steps, each walks.txt there taken as the run's run.log, whose steps give ratios of 1.079 and 0.921 and of 1.081 and 0.919 to their run's mean, at the walk at 0.8 pF and at the carry from 23 to 24 in both orders, and on copies changed for each failing input.
+
+## Bit weights
+
+The plan holds each of the five kinds of code step to 0.95 to 1.05 of the bank's mean step after extraction, at one Cm (Trim, Bit weights). The step of kind K adds bit K and drops the bits below it, from code 2^K - 1 to 2^K. A bit's weight is its units plus every stray between its net and the reference input, which switches with it.
+
+benches/weights.sp measures them on the extracted block at the three locked corners without mismatch. It runs as a deck command, `tclsh scripts/bench.tcl weights`, like the supply and sweep benches, and each code is one transient through the trim bench's point script.
+
+1. Centring. It runs codes 15 and 16 at Cm = 1 pF and code 15 at 1.01 pF, and moves Cm to where the null lies halfway from code 15 to code 16, the middle of the bank.
+2. Codes. At that Cm it runs codes 0 and 31 and each kind of step twice, from 2^K - 1 to 2^K and from its mirror 31 - 2^K to 32 - 2^K. Kind 4 has one pair, 15 to 16. That is 16 codes, 19 transients with the centring.
+3. Figures. cocap::measure::weights reads the run's log.
+
+| Figure | Meaning |
+|---|---|
+| sensor_ff | the Cm of the codes, in fF |
+| mean_step_mv | the output at code 0 less that at code 31, over 31 |
+| step_bit0 to step_bit4 | each kind of step, the mean of its two steps, over the mean step |
+| weight_bit0 to weight_bit4 | each bit's weight in mean steps, its step plus the weights of the bits below it |
+| step_max, step_min | the largest and smallest kind of step |
+
+The rows code_step_max and code_step_min of signoff/frontend.toml hold step_max to at most 1.05 and step_min to at least 0.95. They are our rows, written beside the specification's, as the plan's rule has no row in the specification. A log without its sensor line, a point line that is garbled, a code given twice or not in the list, a missing code, or an output that does not fall from code 0 to code 31 fails the run.
+
+We did not take the weights from code 0 alone, as first planned (outputs for codes 0, 1, 2, 4, 8, 16 and 31, each weight the output step from code 0). The output's step changes along the bank. A probe of all 32 codes at mos_tt and 1 pF on the extracted block of 4e482c0 gave the steps that add bit 0 as 5.77 mV from code 0 to 1 and 5.23 mV from 30 to 31, 9 % less, and the other steps alike. From code 0 alone, each weight then carries the gain's change over its own span, and `signoff sim` of that form of the bench on the same block gave bit 4's step as 0.61 mean steps at mos_tt, where the steps around code 15 gave about 0.86. A step and its mirror lie equally far from the middle, so their mean cancels a change that is linear in the code.
+
+The centring came from the first runs of the mirrored bench on the block with the shield tracks (tiled front-end note, Quiet nets). At Cm = 1 pF it gave bit 4's step as 0.948 at mos_ff, 0.983 at mos_tt and 1.010 at mos_ss, where the null lies near code 18, 13 and 9. With Cm set so that the null lay at code 15.5, probes gave 0.970 at mos_ff and 0.973 at mos_ss. We read this as each set bit's load on the drive node. A step taken where the output is not zero also carries the change of the drive's swing times Cm - Cr, and that part depends on how many bits the step sets and clears. It cancels between a step and its mirror only when the null lies in the middle. The walk takes its steps at the null, so its steps do not carry it.
+
+### Results of the bit weights
+
+The run is .ci/run at 080dab9, on the block with the shield tracks (tiled front-end note, Coupling to the trim bank). The column from the couplings takes each kind of step from the extracted couplings of that run and the unit of 22.4998 fF at cap_typ, as the next section gives for bit 0.
+
+| Kind of step | From the couplings, mos_tt | mos_tt | mos_ss | mos_ff |
+|---|---|---|---|---|
+| adds bit 0 | 1.0097 | 1.0200 | 1.0187 | 1.0221 |
+| adds bit 1, drops bit 0 | 0.9905 | 0.9887 | 0.9903 | 0.9877 |
+| adds bit 2, drops bits 0 and 1 | 0.9897 | 0.9893 | 0.9907 | 0.9886 |
+| adds bit 3, drops bits 0 to 2 | 0.9949 | 0.9926 | 0.9934 | 0.9937 |
+| adds bit 4, drops bits 0 to 3 | 0.9723 | 0.9671 | 0.9694 | 0.9680 |
+
+The bench centres Cm at 1050.3, 1153.3 and 948.6 fF at mos_tt, mos_ss and mos_ff, and its mean step is 4.86 mV at each. Every kind agrees with the couplings within 0.011. A least-squares line through the couplings of 0.70, 0.96, 1.90, 3.92 and 7.32 fF against the bits' units gives 0.45 fF a unit and 0.17 fF that every island has. That fixed part lengthens the step that adds bit 0 and shortens the one that drops four bits to add bit 4.
+
+In the same run every walk step and carry of the 33 trim runs lies within 0.933 to 1.053 of its run's mean step (Walk steps), the smallest at the carry from 15 to 16 of mos_ff sample 9 and the largest from 8 to 9 at 0.8 pF in mos_ff sample 8.
+
+### Bit 0 against the couplings
+
+scripts/bit_weight.tcl compares bit 0's weight from the bench at mos_tt with the weight that the extracted couplings give. Bit K's weight is 2^K units plus the coupling of bankK to the reference input, and bit 0's weight from the couplings is its weight over the mean of all five, (u + c0) 31 / (31 u + c0 + c1 + c2 + c3 + c4), with u the unit of size.tcl at cap_typ and each c from cocap::tile::coupling on the extracted netlist. The script exits 1 when the two differ by more than 0.02, and when the log, the netlist or size.tcl is missing, size.tcl does not read, a bank net has no capacitor to the reference input, or size.tcl gives no unit. .ci/run calls it after the walk steps.
+
+    tclsh scripts/bit_weight.tcl
+    tclsh scripts/bit_weight.tcl -log build/signoff/frontend.sim.weights/spec/weights/mos_tt/run.log -netlist NETLIST -size build/frontend/size.tcl
+
+tests/measure.test runs the bench on a stand-in bank whose bit 0 holds 1.04 and 1.06 units, which gives bit 0's step as 1.0387 and 1.0580 mean steps and bit 1's as 0.9588 and 0.9382 by the formulas in the test's comment, the first inside the rows and the second outside. It also holds a step that shrinks 9 % along an exact bank, where every kind reads 1.000000, the largest and smallest kind first and last, the garbled logs, and the weight from the couplings just inside and past 0.02 above and below.
+
 ## Results
 
 These come from `signoff run signoff/frontend.toml --only spec` on the schematic at commit a3d36c6, the design of the offset budget, in build/signoff/frontend/spec/values.csv and the run folders under build/signoff/frontend/spec/trim. The mismatch samples run with seeds 1 to 10 at each locked corner. Nulls are in fF, Cr at the null less Cm.
