@@ -125,9 +125,9 @@ Without the empty track beside a quiet net, the sense trunk ran beside outp and 
 
 ## Coupling of the quiet nets
 
-`tclsh scripts/coupling.tcl NETLIST` sums the extracted capacitors between each quiet net and every other net. The table gives the largest six of each quiet net in either netlist, and the sum over all nets. The first column comes from `signoff extract` at e55b896, the second from the pex step of `signoff run` at b502c6c, and the third from the same step at 080dab9, with the shield tracks. An awk sum of the capacitors between sense and outm at e55b896, written apart from the script, gives the same 14.26 fF.
+`tclsh scripts/coupling.tcl NETLIST` sums the extracted capacitors between each quiet net and every other net. The table gives the largest six of each quiet net in either netlist, and the sum over all nets. The first column comes from `signoff extract` at e55b896, the second from the pex step of `signoff run` at b502c6c, and the third from the same step at 2bd3d27, with the shield tracks. An awk sum of the capacitors between sense and outm at e55b896, written apart from the script, gives the same 14.26 fF.
 
-| Net | Other net | e55b896 (fF) | b502c6c (fF) | 080dab9 (fF) |
+| Net | Other net | e55b896 (fF) | b502c6c (fF) | 2bd3d27 (fF) |
 |---|---|---|---|---|
 | sense | vss | 64.42 | 82.33 | 102.34 |
 | sense | outm | 14.26 | 13.59 | 13.48 |
@@ -159,9 +159,9 @@ Of sense's coupling to outm and of reference_input's to outp, 7.9 fF is Cd's own
 
 ## Coupling to the trim bank
 
-The reference input couples to each bank net, and that stray switches with its bit (plan, Trim, Bit weights). The table gives the couplings from `tclsh scripts/coupling.tcl` on the extracted netlist of the pex step of `signoff run` at 4e482c0, before the shield tracks, and at 080dab9, with them. The last column gives where they lie, from a probe that listed every shape of the two nets within 2 um of each other in the GDS, on the same layer or on the layers next to it.
+The reference input couples to each bank net, and that stray switches with its bit (plan, Trim, Bit weights). The table gives the couplings from `tclsh scripts/coupling.tcl` on the extracted netlist of the pex step of `signoff run` at 4e482c0, before the shield tracks, and at 2bd3d27, with them. The last column gives where they lie, from a probe that listed every shape of the two nets within 2 um of each other in the GDS, on the same layer or on the layers next to it.
 
-| Bank net | Units | 4e482c0 (fF) | 080dab9 (fF) | Where |
+| Bank net | Units | 4e482c0 (fF) | 2bd3d27 (fF) | Where |
 |---|---|---|---|---|
 | bank0 | 1 | 3.32 | 0.70 | its Metal3 track 0.74 um from reference_input's over 52.1 um in band 7's channel, then its island |
 | bank1 | 2 | 1.03 | 0.96 | its island, and its track 1.26 um from reference_input's over 42.4 um, beyond bank0's |
@@ -216,9 +216,9 @@ The faults' time in CI is in the design review's CI time table.
 
 ## Results
 
-The column for 080dab9 comes from .ci/run at 080dab9 on a clean clone with an empty HOME, held to two cores of this machine (design review, CI time), which ended with SIGNOFF PASS for the front end. The column for b502c6c comes from the same kind of run at b502c6c, before the trim bank repair. The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
+The column for 2bd3d27 comes from .ci/run at 2bd3d27 on a clean clone with an empty HOME, on eight cores, which ended with SIGNOFF PASS for the front end. The two-core run of the design review's CI time, at an earlier commit with the same layout and benches, gave the same figures. The column for b502c6c comes from the same kind of run at b502c6c, before the trim bank repair. The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
 
-| Row | Limit | Corner | Schematic | Extracted, b502c6c | Extracted, 080dab9 | Predicted |
+| Row | Limit | Corner | Schematic | Extracted, b502c6c | Extracted, 2bd3d27 | Predicted |
 |---|---|---|---|---|---|---|
 | supply current (uA) | at most 200 | mos_tt | 88.38 | 88.11 | 88.13 |  |
 |  |  | mos_ss | 79.62 | 79.43 | 79.45 |  |

@@ -137,7 +137,7 @@ The centring came from the first runs of the mirrored bench on the block with th
 
 ### Results of the bit weights
 
-The run is .ci/run at 080dab9, on the block with the shield tracks (tiled front-end note, Coupling to the trim bank). The column from the couplings takes each kind of step from the extracted couplings of that run and the unit of 22.4998 fF at cap_typ, as the next section gives for bit 0.
+The run is .ci/run at 2bd3d27, on the block with the shield tracks (tiled front-end note, Coupling to the trim bank). The column from the couplings takes each kind of step from the extracted couplings of that run and the unit of 22.4998 fF at cap_typ, as the next section gives for bit 0.
 
 | Kind of step | From the couplings, mos_tt | mos_tt | mos_ss | mos_ff |
 |---|---|---|---|---|
