@@ -488,6 +488,7 @@ xbank4_set drive bank4 trim4 trim4_b vdd vss cocap_switch
 xbank4_clear bank4 vss trim4_b trim4 vdd vss cocap_switch
 xreset_drive drive vss rst rst_b vdd vss cocap_switch
 xreset_output outp outm rst rst_b vdd vss cocap_switch
+xreset_first first_p first_m rst rst_b vdd vss cocap_switch
 xpreset_sense sense preset rst rst_b vdd vss cocap_switch
 xpreset_reference reference_input preset rst rst_b vdd vss cocap_switch
 xinvert_rst_n rst_b rst_b rst vss vss cocap_mirror

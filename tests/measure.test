@@ -705,4 +705,58 @@ test hand-weight-script "the script prints its line and exits 1 past 0.02" -body
     set results
 } -result {0 {bit weight: bit 0 weighs 1.0000 mean steps on the bench at mos_tt and 1.0190 from couplings of 0.44, 0.00, 0.00, 0.00, 0.00 fF to the reference input and a unit of 22.500 fF, -0.0190 apart} 1 {bit weight: bit 0 weighs 1.0000 mean steps on the bench at mos_tt and 1.0210 from couplings of 0.49, 0.00, 0.00, 0.00, 0.00 fF to the reference input and a unit of 22.500 fF, -0.0210 apart, more than 0.02}}
 
+
+# RESET SPLIT
+# An operating point's raw file NAME.raw in FOLDER with the two first-stage
+# outputs at FIRST_P and FIRST_M, or without first_m where it is empty
+proc put_point {folder name first_p first_m} {
+    set names [list v(vdd) v(xdut.first_p)]
+    set values [list 3.3 $first_p]
+    if {$first_m ne ""} {
+        lappend names v(xdut.first_m)
+        lappend values $first_m
+    }
+    lappend names v(outp)
+    lappend values 1.21
+    set lines [list "Title: * reset split case" "Plotname: Operating Point" "Flags: real" \
+        "No. Variables: [llength $names]" "No. Points: 1" Variables:]
+    set index 0
+    foreach node $names {
+        lappend lines "\t$index\t$node\tvoltage"
+        incr index
+    }
+    lappend lines Values:
+    set index 0
+    foreach value $values {
+        lappend lines [expr {$index == 0 ? " 0\t$value" : "\t$value"}]
+        incr index
+    }
+    set path [file join $folder $name.raw]
+    write_lines $path $lines
+    return $path
+}
+
+test reset-split-order "the split is the same with either output higher" -body {
+    set folder [scratch reset_split]
+    lmap pair {{0.7564 0.2474} {0.2474 0.7564}} {
+        format %.4f [cocap::measure::reset_split [put_point $folder order {*}$pair]]
+    }
+} -result {509.0000 509.0000}
+
+test reset-split-row "splits of 9.99 and 10.01 mV read as such, either side of the row's 10 mV" -body {
+    set folder [scratch reset_split]
+    lmap pair {{0.70999 0.7} {0.7 0.71001}} {
+        format %.2f [cocap::measure::reset_split [put_point $folder row {*}$pair]]
+    }
+} -result {9.99 10.01}
+
+test reset-split-missing "a missing file, a missing output and a garbled value fail" -body {
+    set folder [scratch reset_split]
+    set missing [put_point $folder missing 0.7 ""]
+    set garbled [put_point $folder garbled 0.7 0.7x]
+    list [outcome $folder {cocap::measure::reset_split [file join $folder none.raw]}] \
+        [outcome $folder {cocap::measure::reset_split $missing}] \
+        [outcome $folder {cocap::measure::reset_split $garbled}]
+} -result {{reset split: none.raw is missing} {reset split: missing.raw has no v(xdut.first_m)} {reset split: garbled.raw has a garbled variable 2: '	2	v(xdut.first_m)	voltage' '	0.7x'}}
+
 cleanupTests

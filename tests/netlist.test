@@ -196,6 +196,24 @@ test netlist-feedback-sense "Rf and Cd return each output to the input of the ot
     lsort -stride 2 $pairs
 } -result {xcd_m1 {reference_input outp} xcd_p1 {sense outm} xrf_m1 {outp rf_m_1} xrf_p1 {outm rf_p_1}}
 
+# RESET
+# The outputs are shorted in reset, which leaves the OTA without feedback.
+# Its offset would then drive the first stage to one rail, so a second
+# switch on rst holds the first stage's outputs together.
+test netlist-reset-first-stage "in reset one switch joins the outputs and one the first stage's outputs" -body {
+    set joined {}
+    foreach instance $instances {
+        lassign $instance name pins leaf
+        if {$leaf eq "cocap_switch" && [lrange $pins 2 3] eq {rst rst_b}} {
+            set pair [lsort [lrange $pins 0 1]]
+            if {$pair in {{outm outp} {first_m first_p}}} {
+                lappend joined $name $pair
+            }
+        }
+    }
+    lsort -stride 2 $joined
+} -result {xreset_first {first_m first_p} xreset_output {outm outp}}
+
 # OFFSET-CRITICAL PAIRS
 # Each sink and the loop's diode is a stack of mirror units from its top
 # net to vss, every unit on loop_gate with both sides on one drain.

@@ -443,7 +443,7 @@ test tile-zero-count "a count of zero fails and leaves no .mag" -body {
 
 test tile-count-differs "a count that the connectivity does not use fails" -body {
     tile_result -size [sizes_with fewer_switches {{set count(cocap_switch) 14}}]
-} -result {1 {cocap::tile: size.tcl asks for 14 of cocap_switch and the block uses 15} 0}
+} -result {1 {cocap::tile: size.tcl asks for 14 of cocap_switch and the block uses 16} 0}
 
 test tile-garbled-size "a size.tcl that does not read fails" -body {
     tile_result -size [sizes_with garbled {{set count(cocap_switch}}]

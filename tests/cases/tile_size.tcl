@@ -31,7 +31,7 @@ set size(sink_length) 2e-6
 set size(loop) 2.010354459159446e-5
 set size(m1_width) 4e-6
 set size(m1_length) 2e-6
-set size(leaf_area) 3.6220630000000005e-8
+set size(leaf_area) 3.62578e-8
 set size(m1_sides) 1
 set size(reference_sides) 3
 set size(follower_bias_units) 2
@@ -60,4 +60,4 @@ set count(cocap_rppd_segment) 152
 set count(cocap_hv_pair) 6
 set count(cocap_cmim_unit) 241
 set count(cocap_cmim_large) 13
-set count(cocap_switch) 15
+set count(cocap_switch) 16

@@ -257,6 +257,42 @@ proc cocap::switched_nodesets {parameter value off on} {
     return $result
 }
 
+# The variables of an ASCII raw file of one operating point, as a list of
+# name, type and value for each. CALLER starts each error message.
+proc cocap::raw_point {path {caller nodesets}} {
+    if {[catch {read_text $path} text]} {
+        error "$caller: $path is missing" {} {COCAP INPUT}
+    }
+    set lines [split [string trimright $text] \n]
+    set count_line [lsearch -inline -glob $lines {No. Variables:*}]
+    set points_line [lsearch -inline -glob $lines {No. Points:*}]
+    set start [lsearch -exact $lines Variables:]
+    set values_at [lsearch -exact $lines Values:]
+    if {![regexp {^No. Variables:\s*(\d+)$} $count_line -> count]
+        || ![regexp {^No. Points:\s*1$} $points_line] || $start < 0 || $values_at < 0} {
+        error "$caller: $path is not an ASCII raw file of one operating point" {} {COCAP INPUT}
+    }
+    set names [lrange $lines $start+1 $start+$count]
+    set values [lrange $lines $values_at+1 $values_at+$count]
+    if {[llength $values] != $count || $values_at != $start + $count + 1} {
+        error "$caller: $path does not hold $count variables and $count values" {} {COCAP INPUT}
+    }
+    set result {}
+    set index -1
+    foreach name_line $names value_line $values {
+        incr index
+        set words [regexp -all -inline {\S+} $name_line]
+        set value_words [regexp -all -inline {\S+} $value_line]
+        set value [lindex $value_words end]
+        if {[llength $words] != 3 || [lindex $words 0] != $index
+            || [llength $value_words] != ($index == 0 ? 2 : 1) || ![string is double -strict $value]} {
+            error "$caller: $path has a garbled variable $index: '$name_line' '$value_line'" {} {COCAP INPUT}
+        }
+        lappend result [list [lindex $words 1] [lindex $words 2] $value]
+    }
+    return $result
+}
+
 # The .nodeset lines of an ASCII raw file of one operating point, without
 # the nodes that match a pattern of LEAVE. Only the nets that the deck and
 # the block name at their own level get one. Nodes inside devices, the
@@ -266,35 +302,9 @@ proc cocap::switched_nodesets {parameter value off on} {
 # operating point, so each nodeset costs time, and these nodes follow the
 # named nets within a few steps.
 proc cocap::nodesets {path {leave {}}} {
-    if {[catch {read_text $path} text]} {
-        error "nodesets: $path is missing" {} {COCAP INPUT}
-    }
-    set lines [split [string trimright $text] \n]
-    set count_line [lsearch -inline -glob $lines {No. Variables:*}]
-    set points_line [lsearch -inline -glob $lines {No. Points:*}]
-    set start [lsearch -exact $lines Variables:]
-    set values_at [lsearch -exact $lines Values:]
-    if {![regexp {^No. Variables:\s*(\d+)$} $count_line -> count]
-        || ![regexp {^No. Points:\s*1$} $points_line] || $start < 0 || $values_at < 0} {
-        error "nodesets: $path is not an ASCII raw file of one operating point" {} {COCAP INPUT}
-    }
-    set names [lrange $lines $start+1 $start+$count]
-    set values [lrange $lines $values_at+1 $values_at+$count]
-    if {[llength $values] != $count || $values_at != $start + $count + 1} {
-        error "nodesets: $path does not hold $count variables and $count values" {} {COCAP INPUT}
-    }
     set result ""
-    set index -1
-    foreach name_line $names value_line $values {
-        incr index
-        set words [regexp -all -inline {\S+} $name_line]
-        set value_words [regexp -all -inline {\S+} $value_line]
-        set value [lindex $value_words end]
-        if {[llength $words] != 3 || [lindex $words 0] != $index
-            || [llength $value_words] != ($index == 0 ? 2 : 1) || ![string is double -strict $value]} {
-            error "nodesets: $path has a garbled variable $index: '$name_line' '$value_line'" {} {COCAP INPUT}
-        }
-        lassign $words - name type
+    foreach variable [raw_point $path] {
+        lassign $variable name type value
         if {$type ne "voltage" || ![regexp {^v\((.+)\)$} $name -> node]
             || [string match n.* $node] || [string first # $node] >= 0 || [string first __ $node] >= 0
             || [string match *.*.* $node] || [regexp {(^|\.)net_[0-9_]+$} $node]} {

@@ -499,6 +499,27 @@ proc cocap::measure::bench {environment bench args} {
     figures $bench $folder [dict get $environment SIGNOFF_CORNER] $prediction
 }
 
+# RESET SPLIT
+# The bench's operating point is the reset state. The OTA's outputs are
+# shorted there, and its first stage is held balanced only by the switch
+# between its outputs. The split is the difference of the two first-stage
+# outputs in mV, as a size.
+proc cocap::measure::reset_split {path} {
+    set nodes [dict create]
+    foreach variable [cocap::raw_point $path "reset split"] {
+        lassign $variable name type value
+        if {$name in {v(xdut.first_p) v(xdut.first_m)}} {
+            dict set nodes $name $value
+        }
+    }
+    foreach name {v(xdut.first_p) v(xdut.first_m)} {
+        if {![dict exists $nodes $name]} {
+            fail "reset split: $path has no $name"
+        }
+    }
+    return [expr {1e3 * abs([dict get $nodes v(xdut.first_p)] - [dict get $nodes v(xdut.first_m)])}]
+}
+
 # TRIM
 # The trim bench's run log holds a point line for each transient, a walk
 # line for each sensor, the full scale and the six carry codes. A walk line

@@ -157,6 +157,11 @@ proc cocap::frontend::instances {sizes} {
     # Reset
     lappend list [list xreset_drive cocap_switch {drive vss rst rst_b vdd vss}]
     lappend list [list xreset_output cocap_switch {outp outm rst rst_b vdd vss}]
+    # The shorted outputs leave the OTA without feedback in reset, and its
+    # offset then drives the first stage to one rail. This switch holds
+    # the first stage's outputs together, so that the OTA leaves reset
+    # balanced instead of recovering during the measurement.
+    lappend list [list xreset_first cocap_switch {first_p first_m rst rst_b vdd vss}]
     lappend list [list xpreset_sense cocap_switch {sense preset rst rst_b vdd vss}]
     lappend list [list xpreset_reference cocap_switch {reference_input preset rst rst_b vdd vss}]
 

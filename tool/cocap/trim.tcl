@@ -337,6 +337,7 @@ proc cocap::trim::bench {environment args} {
         lappend values [cocap::value $sensor F]
     }
     set figures [cocap::measure::trim_figures [cocap::measure::trim_log $log] $values $predicted $model]
+    dict set figures reset_split_mv [cocap::measure::reset_split [file join $folder operating_point.raw]]
 
     # Nulls and codes, for the spread and code checks
     # The code check runs after signoff, so that a run whose code strays

@@ -20,17 +20,18 @@
 | feedback | Rf of 53 segments and Cd of 32 unit caps per side | xrf_p, xrf_m, xcd_p, xcd_m |
 | drive node | Cl of 13 large cap_cmim, Cr0 of 30 unit caps and a half unit of two in series, reset to vss with V1 | xcl, xcr, xcr_half1, xcr_half2, xcr_half_reset |
 | trim bank | 2^b unit caps for bit b on plate bank b, a transmission gate to V1 and one to vss | xbank |
-| reset | transmission gates from V1 to vss, between the outputs and from each input to the preset follower | xreset_drive, xreset_output, xpreset_sense, xpreset_reference |
+| reset | transmission gates from V1 to vss, between the outputs, between the first stage's outputs and from each input to the preset follower | xreset_drive, xreset_output, xreset_first, xpreset_sense, xpreset_reference |
 | inverters | one nmos and one pmos unit for rst and each trim bit | xinvert |
 
 Counts follow from the tool's sizes at mos_tt and change with them. The tool counts the leaves from the same list of instances that it writes, so size.tcl and the netlist cannot disagree. tests/netlist.test checks the ports against the plan's order, the pin count of every instance against its leaf, every inner net for a second connection, each resistor chain for its length, the bank's binary weights, and the sense of the feedback.
 
-The plan's table differs from this netlist in five places.
+The plan's table differs from this netlist in six places.
 
 - The common-mode reference is fed by three pmos sides, not one. When V1 falls at the start of reset, Cm and Cr pull both inputs down, and about 2 Cm V1, or 2.4 pC, must return to them through the preset switches. The tool takes the fewest sides that would return it within half the reset phase.
 - The preset switches hang on a source follower and not on the reference itself. See the next section.
 - The cascode gates of the charging source sit on the common-mode reference, so the cascode needs no bias branch of its own. Estimated from the reference and one pmos Vth, the cascode stays in saturation up to a V1 of about 2 V, which is above the 1.72 V that the tool predicts at the highest crossing. That crossing is not simulated yet.
 - The half unit of Cr0 is two units in series, whose middle node has no DC path of its own. A switch returns it to vss during reset, as the drive node is returned, so that it starts each ramp where V1 does and the operating point is not singular. Before the switch, runs of the block failed at their operating point at all three corners.
+- A switch joins the first stage's two outputs during reset, besides the one between the outputs. With the outputs shorted the OTA has no feedback in reset, and its offset drove the first stage to one rail. At mos_ss the extracted block then took longer than the measurement phase to recover, which took up to 8 % of the full scale in mismatch samples (offset note, Reset of the first stage).
 - The bias core's start-up is a stack of two nmos diode units from pbias to the drain of M1. With no current in the core, pbias sits near vdd and the stack lifts M2's gate. In operation pbias sits about 1 V below vdd, which leaves each diode well below its threshold. A single diode leaked 150 nA, about 4 % of Ibias, into M1 at mos_ff, where vdd is 3.63 V and the pmos Vgs is least. The stack leaks under 1 pA at the three locked corners in a DC operating point of the block.
 
 ## Preset follower
@@ -63,7 +64,7 @@ Each bench is a plain ngspice deck under benches/, and signoff runs every one th
 | sweep | the trim search at dC = 0, then one period at each dC from 0 to 0.75 pF in 50 fF steps | fs_mv, inl_pct, fs_error_pct, and slope_mv_per_ff, cm_first_v and cm_last_v for reading |
 | startup | the trim search, the sweep's last step as the target, then two runs of 40 us from a vdd ramp of 1 us with rst held low and held high until 2 us | settle_us for each ramp run |
 | noise | one period at dC = 0 and one at 0.75 pF for the slope, then .noise from 1 kHz to 1 MHz with rst low and the drive node held at the middle of the ramp | cnoise_ff, and slope_mv_per_ff for reading |
-| trim | a walk from the tool's code at 0.8 pF and from that code plus the tool's step at each later Cm to 1.2 pF, the full scale at 1 pF, and the six codes of the bank's carries at 1 pF | residual_pct, and the walked and predicted codes and the nulls in fF for reading |
+| trim | a walk from the tool's code at 0.8 pF and from that code plus the tool's step at each later Cm to 1.2 pF, the full scale at 1 pF, and the six codes of the bank's carries at 1 pF | residual_pct, reset_split_mv from the operating point, and the walked and predicted codes and the nulls in fF for reading |
 
 The trim search in benches/trim_search.ngspice is a successive approximation from the MSB on the sign of the output at dC = 0. It then runs the code found and the next one up and keeps the one nearer to zero. The sweep and the start-up bench both source it, so the start-up target is the sweep's output at 0.75 pF for the same corner and code. It measures each code through benches/trim_point.ngspice, the same script as the trim bench's walk. tests/trim_search.test runs the search on a stand-in deck whose output crosses zero at a chosen code.
 
