@@ -30,8 +30,11 @@ escape cocap_switch vss at {3.0 0.35} side right
 # needs slits.
 band below {chain xrf_p} above {chain xrf_m} \
     over {caps {{xcl[123]} 3} {{xcl[456]} 3} {{xcl[789]} 3} {{xcl1[01]} 2} {{xcl1[23]} 2}}
+# The first stage's reset switch stands at the right end of its row. Next
+# to the output's switch the block extracted with 10,710 vss resistors
+# against 9,590 here, and its extracted benches ran 15 % longer.
 band below {chain xrb xrref} \
-    above {leaves xcr_half_reset xreset_* xpreset_* xfollower xfollower_diode xfollower_bias* xreference1 xreference2}
+    above {leaves xcr_half_reset xreset_drive xreset_output xpreset_* xfollower xfollower_diode xfollower_bias* xreference1 xreference2 xreset_first}
 
 # OTA and bias
 band below {leaves xpair* xcmfb_p xcmfb_m xloop_sense xloop_reference} \

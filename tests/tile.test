@@ -307,7 +307,7 @@ test tile-island-noisy "an island whose bottom plate is an output over an input'
 
 test tile-island-apart "islands of two rows that overlap are refused" -body {
     set path [floorplan_with cl_higher $cl {}]
-    set path [floorplan_with cl_higher_2 "xreference1 xreference2\}" "xreference1 xreference2\} $cl" $path]
+    set path [floorplan_with cl_higher_2 "xreference2 xreset_first\}" "xreference2 xreset_first\} $cl" $path]
     tile_result -size $sizes -floorplan $path
 } -match glob -result {1 {cocap::tile: islands xc* and xc* stand less than 1 um apart} 0}
 
