@@ -1,6 +1,6 @@
 # Offset
 
-Mismatch of the matched pairs moves the front end's zero-signal output. Referred to the sensor, that offset moves the null of the trim, and the bank leaves about 45 fF of room each side of a centred null, so the offset's standard deviation must be at most about 15 fF (the plan, section Trim). This note describes the leaves' mismatch tables, which the sizing tool's offset budget reads, and a study that finds each pair's share of the offset by simulation of the block.
+Mismatch of the matched pairs moves the front end's zero-signal output. Referred to the sensor, that offset moves the null of the trim, and the bank leaves about 45 fF of room each side of a centred null, so the offset's standard deviation must be at most about 15 fF (the plan, section Trim). This note describes the leaves' mismatch tables, which the sizing tool's offset budget reads, a study that finds each pair's share of the offset by simulation of the block, and the reset state of the OTA, which made the offset at mos_ss one-sided on the extracted block until a switch held its first stage in reset.
 
 ## Mismatch tables
 
@@ -160,7 +160,7 @@ The same command ran on an export of commit 60d4115, whose netlist is the offset
 
 ## Samples at mos_ss on the extracted block
 
-`signoff sim signoff/frontend.toml trim --corner mos_ss --samples 40` ran the trim bench on the extracted block of 048a6e9, the layout of 080dab9, with seeds 1 to 40. Seeds 1 to 10 are CI's samples, and their nulls agree with CI's within 0.01 fF. z is each sample's null less the null of the run without mismatch, over the tool's sigma for mos_ss and that Cm.
+`signoff sim signoff/frontend.toml trim --corner mos_ss --samples 40` ran the trim bench on the extracted block of 2bd3d27, before the reset switch of the next section, with seeds 1 to 40. Seeds 1 to 10 are CI's samples, and their nulls agree with CI's within 0.01 fF. z is each sample's null less the null of the run without mismatch, over the tool's sigma for mos_ss and that Cm.
 
 - The root mean square of z over the 40 samples and five Cm is 1.540.
 - The full scale of the samples lies from 133.5 to 146.4 mV, with a mean of 140.5 mV, against 144.8 mV without mismatch. 22 of the 40 lie more than 2 % below it and none more than 2 % above. At mos_tt and mos_ff CI's ten samples lie within 2 % of their corner's full scale on both sides, 153.0 to 158.3 mV about 155.6 mV and 164.2 to 171.8 mV about 167.2 mV.
@@ -169,9 +169,9 @@ The same command ran on an export of commit 60d4115, whose netlist is the offset
 
 A transient at Cm = 1.75 pF and code 13 with every node saved, for the run without mismatch and for samples 2, 6, 17 and 26, shows no labelled net more than 25 mV from the run without mismatch at the read instant. The drive node ends at 0.93 V, the inputs at 1.21 V, the pair's tail at 2.17 V and the charging node at 2.47 V, where vdd is 2.97 V.
 
-The shortfall is the layout's. `signoff sim signoff/frontend.toml sweep --corner mos_ss --schematic --samples 20` gives the schematic's full scale in 20 samples from 142.0 to 150.6 mV about 146.2 mV without mismatch, 2 more than 2 % below and 7 more than 2 % above. One sample there has a nonlinearity of 1.008 % FS, which no row runs with mismatch.
+The shortfall is far smaller on the schematic. `signoff sim signoff/frontend.toml sweep --corner mos_ss --schematic --samples 20` gives the schematic's full scale in 20 samples from 142.0 to 150.6 mV about 146.2 mV without mismatch, 2 more than 2 % below and 7 more than 2 % above. One sample there has a nonlinearity of 1.008 % FS, which no row runs with mismatch.
 
-Probes then ran two transients of the extracted block at code 13, at Cm = 1 and 1.75 pF, each with signoff's header for the run without mismatch and for samples 2 and 6, and took the difference of the two outputs as the full scale. The extracted netlist was changed in one way at a time.
+Probes then ran two transients of the extracted block of 2bd3d27 at code 13, at Cm = 1 and 1.75 pF, each with signoff's header for the run without mismatch and for samples 2 and 6, and took the difference of the two outputs as the full scale. The extracted netlist was changed in one way at a time.
 
 | Extracted netlist | Without mismatch (mV) | Sample 2 (mV) | Sample 6 (mV) | Shortfall of sample 6 (mV) |
 |---|---|---|---|---|
@@ -189,7 +189,112 @@ Probes then ran two transients of the extracted block at code 13, at Cm = 1 and 
 
 With the wire resistance shorted, sample 2 found no operating point, its matrix singular at a node of outp, and the blank cells were not run. So the vss network, the wire resistance and the inputs' couplings do not make the shortfall. The couplings of the first stage's outputs make about a third of it, most of that the coupling of first_p to first_m, and all couplings together about half. The other half stays without any coupling, where the extracted devices still carry their drawn junction areas and the netlist its order of draws.
 
-cocap::tile::coupling, the sum of scripts/coupling.tcl, on that netlist gives first_p and first_m 85.75 fF to each other. first_m also couples 21.52 fF to vdd, 17.64 fF to outp, 12.71 fF to drive and 9.38 fF to rst_b, where first_p couples 4.22, 0.62, 2.10 and 0.14 fF. In the GDS the two nets run side by side 0.22 um apart on Metal3 over 66.2 um and on their Metal4 trunks in the spine over 41.1 um and over the leaves over 2 x 10.9 and 2 x 4.0 um. We have not yet named the devices whose mismatch the couplings turn into a one-sided shortfall, as the issue on the offset at mos_ss asks, nor compared each device's Vds with its Vdsat, nor found the cause of the half that stays without couplings.
+cocap::tile::coupling, the sum of scripts/coupling.tcl, on that netlist gives first_p and first_m 85.75 fF to each other. first_m also couples 21.52 fF to vdd, 17.64 fF to outp, 12.71 fF to drive and 9.38 fF to rst_b, where first_p couples 4.22, 0.62, 2.10 and 0.14 fF. In the GDS the two nets run side by side 0.22 um apart on Metal3 over 66.2 um and on their Metal4 trunks in the spine over 41.1 um and over the leaves over 2 x 10.9 and 2 x 4.0 um. The next section names the devices and the mechanism.
+
+## Reset of the first stage
+
+### Devices
+
+Each probe in this section loads the extracted netlist of 2bd3d27 behind signoff's header for a sample, and then sets the devices of every group but one back to their drawn width and length, a delvto of 0 and a factuo of 1, by alter on the model instances before the first transient. The kept group holds the sample's own draws. Setting mm_ok to 0 on an instance would skip its draw and hand the later devices other draws, so the probes do not use it. The run without mismatch with every device set by alter gave 143.117 mV, the same as without the alters. The groups follow the devices' nets in the extracted netlist.
+
+| Group | Devices | Nets |
+|---|---|---|
+| OTA loads | 8 | nmos, gate on cmfb, drain on first_p or first_m |
+| OTA pair | 16 | pmos, gate on sense or reference_input, source on tail |
+| input sinks | 64 | the stacks from each input to vss |
+| loop's diode and bleed | 34 | loop_gate and the loop diode's stack |
+| loop's sensing pairs | 16 | loop_tail, and the reference pair into loop_gate |
+| second stage | 32 and 12 | the nmos drivers on first_p and first_m, the pmos sources into outp and outm |
+| CMFB | 28 | cmfb_tail_p, cmfb_tail_m and the cmfb diode |
+| tail source | 2 | pbias into tail |
+| charging source | 16 | charging and the cascode into drive |
+| switches and inverters | 78 | rst, trim, bank and preset switches, and the inverters |
+| bias | 68 | the bias core, start-up, nbias, references and the preset follower |
+
+The full scale is the output at Cm = 1.75 pF less that at 1 pF, at code 13 and mos_ss, as in the probes above.
+
+| Mismatch of | Sample 2 (mV) | Sample 6 (mV) |
+|---|---|---|
+| every device, as signoff runs it | 134.20 | 135.36 |
+| the passives alone | 143.03 | 143.00 |
+| the OTA loads alone | 138.00 | 131.43 |
+| the OTA pair alone | 141.62 | 143.19 |
+| every device but the OTA loads | 142.72 | 144.57 |
+| every device but the OTA pair | 139.13 | 133.58 |
+| any other group alone | 142.56 to 144.92 | 142.97 to 143.68 |
+| every device but any other group | 131.75 to 134.79 | 134.44 to 135.38 |
+
+Without mismatch the block gives 143.12 mV. The devices are the OTA's loads, xload1 and xload2, and in sample 2 also its pair, xpair1 and xpair2. Together they set the OTA's input offset. No other group alone moves the full scale by more than 1.9 mV from the passives' figure, and without any other group the full scale stays within 2.5 mV of the sample's.
+
+### Mechanism
+
+In reset the switch xreset_output shorts outp to outm, while the inputs sit on the preset follower. The OTA then has no feedback, and the current that its input offset leaves in the first stage drives first_p and first_m apart until one side's drivers turn off. When rst falls, the OTA has to pull its first stage back through the Miller capacitors. The table gives the nets of sample 6 and of the run without mismatch, from a transient of the extracted block at Cm = 1 pF and mos_ss.
+
+| Time (us) | first_p, without mismatch (V) | first_m, without mismatch (V) | outp - outm, without mismatch (mV) | first_p, sample 6 (V) | first_m, sample 6 (V) | outp - outm, sample 6 (mV) |
+|---|---|---|---|---|---|---|
+| 0.3, in reset | 0.686 | 0.686 | 0.0 | 0.756 | 0.247 | -23.9 |
+| 0.55 | 0.684 | 0.686 | 12.1 | 0.689 | 0.463 | -329.8 |
+| 0.6 | 0.686 | 0.680 | 12.0 | 0.671 | 0.636 | -487.2 |
+| 0.8 | 0.687 | 0.683 | -24.7 | 0.671 | 0.725 | -166.3 |
+| 1.0 | 0.685 | 0.686 | -28.7 | 0.684 | 0.694 | 101.3 |
+| 1.5 | 0.686 | 0.685 | -12.3 | 0.688 | 0.684 | -6.3 |
+| 1.998, read | 0.686 | 0.685 | -18.2 | 0.686 | 0.685 | -21.8 |
+
+In reset the drivers on first_m carry 0.002 uA in all, against 10.8 uA without mismatch, and those on first_p 21.6 uA. The loads on first_m keep 0.247 V across them against a Vdsat of 0.159 V, 88 mV of margin where the run without mismatch has 528 mV. At the read instant every load, pair device and driver is back at the Vds and Vdsat of the run without mismatch within 10 mV. So no device stays out of its region in the measurement. The recovery takes about 1 us of the 1.5 us measurement phase at mos_ss, and its tail still moves the output at the read instant, further at 1.75 pF than at 1 pF. A settling error takes signal away whatever the sign of the offset, which makes the spread one-sided.
+
+The schematic has the same reset state. With the headers of samples 2 and 6, whose draws land on other devices in the schematic's order, its first stage sat at 0.537 and 0.749 V and at 0.584 and 0.739 V in reset, and the full scale came to 147.72 and 143.45 mV against 146.32 mV without mismatch. The extracted block puts more capacitance on first_p and first_m, 85.75 fF between them alone, and recovers more slowly. In the table of couplings above, removing those of first_p and first_m gave back a third of sample 6's shortfall.
+
+### Mend
+
+A switch between first_p and first_m, closed in reset, holds the first stage balanced. It is xreset_first, a cocap_switch on rst and rst_b like the other reset switches, in the same row. The OTA leaves reset with its first stage at the balance point and only its offset left to settle in the closed loop. In the measurement the switch is open. The block's area grows from 47,447 to 47,547 um2, and the inputs keep no unshielded length.
+
+Before the tiler placed it, two devices of the same leaf added by hand to the extracted netlist of 2bd3d27 gave these figures, at code 13, mos_ss and 1 and 1.75 pF. The devices come last in the netlist, so every other device keeps its draws.
+
+| Run | Full scale without the switch (mV) | Full scale with the switch (mV) | Output at 1 pF less the run without mismatch, without (mV) | with (mV) |
+|---|---|---|---|---|
+| without mismatch | 143.12 | 143.12 | 0 | 0 |
+| sample 2 | 134.20 | 144.18 | -7.14 | -7.21 |
+| sample 6 | 135.36 | 144.40 | -3.57 | -3.42 |
+| sample 17 | 143.98 | 144.86 | 13.90 | 6.29 |
+
+Sample 17's output at 1 pF lay 13.9 mV above the run without mismatch, and with the switch 6.3 mV.
+
+`signoff sim signoff/frontend.toml trim --corner mos_ss --samples 40` ran on the tiled block with the switch twice. At 3c2c924 the switch stood beside the output's switch, and at ec1ec41 at the right end of the same row, where the block extracts with fewer vss resistors (tiled front-end note, Area). The table sets them beside the same command at 2bd3d27 of the section above. The draws of each seed fall on other devices in each netlist.
+
+| Figure at mos_ss, 40 samples | 2bd3d27 | 3c2c924 | ec1ec41 |
+|---|---|---|---|
+| root mean square of z, five Cm | 1.540 | 0.965 | 0.629 |
+| largest z | +5.62, sample 17 | -2.49, sample 37 | +1.80, sample 3 |
+| full scale without mismatch (mV) | 144.81 | 145.03 | 145.36 |
+| full scale of the samples (mV) | 133.54 to 146.44, mean 140.52 | 140.10 to 148.66, mean 144.13 | 138.49 to 148.31, mean 143.43 |
+| samples more than 2 % below, above | 22, 0 | 5, 2 | 12, 1 |
+| correlation of the null's change from 0.8 to 1.2 pF with the shortfall | 0.84, 2.55 fF per % | 0.20, 0.31 fF per % | 0.00, 0.00 fF per % |
+| trim residual of the samples (% FS) | 1.699 to 1.925 | 1.662 to 1.781 | 1.679 to 1.778 |
+| reset split of the samples (mV) | 24.2 to 619.2 | 0.001 to 0.098 | 0.00003 to 0.098 |
+
+The full scale no longer moves the nulls with Cm, and no sample lies beyond 2.5 sigma. The two blocks with the switch differ by one leaf's place and share every device and size, yet their spreads of z differ by a factor of 1.5. Forced probes on both extracted netlists, without mismatch at code 13 and 1 pF, set a delvto of 5 mV on every device of one group on one side. The output moved by -3.72 and -3.74 mV for the loads on first_p, by 5.11 and 5.09 mV for the pair's devices on sense, and by 2.22 and 2.21 mV for the sense sink's stack. The blocks pass each device's offset to the output alike, so the difference of the two spreads is that of the draws. The root mean square of 40 samples is known within about 11 %, one standard deviation, and the two lie more than 3 of those apart. Over the 80 samples together it is 0.81.
+
+At ec1ec41 the lowest full scales are 138.49 mV in sample 36 and 139.09 mV in sample 33. Group probes of those two on the extracted netlist, as in Devices above, give the bias group alone 3.1 and 3.3 mV of the shortfall against the passives alone, the charging source 0.5 and 1.3 mV, and the OTA loads, pair and sinks less than 0.6 mV each. The bias group sets Ibias, which the charging source copies into the ramp, so its mismatch moves the full scale and leaves the nulls where they are.
+
+### Crossings
+
+The same probe, at code 13 and Cm = 1 and 1.75 pF, ran at the tool's crossings, without mismatch and with the headers of samples 2 and 6, on the extracted block of 2bd3d27 and on the one with the switch. Each header sets the case's transistor corner, temperature, vdd and passive corner in signoff's form. The full scales are in mV.
+
+| Case | Corners | 2bd3d27, without mismatch | sample 2 | sample 6 | with the switch, without mismatch | sample 2 | sample 6 |
+|---|---|---|---|---|---|---|---|
+| mos_ss | mos_ss, 85 C, 2.97 V, wcs | 143.12 | 134.20 | 135.36 | 143.18 | 144.95 | 142.35 |
+| fast_hot_low | mos_ff, 85 C, 2.97 V, wcs | 121.91 | 111.48 | 112.23 | 122.12 | 123.93 | 121.41 |
+| high_v1_hot | mos_ss, 85 C, 2.97 V, bcs | 173.88 | 176.51 | 176.64 | 173.73 | 175.58 | 172.90 |
+| slow_cold | mos_ss, -40 C, 2.97 V, wcs | 156.20 | 157.74 | 158.62 | 156.28 | 158.36 | 155.22 |
+| high_v1_cold | mos_ss, -40 C, 2.97 V, bcs | 188.39 | 189.38 | 190.41 | 188.40 | 190.50 | 187.27 |
+| mos_tt | mos_tt, 27 C, 3.3 V, typ | 154.22 | 155.22 | 155.76 | 154.20 | 156.20 | 153.24 |
+| mos_ff | mos_ff, -40 C, 3.63 V, bcs | 166.70 | 168.18 | 168.96 | 166.70 | 169.13 | 165.57 |
+
+The switch adds devices, so the new netlist hands each seed's draws to other devices, and the samples of the two blocks are not the same samples. The shortfall appeared only at the two cases with 85 C and the passives at wcs, mos_ss and fast_hot_low, where the tool's Ib is least, 14.40 and 12.25 uA. high_v1_hot, at 85 C with the passives at bcs and 18.26 uA, did not show it, nor did the cold cases. The crossings study should run its samples at fast_hot_low first.
+
+### Reset split
+
+The trim bench now gives reset_split_mv, the two first-stage outputs apart in its operating point, which is the reset state. Our row reset_split in signoff/frontend.toml holds it to at most 10 mV in every mismatch sample at the three locked corners. The switch keeps the split near the loads' offset current times its own resistance. The row stands beside the specification's and would have caught the mechanism: the same reading of the operating points of the 40 runs of 2bd3d27 at mos_ss gives splits from 24.2 to 619.2 mV, every one past the row, and 0.04 mV without mismatch. Sample 6 reads 509.0 mV, where the transient above gives 0.756 - 0.247 V at 0.3 us, a second simulation of the same state.
 
 ## Tests
 
@@ -206,6 +311,8 @@ tests/offset_study.test holds the study to:
 - the spread of units in parallel and of segments in series against a hand calculation;
 - the two sensitivities above.
 
+tests/measure.test holds the reset split to splits of 509.0 mV with either output higher, 9.99 and 10.01 mV either side of the row, and a missing file, a missing output and a garbled value, which fail. tests/trim.test reads the split of 0.25 mV that the trim bench's stand-in block holds, and tests/netlist.test holds the netlist to one switch on rst between the outputs and one between the first stage's outputs.
+
 ## What was not run
 
 - Mismatch of the second stage, of the pmos current sources into the outputs, of the charging source and of xloop_reference against xloop_sense. The study forces only the pairs of the plan's offset budget, and the whole-block samples include all of these.
@@ -214,7 +321,10 @@ tests/offset_study.test holds the study to:
 - xcmfb_m is counted as the equal of xcmfb_p and not forced.
 - Whole-block samples at mos_ss and mos_ff, and at 0.8 and 1.2 pF.
 - The runs again at a scaled forcing or sensor step. No run of the two studies above needed one, so only the reading of such a run and the runner's report of failed runs are tested, on stand-in logs and a stand-in ngspice.
-- The extracted block.
+- The extracted block, in the study. The probes of the section on the reset of the first stage ran on it.
+- The group probes for samples other than 2 and 6 at mos_ss, and for the passives by group.
+- The crossings with mismatch beyond samples 2 and 6, and with the trim and sweep benches in place of two transients at code 13.
+- The switch's own mismatch and charge apart from the rest. The 40 samples at mos_ss hold them.
 
 ## Known weaknesses
 

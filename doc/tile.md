@@ -72,6 +72,8 @@ We took the steps below in the order of the issue. The areas are the outlines of
 
 The trim bank repair then put vss shield tracks beside the quiet nets' channel tracks (Quiet nets), two places more for each quiet net of a group and one for the group, 21 shield tracks in all. The plan grew to 193.0 um by 245.9 um, 47,447 um2, and its extracted vss network holds 9,910 resistors, against 9,880 before.
 
+The reset switch of the first stage (offset note, Reset of the first stage) then joined the row of the other reset switches in band 2. Beside the output's switch, at 3c2c924, the plan came to 47,547 um2 and the extracted vss network to 10,710 resistors, and the extracted benches of a two-core .ci/run took 15 % longer than at 2bd3d27, 90 s for a trim run against 78 s. At the right end of the row, at ec1ec41, the plan is 47,848 um2 and the vss network holds 9,590 resistors. Two more places that we tried, beside the drivers and beside the bias core, held 9,206 and 9,460 vss resistors but took the plan past 50,000 um2, to 50,266 and 50,272 um2, and at the start of the row the plan stayed at 47,447 um2 with 10,959.
+
 Rows of equal length did not pay further, as the rows already end within 20 um of each other. Cc and Cd from fewer, larger units would have changed the tool's sizing and every figure with it, and we left them as they are.
 
 ### The extracted vss network

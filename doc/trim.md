@@ -63,6 +63,7 @@ The bench places each Cm's null on the line through the two outputs of its walk 
 | predicted_0p8 to predicted_1p2 | the tool's code that each walk started from |
 | code_error_lsb | the largest difference between the two |
 | null_0p8_ff to null_1p2_ff | each walk's null, as the offset of Cr at the null from Cm, in fF |
+| reset_split_mv | first_p and first_m apart in the run's operating point, the reset state, in mV, for our row reset_split (offset note, Reset split) |
 
 The bench also writes each walk's code and the tool's to codes.txt in the run folder, one line `code SENSOR BENCH TOOL` for each Cm, and the code check after signoff reads them (see Code check below). A null outside the bank does not fail the run: its end code's output enters walk_residual_pct, and the row judges it. A walk that does not stop, an ngspice error, a missing or garbled line, a walk that did not start by the start rule, a walk line whose two codes are not adjacent or whose code is not the one the walk's rules give, two adjacent codes with the same output, or a full scale that is not above zero fails the run. The bench has no may_fail list. Each measure finds the output at a fixed instant, so none is expected to fail.
 
