@@ -246,7 +246,7 @@ The schematic has the same reset state. With the headers of samples 2 and 6, who
 
 ### Mend
 
-A switch between first_p and first_m, closed in reset, holds the first stage balanced. It is xreset_first, a cocap_switch on rst and rst_b like the other reset switches, in the same row. The OTA leaves reset with its first stage at the balance point and only its offset left to settle in the closed loop. In the measurement the switch is open. The block's area grows from 47,447 to 47,547 um2, and the inputs keep no unshielded length.
+A switch between first_p and first_m, closed in reset, holds the first stage balanced. It is xreset_first, a cocap_switch on rst and rst_b like the other reset switches, in the same row. The OTA leaves reset with its first stage at the balance point and only its offset left to settle in the closed loop. In the measurement the switch is open. The block's area grows from 47,447 to 47,848 um2 with the switch at the end of its row (tiled front-end note, Area), and the inputs keep no unshielded length.
 
 Before the tiler placed it, two devices of the same leaf added by hand to the extracted netlist of 2bd3d27 gave these figures, at code 13, mos_ss and 1 and 1.75 pF. The devices come last in the netlist, so every other device keeps its draws.
 
@@ -276,11 +276,13 @@ The full scale no longer moves the nulls with Cm, and no sample lies beyond 2.5 
 
 At ec1ec41 the lowest full scales are 138.49 mV in sample 36 and 139.09 mV in sample 33. Group probes of those two on the extracted netlist, as in Devices above, give the bias group alone 3.1 and 3.3 mV of the shortfall against the passives alone, the charging source 0.5 and 1.3 mV, and the OTA loads, pair and sinks less than 0.6 mV each. The bias group sets Ibias, which the charging source copies into the ramp, so its mismatch moves the full scale and leaves the nulls where they are.
 
+In CI at 278c574, on two cores and a clean clone, every row holds and the null spread is 0.736, where 2bd3d27 gave 1.351. The tiled front-end note's Results give the rms offset of CI's ten samples at each corner before and after the switch. At mos_ss the root mean square of z over the five Cm is 0.729 to 0.753, just under the 0.75 that the offset issue asks for, and the row cocap:verify:offset_mos_ss holds it.
+
 ### Crossings
 
-The same probe, at code 13 and Cm = 1 and 1.75 pF, ran at the tool's crossings, without mismatch and with the headers of samples 2 and 6, on the extracted block of 2bd3d27 and on the one with the switch. Each header sets the case's transistor corner, temperature, vdd and passive corner in signoff's form. The full scales are in mV.
+The same probe, at code 13 and Cm = 1 and 1.75 pF, ran at the tool's crossings, without mismatch and with the headers of samples 2 and 6, on the extracted block of 2bd3d27 and on the one with the switch at 3c2c924. Each header sets the case's transistor corner, temperature, vdd and passive corner in signoff's form. The full scales are in mV.
 
-| Case | Corners | 2bd3d27, without mismatch | sample 2 | sample 6 | with the switch, without mismatch | sample 2 | sample 6 |
+| Case | Corners | 2bd3d27, without mismatch | sample 2 | sample 6 | 3c2c924, without mismatch | sample 2 | sample 6 |
 |---|---|---|---|---|---|---|---|
 | mos_ss | mos_ss, 85 C, 2.97 V, wcs | 143.12 | 134.20 | 135.36 | 143.18 | 144.95 | 142.35 |
 | fast_hot_low | mos_ff, 85 C, 2.97 V, wcs | 121.91 | 111.48 | 112.23 | 122.12 | 123.93 | 121.41 |

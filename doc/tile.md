@@ -218,51 +218,62 @@ The faults' time in CI is in the design review's CI time table.
 
 ## Results
 
-The column for 2bd3d27 comes from .ci/run at 2bd3d27 on a clean clone with an empty HOME, on eight cores, which ended with SIGNOFF PASS for the front end. The two-core run of the design review's CI time, at an earlier commit with the same layout and benches, gave the same figures. The column for b502c6c comes from the same kind of run at b502c6c, before the trim bank repair. The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale.
+The column for 278c574 comes from .ci/run at 278c574 on a clean clone with an empty HOME, held to two cores of this machine (design review, CI time), which ended with SIGNOFF PASS for the front end. Its block has the reset switch of the first stage at the end of its row (Area). The column for 2bd3d27 comes from .ci/run at 2bd3d27 on a clean clone on eight cores, before the switch. The schematic figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for each bench at commit 659132f. The full scale predicted by `cocap::size frontend` stands beside the extracted full scale, and the predicted area is the tool's outline.
 
-| Row | Limit | Corner | Schematic | Extracted, b502c6c | Extracted, 2bd3d27 | Predicted |
+| Row | Limit | Corner | Schematic | Extracted, 2bd3d27 | Extracted, 278c574 | Predicted |
 |---|---|---|---|---|---|---|
-| supply current (uA) | at most 200 | mos_tt | 88.38 | 88.11 | 88.13 |  |
-|  |  | mos_ss | 79.62 | 79.43 | 79.45 |  |
-|  |  | mos_ff | 98.24 | 97.86 | 97.89 |  |
-| full scale (mV) | at least 100 | mos_tt | 158.49 | 154.94 | 155.60 | 158.48 |
-|  |  | mos_ss | 146.19 | 144.18 | 144.81 | 145.20 |
-|  |  | mos_ff | 171.15 | 166.99 | 167.19 | 171.64 |
-| nonlinearity (% FS) | at most 1 | mos_tt | 0.576 | 0.593 | 0.595 |  |
-|  |  | mos_ss | 0.577 | 0.630 | 0.629 |  |
-|  |  | mos_ff | 0.634 | 0.609 | 0.608 |  |
-| trim residual (% FS) | at most 2 | mos_tt | 1.573 | 1.403 | 1.582 |  |
-|  |  | mos_ss | 1.702 | 1.535 | 1.711 |  |
-|  |  | mos_ff | 1.428 | 1.263 | 1.447 |  |
-| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.610 | 1.761 | 1.631 |  |
-|  |  | mos_ss | 1.764 | 1.993 | 1.925 |  |
-|  |  | mos_ff | 1.462 | 1.591 | 1.491 |  |
-| prediction (%) | within 15 | mos_tt | 0.01 | -2.24 | -1.82 |  |
-|  |  | mos_ss | 0.68 | -0.70 | -0.27 |  |
-|  |  | mos_ff | -0.29 | -2.71 | -2.59 |  |
+| supply current (uA) | at most 200 | mos_tt | 88.38 | 88.13 | 88.30 |  |
+|  |  | mos_ss | 79.62 | 79.45 | 79.60 |  |
+|  |  | mos_ff | 98.24 | 97.89 | 98.07 |  |
+| full scale (mV) | at least 100 | mos_tt | 158.49 | 155.60 | 155.43 | 158.48 |
+|  |  | mos_ss | 146.19 | 144.81 | 145.36 | 145.20 |
+|  |  | mos_ff | 171.15 | 167.19 | 167.25 | 171.64 |
+| nonlinearity (% FS) | at most 1 | mos_tt | 0.576 | 0.595 | 0.584 |  |
+|  |  | mos_ss | 0.577 | 0.629 | 0.557 |  |
+|  |  | mos_ff | 0.634 | 0.608 | 0.619 |  |
+| trim residual (% FS) | at most 2 | mos_tt | 1.573 | 1.582 | 1.587 |  |
+|  |  | mos_ss | 1.702 | 1.711 | 1.700 |  |
+|  |  | mos_ff | 1.428 | 1.447 | 1.444 |  |
+| trim residual, worst of 10 samples (% FS) | at most 2 | mos_tt | 1.610 | 1.631 | 1.643 |  |
+|  |  | mos_ss | 1.764 | 1.925 | 1.778 |  |
+|  |  | mos_ff | 1.462 | 1.491 | 1.474 |  |
+| prediction (%) | within 15 | mos_tt | 0.01 | -1.82 | -1.93 |  |
+|  |  | mos_ss | 0.68 | -0.27 | 0.10 |  |
+|  |  | mos_ff | -0.29 | -2.59 | -2.56 |  |
 | start-up (us) | at most 20 | mos_tt | 3.098 | 3.098 | 3.098 |  |
 |  |  | mos_ss | 3.098 | 3.098 | 3.098 |  |
 |  |  | mos_ff | 3.098 | 3.098 | 3.098 |  |
-| noise, stretch (fF rms) | at most 3 | mos_tt | 0.672 | 0.719 | 0.722 |  |
-|  |  | mos_ss | 0.876 | 0.924 | 0.927 |  |
-|  |  | mos_ff | 0.485 | 0.527 | 0.529 |  |
-| largest kind of code step (mean steps), our row | at most 1.05 | mos_tt |  |  | 1.020 |  |
-|  |  | mos_ss |  |  | 1.019 |  |
-|  |  | mos_ff |  |  | 1.022 |  |
-| smallest kind of code step (mean steps), our row | at least 0.95 | mos_tt |  |  | 0.967 |  |
-|  |  | mos_ss |  |  | 0.969 |  |
-|  |  | mos_ff |  |  | 0.968 |  |
-| area (um2) | at most 50,000 | | | 45,340 | 47,447 | 47,447 |
+| noise, stretch (fF rms) | at most 3 | mos_tt | 0.672 | 0.722 | 0.727 |  |
+|  |  | mos_ss | 0.876 | 0.927 | 0.932 |  |
+|  |  | mos_ff | 0.485 | 0.529 | 0.529 |  |
+| largest kind of code step (mean steps), our row | at most 1.05 | mos_tt |  | 1.020 | 1.020 |  |
+|  |  | mos_ss |  | 1.019 | 1.021 |  |
+|  |  | mos_ff |  | 1.022 | 1.022 |  |
+| smallest kind of code step (mean steps), our row | at least 0.95 | mos_tt |  | 0.967 | 0.969 |  |
+|  |  | mos_ss |  | 0.969 | 0.965 |  |
+|  |  | mos_ff |  | 0.968 | 0.966 |  |
+| reset split, worst of 10 samples (mV), our row | at most 10 | mos_tt |  |  | 0.085 |  |
+|  |  | mos_ss |  |  | 0.098 |  |
+|  |  | mos_ff |  |  | 0.075 |  |
+| area (um2) | at most 50,000 | | | 47,447 | 47,848 | 47,848 |
 
-Every row holds on the extracted block at the three corners and in the 30 samples, the area row with it. The trim bank repair moved these figures.
+Every row holds on the extracted block at the three corners and in the 30 samples, the area row with it. The reset switch moved these figures (offset note, Reset of the first stage).
 
-- The area rose from 45,340 to 47,447 um2, the shield tracks beside the quiet channel tracks (Area).
-- The trim residual of the runs without mismatch rose by 0.18 % FS at every corner, and its worst sample fell from 1.993 % FS at mos_ss sample 5 to 1.925 % FS at mos_ss sample 2. In every run without mismatch and in 29 of the 30 samples the residual is now the carry residual, half the largest step at a carry. Before, a carry, which drops bit 0, stepped about 0.90 of a unit where adding bit 0 stepped 1.15, and the worst sample's residual was the walk's. With equal steps a carry step is about one mean step, and at mos_ss without mismatch the largest is 4.96 mV, 3.42 % FS. In a sample whose full scale lies low the same step is a larger part of it. At mos_ss samples 1, 2, 4 and 6 the full scale lies 5.5 to 7.8 % below the corner's and the residual reads 1.86 to 1.93 % FS. The issue's aim of 1.8 % is not met, and the row cocap:trim:residual_margin of signoff/pending holds it.
-- Full scale rose by at most 0.7 mV, and its prediction error moved by at most 0.4 %. Supply current moved by at most 0.03 uA, nonlinearity by at most 0.002 % FS and noise by at most 0.003 fF rms, and start-up not at all.
-- The nulls of the runs without mismatch lie 13.1 to 17.5 fF below Cm at mos_tt, 16.1 to 18.3 fF at mos_ss and 10.4 to 20.5 fF at mos_ff.
-- Every step of every trim run lies within 0.933 to 1.053 of its run's mean step, the smallest at the carry from 15 to 16 of mos_ff sample 9 and the largest from 8 to 9 at 0.8 pF in mos_ff sample 8 (trim note, Walk steps). Bit 0 weighs 1.0200 mean steps on the bench at mos_tt and 1.0096 from the couplings (trim note, Bit 0 against the couplings).
+- The worst trim sample fell from 1.925 % FS at mos_ss sample 2 to 1.778 % FS at mos_ss sample 5, inside the 1.8 % that the trim bank repair aimed at, and cocap:trim:residual_margin has left signoff/pending. Before, the samples whose full scale lay 5.5 to 7.8 % below the corner's read 1.86 to 1.93 % FS. The carry residual of the runs without mismatch stays half a mean step, 1.700 % FS at mos_ss.
+- The reset split of every sample lies below 0.1 mV, against the row's 10 mV.
+- The area rose from 47,447 to 47,848 um2, and full scale, supply current, noise and the kinds of code step moved by at most 0.55 mV, 0.18 uA, 0.005 fF rms and 0.004 mean steps. Nonlinearity at mos_ss fell from 0.629 to 0.557 % FS, and the prediction error moved by at most 0.37 %.
+- The nulls of the runs without mismatch lie 10.2 to 17.0 fF below Cm at mos_tt, 13.4 to 15.8 fF at mos_ss and 12.0 to 20.8 fF at mos_ff.
+- Every step of every trim run lies within 0.938 to 1.047 of its run's mean step, the smallest at the carry from 15 to 16 of mos_ff sample 9 and the largest from 8 to 9 at 0.8 pF at mos_ff without mismatch (trim note, Walk steps). Bit 0 weighs 1.0196 mean steps on the bench at mos_tt and 1.0096 from the couplings (trim note, Bit 0 against the couplings).
 
-The null spread of that run is 1.351 of the tool's sigma, within 0.6 to 1.5, where b502c6c gave 1.457. The root mean square of z is 1.28 to 1.61 at mos_tt, 1.30 to 1.67 at mos_ss and 1.09 to 1.17 at mos_ff, where at b502c6c it was 0.98 to 1.22, 2.03 to 2.26 and 0.77 to 0.92. The seeds are the same, and the extracted netlist lists its devices in another order, so we read the shift between the corners as the draws falling on other devices, as at b502c6c. The offset at mos_ss is the next issue's.
+The null spread of the run at 278c574 is 0.736 of the tool's sigma, within 0.6 to 1.5, where 2bd3d27 gave 1.351. The table gives the nulls of CI's ten samples at each corner less the corner's null without mismatch, at 1 pF in fF and as z over the five Cm.
+
+| Corner | Tool's sigma at 1 pF (fF) | rms offset at 1 pF, 2bd3d27 (fF) | 278c574 (fF) | rms of z, 2bd3d27 | 278c574 | largest z, 2bd3d27 | 278c574 |
+|---|---|---|---|---|---|---|---|
+| mos_tt | 13.2 | 18.5 | 9.6 | 1.28 to 1.61 | 0.73 to 0.74 | -3.31 | +1.80 |
+| mos_ss | 13.6 | 19.5 | 10.0 | 1.30 to 1.67 | 0.73 to 0.75 | -3.28 | +1.80 |
+| mos_ff | 13.0 | 15.0 | 9.6 | 1.09 to 1.17 | 0.73 to 0.74 | -2.44 | +1.80 |
+
+The figures of 2bd3d27 come from `signoff sim signoff/frontend.toml trim --samples 10` on an export of 2bd3d27, whose null spread of 1.351 is CI's at that commit. A seed draws the same values at each corner, so the three corners' samples share their draws, and the switch hands each seed's draws to other devices. At mos_ss the offset issue asks for 0.75 to 1.33, and 0.729 to 0.753 misses it at its lower end. The offset note gives 40 samples of this block at 0.629 and 40 of the block with the switch one place over at 0.965, with the same offset sensitivities. The row cocap:verify:offset_mos_ss of signoff/pending holds it for the verify command's 40 samples a corner.
 
 ### Start-up and the input preset
 
@@ -273,5 +284,5 @@ The preset follower came with the tiled block's first issue. Before it, the star
 - Why the bands' order sets the size of the extracted vss network is not found (The extracted vss network).
 - The unshielded length is the tiler's count of its own Metal2 under its own wiring. Our own shield check on the GDS comes with the layout checks' issue.
 - Cc and Cd from fewer, larger units are not tried, as they would change the tool's sizing.
-- The worst trim sample lies 0.075 % FS inside its limit, and the carry residual's floor of half a mean step leaves the trim row little room in a sample whose full scale lies low. At mos_ss the mean step is 3.36 % of the full scale and at mos_tt 3.12 %, where the bank's mean step of capacitance, 22.98 fF with the couplings, is 3.06 % of the 0.75 pF span. A smaller step against the full scale needs the sizing rather than the layout, a finer bank for one, which was not tried. The spread of the full scale at mos_ss is the offset issue's.
+- The worst trim sample lies 0.222 % FS inside its limit, and the carry residual's floor of half a mean step leaves the trim row little room in a sample whose full scale lies low. At mos_ss the mean step is 3.36 % of the full scale and at mos_tt 3.12 %, where the bank's mean step of capacitance, 22.98 fF with the couplings, is 3.06 % of the 0.75 pF span. A smaller step against the full scale needs the sizing rather than the layout, a finer bank for one, which was not tried.
 - Each island's landing couples to its own bottom plate whatever the island's size, 0.23 fF by the kit's sidewall rule and 0.17 fF by a line through the five couplings (trim note, Results of the bit weights). It shortens the step that adds bit 4 to 0.967 mean steps. A vss shield between landing and bottom plate was not tried.
