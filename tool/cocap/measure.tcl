@@ -502,8 +502,8 @@ proc cocap::measure::bench {environment bench args} {
 # RESET SPLIT
 # The bench's operating point is the reset state. The OTA's outputs are
 # shorted there, and its first stage is held balanced only by the switch
-# between its outputs. The split is the difference of the two first-stage
-# outputs in mV, as a size.
+# between its outputs. The split is the size of the difference of the
+# two first-stage outputs, in mV.
 proc cocap::measure::reset_split {path} {
     set nodes [dict create]
     foreach variable [cocap::raw_point $path "reset split"] {
