@@ -296,7 +296,7 @@ The switch adds devices, so the new netlist hands each seed's draws to other dev
 
 ### Reset split
 
-The trim bench now gives reset_split_mv, the two first-stage outputs apart in its operating point, which is the reset state. Our row reset_split in signoff/frontend.toml holds it to at most 10 mV in every mismatch sample at the three locked corners. The switch keeps the split near the loads' offset current times its own resistance. The row stands beside the specification's and would have caught the mechanism: the same reading of the operating points of the 40 runs of 2bd3d27 at mos_ss gives splits from 24.2 to 619.2 mV, every one past the row, and 0.04 mV without mismatch. Sample 6 reads 509.0 mV, where the transient above gives 0.756 - 0.247 V at 0.3 us, a second simulation of the same state.
+The trim bench now gives reset_split_mv, the two first-stage outputs apart in its operating point, which is the reset state. Our row reset_split in signoff/frontend.toml holds it to at most 10 mV in every mismatch sample at the three locked corners. The switch keeps the split near the loads' offset current times its own resistance. The row stands beside the specification's, and it would have caught the mechanism. The same reading of the operating points of the 40 runs of 2bd3d27 at mos_ss gives splits from 24.2 to 619.2 mV, every one past the row, and 0.04 mV without mismatch. Sample 6 reads 509.0 mV, where the transient above gives 0.756 - 0.247 V at 0.3 us, a second simulation of the same state.
 
 ## Tests
 
