@@ -248,7 +248,7 @@ The schematic has the same reset state. With the headers of samples 2 and 6, who
 
 A switch between first_p and first_m, closed in reset, holds the first stage balanced. It is xreset_first, a cocap_switch on rst and rst_b like the other reset switches, in the same row. The OTA leaves reset with its first stage at the balance point and only its offset left to settle in the closed loop. In the measurement the switch is open. The block's area grows from 47,447 to 47,848 um2 with the switch at the end of its row (tiled front-end note, Area), and the inputs keep no unshielded length.
 
-Before the tiler placed it, two devices of the same leaf added by hand to the extracted netlist of 2bd3d27 gave these figures, at code 13, mos_ss and 1 and 1.75 pF. The devices come last in the netlist, so every other device keeps its draws.
+Before the tiler placed it, two devices of the same leaf appended to the extracted netlist of 2bd3d27 gave these figures, at code 13, mos_ss and 1 and 1.75 pF. The devices come last in the netlist, so every other device keeps its draws.
 
 | Run | Full scale without the switch (mV) | Full scale with the switch (mV) | Output at 1 pF less the run without mismatch, without (mV) | with (mV) |
 |---|---|---|---|---|
