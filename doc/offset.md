@@ -272,11 +272,36 @@ Sample 17's output at 1 pF lay 13.9 mV above the run without mismatch, and with 
 | trim residual of the samples (% FS) | 1.699 to 1.925 | 1.662 to 1.781 | 1.679 to 1.778 |
 | reset split of the samples (mV) | 24.2 to 619.2 | 0.001 to 0.098 | 0.00003 to 0.098 |
 
-The full scale no longer moves the nulls with Cm, and no sample lies beyond 2.5 sigma. The two blocks with the switch differ by one leaf's place and share every device and size, yet their spreads of z differ by a factor of 1.5. Forced probes on both extracted netlists, without mismatch at code 13 and 1 pF, set a delvto of 5 mV on every device of one group on one side. The output moved by -3.72 and -3.74 mV for the loads on first_p, by 5.11 and 5.09 mV for the pair's devices on sense, and by 2.22 and 2.21 mV for the sense sink's stack. The blocks pass each device's offset to the output alike, so the difference of the two spreads is that of the draws. The root mean square of 40 samples is known within about 11 %, one standard deviation, and the two lie more than 3 of those apart. Over the 80 samples together it is 0.81.
+The full scale no longer moves the nulls with Cm, and no sample lies beyond 2.5 sigma. The two blocks with the switch differ by one leaf's place and share every device and size, yet their spreads of z differ by a factor of 1.5. Forced probes on both extracted netlists, without mismatch at code 13 and 1 pF, set a delvto of 5 mV on every device of one group on one side. The output moved by -3.72 and -3.74 mV for the loads on first_p, by 5.11 and 5.09 mV for the pair's devices on sense, and by 2.22 and 2.21 mV for the top unit of the sense sink's stack, the four devices whose drains are on sense. The blocks pass each device's offset to the output alike, so the difference of the two spreads is that of the draws.
+
+### Sampling error at mos_ss
+
+The same command with `--seed 2` ran 40 more samples of the block of ec1ec41, seeds 20001 to 20040, on the tree of a74cbb3, whose layout is that of ec1ec41.
+
+| Figure at mos_ss, 40 samples | seeds 1 to 40 | seeds 20001 to 20040 |
+|---|---|---|
+| root mean square of z, five Cm | 0.629 | 1.147 |
+| largest z | +1.80, sample 3 at 0.8 pF | +2.64, sample 20030 at 0.9 pF |
+| trim residual of the samples (% FS) | 1.679 to 1.778 | 1.681 to 1.775 |
+| reset split of the samples (mV) | 0.00003 to 0.098 | 0.0009 to 0.116 |
+
+Over the 80 samples of this block the root mean square of z is 0.925, and over those 80 and the 40 of 3c2c924 it is 0.939. A root mean square of 80 samples is known within about 8 %, one standard deviation. The spread of 40 samples moves about as much between draws. Two series of 2000 kit draws from ngspice, seeds 1 to 40 and 20001 to 20040, gave weighted sums whose spread over 40 seeds lay from 0.60 to 1.35 over 200 random weightings, and no correlation between seeds beyond that of independent draws.
+
+A second estimate comes from the sensitivities. Forced probes on the extracted netlist of ec1ec41 at mos_ss, code 13 and 1 pF, without mismatch, set a delvto of 5 mV on every device of one group on one side. The slope is 0.1973 mV/fF, from 1 pF and 1.02 pF.
+
+| Group and side | Output change (mV) | Sensitivity (fF per mV) | Table's sigma_v at the side's current (mV) | Sigma (fF) | Tool's contributor at 1 pF (fF) |
+|---|---|---|---|---|---|
+| every unit of the sense sink's stack | +9.41 | 9.53 | 0.966 | 9.16 | 8.53 |
+| every unit of the reference sink's stack | -9.30 | 9.42 | | | |
+| loads on first_p, both units | -3.74 | 3.79 | 2.648 | 10.02 | 9.45 |
+| pair devices on sense, both leaves, -5 mV | -5.10 | 5.17 | 0.933 | 4.82 | 4.60 |
+| top unit of the sense sink's stack alone | +2.21 | | | | |
+
+The sigma_v of the sinks is that of one stack of eight units against another at 0.663 uA, the loads' that of one unit's sides at 0.9 uA over the square root of the two units, and the pair's that of one leaf's sides at 0.9 uA over the square root of the two leaves. The tool's contributors at 1 pF lie halfway between its figures at 0.8 and 1.2 pF. The root sum of squares is 14.41 fF, against the tool's sigma of 13.56 fF and 12.54 fF from the 80 samples. So the tool's budget passes each group's offset to the null within 8 % of the block, and the 80 samples lie 1.7 of their standard deviations below the sensitivities' estimate.
 
 At ec1ec41 the lowest full scales are 138.49 mV in sample 36 and 139.09 mV in sample 33. Group probes of those two on the extracted netlist, as in Devices above, give the bias group alone 3.1 and 3.3 mV of the shortfall against the passives alone, the charging source 0.5 and 1.3 mV, and the OTA loads, pair and sinks less than 0.6 mV each. The bias group sets Ibias, which the charging source copies into the ramp, so its mismatch moves the full scale and leaves the nulls where they are.
 
-In CI at 278c574, on two cores and a clean clone, every row holds and the null spread is 0.736, where 2bd3d27 gave 1.351. The tiled front-end note's Results give the rms offset of CI's ten samples at each corner before and after the switch. At mos_ss the root mean square of z over the five Cm is 0.729 to 0.753, just under the 0.75 that the offset issue asks for, and the row cocap:verify:offset_mos_ss holds it.
+In CI at 278c574, on two cores and a clean clone, every row holds and the null spread is 0.736, where 2bd3d27 gave 1.351. The tiled front-end note's Results give the rms offset of CI's ten samples at each corner before and after the switch. At mos_ss the root mean square of z over the five Cm is 0.729 to 0.753, just under the 0.75 that the offset issue asks for. Seeds 1 to 10 are a draw of ten samples, whose root mean square lies within 0.63 to 1.35 of the true ratio nine times in ten by the chi-square quantiles of 10 degrees of freedom. A change that only hands the draws to other devices would move the figure without making the block any better. So the row cocap:verify:offset_mos_ss holds it until the verify command judges the tool's sigma with 40 samples a corner.
 
 ### Crossings
 
