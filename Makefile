@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard layout/cocap_*.mag)))
 GDS := $(LEAVES:%=$(GDSDIR)/%.gds) $(GDSDIR)/cocap_frontend.gds
 TILEDIR ?= build/tile
 
-.PHONY: all gds tile picture signoff draw tables size pump netlist test clean
+.PHONY: all gds tile picture signoff check draw tables size pump netlist test clean
 .DELETE_ON_ERROR:
 
 all: size signoff
@@ -60,6 +60,18 @@ $(GDSDIR)/cocap_frontend.magic.gds: $(TILEDIR)/cocap_frontend.mag scripts/write_
 # is committed where the GDS is not
 picture: $(GDSDIR)/cocap_frontend.gds scripts/picture.py
 	$(PYTHON) scripts/picture.py $(GDSDIR)/cocap_frontend.gds doc/cocap_frontend.png 1000
+
+# OWN LAYOUT CHECKS
+# Guard ring, shield, LU.b and wide metal on every GDS that the build
+# writes. Every GDS is checked before the target fails, so that one run
+# prints all of their lines.
+CHECK_cocap_frontend := --pair sense,reference_input --shield sense,reference_input
+CHECK_cocap_hv_pair := --pair inp,inm
+
+check: $(GDS)
+	@status=0; \
+	$(foreach gds,$(GDS),$(PYTHON) checks/run.py $(CHECK_$(basename $(notdir $(gds)))) $(gds) || status=1;) \
+	exit $$status
 
 signoff: gds
 	signoff run signoff/frontend.toml

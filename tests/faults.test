@@ -41,11 +41,11 @@ test faults-listed "every patch under tests/faults is a fault of a configuration
         string cat tests/faults/ [file tail $path]
     }]
     list [lsort $committed] [lmap patch [fault_patches] {expr {[file isfile [file join $root $patch]] ? "" : $patch}}]
-} -result [list [lsort {tests/faults/droop_term.patch tests/faults/msb_open.patch tests/faults/ports_swapped.patch}] {{} {} {}}]
+} -result [list [lsort {tests/faults/droop_term.patch tests/faults/guard_ring.patch tests/faults/msb_open.patch tests/faults/ports_swapped.patch}] {{} {} {} {}}]
 
 test faults-apply "each fault's patch says what it is and applies cleanly to the project" -body {
     lmap patch [fault_patches] {patch_problem [file join $root $patch]}
-} -result {{} {} {}}
+} -result {{} {} {} {}}
 
 # Copies of msb_open whose context line no longer matches the tiler, whose
 # hunk is given 28 lines too early, and without its first lines, and one

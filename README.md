@@ -6,7 +6,7 @@ The design uses only the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), the r
 
 ## Status
 
-The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rppd segment, the cap_cmim unit and large unit and the transmission gate) are drawn and pass drc, lvs and pex on their own, as doc/leaves.md lists. The gm/ID tables of the hv devices and the sizing command `cocap::size frontend` are written, and doc/sizing.md gives the sizes and predictions of the nominal run. The tool also writes the block's netlist, and the supply, sweep, start-up and noise benches hold that schematic to the specification at the three locked corners, as doc/frontend.md shows. `cocap::trim` gives the trim code of a sensor baseline, and the trim bench walks the block from that code at the three corners and in ten mismatch samples at each. A bit-weight bench holds each kind of trim code step to 0.95 to 1.05 of the bank's mean step on the extracted block, and a check after signoff holds every step of every trim run to 0.92 to 1.08 of its run's mean (doc/trim.md). The tool's offset budget sizes the input sinks, the OTA pair and its loads from the leaves' own mismatch tables so that three sigma of offset stay inside the trim bank, as doc/sizing.md and doc/trim.md show, and doc/offset.md finds each pair's share by simulation. `cocap::size pump` sizes the supply pump from the triode tables and writes its netlist from the pump's own leaf schematics, and its load bench holds that schematic to the droop prediction and stress rows at the three pump corners, loaded and unloaded, as doc/pump.md shows. `cocap::tile frontend` lays the front end out from its leaves in the counts of size.tcl, with the capacitor islands over the transistor and resistor rows and both inputs over a vss shield along their whole length. The block passes drc, lvs and pex within the area limit, as doc/tile.md shows, and its specification rows are judged on the extracted netlist. signoff plants two faults in a copy of the front end, an opened MSB of the trim bank and Cm and Cr swapped at the OTA, and the trim and full-scale rows catch them (doc/tile.md, Faults). The layout of the pump follows. signoff/pending lists every row, cell and check that is still open, with its reason.
+The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rppd segment, the cap_cmim unit and large unit and the transmission gate) are drawn and pass drc, lvs and pex on their own, as doc/leaves.md lists. The gm/ID tables of the hv devices and the sizing command `cocap::size frontend` are written, and doc/sizing.md gives the sizes and predictions of the nominal run. The tool also writes the block's netlist, and the supply, sweep, start-up and noise benches hold that schematic to the specification at the three locked corners, as doc/frontend.md shows. `cocap::trim` gives the trim code of a sensor baseline, and the trim bench walks the block from that code at the three corners and in ten mismatch samples at each. A bit-weight bench holds each kind of trim code step to 0.95 to 1.05 of the bank's mean step on the extracted block, and a check after signoff holds every step of every trim run to 0.92 to 1.08 of its run's mean (doc/trim.md). The tool's offset budget sizes the input sinks, the OTA pair and its loads from the leaves' own mismatch tables so that three sigma of offset stay inside the trim bank, as doc/sizing.md and doc/trim.md show, and doc/offset.md finds each pair's share by simulation. `cocap::size pump` sizes the supply pump from the triode tables and writes its netlist from the pump's own leaf schematics, and its load bench holds that schematic to the droop prediction and stress rows at the three pump corners, loaded and unloaded, as doc/pump.md shows. `cocap::tile frontend` lays the front end out from its leaves in the counts of size.tcl, with the capacitor islands over the transistor and resistor rows and both inputs over a vss shield along their whole length. The block passes drc, lvs and pex within the area limit, as doc/tile.md shows, and its specification rows are judged on the extracted netlist. signoff plants two faults in a copy of the front end, an opened MSB of the trim bank and Cm and Cr swapped at the OTA, and the trim and full-scale rows catch them (doc/tile.md, Faults). Our own KLayout checks under `make check` hold the input pair's guard rings and the inputs' vss shield, and measure LU.b and the space beside wide metal on every GDS, and they catch the third fault, the pair leaf without its outer ring (doc/checks.md). The layout of the pump follows. signoff/pending lists every row, cell and check that is still open, with its reason.
 
 | Folder | Contents |
 |---|---|
@@ -15,6 +15,7 @@ The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rp
 | layout | leaf .mag cells, the front end's floorplan, and under draw/ the Magic scripts that drew the leaves |
 | cells | leaf schematics in SPICE, written apart from the layout, and the block netlists that the tool writes |
 | scripts | build steps (GDS from Magic, the EXTBlock layer, the sizing run, the tiling run in Magic, the block's picture), the command that runs the front end's benches and the pump's load bench, the null spread, walk step, bit weight and trim code checks, the quiet nets' coupling sums and the offset study |
+| checks | our own KLayout checks of the GDS, run by `make check` |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | design notes, the design review table, the leaf figures and the tiled block's picture |
 | tests | tcltest tests, tests/cases for own inputs, tests/faults for the planted faults that signoff applies to a copy |
@@ -29,6 +30,7 @@ The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rp
     make tile     # cocap::tile frontend in Magic, into build/tile
     make gds      # the GDS of every leaf and of the tiled front end, into build/gds
     make picture  # a PNG of the tiled front end, into doc/cocap_frontend.png
+    make check    # our own guard ring, shield, LU.b and wide-metal checks on every GDS
     make test     # builds the tables and runs the tests
 
 `make draw` draws the leaf .mag files again from their scripts. The .mag files are the committed sources, so the build does not need it.

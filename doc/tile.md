@@ -205,7 +205,7 @@ The specification names two faults of the front end that its sign-off must catch
 | msb_open | cocap::tile draws no via and no stub from the bottom plate of the bank's 16-unit island, which leaves the island cut from its two switches | make gds | trim_residual | 24.60, 26.13 and 32.42 % FS |
 | ports_swapped | the tool's connectivity moves every pin on sense to reference_input and every pin on reference_input to sense, except those of Cr, its half unit and the bank, so that Cm feeds the OTA's reference side | make netlist gds | full_scale | -68.1, -37.6 and -250.0 mV |
 
-The figures come from the faults check of the two-core .ci/run at edbbe94 (design review, CI time), where the same rows pass on the block itself.
+The figures come from the faults check of the two-core .ci/run at edbbe94 (design review, CI time), where the same rows pass on the block itself. The third fault of the front end, guard_ring, takes the outer ring from the pair leaf, and our own guard-ring check catches it (layout checks note, Faults).
 
 - msb_open. The cut layout has one net more than its schematic. `signoff extract` on it reports 65 nets against 64 and writes no netlist, and the faults check extracts the block and runs the row all the same. Codes 16 to 31 then give the capacitance of codes 0 to 15. The walks at 1.1 and 1.2 pF step up to code 31 without a sign change, except the one at 1.1 pF at mos_ss, which still finds code 13, and a run takes 30 to 38 transients in place of 17.
 - Net labels. In the first run of msb_open the tiler labelled only the ports. The extraction of the cut layout then kept Magic's own names for the inner nets, the trim bench's operating point gave nodesets to 7 nets in place of 53, every operating point went through gmin stepping, and a run took 10 to 14 minutes with three runs at once on eight cores. The tiler now labels every inner net (Layout rules of the plan), and with six runs at once on eight cores a run of the fault took under 4 minutes.
@@ -282,7 +282,7 @@ The preset follower came with the tiled block's first issue. Before it, the star
 ## Not done
 
 - Why the bands' order sets the size of the extracted vss network is not found (The extracted vss network).
-- The unshielded length is the tiler's count of its own Metal2 under its own wiring. Our own shield check on the GDS comes with the layout checks' issue.
+- The unshielded length is the tiler's count of its own Metal2 under its own wiring. Our own shield check counts it again from the GDS and the extracted vss net, and finds 0.0 um for both inputs too (layout checks note).
 - Cc and Cd from fewer, larger units are not tried, as they would change the tool's sizing.
 - The worst trim sample lies 0.222 % FS inside its limit, and the carry residual's floor of half a mean step leaves the trim row little room in a sample whose full scale lies low. At mos_ss the mean step is 3.36 % of the full scale and at mos_tt 3.12 %, where the bank's mean step of capacitance, 22.98 fF with the couplings, is 3.06 % of the 0.75 pF span. A smaller step against the full scale needs the sizing rather than the layout, a finer bank for one, which was not tried.
 - Each island's landing couples to its own bottom plate whatever the island's size, 0.23 fF by the kit's sidewall rule and 0.17 fF by a line through the five couplings (trim note, Results of the bit weights). It shortens the step that adds bit 4 to 0.967 mean steps. A vss shield between landing and bottom plate was not tried.
