@@ -2,10 +2,10 @@ import klayout.db as db
 
 from common import CheckError, Connectivity, Result, box_text, inside_point, region, um
 
-# The pair leaf's drawing: rings 0.5 um wide, the n+ ring at most 0.9 um
-# from the diffusion inside it (row_gap; the dummies sit 0.4 um from it at
-# the ends), and the p+ ring 0.62 + 0.7 um from the n+ ring (the nwell's
-# enclosure of the n+ ring and the well gap).
+# The pair leaf draws its rings 0.5 um wide, the n+ ring at most 0.9 um
+# from the diffusion inside it (its row gap, with the dummies 0.4 um from
+# the ring at the ends), and the p+ ring 0.62 + 0.7 um from the n+ ring
+# (the nwell's enclosure of the n+ ring and the well gap).
 RING_WIDTH = 0.5
 INNER_GAP = 0.9
 OUTER_GAP = 1.32

@@ -109,7 +109,7 @@ Between three ties the farthest point lies inside the area, at 17.500 um, where 
 
 The fault guard_ring of signoff/frontend.toml applies tests/faults/guard_ring.patch to a copy of the project. The patch deletes the p+ diffusion and the contacts of the outer ring from the pair leaf's .mag. The fault's build is `make gds`, which draws the leaf again and tiles the block with it, and its command is `make check`, which must pass on a clean copy and fail with "guard ring: no p+ ring" on the patched one.
 
-In the same clone with the patch applied, `make check` printed that message for the leaf and for each of the block's three pair rows, and passed every other line.
+In the same clone with the patch applied, `make check` printed that message for the leaf and for each of the block's three pair rows, and passed every other line. The faults check of the two-core .ci/run at 225c86e passed for guard_ring with the other two faults of the front end, and its `make check` printed the same lines as the clone of 5610c2e.
 
 ## What was not run
 
