@@ -51,6 +51,25 @@ def gaps(layout, ties, around, reach):
     return [box_text(layout, piece.bbox()) for piece in (frame - near).each()]
 
 
+def surround(layout, connectivity, ties, inner, reach, kind, supply, place, problems):
+    """The ring of TIES around the box INNER and its hole, on SUPPLY, or
+    None with its problem added to PROBLEMS"""
+    ring, hole = enclosing(ties, inner)
+    if ring is None:
+        open_at = gaps(layout, ties, inner, reach + RING_WIDTH + SLACK)
+        if open_at:
+            problems.append(f"{kind} ring around the pair device at {place} is open at {'; '.join(open_at)}")
+        elif kind == "n+":
+            problems.append(f"no n+ ring around the pair device at {place}")
+        else:
+            problems.append(f"no p+ ring around the n+ ring of the pair device at {place}")
+        return None, None
+    net = connectivity.net_at("diffusion", inside_point(ring))
+    if net != supply:
+        problems.append(f"{kind} ring around the pair device at {place} is on {net or 'no named net'}, not {supply}")
+    return ring, hole
+
+
 def check(layout, top, options):
     if not options.pair:
         return [Result("guard_ring", "n/a", "no input pair nets are given for this cell")]
@@ -85,33 +104,18 @@ def check(layout, top, options):
         place = box_text(layout, device.bbox())
 
         # Well tie ring
-        ring, hole = enclosing(well_ties, device.bbox())
+        ring, hole = surround(layout, connectivity, well_ties, device.bbox(), INNER_GAP,
+                              "n+", "vdd", place, problems)
         if ring is None:
-            open_at = gaps(layout, well_ties, device.bbox(), INNER_GAP + RING_WIDTH + SLACK)
-            if open_at:
-                problems.append(f"n+ ring around the pair device at {place} is open at {'; '.join(open_at)}")
-            else:
-                problems.append(f"no n+ ring around the pair device at {place}")
             continue
-        net = connectivity.net_at("diffusion", inside_point(ring))
-        if net != "vdd":
-            problems.append(f"n+ ring around the pair device at {place} is on {net or 'no named net'}, not vdd")
-        inside = (activ & db.Region(hole)).bbox()
-        inner_gaps.append(gap(layout, hole, inside))
+        inner_gaps.append(gap(layout, hole, (activ & db.Region(hole)).bbox()))
         widths.append(width(layout, ring))
 
         # Substrate tie ring
-        outer, outer_hole = enclosing(substrate_ties, ring.bbox())
+        outer, outer_hole = surround(layout, connectivity, substrate_ties, ring.bbox(), OUTER_GAP,
+                                     "p+", "vss", place, problems)
         if outer is None:
-            open_at = gaps(layout, substrate_ties, ring.bbox(), OUTER_GAP + RING_WIDTH + SLACK)
-            if open_at:
-                problems.append(f"p+ ring around the pair device at {place} is open at {'; '.join(open_at)}")
-            else:
-                problems.append(f"no p+ ring around the n+ ring of the pair device at {place}")
             continue
-        net = connectivity.net_at("diffusion", inside_point(outer))
-        if net != "vss":
-            problems.append(f"p+ ring around the pair device at {place} is on {net or 'no named net'}, not vss")
         outer_gaps.append(gap(layout, outer_hole, ring.bbox()))
         widths.append(width(layout, outer))
 
