@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard layout/cocap_*.mag)))
 GDS := $(LEAVES:%=$(GDSDIR)/%.gds) $(GDSDIR)/cocap_frontend.gds
 TILEDIR ?= build/tile
 
-.PHONY: all gds tile picture signoff check draw tables size pump netlist test clean
+.PHONY: all gds tile picture signoff check verify draw tables size pump netlist test clean
 .DELETE_ON_ERROR:
 
 all: size signoff
@@ -76,6 +76,14 @@ check: $(GDS)
 signoff: gds
 	signoff run signoff/frontend.toml
 	signoff run signoff/pump.toml
+
+# VERIFICATION
+# cocap::verify runs the front end's benches on the extracted block with
+# 40 samples a corner, which takes hours, so CI runs only its tests.
+VERIFY_OPTIONS ?= -mc 40 -jobs 2
+
+verify: gds
+	tclsh scripts/verify.tcl $(VERIFY_OPTIONS)
 
 # REDRAW THE LEAVES
 # The .mag files are committed. This target draws them again from their scripts.

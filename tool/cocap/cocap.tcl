@@ -1,6 +1,8 @@
 package require Tcl 8.6
 package require cmdline
 package require json::write
+package require json
+package require math::statistics
 
 namespace eval cocap {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -18,6 +20,7 @@ source [file join [file dirname [info script]] offset.tcl]
 source [file join [file dirname [info script]] stress.tcl]
 source [file join [file dirname [info script]] tile.tcl]
 source [file join [file dirname [info script]] route.tcl]
+source [file join [file dirname [info script]] verify.tcl]
 
 # OPTIONS
 # Each option is given as a dict of name {unit default}. Units are those of

@@ -64,6 +64,7 @@ namespace eval cocap::frontend {
     variable thesis {
         cm 1e-12 span 0.75e-12 ib 2.5e-6 rf 200e3
         full_scale 136.4e-3 nonlinearity 0.17 stray_nonlinearity 0.67 supply 145e-6
+        noise 1.13e-15
     }
 }
 

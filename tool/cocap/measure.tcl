@@ -634,7 +634,8 @@ proc cocap::measure::trim_null {walk top where} {
 }
 
 # The residual is the larger of the worst walked output and half the
-# largest step at a carry, both in % of the full scale. SENSORS are the
+# largest step at a carry, both in % of the full scale. Each Cm's walked
+# output is given too, as that Cm's residual. SENSORS are the
 # baselines in farads and PREDICTED the tool's codes, one for each walk in
 # order. MODEL is the dict of cocap::trim::model, whose unit, fixed part
 # and top code place each null as the offset of Cr at the null from Cm.
@@ -677,7 +678,8 @@ proc cocap::measure::trim_figures {log sensors predicted model} {
         set walked [expr {max($walked, abs($value))}]
         set error [expr {max($error, abs($code - $tool))}]
         set name [sensor_name $sensor]
-        lappend figures code_$name $code predicted_$name $tool null_${name}_ff $offset
+        lappend figures code_$name $code predicted_$name $tool null_${name}_ff $offset \
+            residual_${name}_pct [expr {100 * abs($value) / $full_scale}]
     }
     set step 0.0
     foreach {low high} $carries {

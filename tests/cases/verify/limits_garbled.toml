@@ -1,0 +1,3 @@
+kind = "analog"
+[[corner]
+name = "mos_tt"

@@ -14,7 +14,7 @@ The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rp
 | benches | ngspice decks of the block and of the pump's load, the trim search and the trim walk that they source, under gmid/ the sweeps and the leaves' Monte Carlo of the tables, and under offset/ the offset study |
 | layout | leaf .mag cells, the front end's floorplan, and under draw/ the Magic scripts that drew the leaves |
 | cells | leaf schematics in SPICE, written apart from the layout, and the block netlists that the tool writes |
-| scripts | build steps (GDS from Magic, the EXTBlock layer, the sizing run, the tiling run in Magic, the block's picture), the command that runs the front end's benches and the pump's load bench, the null spread, walk step, bit weight and trim code checks, the quiet nets' coupling sums and the offset study |
+| scripts | build steps (GDS from Magic, the EXTBlock layer, the sizing run, the tiling run in Magic, the block's picture), the command that runs the front end's benches and the pump's load bench, the null spread, walk step, bit weight and trim code checks, the quiet nets' coupling sums, the offset study, and the verification run with its readers of the limits and of the block's area |
 | checks | our own KLayout checks of the GDS, run by `make check` |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | design notes, the design review table, the leaf figures and the tiled block's picture |
@@ -31,6 +31,7 @@ The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rp
     make gds      # the GDS of every leaf and of the tiled front end, into build/gds
     make picture  # a PNG of the tiled front end, into doc/cocap_frontend.png
     make check    # our own guard ring, shield, LU.b and wide-metal checks on every GDS
+    make verify   # cocap::verify frontend on the extracted block, 40 samples a corner, into build/frontend/verify
     make test     # builds the tables and runs the tests
 
 `make draw` draws the leaf .mag files again from their scripts. The .mag files are the committed sources, so the build does not need it.
@@ -42,6 +43,7 @@ The tool runs in tclsh and inside Magic alike:
     cocap::size frontend -cm 1p -span 0.75p -vdd 3.3 -ibudget 200u
     cocap::size pump -vin 1.8 -vout 3.0 -iload 200u -fclk 10meg
     cocap::trim -cm 1.15p -corner mos_tt
+    cocap::verify frontend -corners {mos_tt mos_ss mos_ff} -mc 40 -jobs 8
 
 ## Tools
 

@@ -83,7 +83,7 @@ These figures come from `signoff run signoff/frontend.toml --only spec` on the s
 | nonlinearity (% FS) | at most 1 | 0.621 | 0.579 | 0.496 | 0.533 | 0.620 | 0.634 | 0.17 without stray, 0.67 with 0.25 pF |
 | prediction error (%) | -15 to 15 | -0.09 | | 0.71 | | -0.31 | | |
 | start-up (us) | at most 20 | 3.10 | not predicted | 3.10 | not predicted | 3.10 | not predicted | not given |
-| noise (fF rms), stretch | at most 3 | 0.67 | not predicted | 0.88 | not predicted | 0.49 | not predicted | not given in fF |
+| noise (fF rms), stretch | at most 3 | 0.67 | not predicted | 0.88 | not predicted | 0.49 | not predicted | 1.13, simulated |
 | trim code at 1 pF | | 14 | 14 | 10 | 10 | 19 | 19 | |
 | trim residual (% FS) | at most 2 | 1.578 | | 1.699 | | 1.427 | | |
 

@@ -158,6 +158,12 @@ The same command ran on an export of commit 60d4115, whose netlist is the offset
 - At mos_ss the loads and the pair give about a third more than the budget, 12.3 against 9.27 fF and 6.01 against 4.51 fF at 0.8 pF. Their sensitivities there are 40.7 kOhm and 1.29 V/V, where the budget takes 1 / gm1 and one volt per volt. The sum at mos_ss is 15.8 to 17.3 fF, above the 15 fF of the plan.
 - The 40 whole-block samples at mos_tt and 1 pF have a standard deviation of 15.4 fF, against 13.3 fF from the contributors, a ratio of 1.16. That is within 1.5 standard deviations of the samples' own error of 11 %. The difference in quadrature, 7.7 fF, is that error or the pairs that the study does not force, listed below.
 
+### Contributors outside the budget
+
+The sizing report prints the preset switches, the CMFB pairs, the loop's sensing pair and the Rf sides as 0.00, as the budget leaves them out. The study forced each of them. At d7de83e the largest of them at any corner and Cm was 0.059 fF, the Rf sides at mos_ss and 0.8 pF, and at 60d4115 each stayed below 0.1 fF. The smallest total of the budget is 11.88 fF, at mos_ff and 0.8 pF (sizing note, Results). Four contributors of 0.1 fF each would take 4 (0.1 / 11.88)^2 = 0.03 % of the variance there, far below the 1 % under which the verification issue lets a contributor stay out.
+
+At 60d4115 the pair passed to the output at 1.29 V/V at mos_ss and the loads at 40.7 kOhm, where the budget takes one volt per volt and 1 / gm1. That came from the first stage's recovery from reset (Reset of the first stage). On the block with the reset switch the forced probes of Sampling error at mos_ss give the pair 4.82 fF against the budget's 4.60 fF and the loads 10.02 fF against 9.45 fF, 5 % and 6 % above it. So the budget keeps one volt per volt and 1 / gm1.
+
 ## Samples at mos_ss on the extracted block
 
 `signoff sim signoff/frontend.toml trim --corner mos_ss --samples 40` ran the trim bench on the extracted block of 2bd3d27, before the reset switch of the next section, with seeds 1 to 40. Seeds 1 to 10 are CI's samples, and their nulls agree with CI's within 0.01 fF. z is each sample's null less the null of the run without mismatch, over the tool's sigma for mos_ss and that Cm.
