@@ -56,6 +56,18 @@ proc rows {table figure names} {
     return $found
 }
 
+# Run folders of signoff's layout in a scratch folder, each given as its
+# path under spec and the text of its command.log. The logs are written
+# here, as the project commits no log.
+proc run_folders {name runs} {
+    set folder [scratch $name]
+    foreach {path text} $runs {
+        file mkdir [file join $folder mismatch spec $path]
+        cocap::write_text [file join $folder mismatch spec $path command.log] $text
+    }
+    return $folder
+}
+
 proc area_record {value} {
     list cocap_frontend - 0 {} area_um2 $value
 }
@@ -173,24 +185,34 @@ test verify-start-up-worst "the start-up run's later settling of its two is kept
     cocap::verify::gather state startup.settle_us startup mos_tt 0
 } -result 4.2
 
+set default_draw {
+    supply/mos_tt "idd_ua = 88.3\n"
+    supply/mos_tt_sample_1 "idd_ua = 87.9\n"
+    supply/mos_tt_sample_2 "idd_ua = 88.6\n"
+}
+
 test verify-collect "the command logs give one record a figure line, with the seed of each sample" -body {
-    cocap::verify::collect [file join $cases runs_good] 0
+    cocap::verify::collect [run_folders verify_collect $default_draw] 0
 } -result {{supply mos_tt 0 {} idd_ua 88.3} {supply mos_tt 1 1 idd_ua 87.9} {supply mos_tt 2 2 idd_ua 88.6}}
 
 test verify-collect-seed "the runs of seed 2 are samples 1 and 2 of that draw" -body {
-    cocap::verify::collect [file join $cases runs_seed] 2
+    cocap::verify::collect [run_folders verify_collect_seed {
+        supply/mos_tt "idd_ua = 88.3\n"
+        supply/mos_tt_sample_20001 "idd_ua = 87.9\n"
+        supply/mos_tt_sample_20002 "idd_ua = 88.6\n"
+    }] 2
 } -result {{supply mos_tt 0 {} idd_ua 88.3} {supply mos_tt 1 20001 idd_ua 87.9} {supply mos_tt 2 20002 idd_ua 88.6}}
 
 test verify-collect-other-draw "runs of the default draw are not samples of seed 2" -body {
-    cocap::verify::collect [file join $cases runs_good] 2
+    cocap::verify::collect [run_folders verify_collect_other $default_draw] 2
 } -returnCodes error -match glob -result {verify: *mos_tt_sample_1 is a run of seed 1, not of the draw of seed 2}
 
 test verify-collect-garbled "a line of a command log that is not NAME = NUMBER fails" -body {
-    cocap::verify::collect [file join $cases runs_garbled] 0
+    cocap::verify::collect [run_folders verify_collect_garbled {supply/mos_tt "idd_ua = 88.3\nidd_ua is 88\n"}] 0
 } -returnCodes error -match glob -result {verify: *command.log line 2 is not NAME = NUMBER: 'idd_ua is 88'}
 
 test verify-collect-empty "a run that gives no figure fails" -body {
-    cocap::verify::collect [file join $cases runs_empty] 0
+    cocap::verify::collect [run_folders verify_collect_empty {supply/mos_tt ""}] 0
 } -returnCodes error -match glob -result {verify: *command.log gives no figure}
 
 test verify-collect-none "a folder without runs fails" -body {
