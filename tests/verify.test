@@ -349,6 +349,10 @@ test verify-trim-no-sigma "a sensor without the tool's sigma is a problem" -body
 } -result {the tool's offset sigma at mos_tt and 0.9p is missing}
 
 # OUTPUT
+test verify-number "numbers of the table, with rounding noise printed as 0" -body {
+    lmap value {4.497e-16 0.004462 88.302 47848.29 10 -6.738 ""} {cocap::verify::number $value}
+} -result {0 0.004462 88.3 47848 10 -6.738 {}}
+
 test verify-markdown "the table and the misses go to table.md" -body {
     set values [concat [passing mos_tt] [passing mos_ss] [list [area_record 50000.1]]]
     set text [cocap::verify::table_markdown [cocap::verify::tabulate $values [context]] {}]

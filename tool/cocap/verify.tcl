@@ -743,9 +743,14 @@ namespace eval cocap::verify {
     variable columns {figure corner nominal mean sigma worst prediction limit margin verdict thesis}
 }
 
+# A sigma of equal samples comes out as rounding noise, such as 4.5e-16 us,
+# so a value below 1e-9 in the table's units is printed as 0.
 proc cocap::verify::number {value} {
     if {$value eq "" || ![string is double -strict $value]} {
         return $value
+    }
+    if {abs($value) < 1e-9} {
+        return 0
     }
     if {$value == round($value) && abs($value) < 1e6} {
         return [format %.0f $value]

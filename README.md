@@ -6,7 +6,7 @@ The design uses only the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), the r
 
 ## Status
 
-The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rppd segment, the cap_cmim unit and large unit and the transmission gate) are drawn and pass drc, lvs and pex on their own, as doc/leaves.md lists. The gm/ID tables of the hv devices and the sizing command `cocap::size frontend` are written, and doc/sizing.md gives the sizes and predictions of the nominal run. The tool also writes the block's netlist, and the supply, sweep, start-up and noise benches hold that schematic to the specification at the three locked corners, as doc/frontend.md shows. `cocap::trim` gives the trim code of a sensor baseline, and the trim bench walks the block from that code at the three corners and in ten mismatch samples at each. A bit-weight bench holds each kind of trim code step to 0.95 to 1.05 of the bank's mean step on the extracted block, and a check after signoff holds every step of every trim run to 0.92 to 1.08 of its run's mean (doc/trim.md). The tool's offset budget sizes the input sinks, the OTA pair and its loads from the leaves' own mismatch tables so that three sigma of offset stay inside the trim bank, as doc/sizing.md and doc/trim.md show, and doc/offset.md finds each pair's share by simulation. `cocap::size pump` sizes the supply pump from the triode tables and writes its netlist from the pump's own leaf schematics, and its load bench holds that schematic to the droop prediction and stress rows at the three pump corners, loaded and unloaded, as doc/pump.md shows. `cocap::tile frontend` lays the front end out from its leaves in the counts of size.tcl, with the capacitor islands over the transistor and resistor rows and both inputs over a vss shield along their whole length. The block passes drc, lvs and pex within the area limit, as doc/tile.md shows, and its specification rows are judged on the extracted netlist. signoff plants two faults in a copy of the front end, an opened MSB of the trim bank and Cm and Cr swapped at the OTA, and the trim and full-scale rows catch them (doc/tile.md, Faults). Our own KLayout checks under `make check` hold the input pair's guard rings and the inputs' vss shield, and measure LU.b and the space beside wide metal on every GDS, and they catch the third fault, the pair leaf without its outer ring (doc/checks.md). The layout of the pump follows. signoff/pending lists every row, cell and check that is still open, with its reason.
+The front-end leaf cells (the input pair, the nmos and pmos mirror units, the rppd segment, the cap_cmim unit and large unit and the transmission gate) are drawn and pass drc, lvs and pex on their own, as doc/leaves.md lists. The gm/ID tables of the hv devices and the sizing command `cocap::size frontend` are written, and doc/sizing.md gives the sizes and predictions of the nominal run. The tool also writes the block's netlist, and the supply, sweep, start-up and noise benches hold that schematic to the specification at the three locked corners, as doc/frontend.md shows. `cocap::trim` gives the trim code of a sensor baseline, and the trim bench walks the block from that code at the three corners and in ten mismatch samples at each. A bit-weight bench holds each kind of trim code step to 0.95 to 1.05 of the bank's mean step on the extracted block, and a check after signoff holds every step of every trim run to 0.92 to 1.08 of its run's mean (doc/trim.md). The tool's offset budget sizes the input sinks, the OTA pair and its loads from the leaves' own mismatch tables so that three sigma of offset stay inside the trim bank, as doc/sizing.md and doc/trim.md show, and doc/offset.md finds each pair's share by simulation. `cocap::size pump` sizes the supply pump from the triode tables and writes its netlist from the pump's own leaf schematics, and its load bench holds that schematic to the droop prediction and stress rows at the three pump corners, loaded and unloaded, as doc/pump.md shows. `cocap::tile frontend` lays the front end out from its leaves in the counts of size.tcl, with the capacitor islands over the transistor and resistor rows and both inputs over a vss shield along their whole length. The block passes drc, lvs and pex within the area limit, as doc/tile.md shows, and its specification rows are judged on the extracted netlist. signoff plants two faults in a copy of the front end, an opened MSB of the trim bank and Cm and Cr swapped at the OTA, and the trim and full-scale rows catch them (doc/tile.md, Faults). Our own KLayout checks under `make check` hold the input pair's guard rings and the inputs' vss shield, and measure LU.b and the space beside wide metal on every GDS, and they catch the third fault, the pair leaf without its outer ring (doc/checks.md). `cocap::verify frontend` runs the trim, sweep, start-up and supply benches on the extracted block with 40 mismatch samples at each locked corner and the noise bench at each corner, and tabulates every figure against the tool's prediction, the specification's limit and the reference thesis (doc/verify.md). The layout of the pump follows. signoff/pending lists every row, cell and check that is still open, with its reason.
 
 | Folder | Contents |
 |---|---|

@@ -307,7 +307,7 @@ The sigma_v of the sinks is that of one stack of eight units against another at 
 
 At ec1ec41 the lowest full scales are 138.49 mV in sample 36 and 139.09 mV in sample 33. Group probes of those two on the extracted netlist, as in Devices above, give the bias group alone 3.1 and 3.3 mV of the shortfall against the passives alone, the charging source 0.5 and 1.3 mV, and the OTA loads, pair and sinks less than 0.6 mV each. The bias group sets Ibias, which the charging source copies into the ramp, so its mismatch moves the full scale and leaves the nulls where they are.
 
-In CI at 278c574, on two cores and a clean clone, every row holds and the null spread is 0.736, where 2bd3d27 gave 1.351. The tiled front-end note's Results give the rms offset of CI's ten samples at each corner before and after the switch. At mos_ss the root mean square of z over the five Cm is 0.729 to 0.753, just under the 0.75 that the offset issue asks for. Seeds 1 to 10 are a draw of ten samples, whose root mean square lies within 0.63 to 1.35 of the true ratio nine times in ten by the chi-square quantiles of 10 degrees of freedom. A change that only hands the draws to other devices would move the figure without making the block any better. So the row cocap:verify:offset_mos_ss holds it until the verify command judges the tool's sigma with 40 samples a corner.
+In CI at 278c574, on two cores and a clean clone, every row holds and the null spread is 0.736, where 2bd3d27 gave 1.351. The tiled front-end note's Results give the rms offset of CI's ten samples at each corner before and after the switch. At mos_ss the root mean square of z over the five Cm is 0.729 to 0.753, just under the 0.75 that the offset issue asks for. Seeds 1 to 10 are a draw of ten samples, whose root mean square lies within 0.63 to 1.35 of the true ratio nine times in ten by the chi-square quantiles of 10 degrees of freedom. A change that only hands the draws to other devices would move the figure without making the block any better. So the row cocap:verify:offset_mos_ss holds it. The verification note gives 40 samples a corner in two draws, whose ratios of measured to predicted sigma at mos_ss are 0.619 and 1.109, and 0.898 pooled.
 
 ### Crossings
 

@@ -273,7 +273,7 @@ The null spread of the run at 278c574 is 0.736 of the tool's sigma, within 0.6 t
 | mos_ss | 13.6 | 19.5 | 10.0 | 1.30 to 1.67 | 0.73 to 0.75 | -3.28 | +1.80 |
 | mos_ff | 13.0 | 15.0 | 9.6 | 1.09 to 1.17 | 0.73 to 0.74 | -2.44 | +1.80 |
 
-The figures of 2bd3d27 come from `signoff sim signoff/frontend.toml trim --samples 10` on an export of 2bd3d27, whose null spread of 1.351 is CI's at that commit. A seed draws the same values at each corner, so the three corners' samples share their draws, and the switch hands each seed's draws to other devices. At mos_ss the offset issue asks for 0.75 to 1.33, and 0.729 to 0.753 misses it at its lower end. The offset note gives 80 samples of this block at 0.925 and the sensitivities of its groups, which put the tool's sigma within 8 % of the block. The row cocap:verify:offset_mos_ss of signoff/pending holds it for the verify command's 40 samples a corner.
+The figures of 2bd3d27 come from `signoff sim signoff/frontend.toml trim --samples 10` on an export of 2bd3d27, whose null spread of 1.351 is CI's at that commit. A seed draws the same values at each corner, so the three corners' samples share their draws, and the switch hands each seed's draws to other devices. At mos_ss the offset issue asks for 0.75 to 1.33, and 0.729 to 0.753 misses it at its lower end. The offset note gives 80 samples of this block at 0.925 and the sensitivities of its groups, which put the tool's sigma within 8 % of the block. The row cocap:verify:offset_mos_ss of signoff/pending holds it, and the verification note gives 40 samples a corner in two draws.
 
 ### Start-up and the input preset
 
