@@ -161,7 +161,7 @@ The first block within the area limit passed every row, its trim row with 0.005 
 CI time
 -------
 
-CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). Our own target was 45 minutes, to leave room for the layout faults, the pump's extracted bench and our own layout checks, and the trim bank repair asked for 50 minutes at most for its layout, which took 46 min 33 s. CI now ends in 41 min 20 s, with our own layout checks and the fault guard_ring. The estimates are the plan's. The measured column comes from one run of .ci/run at commit 080dab9, an earlier commit of the trim bank repair that did not land and whose layout, benches and checks 2bd3d27 holds unchanged, on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset, while no other simulation ran on the machine. It passed, with SIGNOFF PASS for the front end, SIGNOFF OPEN for the pump on its unbuilt layout rows, a null spread of 1.351 and every walk step within 0.933 to 1.053 of its run's mean. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
+CI must end within 60 minutes on a two-core machine (finding 9 and third-review case 15). Our own target was 45 minutes, to leave room for the layout faults, the pump's extracted bench and our own layout checks, and the trim bank repair asked for 50 minutes at most for its layout, which took 46 min 33 s. CI now ends in 45 min 2 s, with our own layout checks, the fault guard_ring and the verification command's tests. The estimates are the plan's. The measured column comes from one run of .ci/run at commit 080dab9, an earlier commit of the trim bank repair that did not land and whose layout, benches and checks 2bd3d27 holds unchanged, on a clean clone, with an empty HOME, a copy of shared/ beside it and held to two cores of this machine with taskset, while no other simulation ran on the machine. It passed, with SIGNOFF PASS for the front end, SIGNOFF OPEN for the pump on its unbuilt layout rows, a null spread of 1.351 and every walk step within 0.933 to 1.053 of its run's mean. We took each step's time from the times of the files that it wrote and from signoff's own report of each check.
 
 .. list-table::
    :header-rows: 1
@@ -190,6 +190,8 @@ CI must end within 60 minutes on a two-core machine (finding 9 and third-review 
      - 13 min 27 s under 60 minutes
 
 A run's summed time is the time from its header to its last file. With two runs at a time on two cores it is close to the run's processor time.
+
+.ci/run at a08d55c took 45 min 2 s on two cores of an otherwise idle machine, on a clean clone with an empty HOME, and passed with SIGNOFF PASS for the front end, 601 tests and a null spread of 0.736. Its spec check took 1,921 s and its faults check 441 s. The block and the samples are those of 225c86e, and the trim bench now also prints each Cm's residual. The tests of the verification command, which CI runs without its 120-sample run, add 53 to the count.
 
 .ci/run at 225c86e took 41 min 20 s on two cores of an otherwise idle machine, on a clean clone with an empty HOME, and passed with SIGNOFF PASS for the front end, 548 tests and every line of `make check`. Its faults check took 417 s for the front end's three faults, guard_ring among them, and its spec check 1,740 s. The block, the benches and the samples are those of 278c574, whose spec check took 2,114 s and whose two faults took 566 s, and the null spread is the same 0.736. We did not find why the spec check took less time.
 
