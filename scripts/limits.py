@@ -14,9 +14,7 @@ for row in limits.get("spec", []):
         "figure": row["figure"],
         "min": row.get("min", ""),
         "max": row.get("max", ""),
-        "unit": row.get("unit", ""),
         "stretch": 1 if row.get("stretch", False) else 0,
-        "samples": row.get("samples", 0),
     })
 corners = [corner["name"] for corner in limits.get("corner", [])]
 if not rows or not corners:

@@ -209,7 +209,7 @@ proc cocap::verify::simulate {runs corners benches mc seed jobs schematic} {
         lappend [expr {$bench in $sampled ? "with" : "without"}] $bench
     }
     if {[llength $with]} {
-        lappend calls mismatch $with [expr {$mc ? [list --samples $mc] : {--samples 0}}] [expr {$mc + 1}]
+        lappend calls mismatch $with [list --samples $mc] [expr {$mc + 1}]
     }
     if {[llength $without]} {
         lappend calls nominal $without {--samples 0} 1
@@ -437,7 +437,6 @@ proc cocap::verify::tabulate {values context} {
         corners $corners mc $mc limits $limits]
 
     # Figures of the benches
-    set trim_done 0
     foreach {label figure row key thesis} $figures {
         set bench [lindex [split $figure .] 0]
         if {$bench ni $benches} {
@@ -448,8 +447,7 @@ proc cocap::verify::tabulate {values context} {
             set predicted [prediction $predictions $corner $key $sizes state]
             figure_row state $label $figure $row $corner $samples $predicted [thesis $thesis]
         }
-        if {$bench eq "trim" && !$trim_done} {
-            set trim_done 1
+        if {$bench eq "trim"} {
             trim_rows state $sizes $sigma $predictions
         }
     }
