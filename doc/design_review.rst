@@ -158,6 +158,24 @@ The first block within the area limit passed every row, its trim row with 0.005 
      - vss shield tracks two places from every quiet channel track on either side, which took bank0's track off the reference input's. A bit-weight bench on the extracted block at the locked corners with our rows code_step_max and code_step_min at 1.05 and 0.95, and a check of every walk step and carry of every trim run within 0.92 to 1.08 of its run's mean.
      - The run is .ci/run at 2bd3d27. The reference input couples 0.70 fF to bank0, from 3.32 (tiled front-end note, Coupling to the trim bank). The bench gives the five kinds of step within 0.967 to 1.022 mean steps at the three corners, and bit 0 at 1.0200 against 1.0096 from the couplings (trim note, Results of the bit weights). Every walk step and carry lies within 0.933 to 1.053 of its run's mean (scripts/trim_steps.tcl). The tests weights-bench-heavy, weights-curved, weights-worst-order, weights-garbled, weights-sensor, ``hand-weight-*``, ``walk-steps-*``, tile-plan-reference-shields and tile-shield-tracks-tie hold the checks and the rule. The worst of the 30 samples was 1.925 % FS at mos_ss sample 2, past the issue's aim of 1.8 %, as the carry residual is now half a full step. With the reset switch of the first stage (offset note, Reset of the first stage) it is 1.778 % FS at mos_ss sample 5 in .ci/run at 278c574, and cocap:trim:residual_margin has left signoff/pending.
 
+Findings in the notes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 8 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 21
+     - The trim note gave 2 % to a part trimmed once and kept over temperature and supply, and the Ports table gave rst and the trim bits no logic level.
+     - medium
+     - Each note states its condition.
+     - documents only
+
 CI time
 -------
 

@@ -51,8 +51,10 @@ The follower's diode sits in series with the feed, so the feed's pmos sides keep
 | drive | output | V1, the sensor's drive plate |
 | sense | input | the sensor's sense plate, the OTA input on the Cm side |
 | outp, outm | output | differential output, positive for Cm above Cr |
-| rst | input | high resets |
-| trim4 to trim0 | input | the bank code, static |
+| rst | input | vdd logic, high resets |
+| trim4 to trim0 | input | the bank code, vdd logic, static |
+
+The inverters of rst and the trim bits run from vdd, so both must swing from vss to vdd. Driven from 1.8 V logic, the inverters conduct through both devices, and the supply current fails the specification's 200 uA.
 
 ## Testbenches
 

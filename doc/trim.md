@@ -1,6 +1,6 @@
 # Trim
 
-The reference capacitor Cr is a fixed part Cr0 of 31 unit caps and a bank of 31 more, switched in binary groups of 16, 8, 4, 2 and 1 units by trim[4:0]. One unit is the LSB, 22.5 fF at cap_typ. A part is trimmed once, with the sensor at rest, to the code whose output at dC = 0 is nearest zero. The specification holds the output that is left, the trim residual, to 2 % of full scale for a sensor baseline Cm from 0.8 to 1.2 pF (row trim_residual), also over mismatch (row trim_residual_mismatch).
+The reference capacitor Cr is a fixed part Cr0 of 31 unit caps and a bank of 31 more, switched in binary groups of 16, 8, 4, 2 and 1 units by trim[4:0]. One unit is the LSB, 22.5 fF at cap_typ. A part is trimmed once, with the sensor at rest, to the code whose output at dC = 0 is nearest zero. The specification holds the output that is left, the trim residual, to 2 % of full scale for a sensor baseline Cm from 0.8 to 1.2 pF (row trim_residual), also over mismatch (row trim_residual_mismatch). The 2 % holds at the temperature and supply at which the part is trimmed. A code trimmed at 27 C and 3.3 V and kept over temperature and supply also carries the drift of the null, and fails 2 % at some baselines, for example with ss transistors and wcs passives at 85 C and 2.97 V.
 
 ## Model
 

@@ -95,7 +95,7 @@ The second draw ran the trim bench alone, as its other benches would have taken 
 ## Results of the default draw
 
 - Every binding row holds in every run, without mismatch and in the 40 samples at each corner. No sample misses a row, so none stands in signoff/pending.
-- The least margins are the trim residual's, 1.778 % FS in the worst sample at mos_ss against the row's 2 %, and the full scale's, 138.5 mV in the worst sample at mos_ss against 100 mV.
+- The least margins are the trim residual's and the full scale's, both in the worst sample at mos_ss. The trim residual is 1.778 % FS against the row's 2 %, with the sample trimmed and read at that corner, and the full scale is 138.5 mV against 100 mV.
 - The samples' full scale lies 0.5 to 2.0 mV below the run without mismatch on average. The prediction error's worst is -6.7 %, at mos_tt, against the row's 15 %.
 - The trim residual without mismatch is the carry's at 1 pF at every corner, as each Cm's walked output lies below it. The tool's residual is its model's, which leaves out the carry and the null's place, so it predicts 0.35 % FS at mos_ss where the bench gives 1.70 %.
 - The bench's code lies one below the tool's at most Cm. The nulls without mismatch lie 10 to 21 fF below Cm, where the tool's model puts them on Cm (Not done).
